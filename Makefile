@@ -1,0 +1,64 @@
+# drevslice: build and sign-off.  `make signoff` builds every view from source and
+# runs every gate; `make test` runs the test suite (README).
+SHELL := /bin/bash
+PY    ?= $(CURDIR)/.venv/bin/python
+CELLS ?= feyn_1 tap_1
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv gds cdl lef lib verilog datasheet views drc lvs func lefcheck libcheck \
+        block xor spec signoff test unmet release clean
+
+all: signoff
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------ views (gate 1)
+gds: venv
+	$(PY) -m drevslice.build $(CELLS)
+cdl: venv
+	$(PY) -m drevslice.views.cdl $(CELLS)
+lef: gds
+	$(PY) -m drevslice.views.lef $(CELLS)
+lib: gds cdl
+	$(PY) -m drevslice.char.characterise
+verilog: venv
+	$(PY) -m drevslice.views.verilog $(CELLS)
+datasheet: venv
+	$(PY) -m drevslice.views.datasheet $(CELLS)
+views: gds cdl lef lib verilog datasheet
+
+# ------------------------------------------------------------------ gates
+drc: gds                      # gate 2
+	$(PY) -m drevslice.signoff.drc $(CELLS)
+lvs: gds cdl                  # gate 3
+	$(PY) -m drevslice.signoff.lvs $(CELLS)
+func: gds                     # gate 4
+	$(PY) -m drevslice.signoff.func $(CELLS)
+lefcheck: gds                 # gate 5
+	$(PY) -m drevslice.signoff.lefcheck $(CELLS)
+libcheck: gds cdl             # gate 6
+	$(PY) -m drevslice.signoff.libcheck $(CELLS)
+block: gds                    # gate 7
+	$(PY) -m drevslice.signoff.block
+xor: gds                      # gate 8
+	$(PY) -m drevslice.signoff.xor $(CELLS)
+spec: venv                    # gate 9
+	$(PY) -m pytest -q tests/gate9_spec
+
+signoff: views drc lvs func lefcheck libcheck block xor spec unmet
+
+test: venv
+	$(PY) -m pytest -q tests
+
+unmet: venv
+	$(PY) -m drevslice.unmet
+
+release: venv
+	$(PY) -m drevslice.unmet --release
+
+clean:
+	rm -rf build runs
