@@ -1,0 +1,58 @@
+"""Fault harness: copy the project's sources to a scratch folder and apply a
+deliberate test bug (a patch file under tests/cases/faults/) to that copy only.
+The product has no switch for any fault."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAULTS = CASES / "faults"
+MARK = "# deliberate test bug"
+# what a copy needs to rebuild and sign off
+COPY = ["drevslice", "cells", "tech", "platform", "lib", "Makefile"]
+
+
+def copy_project(dest: Path) -> Path:
+    dest = Path(dest)
+    dest.mkdir(parents=True, exist_ok=True)
+    for name in COPY:
+        src = ROOT / name
+        if src.is_dir():
+            shutil.copytree(src, dest / name, ignore=shutil.ignore_patterns("__pycache__"))
+        elif src.is_file():
+            shutil.copy2(src, dest / name)
+    return dest
+
+
+def check_patch(patch: Path) -> str:
+    text = Path(patch).read_text()
+    if not text.startswith(MARK):
+        raise ValueError(f"{patch}: the first line must start with '{MARK}'")
+    return text
+
+
+def apply_patch(copy: Path, patch: Path) -> None:
+    """Apply one fault patch to a copy; fails if the patch does not apply cleanly."""
+    check_patch(patch)
+    p = subprocess.run(["git", "apply", "--verbose", str(Path(patch).resolve())], cwd=copy,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {p.stderr}")
+
+
+def env_for(copy: Path) -> dict:
+    e = dict(os.environ)
+    e["PYTHONPATH"] = str(copy)
+    e["DREVSLICE_RUNS"] = str(Path(copy) / "runs")
+    return e
+
+
+def run_module(copy: Path, module: str, *args: str) -> subprocess.CompletedProcess:
+    """python -m <module> inside the copy (its own sources, its own run folder)."""
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env_for(copy),
+                          capture_output=True, text=True)
