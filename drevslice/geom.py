@@ -26,7 +26,7 @@ def activate() -> gf.Pdk:
     xs = {
         "li1": gf.cross_section.cross_section(width=R("li_width"), layer=L["li1"]),
         "met1": gf.cross_section.cross_section(width=R("m1_width"), layer=L["met1"]),
-        "met2": gf.cross_section.cross_section(width=0.14, layer=L["met2"]),
+        "met2": gf.cross_section.cross_section(width=R("m2_width"), layer=L["met2"]),
     }
     pdk = gf.Pdk(name="drevslice", layers=lm, cross_sections=xs, cells={})
     pdk.activate()
@@ -129,16 +129,20 @@ class Fet:
 _IMPLANT = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm", "pfet_01v8_hvt": "psdm"}
 
 
-def fet(c: gf.Component, f: Fet, max_contacts: int = 3) -> dict[float, tuple[float, float]]:
-    """Draw a device row: diffusion, gates (poly over the strip plus the endcaps),
-    contacts, their implant (and hvtp for pfet_01v8_hvt).  Returns, for each
-    contact column, the y span of the li1 that covers its contacts."""
+def _device(model: str, w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...],
+            y0: float, max_contacts: int) -> gf.Component:
+    """One row of `model` transistors sharing a diffusion strip, as its own component:
+    diffusion, gates (poly over the strip plus the endcaps), contacts with li1, the
+    implant (and hvtp for pfet_01v8_hvt).  info['li1_spans'] holds, for each contact
+    column, the y span of the li1 over its contacts."""
+    f = Fet(model, w, l, list(cols), list(gates), y0)
     if f.model not in _IMPLANT:
         raise ValueError(f"unknown device {f.model}")
     if f.model == "nfet_01v8" and f.w < R("min_nfet_w"):
         raise ValueError(f"nfet W {f.w} below the template's {R('min_nfet_w')}")
     if len(f.gates) != len(f.cols) - 1:
         raise ValueError("one gate between each pair of contact columns")
+    c = gf.Component()
     box(c, "diff", f.x0, f.y0, f.x1, f.y1)
     e = R("implant_encl_diff")
     box(c, _IMPLANT[f.model], f.x0 - e, f.y0 - e, f.x1 + e, f.y1 + e)
@@ -155,7 +159,43 @@ def fet(c: gf.Component, f: Fet, max_contacts: int = 3) -> dict[float, tuple[flo
             licon(c, x, y)
         spans[x] = (snap(ys[0] - h - le), snap(ys[-1] + h + le))
         box(c, "li1", x - h, spans[x][0], x + h, spans[x][1])
-    return spans
+    c.info["model"] = model
+    c.info["w"] = w
+    c.info["l"] = l
+    c.info["li1_spans"] = [[x, a, b] for x, (a, b) in spans.items()]
+    return c
+
+
+@gf.cell
+def nfet_01v8(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
+              max_contacts: int = 3) -> gf.Component:
+    return _device("nfet_01v8", w, l, cols, gates, y0, max_contacts)
+
+
+@gf.cell
+def pfet_01v8(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
+              max_contacts: int = 3) -> gf.Component:
+    return _device("pfet_01v8", w, l, cols, gates, y0, max_contacts)
+
+
+@gf.cell
+def pfet_01v8_hvt(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
+                  max_contacts: int = 3) -> gf.Component:
+    return _device("pfet_01v8_hvt", w, l, cols, gates, y0, max_contacts)
+
+
+DEVICES = {"nfet_01v8": nfet_01v8, "pfet_01v8": pfet_01v8, "pfet_01v8_hvt": pfet_01v8_hvt}
+
+
+def fet(c: gf.Component, f: Fet, max_contacts: int = 3) -> dict[float, tuple[float, float]]:
+    """Place the device component for `f` in c (at the origin: its coordinates are the
+    cell's).  Returns, for each contact column, the y span of its li1."""
+    if f.model not in DEVICES:
+        raise ValueError(f"unknown device {f.model}")
+    d = DEVICES[f.model](w=f.w, l=f.l, cols=tuple(f.cols), gates=tuple(f.gates), y0=f.y0,
+                         max_contacts=max_contacts)
+    c.add_ref(d)
+    return {x: (a, b) for x, a, b in d.info["li1_spans"]}
 
 
 def template(c: gf.Component, sites: int, implants: bool = True) -> float:
