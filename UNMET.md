@@ -1,0 +1,34 @@
+# Unmet list
+
+Everything of the drevslice specification that is not yet built or met, each with its
+reason. Issue 2 keeps the scope to feyn_1 and tap_1; the rest of the specification is
+listed here. `python -m drevslice.unmet` prints this table (CI prints it before the
+tests); `make release` (`python -m drevslice.unmet --release`) refuses while the table
+holds a row.
+
+Format (read by drevslice/unmet.py, which fails on anything else): prose above, then
+exactly one table with the columns `item | kind | reason`, one row per item, nothing
+after it. Kinds: cell, view, row, corner, fault, figure, comparison, block, macro,
+model, gate, release. Remove a row only in the change that meets it.
+
+| item | kind | reason |
+|---|---|---|
+| fred_1 | cell | outside issue 2's scope (feyn_1 and tap_1 only): no generator, schematic, rule-table row or views yet |
+| toff_1 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| drrest_1 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| drrest_2 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| inv_1 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| inv_2 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| buf_4 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet |
+| conb_1 | cell | outside issue 2's scope: no generator, schematic, rule-table row or views yet (platform/config.yaml roles.tie is empty) |
+| fill_1 | cell | outside issue 2's scope: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
+| fill_2 | cell | outside issue 2's scope: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
+| sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. Issue 2 chose section 3.2.1 (tech/rules.yaml feyn_1: nfet W 1.26, pfet W 0.42, L 0.15); feyn_1 with the section-3 sizing (pMOS about three times the nMOS) has not been drawn, characterised or compared |
+| fred_1 planted patch | fault | the planted fault patch for fred_1 needs the fred_1 cell, which does not exist yet |
+| 4-slice ALU macro | macro | not built: it needs the cells above (fred_1, toff_1, drrest_*, inv_*, buf_4, conb_1, fill_*) |
+| ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist yet) |
+| routed block using every cell | block | gate 7 routes a block of feyn_1 and tap_1 only; the other ten cells do not exist yet |
+| hd twin comparison | comparison | not run: the ALU macro through OpenROAD-flow-scripts on sky130hd beside the drevslice macro needs the macro first |
+| 3-transistor XOR Feynman variant | release | next release: not designed |
+| 8-bit stack | release | next release: not designed |
+| remaining corners | corner | next release: only tt_025C_1v80 and ss_100C_1v60 are in tech/specification.yaml and characterised; no other corner (e.g. the kit's ff_n40C_1v95) has models, RC pairing or Liberty |
