@@ -52,7 +52,21 @@ spec: venv                    # gate 9
 signoff: views drc lvs func lefcheck libcheck block xor spec unmet
 
 test: venv
-	$(PY) -m pytest -q tests
+	@# One pytest session, in sign-off order: the unit tests, the central cells' gates
+	@# (gate1..gate9 but gate 7), then the routed block (gate 7), then any other folder
+	@# under tests/ with test files (none is left out).  pytest exit 5 (no test ran) fails.
+	@order=(tests/unit); \
+	for d in $$(ls -d tests/gate*_*/ 2>/dev/null | sed 's#/$$##' | sort -V); do \
+	  case "$$d" in tests/gate7_*) ;; *) order+=("$$d");; esac; done; \
+	for d in $$(ls -d tests/gate7_*/ 2>/dev/null | sed 's#/$$##'); do order+=("$$d"); done; \
+	for f in $$(find tests -name 'test_*.py' -not -path '*/cases/*' -not -path '*/fixtures/*' | sort); do \
+	  top=$$(echo "$$f" | cut -d/ -f1-2); \
+	  [ "$$top" = "$$f" ] && top=$$f; \
+	  case " $${order[*]} " in *" $$top "*) ;; *) order+=("$$top");; esac; done; \
+	echo "make test: pytest order: $${order[*]}"; \
+	rc=0; $(PY) -m pytest -q -rfEs "$${order[@]}" || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no test: that is a failure"; exit 1; fi; \
+	exit $$rc
 
 unmet: venv
 	$(PY) -m drevslice.unmet
