@@ -1,0 +1,124 @@
+# drevslice
+
+drevslice is a standard-cell library for the SkyWater SKY130 process (the open kit
+`sky130A`) of reversible gates in dual-rail complementary pass-transistor logic
+(R-CPL), after Thomsen, "Design of Reversible Logic Circuits using Standard Cells".
+Every layout is drawn by our own gdsfactory generators from one rule table; every
+view (CDL, LEF, Liberty, Verilog, datasheet) is written from source by one command,
+and every cell is signed off by gates that fail on a miss.
+
+The library now holds two cells:
+
+- `feyn_1`: the Feynman (controlled-NOT) gate. Inputs A, A_N (control, passed straight
+  through: P is the net A itself), B, B_N; outputs Q = A xor B and Q_N its complement.
+  Four transmission gates, eight transistors, no connection to VPWR or VGND.
+- `tap_1`: the well and substrate tap (pins VPWR, VGND); logic cells hold no taps.
+
+Everything else of the specification is on the unmet list, [UNMET.md](UNMET.md).
+
+## Two commands on a fresh machine
+
+The machine is of the `chip` kind: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD,
+OpenSTA and Icarus Verilog on PATH, the kit under `$PDK_ROOT/sky130A` and
+OpenROAD-flow-scripts under `$FLOW_HOME`; Python 3.11 as `python3`; `make` and `git`
+(`apt-get install make git patch` if missing). Then, in the clone:
+
+```
+make signoff    # build every view from source and run every sign-off gate
+make test       # run the test suite (what CI runs)
+```
+
+Both create `.venv` from `requirements.txt` first (`make venv`). `bash .ci/run` is
+what CI runs: it installs the Debian packages it uses, fails with the tool's name if
+one of the EDA tools is not on PATH, creates `.venv`, prints the unmet list and then
+runs `make test`. It is written to pass on a fresh clone with an empty HOME and no
+standard input (`env HOME=$(mktemp -d) bash .ci/run`).
+
+`make test` runs one pytest session in sign-off order: `tests/unit`, then the central
+cells' gates (`tests/gate1_*` ... `tests/gate9_*`, gate 7 left out), then the routed
+block (`tests/gate7_*`), then any other folder under `tests/` that holds tests. A
+session in which pytest collects no test fails.
+
+## The gates
+
+| gate | what | make target | tests |
+|---|---|---|---|
+| 1 | rebuild every cell from source; GDS template checks; committed CDL, LEF, Verilog equal the regenerated ones | `gds`, `views` | `tests/gate1_rebuild` |
+| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on cells and abutment arrays | `drc` | `tests/gate2_*` |
+| 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_*` |
+| 4 | function after extraction: ngspice at both corners against the Verilog model in Icarus | `func` | `tests/gate4_*` |
+| 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
+| 6 | Liberty: regenerated figures, OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_*` |
+| 7 | routed block: OpenROAD on the own site, Magic DRC, KLayout DRC, netgen LVS | `block` | `tests/gate7_block` |
+| 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
+| 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
+
+Each gate's tests include deliberate bugs: patch files whose first line starts with
+`# deliberate test bug`, applied by the tests to scratch copies of the project
+(`tests/harness.py`), never to the product.
+
+## Layout of the repository
+
+```
+cells/<cell>/             one folder per cell, with its committed views:
+  generator.py              gdsfactory source (build() returns the cell)
+  schematic.yaml            transistor schematic (sizes name fields of the rule table)
+  drevslice__<cell>.cdl     written from the schematic, not from the layout
+  drevslice__<cell>.lef     written from the cell's GDS
+  drevslice__<cell>.v       Verilog, with delays read from the Liberty
+  datasheet.md              one page: function, pins, size, swing, delays, runs
+lib/                      Liberty per corner (drevslice__<corner>.lib), drevslice.lef (SITE and macros)
+tech/rules.yaml           THE rule table: template (12 tracks at 0.34 um, 4.08 um rows,
+                          0.46 um site), kit layer names, rule values, the tap pitch
+                          derived from the latch-up rule, and one row per cell (pins, sites, devices)
+tech/specification.yaml   corners and their RC sets, characterisation tables, Liberty
+                          limits, swing, tolerances, SDC values, derates, the block
+platform/config.yaml      where each view of each cell lives, and the cells' roles
+platform/drevslice.sdc    block and STA constraints, written from the specification
+                          (python -m drevslice.views.sdc)
+drevslice/                the Python package: kit layers (pdk.py), rule table (rules.py),
+                          drawing (geom.py), build.py, views/, char/ (characterisation),
+                          signoff/ (the gates), unmet.py
+tests/                    unit/, gate1_* ... gate9_*, harness.py, cases/ (inputs we
+                          write, fault patches), fixtures/ (files from elsewhere)
+reports/                  short reports of the gates' runs
+UNMET.md                  the unmet list
+```
+
+Layer numbers are never typed: they are read at run time from the kit's KLayout layer
+file by the kit's layer names (`drevslice/pdk.py`). No kit file is copied into the
+repository. GDS, Magic files, extraction output, waveforms and routed results are
+written under `build/` and `runs/` and never committed.
+
+## Python packages
+
+`requirements.txt` pins the Python packages (installed into `.venv` by `make venv`):
+gdsfactory 9.45.0, kfactory 2.6.1, klayout 0.30.12, gdstk 1.0.2, numpy 2.4.6,
+networkx 3.6.1, pytest 9.2.0, PyYAML 6.0.5. Every package the specification names
+(gdsfactory, gdstk, numpy, pytest, networkx) is served by PyPI here at the pinned
+version (`pip index versions <name>` on 2026-12-17 listed each pinned version as the
+newest); none had to be replaced. Only the packages named in `requirements.txt` are
+pinned; their own dependencies are resolved by pip when `.venv` is made.
+
+## Adding a cell
+
+A new cell's source is three things and nothing else:
+
+1. a generator, `cells/<cell>/generator.py`, whose `build()` draws the cell from the
+   rule table with the helpers of `drevslice/geom.py` (`template()`, `fet()`, `pin()`, ...);
+2. a schematic, `cells/<cell>/schematic.yaml`: its devices with terminals d g s b, and
+   model, W and L naming fields of the cell's rule-table row;
+3. a row under `cells:` in `tech/rules.yaml`: role, function, sites, inputs, outputs,
+   and for logic cells logic, dual_rail, pass_inputs, gate_inputs and devices.
+
+Then name it under its role in `platform/config.yaml`, run `make views` and commit the
+written CDL, LEF, Liberty, Verilog and datasheet, run `make signoff` and `make test`,
+and remove its row from `UNMET.md` in the same change.
+
+## The unmet list
+
+[UNMET.md](UNMET.md) lists every cell, view, corner, figure, comparison and fault of the
+specification not yet built or met, each with its reason, as one table
+(`item | kind | reason`). `make unmet` (`python -m drevslice.unmet`) prints it, and CI
+prints it before the tests; a list that cannot be read fails. `make release`
+(`python -m drevslice.unmet --release`) refuses while the table holds a row.
