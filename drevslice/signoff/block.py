@@ -30,7 +30,11 @@ Tap placement check (a simple model of the latch-up derivation in the rule table
 Magic's LU.2/LU.3 is the judge): every row holds a tap, no two neighbouring taps
 of a row lie more than latchup.max_pitch apart (contact centre to contact centre),
 and no row end lies further than latchup.max_pitch / 2 from the nearest tap contact
-centre.
+centre.  The model looks at each row alone, so it is stricter than the deck, whose
+square grow also reaches into the neighbouring rows: with more than two rows,
+tapcell gives an inner row taps at 2 x distance starting 1 or 2 x distance from the
+row's start (seen with OpenROAD 26Q2), which this model would refuse.  ROWS = 2
+keeps both rows edge rows, where tapcell puts taps at 1 x distance.
 
 Routed results go to runs/block/ (DREVSLICE_RUNS overrides runs/), never into the
 repository.  Report: reports/block.txt, ending in `RESULT: PASS` or `RESULT: FAIL`.
@@ -482,7 +486,11 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
         (rundir / sub).mkdir(parents=True)
     stamp = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     res.add(f"Gate 7 (routed block): {top}")
-    res.add(f"Command: python -m drevslice.signoff.block   run: {stamp}   run folder: {rundir}")
+    try:
+        shown = Path(rundir).resolve().relative_to(ROOT)
+    except ValueError:
+        shown = rundir
+    res.add(f"Command: python -m drevslice.signoff.block   run: {stamp}   run folder: {shown}")
     vers = {
         "OpenROAD": tool_version(["openroad", "-version"], rundir, r"\S+"),
         "Magic": tool_version(["magic", "--version"], rundir, r"\S+"),

@@ -20,6 +20,7 @@ and on anything that cannot be checked.
 """
 from __future__ import annotations
 
+import datetime as dt
 import re
 import sys
 from dataclasses import dataclass, field
@@ -361,7 +362,8 @@ def main(argv: list[str]) -> int:
     cells = argv or cell_names()
     lines = ["Gate 5 (LEF): committed LEF against the LEF regenerated from build/gds;",
              "pin shapes against the GDS pin shapes; signal pins on li1 and on the site tracks.",
-             "Command: python -m drevslice.signoff.lefcheck " + " ".join(cells), ""]
+             "Command: python -m drevslice.signoff.lefcheck " + " ".join(cells),
+             "Run: " + dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), ""]
     failed = False
     try:
         regen = lefview.generate()

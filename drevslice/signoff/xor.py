@@ -173,7 +173,7 @@ def check(cells: dict[str, tuple[Path, str]], kit_path: Path | None = None) -> t
         pairs = compare(regs, kit)
         eq = [p for p in pairs if p.equal]
         c = closest(pairs)
-        lines.append(f"[{label}] {top} from {gds}: {len(pairs)} comparisons")
+        lines.append(f"[{label}] {top} from {_rel(gds)}: {len(pairs)} comparisons")
         lines.append(f"  closest: {c.kit_cell} ({c.variant}), layers with an empty XOR "
                      f"{c.empty_layers}/{len(names)}, XOR area per layer "
                      + ", ".join(f"{n} {a * 1e-6:.4f} um2" for n, a in zip(names, c.xor_area)))
@@ -187,9 +187,25 @@ def check(cells: dict[str, tuple[Path, str]], kit_path: Path | None = None) -> t
     return lines, probs
 
 
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
 def main(argv: list[str]) -> int:
+    import datetime as dt
+
     cells = argv or cell_names()
     lines = ["Gate 8 (XOR against the kit's cells): python -m drevslice.signoff.xor " + " ".join(cells)]
+    try:
+        import klayout
+        kv = getattr(klayout, "__version__", None) or _db().__version__
+    except Exception:  # noqa: BLE001 - reported below as a failure to run
+        kv = "unavailable"
+    lines.append(f"Run: {dt.datetime.now(dt.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, "
+                 f"klayout Python module {kv}")
     probs: list[str] = []
     try:
         todo = {}
