@@ -5,7 +5,7 @@ PY    ?= $(CURDIR)/.venv/bin/python
 CELLS ?= feyn_1 tap_1
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds cdl lef lib verilog datasheet views drc lvs func lefcheck libcheck \
+.PHONY: all venv gds cdl lef lib verilog datasheet views rebuild drc lvs func lefcheck libcheck \
         block xor spec signoff test unmet release clean
 
 all: signoff
@@ -32,15 +32,19 @@ datasheet: venv
 views: gds cdl lef lib verilog datasheet
 
 # ------------------------------------------------------------------ gates
+# The gates read the committed views and compare them with what they regenerate in
+# their run folders; no gate target rewrites a committed view first (`make views` does).
+rebuild: venv                 # gate 1 (rebuilds every cell in a scratch copy)
+	$(PY) -m pytest -q tests/gate1_rebuild
 drc: gds                      # gate 2
 	$(PY) -m drevslice.signoff.drc $(CELLS)
-lvs: gds cdl                  # gate 3
+lvs: gds                      # gate 3
 	$(PY) -m drevslice.signoff.lvs $(CELLS)
 func: gds                     # gate 4
 	$(PY) -m drevslice.signoff.func $(CELLS)
 lefcheck: gds                 # gate 5
 	$(PY) -m drevslice.signoff.lefcheck $(CELLS)
-libcheck: gds cdl             # gate 6
+libcheck: gds                 # gate 6
 	$(PY) -m drevslice.signoff.libcheck $(CELLS)
 block: gds                    # gate 7
 	$(PY) -m drevslice.signoff.block
@@ -49,7 +53,7 @@ xor: gds                      # gate 8
 spec: venv                    # gate 9
 	$(PY) -m pytest -q tests/gate9_spec
 
-signoff: views drc lvs func lefcheck libcheck block xor spec unmet
+signoff: gds rebuild drc lvs func lefcheck libcheck block xor spec unmet
 
 test: venv
 	@# One pytest session, in sign-off order: the unit tests, the central cells' gates
