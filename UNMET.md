@@ -32,3 +32,4 @@ model, gate, release. Remove a row only in the change that meets it.
 | 3-transistor XOR Feynman variant | release | next release: not designed |
 | 8-bit stack | release | next release: not designed |
 | remaining corners | corner | next release: only tt_025C_1v80 and ss_100C_1v60 are in tech/specification.yaml and characterised; no other corner (e.g. the kit's ff_n40C_1v95) has models, RC pairing or Liberty |
+| corner-RC pairs in a flow | gate | no flow reads an RC set yet: gate 7's OpenSTA run times the block without wire parasitics, so gate 9 can check only the pairs in tech/specification.yaml (tt_025C_1v80 with nom, ss_100C_1v60 with max, each naming an existing kit file), not a pair in use |
