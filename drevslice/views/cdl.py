@@ -24,14 +24,13 @@ from pathlib import Path
 
 import yaml
 
-from ..rules import ROOT, cell, cell_names, full_name, ports
+from ..rules import ROOT, R, cell, cell_names, full_name, ports
 
 KIT_PREFIX = "sky130_fd_pr__"
 # Magic (sky130A tech file) extracts an nfet_01v8 / pfet_01v8_hvt narrower than
-# this under areaid.standardc as special_nfet_01v8 / special_pfet_01v8_hvt
-# (seen with Magic 8.3.629, /work/shared/toolnotes.md).  The CDL names what
-# Magic will extract.
-_SPECIAL_BELOW_W = 0.42
+# rules.yaml `special_below_w` under areaid.standardc as special_nfet_01v8 /
+# special_pfet_01v8_hvt (seen with Magic 8.3.629).  The CDL names what Magic will
+# extract.
 _SPECIAL = {"nfet_01v8": "special_nfet_01v8", "pfet_01v8_hvt": "special_pfet_01v8_hvt"}
 
 _NET_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -104,7 +103,7 @@ def load(cellname: str, root: Path | None = None) -> list[dict]:
 
 
 def kit_model(model: str, w: float) -> str:
-    if model in _SPECIAL and w < _SPECIAL_BELOW_W:
+    if model in _SPECIAL and w < R("special_below_w"):
         model = _SPECIAL[model]
     return KIT_PREFIX + model
 
