@@ -44,11 +44,11 @@ session in which pytest collects no test fails.
 | gate | what | make target | tests |
 |---|---|---|---|
 | 1 | rebuild every cell from source; GDS template checks; committed CDL, LEF, Verilog equal the regenerated ones | `gds`, `views` | `tests/gate1_rebuild` |
-| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on cells and abutment arrays | `drc` | `tests/gate2_*` |
-| 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_*` |
-| 4 | function after extraction: ngspice at both corners against the Verilog model in Icarus | `func` | `tests/gate4_*` |
+| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on cells and abutment arrays | `drc` | `tests/gate2_drc` |
+| 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_lvs` |
+| 4 | function after extraction: ngspice at both corners against the Verilog model in Icarus | `func` | `tests/gate4_func` |
 | 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
-| 6 | Liberty: regenerated figures, OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_*` |
+| 6 | Liberty: regenerated figures, OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
 | 7 | routed block: OpenROAD on the own site, Magic DRC, KLayout DRC, netgen LVS | `block` | `tests/gate7_block` |
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
