@@ -24,11 +24,15 @@ OpenROAD-flow-scripts under `$FLOW_HOME`; Python 3.11 as `python3`; `make` and `
 (`apt-get install make git patch` if missing). Then, in the clone:
 
 ```
-make signoff    # build every view from source and run every sign-off gate
+make signoff    # build the library from source and run every sign-off gate
 make test       # run the test suite (what CI runs)
 ```
 
-Both create `.venv` from `requirements.txt` first (`make venv`). `bash .ci/run` is
+Both create `.venv` from `requirements.txt` first (`make venv`). `make signoff` builds
+every cell's GDS, rebuilds every cell and its views in a scratch copy and compares the
+views with the committed ones (gate 1), runs gates 2 to 9 and prints the unmet list;
+the gates write short reports to `reports/`. `make views` rewrites the committed views
+(CDL, LEF, Liberty, Verilog, datasheet) from source. `bash .ci/run` is
 what CI runs: it installs the Debian packages it uses, fails with the tool's name if
 one of the EDA tools is not on PATH, creates `.venv`, prints the unmet list and then
 runs `make test`. It is written to pass on a fresh clone with an empty HOME and no
