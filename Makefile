@@ -11,9 +11,9 @@ export PYTHONPATH := $(CURDIR)
 all: signoff
 
 venv: .venv/.done
-.venv/.done: requirements.txt
+.venv/.done: requirements.txt constraints.txt
 	python3 -m venv .venv
-	.venv/bin/pip install -q -r requirements.txt
+	.venv/bin/pip install -q -r requirements.txt -c constraints.txt
 	touch $@
 
 # ------------------------------------------------------------------ views (gate 1)

@@ -57,7 +57,7 @@ def parse_lyp(path: Path) -> dict[str, tuple[int, int] | None]:
     for lineno, line in enumerate(text, 1):
         for raw in _NAME_RE.findall(line):
             raw = raw.strip()
-            if " - " not in raw and not re.match(r"^[A-Za-z0-9_.]+\s*-", raw):
+            if not re.search(r"[./ ]", raw):
                 continue  # pattern names such as 'solid', 'dots' are not layers
             m = _LAYER_RE.match(raw)
             if not m:
