@@ -101,8 +101,8 @@ gdsfactory 9.45.0, kfactory 2.6.1, klayout 0.30.12, gdstk 1.0.2, numpy 2.4.6,
 networkx 3.6.1, pytest 9.2.0, PyYAML 6.0.5. Every package the specification names
 (gdsfactory, gdstk, numpy, pytest, networkx) is served by PyPI here at the pinned
 version (`pip index versions <name>` on 2026-12-17 listed each pinned version as the
-newest); none had to be replaced. Only the packages named in `requirements.txt` are
-pinned; their own dependencies are resolved by pip when `.venv` is made.
+newest); none had to be replaced. `constraints.txt` pins every other package that
+`.venv` holds (a `pip freeze` of it), and `make venv` installs under those constraints.
 
 ## Adding a cell
 
