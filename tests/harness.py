@@ -56,3 +56,45 @@ def run_module(copy: Path, module: str, *args: str) -> subprocess.CompletedProce
     """python -m <module> inside the copy (its own sources, its own run folder)."""
     return subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env_for(copy),
                           capture_output=True, text=True)
+
+
+def built_copy(dest: Path, patch: str | None = None) -> Path:
+    """A copy of the project, with a fault patch applied if named, and its GDS rebuilt."""
+    copy = copy_project(dest)
+    if patch:
+        apply_patch(copy, FAULTS / f"{patch}.patch")
+    p = run_module(copy, "drevslice.build")
+    assert p.returncode == 0, f"build failed in {copy}:\n{p.stdout}\n{p.stderr}"
+    return copy
+
+
+def run_gate(copy: Path, gate: str, cells: tuple[str, ...], env: dict | None = None) -> subprocess.CompletedProcess:
+    """python -m <gate> <cells> inside the copy, with extra environment if given."""
+    e = env_for(copy)
+    if env:
+        e.update(env)
+    return subprocess.run([sys.executable, "-m", gate, *cells], cwd=copy, env=e,
+                          capture_output=True, text=True)
+
+
+def bin_without(dest: Path, missing: str, tools=("magic", "klayout", "netgen")) -> str:
+    """A PATH of one folder that holds the tools except `missing`."""
+    dest.mkdir(parents=True, exist_ok=True)
+    for t in tools:
+        if t == missing:
+            continue
+        src = shutil.which(t)
+        assert src, f"{t} is needed to build this PATH"
+        (dest / t).symlink_to(src)
+    return str(dest)
+
+
+def fake_tool(dest: Path, name: str, script: str) -> str:
+    """A folder holding a stand-in `name` (a shell script); returns PATH with it first."""
+    import stat
+
+    dest.mkdir(parents=True, exist_ok=True)
+    p = dest / name
+    p.write_text("#!/bin/sh\n" + script)
+    p.chmod(p.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
+    return f"{dest}{os.pathsep}{os.environ['PATH']}"

@@ -26,6 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..report import finish
 from ..build import build_cell
 from ..char.measure import MeasureError, read_wrdata, vec
 from ..magic import extract_rc
@@ -318,11 +319,7 @@ def main(argv: list[str]) -> int:
     except (FuncError, ToolError, MeasureError) as e:
         lines.append(f"ERROR {e}")
         ok = False
-    lines.append(f"RESULT {'PASS' if ok else 'FAIL'}")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return finish(REPORT, lines, ok)
 
 
 if __name__ == "__main__":

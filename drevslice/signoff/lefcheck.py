@@ -26,6 +26,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..report import finish
 from ..rules import ROOT, T, cell, cell_names, full_name, ports
 
 NM = 1000  # LEF microns to integer nanometres
@@ -404,12 +405,7 @@ def main(argv: list[str]) -> int:
         if not probs:
             lines.append("  pass: SITE as the template; equals the regenerated LEF")
         failed |= bool(probs)
-    lines += ["", f"RESULT: {'FAIL' if failed else 'PASS'}"]
-    rep = ROOT / "reports" / "lef.txt"
-    rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+    return finish(ROOT / "reports" / "lef.txt", lines, not failed)
 
 
 if __name__ == "__main__":

@@ -35,6 +35,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..report import finish
 from ..char import liberty
 from ..char.liberty import Group, LibertyError
 from ..pdk import kit_dir
@@ -631,11 +632,7 @@ def main(argv: list[str]) -> int:
     except Exception as e:  # noqa: BLE001 - any crash of the characteriser is a failure too
         lines.append(f"ERROR {type(e).__name__}: {e}")
         ok = False
-    lines.append(f"RESULT {'PASS' if ok else 'FAIL'}")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return finish(REPORT, lines, ok)
 
 
 if __name__ == "__main__":

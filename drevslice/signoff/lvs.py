@@ -25,6 +25,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..report import finish
 from .. import magic, netgen
 from ..arrays import default_arrays
 from ..build import gds_path
@@ -156,12 +157,7 @@ def main(argv: list[str]) -> int:
     for i in items:
         lines.append(f"[{i.name}] {'pass' if i.ok else 'FAIL'}")
         lines += i.lines
-    lines += ["", f"RESULT: {'PASS' if passed else 'FAIL'}"]
-    text = "\n".join(lines) + "\n"
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
-    print(text)
-    return 0 if passed else 1
+    return finish(REPORT, lines, passed)
 
 
 if __name__ == "__main__":

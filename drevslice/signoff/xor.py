@@ -25,6 +25,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..report import finish
 from ..pdk import kit_file, layers
 from ..rules import ROOT, cell, cell_names, full_name, platform, rules
 
@@ -219,13 +220,7 @@ def main(argv: list[str]) -> int:
         probs.append(f"could not run: {type(e).__name__}: {e}")
     for p in probs:
         lines.append(f"FAIL {p}")
-    lines += ["", f"RESULT: {'FAIL' if probs else 'PASS'}"]
-    rep = ROOT / "reports" / "xor.txt"
-    rep.parent.mkdir(parents=True, exist_ok=True)
-    text = "\n".join(lines) + "\n"
-    rep.write_text(text)
-    print(text)
-    return 1 if probs else 0
+    return finish(ROOT / "reports" / "xor.txt", lines, not probs)
 
 
 if __name__ == "__main__":

@@ -86,7 +86,7 @@ def func_swing(text: str) -> dict:
     """Per corner: (worst high, worst low, verdict) and the run line of gate 4's report."""
     run = re.findall(r"^# run: (.*)$", text, re.M)
     tools = re.findall(r"^# tools: (.*)$", text, re.M)
-    res = re.findall(r"^RESULT (PASS|FAIL)$", text, re.M)
+    res = re.findall(r"^RESULT: (PASS|FAIL)$", text, re.M)
     if len(run) != 1 or len(tools) != 1 or len(res) != 1:
         raise DatasheetError(f"{FUNC_REPORT}: run, tools or RESULT line missing")
     out = {"run": run[0], "tools": tools[0], "result": res[0], "corners": {}}

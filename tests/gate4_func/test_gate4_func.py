@@ -187,7 +187,7 @@ def test_tool_absent_fails(tmp_path, tool):
                        capture_output=True, text=True)
     assert p.returncode != 0
     rep = (c / "reports" / "func.txt").read_text()
-    assert f"tool '{tool}' is not on PATH" in rep and "RESULT FAIL" in rep
+    assert f"tool '{tool}' is not on PATH" in rep and "RESULT: FAIL" in rep
 
 
 def test_verilog_model_missing_fails(tmp_path):
@@ -206,7 +206,7 @@ def test_inputs_a_b_swapped_in_layout_is_caught(tmp_path):
                        env=env_for(c), capture_output=True, text=True)
     rep = (c / "reports" / "func.txt").read_text()
     assert p.returncode != 0, rep
-    assert "RESULT FAIL" in rep
+    assert "RESULT: FAIL" in rep
     # caught by the simulation, at both corners, not by a crash
     assert "ERROR" not in rep
     for corner in ("tt_025C_1v80", "ss_100C_1v60"):
@@ -220,6 +220,6 @@ def test_project_passes(tmp_path):
                        env=env_for(c), capture_output=True, text=True)
     rep = (c / "reports" / "func.txt").read_text()
     assert p.returncode == 0, rep
-    assert rep.rstrip().endswith("RESULT PASS")
+    assert rep.rstrip().endswith("RESULT: PASS")
     for corner in ("tt_025C_1v80", "ss_100C_1v60"):
         assert f"  {corner}: PASS" in rep

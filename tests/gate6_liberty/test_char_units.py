@@ -201,11 +201,11 @@ def test_lef_size_and_cdl_count():
 
 def test_func_report_reader():
     good = ("# run: python -m drevslice.signoff.func feyn_1; d\n# tools: t\n"
-            "  tt: PASS  worst high 0.99900 VDD (x)  worst low 0.00100 VDD (y)\nRESULT PASS\n")
+            "  tt: PASS  worst high 0.99900 VDD (x)  worst low 0.00100 VDD (y)\nRESULT: PASS\n")
     r = DS.func_swing(good)
     assert r["corners"]["tt"] == (0.999, 0.001, "PASS")
     with pytest.raises(DS.DatasheetError):
-        DS.func_swing(good.replace("RESULT PASS\n", ""))
+        DS.func_swing(good.replace("RESULT: PASS\n", ""))
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -36,7 +36,7 @@ def libcheck(c: Path, env: dict | None = None) -> tuple[int, str]:
 def test_project_passes(tmp_path):
     rc, rep = libcheck(project(tmp_path))
     assert rc == 0, rep
-    assert rep.rstrip().endswith("RESULT PASS")
+    assert rep.rstrip().endswith("RESULT: PASS")
     for part in ("1. regeneration", "2. OpenSTA", "3. Verilog specify", "4. independent bench"):
         assert part in rep
 
@@ -45,7 +45,7 @@ def test_liberty_delay_halved_is_caught(tmp_path):
     c = project(tmp_path)
     apply_patch(c, FAULTS / "liberty_delay_halved.patch")
     rc, rep = libcheck(c)
-    assert rc != 0 and "RESULT FAIL" in rep, rep
+    assert rc != 0 and "RESULT: FAIL" in rep, rep
     problems = [ln for ln in rep.splitlines() if ln.startswith("PROBLEM")]
     regen = [p for p in problems if "tt_025C_1v80 regeneration" in p]
     bench = [p for p in problems if "tt_025C_1v80 bench" in p]
@@ -71,7 +71,7 @@ def test_tool_absent_fails(tmp_path, tool):
     env = env_for(c)
     env["PATH"] = str(d)
     rc, rep = libcheck(c, env)
-    assert rc != 0 and f"tool '{tool}' is not on PATH" in rep and "RESULT FAIL" in rep
+    assert rc != 0 and f"tool '{tool}' is not on PATH" in rep and "RESULT: FAIL" in rep
 
 
 @pytest.mark.parametrize("missing", ["lib/drevslice__ss_100C_1v60.lib", "platform/drevslice.sdc",
@@ -81,7 +81,7 @@ def test_missing_input_fails(tmp_path, missing):
     c = project(tmp_path)
     (c / missing).unlink()
     rc, rep = libcheck(c)
-    assert rc != 0 and "is missing" in rep and "RESULT FAIL" in rep, rep
+    assert rc != 0 and "is missing" in rep and "RESULT: FAIL" in rep, rep
 
 
 def test_garbled_liberty_fails(tmp_path):
@@ -89,7 +89,7 @@ def test_garbled_liberty_fails(tmp_path):
     p = c / "lib" / "drevslice__tt_025C_1v80.lib"
     p.write_text(p.read_text().replace("area : 13.1376;", "area 13.1376;", 1))
     rc, rep = libcheck(c)
-    assert rc != 0 and "LibertyError" in rep and "RESULT FAIL" in rep, rep
+    assert rc != 0 and "LibertyError" in rep and "RESULT: FAIL" in rep, rep
 
 
 def test_committed_liberty_states_the_input_drive():
