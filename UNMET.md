@@ -33,3 +33,11 @@ model, gate, release. Remove a row only in the change that meets it.
 | 8-bit stack | release | next release: not designed |
 | remaining corners | corner | next release: only tt_025C_1v80 and ss_100C_1v60 are in tech/specification.yaml and characterised; no other corner (e.g. the kit's ff_n40C_1v95) has models, RC pairing or Liberty |
 | corner-RC pairs in a flow | gate | no flow reads an RC set yet: gate 7's OpenSTA run times the block without wire parasitics, so gate 9 can check only the pairs in tech/specification.yaml (tt_025C_1v80 with nom, ss_100C_1v60 with max, each naming an existing kit file), not a pair in use |
+| internal power in Liberty | view | not written at either corner: feyn_1 draws no supply current (every device is a pass gate); the switching energy comes from the input drivers, and Liberty's internal_power cannot hold it without an arbitrary split between pins (stated in both Liberty headers and the datasheet) |
+| antenna figures in LEF | view | the cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA; the routed block has no antenna check |
+| routed block with gaps between cells | block | no fill cell exists (fill_1, fill_2 above): gate 7 passes on its seed-1 placement, which leaves no gap of 1 to 3 sites; an earlier trial placement with such gaps failed nwell.2a (Magic and KLayout) and left n-wells off VPWR. The block needs fill_1 before it can stand any placement |
+| independent bench over the whole table | gate | gate 6's independent bench re-simulates every feyn_1 arc at two table points, (0,3) and (3,0) of the 4 x 4 tables, plus pin capacitance and leakage; the other 14 points per table are compared only with the characteriser's own rerun |
+| planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so |
+| layout W fault that only LVS catches | fault | feyn_1's four nfets share one diffusion strip with gates 0.31 um apart: any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge, so Magic flags it too; the W case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes), and the layout case (nfet_w_layout_1p275) is caught by LVS and by Magic |
+| layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side (0.1514 passes, 0.1516 fails); just outside is also planted in the layout (0.155 fails LVS, DRC stays clean) |
+| driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is |
