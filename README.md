@@ -40,7 +40,9 @@ standard input (`env HOME=$(mktemp -d) bash .ci/run`).
 
 `make test` runs one pytest session in sign-off order: `tests/unit`, then the central
 cells' gates (`tests/gate1_*` ... `tests/gate9_*`, gate 7 left out), then the routed
-block (`tests/gate7_*`), then any other folder under `tests/` that holds tests. A
+block (`tests/gate7_*`), then any other folder under `tests/` that holds tests. Tests
+of a cell that is not central (platform/config.yaml `central`) run last and fail in
+their set-up when an earlier test failed (`tests/conftest.py`); none exists yet. A
 session in which pytest collects no test fails.
 
 ## The gates
