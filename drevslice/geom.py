@@ -103,7 +103,10 @@ class Fet:
 
     cols: x of the source/drain contact columns (left to right);
     gates: x of the gate centres, one between each pair of columns;
-    y0: bottom of the diffusion, w: width (diffusion height), l: gate length.
+    y0: bottom of the diffusion, w: width (diffusion height), l: gate length;
+    end_encl: how far the diffusion reaches past the end columns' contacts in x
+    (None: licon.5c; licon.5a's smaller value is enough where the strip reaches
+    licon.5c past the contacts in y).
     """
 
     model: str
@@ -112,30 +115,37 @@ class Fet:
     cols: list[float]
     gates: list[float]
     y0: float
+    end_encl: float | None = None
 
     @property
     def y1(self) -> float:
         return snap(self.y0 + self.w)
 
     @property
+    def _end(self) -> float:
+        return R("diff_encl_licon_end") if self.end_encl is None else self.end_encl
+
+    @property
     def x0(self) -> float:
-        return snap(self.cols[0] - R("licon_size") / 2 - R("diff_encl_licon_end"))
+        return snap(self.cols[0] - R("licon_size") / 2 - self._end)
 
     @property
     def x1(self) -> float:
-        return snap(self.cols[-1] + R("licon_size") / 2 + R("diff_encl_licon_end"))
+        return snap(self.cols[-1] + R("licon_size") / 2 + self._end)
 
 
 _IMPLANT = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm", "pfet_01v8_hvt": "psdm"}
 
 
 def _device(model: str, w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...],
-            y0: float, max_contacts: int) -> gf.Component:
+            y0: float, max_contacts: int, end_encl: float | None = None) -> gf.Component:
     """One row of `model` transistors sharing a diffusion strip, as its own component:
     diffusion, gates (poly over the strip plus the endcaps), contacts with li1, the
     implant (and hvtp for pfet_01v8_hvt).  info['li1_spans'] holds, for each contact
     column, the y span of the li1 over its contacts."""
-    f = Fet(model, w, l, list(cols), list(gates), y0)
+    f = Fet(model, w, l, list(cols), list(gates), y0, end_encl)
+    if f.end_encl is not None and f.end_encl < R("diff_encl_licon"):
+        raise ValueError(f"end enclosure {f.end_encl} below licon.5a")
     if f.model not in _IMPLANT:
         raise ValueError(f"unknown device {f.model}")
     if f.model == "nfet_01v8" and f.w < R("min_nfet_w"):
@@ -168,20 +178,20 @@ def _device(model: str, w: float, l: float, cols: tuple[float, ...], gates: tupl
 
 @gf.cell
 def nfet_01v8(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
-              max_contacts: int = 3) -> gf.Component:
-    return _device("nfet_01v8", w, l, cols, gates, y0, max_contacts)
+              max_contacts: int = 3, end_encl: float | None = None) -> gf.Component:
+    return _device("nfet_01v8", w, l, cols, gates, y0, max_contacts, end_encl)
 
 
 @gf.cell
 def pfet_01v8(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
-              max_contacts: int = 3) -> gf.Component:
-    return _device("pfet_01v8", w, l, cols, gates, y0, max_contacts)
+              max_contacts: int = 3, end_encl: float | None = None) -> gf.Component:
+    return _device("pfet_01v8", w, l, cols, gates, y0, max_contacts, end_encl)
 
 
 @gf.cell
 def pfet_01v8_hvt(w: float, l: float, cols: tuple[float, ...], gates: tuple[float, ...], y0: float,
-                  max_contacts: int = 3) -> gf.Component:
-    return _device("pfet_01v8_hvt", w, l, cols, gates, y0, max_contacts)
+                  max_contacts: int = 3, end_encl: float | None = None) -> gf.Component:
+    return _device("pfet_01v8_hvt", w, l, cols, gates, y0, max_contacts, end_encl)
 
 
 DEVICES = {"nfet_01v8": nfet_01v8, "pfet_01v8": pfet_01v8, "pfet_01v8_hvt": pfet_01v8_hvt}
@@ -192,8 +202,9 @@ def fet(c: gf.Component, f: Fet, max_contacts: int = 3) -> dict[float, tuple[flo
     cell's).  Returns, for each contact column, the y span of its li1."""
     if f.model not in DEVICES:
         raise ValueError(f"unknown device {f.model}")
+    kw = {} if f.end_encl is None else {"end_encl": f.end_encl}
     d = DEVICES[f.model](w=f.w, l=f.l, cols=tuple(f.cols), gates=tuple(f.gates), y0=f.y0,
-                         max_contacts=max_contacts)
+                         max_contacts=max_contacts, **kw)
     c.add_ref(d)
     return {x: (a, b) for x, a, b in d.info["li1_spans"]}
 
