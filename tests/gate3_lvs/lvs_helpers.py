@@ -3,19 +3,71 @@
 from __future__ import annotations
 
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
+from harness import FAULTS, apply_patch, copy_project, run_module
 from harness import bin_without, built_copy, fake_tool  # noqa: F401 - re-exported for the tests
 from harness import run_gate as _run_gate
 
 GATE = "drevslice.signoff.lvs"
-CELLS = ("feyn_1", "tap_1")
+TAP = "tap_1"
+CELLS = ("feyn_1", TAP)
 
 
-def run_gate(copy: Path, env: dict | None = None) -> subprocess.CompletedProcess:
-    return _run_gate(copy, GATE, CELLS, env)
+def row(x: str, tap: str = TAP) -> str:
+    """The gate's item name of the row tap | x | tap."""
+    return f"row_{tap}_{x}_{tap}"
+
+
+def run_gate(copy: Path, env: dict | None = None, cells: tuple[str, ...] = CELLS) -> subprocess.CompletedProcess:
+    return _run_gate(copy, GATE, cells, env)
+
+
+def lvs_copy(dest: Path, patch: str | None = None, cells: tuple[str, ...] = CELLS,
+             gds_from: Path | None = None) -> Path:
+    """A copy of the project, with a fault patch applied if named, and the GDS of the
+    named cells rebuilt from the copy's sources (the gate reads no other).
+
+    With `gds_from` (a copy built from unpatched sources) the GDS files are copied
+    from there instead of rebuilt; allowed only where the patch changes no file but
+    CDLs, which no layout is built from (test_lvs_gate shows the rebuilt GDS equal
+    byte for byte on the planted patch)."""
+    copy = copy_project(dest)
+    if patch:
+        apply_patch(copy, FAULTS / f"{patch}.patch")
+    if gds_from is not None:
+        assert patch is None or all(f.endswith(".cdl") for f in patched_files(patch)), patch
+        out = copy / "build" / "gds"
+        out.mkdir(parents=True, exist_ok=True)
+        for c in cells:
+            shutil.copy2(Path(gds_from) / "build" / "gds" / f"drevslice__{c}.gds", out)
+        return copy
+    p = run_module(copy, "drevslice.build", *cells)
+    assert p.returncode == 0, f"build failed in {copy}:\n{p.stdout}\n{p.stderr}"
+    return copy
+
+
+def patched_files(patch: str) -> list[str]:
+    text = (FAULTS / f"{patch}.patch").read_text()
+    return [ln.split()[-1].removeprefix("b/") for ln in text.splitlines() if ln.startswith("+++ ")]
 
 
 def results(copy: Path) -> dict:
     return json.loads((copy / "runs" / "lvs" / "lvs_results.json").read_text())
+
+
+def drc_row(copy: Path, x: str, rundir: Path, tap: str = TAP) -> dict:
+    """Magic full DRC and the kit's KLayout deck on tap | x | tap built from the
+    copy's GDS: {"magic": [...], "klayout": [...]} (empty lists when clean)."""
+    from drevslice import klayout_drc, magic
+    from drevslice.arrays import build_array
+
+    gds = {c: copy / "build" / "gds" / f"drevslice__{c}.gds" for c in (x, tap)}
+    top = f"drevslice_drc_{row(x, tap)}"
+    rundir.mkdir(parents=True, exist_ok=True)
+    g = build_array(top, [[tap, x, tap]], gds, rundir / f"{top}.gds")
+    (rundir / "magic").mkdir()
+    (rundir / "klayout").mkdir()
+    return {"magic": magic.drc(g, top, rundir / "magic"), "klayout": klayout_drc.drc(g, top, rundir / "klayout")}

@@ -6,7 +6,9 @@
 - the sizes come from the rule table: a copy with another nfet W writes it;
 - the schematic of feyn_1 computes Q = A xor B and Q_N = !(A xor B) at switch
   level for all four input codes, every pass gate being an n/p pair with
-  complementary gates;
+  complementary gates; the schematic of every logic cell (feyn_1, fred_1) computes
+  its rule-table row's `logic` (drevslice.logic.evaluate) at switch level on every
+  dual-rail input code, with every pass gate such a pair;
 - a damaged schematic (a typed size, an unknown reference, a missing key, a bad
   net, a repeated name, a missing file) stops the writer.
 """
@@ -18,18 +20,19 @@ from pathlib import Path
 
 import pytest
 
-from drevslice.rules import ROOT, cell, ports
+from drevslice import logic
+from drevslice.rules import ROOT, cell, cell_names, ports
 from drevslice.views import cdl
 
 from harness import copy_project, run_module
 
 
-@pytest.mark.parametrize("c", ["feyn_1", "tap_1"])
+@pytest.mark.parametrize("c", cell_names())
 def test_committed_cdl_is_written_from_the_schematic(c):
     assert cdl.cdl_path(c).read_text() == cdl.text(c)
 
 
-@pytest.mark.parametrize("c", ["feyn_1", "tap_1"])
+@pytest.mark.parametrize("c", cell_names())
 def test_port_order(c):
     line = next(ln for ln in cdl.text(c).splitlines() if ln.startswith(".subckt"))
     assert line.split()[2:] == ports(c)
@@ -128,6 +131,52 @@ def test_feyn_pass_gates_are_complementary_pairs():
     pairs = {(frozenset((d["d"], d["s"])), comp[d["g"]]) for d in n}
     assert pairs == {(frozenset((d["d"], d["s"])), d["g"]) for d in p}
     assert len(pairs) == 4
+
+
+LOGIC = [c for c in cell_names() if cell(c).get("role") == "logic"]
+
+
+def test_both_logic_cells_are_checked():
+    assert {"feyn_1", "fred_1"} <= set(LOGIC)
+
+
+@pytest.mark.parametrize("c", LOGIC)
+def test_schematic_computes_the_table_logic(c):
+    devs = cdl.load(c)
+    outs = cell(c)["outputs"]
+    for code in logic.codes(c):
+        v = logic.pin_values(c, code)
+        want = logic.evaluate(c, code)
+        for o in outs:
+            assert _drive(devs, v, o) == {want[o]}, (c, code, o)
+
+
+@pytest.mark.parametrize("c", LOGIC)
+def test_pass_gates_are_complementary_pairs(c):
+    """Every nfet has a pfet across the same two nets whose gate is the other rail."""
+    devs = cdl.load(c)
+    comp = {}
+    for p, (pair, inv) in logic.rails(c).items():
+        comp[p] = cell(c)["dual_rail"][pair] if not inv else pair
+    n = [d for d in devs if "nfet" in d["model"]]
+    p = [d for d in devs if "pfet" in d["model"]]
+    pairs = sorted((tuple(sorted((d["d"], d["s"]))), comp[d["g"]]) for d in n)
+    assert pairs == sorted((tuple(sorted((d["d"], d["s"]))), d["g"]) for d in p)
+    assert len(n) == len(p) == len(set(pairs))
+
+
+def test_fred_swap_of_c_and_a_is_seen_at_switch_level():
+    """The planted patch's error in other words: a netlist that connects fred_1 by the
+    swapped .subckt line (A on the C port, C on the A port) computes another function."""
+    devs = cdl.load("fred_1")
+    swap = {"C": "A", "A": "C"}
+    devs = [{k: (swap.get(v, v) if k in ("d", "g", "s") else v) for k, v in d.items()} for d in devs]
+    bad = 0
+    for code in logic.codes("fred_1"):
+        v = logic.pin_values("fred_1", code)
+        want = logic.evaluate("fred_1", code)
+        bad += any(_drive(devs, v, o) != {want[o]} for o in cell("fred_1")["outputs"])
+    assert bad
 
 
 # ------------------------------------------------------------------ damaged schematic

@@ -1,19 +1,35 @@
-"""Gate 3 (LVS), `python -m drevslice.signoff.lvs feyn_1 tap_1`, run in scratch
-copies of the project.
+"""Gate 3 (LVS), `python -m drevslice.signoff.lvs [cell ...]`, run in scratch copies
+of the project.
 
-- the product passes: feyn_1 matches its CDL uniquely, without property errors,
-  with the CDL's port order checked; tap_1's ports agree and the row
-  tap_1 | feyn_1 | tap_1 matches a netlist in which feyn_1's bodies are on the rails;
-- fault patches (tests/cases/faults), each with the item that must fail and how:
-  the only contact of a node removed, A and B swapped, an inner node cut, one
-  nfet's W (CDL) and L (CDL and layout) just past netgen's 1 % and W and L just
-  inside, the layout W step, two ports swapped on the CDL's .subckt line (caught
-  by the port-order check alone), tap_1's n-tap contact removed (caught by the row);
-- the layout-changing faults that LVS alone must catch leave DRC clean (the L
-  fault is also run through gate 2 in tests/gate2_drc); the CDL faults change no
-  layout source;
-- a missing GDS, a missing CDL, netgen or Magic absent and a netgen that prints
-  garbage make the gate fail (exit 2), never pass.
+- the product passes with no cell named (every cell of the rule table): each logic
+  cell matches its CDL uniquely, without property errors, with the CDL's port order
+  checked; the tap's ports agree, and every row tap_1 | X | tap_1 (X a cell with
+  devices) matches a netlist in which X's bodies are on the rails;
+- fault patches (tests/cases/faults), each run on the cells it damages with the
+  tap, with the item that must fail and how. On feyn_1 and on fred_1: the only
+  contact of a node removed, two inputs swapped (fred_1: control C against data A),
+  an inner node cut, one nfet's W (CDL) and L (CDL and layout) just past netgen's
+  1 % and W and L just inside, two ports swapped on the CDL's .subckt line (caught
+  by the port-order check alone), one layout W past the tolerance (feyn_1: a step
+  under one gate, not DRC-clean; fred_1: one ring's n-strip, four nfets, DRC-clean);
+  tap_1's n-tap contact removed (caught by every row); fred_1's layout W and L
+  faults are shown DRC-clean (Magic full and the kit's KLayout deck on the row), so
+  LVS alone catches them;
+- the specification's planted patch, fred_1's CDL with control C and data A
+  exchanged on the .subckt line, fails LVS by the port-order check alone;
+- the CDL faults change no file but CDLs (the copies they run in take the product's
+  GDS instead of a rebuild); for the planted patch the GDS built from the patched
+  copy is shown equal to the product's byte for byte, so DRC (gate 2, run on the
+  product) sees the same layout;
+- a missing GDS, a missing CDL, netgen or Magic absent, a netgen that prints
+  garbage, a tap named without a cell with devices and an unknown cell make the
+  gate fail (exit 2), never pass.
+
+On fred_1 alone netgen resolves the cell's symmetry (C with C_N and A with B
+exchanged maps the circuit onto itself) by property value before pin names: one
+device past the W or L tolerance ends as "Top level cell failed pin matching" with
+the property error listed (seen with netgen 1.5.321); the check asks for the
+property error, whatever the match.
 """
 from __future__ import annotations
 
@@ -21,15 +37,23 @@ from pathlib import Path
 
 import pytest
 
-from harness import FAULTS, copy_project
+from drevslice.rules import cell_names
+from drevslice.views import cdl
 
-from lvs_helpers import bin_without, built_copy, fake_tool, results, run_gate
+from harness import copy_project
+
+from lvs_helpers import (TAP, bin_without, drc_row, fake_tool, lvs_copy, patched_files, results,
+                         row, run_gate)
+
+FEYN = ("feyn_1", TAP)
+FRED = ("fred_1", TAP)
 
 
 @pytest.fixture(scope="module")
 def product(tmp_path_factory) -> Path:
-    copy = built_copy(tmp_path_factory.mktemp("lvs_product") / "p")
-    p = run_gate(copy)
+    every = tuple(cell_names())
+    copy = lvs_copy(tmp_path_factory.mktemp("lvs_product") / "p", cells=every)
+    p = run_gate(copy, cells=())
     assert p.returncode == 0, p.stdout + p.stderr
     return copy
 
@@ -37,12 +61,17 @@ def product(tmp_path_factory) -> Path:
 def test_product_passes(product):
     res = results(product)
     assert res["pass"] is True
-    f = res["items"]["feyn_1"]
-    assert f["ok"] and f["match"] and f["property_errors"] == [] and f["port_order_errors"] == []
-    assert f["wrapper_match"] is True
-    assert f["schematic_ports"] == f["reference_ports"]
-    assert res["items"]["tap_1"]["ok"]
-    assert res["items"]["tap_feyn_tap"]["ok"] and res["items"]["tap_feyn_tap"]["match"]
+    assert res["cells"] == cell_names()
+    logic = [c for c in cell_names() if cdl.load(c) and c != TAP]
+    assert {"feyn_1", "fred_1"} <= set(logic)
+    assert set(res["items"]) == set(cell_names()) | {row(x) for x in logic}
+    for c in logic:
+        f = res["items"][c]
+        assert f["ok"] and f["match"] and f["property_errors"] == [] and f["port_order_errors"] == []
+        assert f["wrapper_match"] is True
+        assert f["schematic_ports"] == f["reference_ports"]
+        assert res["items"][row(c)]["ok"] and res["items"][row(c)]["match"]
+    assert res["items"][TAP]["ok"]
     text = (product / "reports" / "lvs.txt").read_text()
     assert "RESULT: PASS" in text and "Circuits match uniquely." in text
 
@@ -62,28 +91,48 @@ def _port_order_only(r):  # netgen matches, no property error, the port check fa
 
 
 FAULT_CASES = {
-    # patch: {item: check of its result}; items not named must pass
-    "contact_removed": {"feyn_1": _mismatch, "tap_feyn_tap": _mismatch},
-    "inputs_swapped": {"feyn_1": _mismatch},          # the row has no ports: names do not count there
-    "inner_node_cut": {"feyn_1": _mismatch, "tap_feyn_tap": _mismatch},
-    "nfet_w_cdl_1p273": {"feyn_1": _prop("w"), "tap_feyn_tap": _prop("w")},
-    "nfet_w_cdl_1p2725_inside": {},
-    "nfet_l_cdl_0p1516": {"feyn_1": _prop("l"), "tap_feyn_tap": _prop("l")},
-    "nfet_l_cdl_0p1514_inside": {},
-    "nfet_l_0p155": {"feyn_1": _prop("l"), "tap_feyn_tap": _prop("l")},
-    "nfet_w_layout_1p275": {"feyn_1": _prop("w"), "tap_feyn_tap": _prop("w")},
-    "cdl_ports_swapped": {"feyn_1": _port_order_only},
-    "tap_ntap_contact_removed": {"tap_feyn_tap": _mismatch},
+    # patch: (cells the gate is run on, {item: check of its result}); items not named must pass
+    "contact_removed": (FEYN, {"feyn_1": _mismatch, row("feyn_1"): _mismatch}),
+    "inputs_swapped": (FEYN, {"feyn_1": _mismatch}),   # the row has no ports: names do not count there
+    "inner_node_cut": (FEYN, {"feyn_1": _mismatch, row("feyn_1"): _mismatch}),
+    "nfet_w_cdl_1p273": (FEYN, {"feyn_1": _prop("w"), row("feyn_1"): _prop("w")}),
+    "nfet_w_cdl_1p2725_inside": (FEYN, {}),
+    "nfet_l_cdl_0p1516": (FEYN, {"feyn_1": _prop("l"), row("feyn_1"): _prop("l")}),
+    "nfet_l_cdl_0p1514_inside": (FEYN, {}),
+    "nfet_l_0p155": (FEYN, {"feyn_1": _prop("l"), row("feyn_1"): _prop("l")}),
+    "nfet_w_layout_1p275": (FEYN, {"feyn_1": _prop("w"), row("feyn_1"): _prop("w")}),
+    "cdl_ports_swapped": (FEYN, {"feyn_1": _port_order_only}),
+    "tap_ntap_contact_removed": (("feyn_1", "fred_1", TAP),
+                                 {row("feyn_1"): _mismatch, row("fred_1"): _mismatch}),
+    # fred_1
+    "fred_1_cdl_c_a_swapped": (FRED, {"fred_1": _port_order_only}),   # the specification's planted patch
+    "fred_1_cdl_ports_swapped": (FRED, {"fred_1": _port_order_only}),
+    "fred_1_nfet_w_cdl_1p273": (FRED, {"fred_1": _prop("w"), row("fred_1"): _prop("w")}),
+    "fred_1_nfet_w_cdl_1p2725_inside": (FRED, {}),
+    "fred_1_nfet_l_cdl_0p1516": (FRED, {"fred_1": _prop("l"), row("fred_1"): _prop("l")}),
+    "fred_1_nfet_l_cdl_0p1514_inside": (FRED, {}),
+    "fred_1_contact_removed": (FRED, {"fred_1": _mismatch, row("fred_1"): _mismatch}),
+    "fred_1_inputs_swapped": (FRED, {"fred_1": _mismatch}),   # control C against data A
+    "fred_1_inner_node_cut": (FRED, {"fred_1": _mismatch, row("fred_1"): _mismatch}),
+    "fred_1_nfet_l_0p155": (FRED, {"fred_1": _prop("l"), row("fred_1"): _prop("l")}),
+    "fred_1_nfet_w_layout_1p275": (FRED, {"fred_1": _prop("w"), row("fred_1"): _prop("w")}),
 }
+# layout faults that LVS alone must catch: the test also runs Magic (drc(full)) and
+# the kit's KLayout deck on tap_1 | fred_1 | tap_1 of the faulty layout and wants
+# both clean (feyn_1's L fault runs through gate 2 in tests/gate2_drc; feyn_1's W
+# step is not DRC-clean, see its patch)
+DRC_CLEAN = {"fred_1_nfet_l_0p155": "fred_1", "fred_1_nfet_w_layout_1p275": "fred_1"}
+CDL_FAULTS = sorted(p for p in FAULT_CASES if all(f.endswith(".cdl") for f in patched_files(p)))
 
 
 @pytest.mark.parametrize("patch", sorted(FAULT_CASES))
-def test_fault(tmp_path, patch):
-    want = FAULT_CASES[patch]
-    copy = built_copy(tmp_path / "c", patch)
-    p = run_gate(copy)
+def test_fault(product, tmp_path, patch):
+    cells, want = FAULT_CASES[patch]
+    copy = lvs_copy(tmp_path / "c", patch, cells, gds_from=product if patch in CDL_FAULTS else None)
+    p = run_gate(copy, cells=cells)
     assert p.returncode == (1 if want else 0), p.stdout + p.stderr
     res = results(copy)
+    assert set(want) <= set(res["items"])
     for item, r in res["items"].items():
         if item in want:
             assert not r["ok"], item
@@ -92,20 +141,34 @@ def test_fault(tmp_path, patch):
             assert r["ok"], (item, r)
     text = (copy / "reports" / "lvs.txt").read_text()
     assert ("RESULT: FAIL" if want else "RESULT: PASS") in text
+    if patch in DRC_CLEAN:
+        found = drc_row(copy, DRC_CLEAN[patch], tmp_path / "drc")
+        assert found == {"magic": [], "klayout": []}, found
 
 
-@pytest.mark.parametrize("patch", sorted(p for p in FAULT_CASES if "cdl" in p))
-def test_cdl_faults_change_no_layout_source(patch):
-    """A fault in the CDL leaves the layout, and so DRC, as it is."""
-    text = (FAULTS / f"{patch}.patch").read_text()
-    files = [ln.split()[-1] for ln in text.splitlines() if ln.startswith("+++ ")]
-    assert files and all(f.endswith(".cdl") for f in files)
+def test_cdl_faults_are_listed():
+    """The faults that change CDLs alone (no layout source)."""
+    assert set(CDL_FAULTS) == {p for p in FAULT_CASES if "cdl" in p}
+    for p in CDL_FAULTS:
+        assert patched_files(p) == [f"cells/{FAULT_CASES[p][0][0]}/drevslice__{FAULT_CASES[p][0][0]}.cdl"], p
+
+
+def test_planted_patch_leaves_the_layout_byte_identical(product, tmp_path):
+    """The specification's planted patch (fred_1's CDL, C and A exchanged on the
+    .subckt line) leaves the layout as it is: the GDS built from the patched copy
+    equals the product's byte for byte, so DRC (gate 2, run on the product) stays
+    clean on it. LVS fails on it (test_fault)."""
+    cells = FAULT_CASES["fred_1_cdl_c_a_swapped"][0]
+    copy = lvs_copy(tmp_path / "c", "fred_1_cdl_c_a_swapped", cells)
+    for c in cells:
+        name = f"drevslice__{c}.gds"
+        assert (copy / "build" / "gds" / name).read_bytes() == (product / "build" / "gds" / name).read_bytes(), c
 
 
 # ------------------------------------------------------------------ inputs removed or garbled
 @pytest.fixture(scope="module")
-def plain_copy(tmp_path_factory) -> Path:
-    return built_copy(tmp_path_factory.mktemp("lvs_inputs") / "p")
+def plain_copy(product, tmp_path_factory) -> Path:
+    return lvs_copy(tmp_path_factory.mktemp("lvs_inputs") / "p", gds_from=product)
 
 
 def test_missing_gds_fails(tmp_path):
@@ -114,16 +177,10 @@ def test_missing_gds_fails(tmp_path):
     assert p.returncode == 2 and "missing" in p.stderr
 
 
-def test_missing_cdl_fails(tmp_path):
-    copy = built_copy(tmp_path / "c")
-    (copy / "cells" / "feyn_1" / "drevslice__feyn_1.cdl").unlink()
-    p = run_gate(copy)
-    assert p.returncode == 2 and "CDL is missing" in p.stderr
-
-
-def test_missing_tap_cdl_fails(tmp_path):
-    copy = built_copy(tmp_path / "c")
-    (copy / "cells" / "tap_1" / "drevslice__tap_1.cdl").unlink()
+@pytest.mark.parametrize("c", ["feyn_1", "tap_1"])
+def test_missing_cdl_fails(product, tmp_path, c):
+    copy = lvs_copy(tmp_path / "c", gds_from=product)
+    (copy / "cells" / c / f"drevslice__{c}.cdl").unlink()
     p = run_gate(copy)
     assert p.returncode == 2 and "CDL is missing" in p.stderr
 
@@ -139,8 +196,18 @@ def test_netgen_printing_garbage_fails(plain_copy, tmp_path):
     assert p.returncode == 2 and "netgen" in p.stderr
 
 
-def test_empty_cdl_fails(tmp_path):
-    copy = built_copy(tmp_path / "c")
+def test_empty_cdl_fails(product, tmp_path):
+    copy = lvs_copy(tmp_path / "c", gds_from=product)
     (copy / "cells" / "feyn_1" / "drevslice__feyn_1.cdl").write_text("* nothing\n")
     p = run_gate(copy)
     assert p.returncode == 2 and "no subcircuit" in p.stderr
+
+
+def test_tap_without_a_cell_with_devices_fails(plain_copy):
+    p = run_gate(plain_copy, cells=(TAP,))
+    assert p.returncode == 2 and "in a row with a cell that has devices" in p.stderr
+
+
+def test_unknown_cell_fails(plain_copy):
+    p = run_gate(plain_copy, cells=("feyn_1", "no_such_cell", TAP))
+    assert p.returncode == 2 and "no_such_cell" in p.stderr

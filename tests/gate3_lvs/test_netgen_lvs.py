@@ -6,7 +6,8 @@
   check and, on its own, the wrapper compare; the layout's own port order (Magic
   orders by label) does not matter;
 - a hierarchical schematic against a flat layout, and a layout row against a
-  schematic row (as helper C's routed block will be compared);
+  schematic row (as gate 7 compares the routed block); a row's cell
+  written with its ports in another order (what the gate does and why);
 - missing netlists or cells, netgen absent, netgen printing garbage, and netgen
   under a too small address-space limit fail (ToolError), never pass.
 """
@@ -129,6 +130,47 @@ def test_row_with_body_not_tied_fails(tmp_path):
     sch = row_schematic(["tap_1", "feyn_1", "tap_1"], tmp_path / "row.spice", "drevslice_tap_feyn_tap")
     r = netgen.lvs(lay, "drevslice_tap_feyn_tap", sch, "drevslice_tap_feyn_tap", tmp_path / "run", ports=[])
     assert not r.match and not r.ok
+
+
+@pytest.mark.parametrize("c", ["feyn_1", "fred_1"])
+def test_row_port_order_of_the_cell(tmp_path, c):
+    """Why the gate writes a row's cell with its ports in the extraction's order
+    (row_schematic `order`): two rows written from the same CDL, one with the cell's
+    .subckt ports in another order, are the same circuit, yet netgen 1.5.321 fails
+    their top-level pin matching; written in the same order they match. (Should a
+    later netgen match the first pair, this test says so and the reordering can go.)"""
+    from drevslice.signoff.lvs import row_schematic
+
+    row = ["tap_1", c, "tap_1"]
+    order = {c: list(reversed(ports(c)))}
+    cdl_order = row_schematic(row, tmp_path / "a.spice", "r")
+    other = row_schematic(row, tmp_path / "b.spice", "r", order=order)
+    same = row_schematic(row, tmp_path / "c.spice", "r", order=order)
+    r = netgen.lvs(other, "r", cdl_order, "r", tmp_path / "run1", ports=[])
+    assert not r.ok and "failed pin matching" in r.final, "netgen now matches rows whose port orders differ"
+    r = netgen.lvs(other, "r", same, "r", tmp_path / "run2", ports=[])
+    assert r.ok, r.final
+
+
+def test_row_schematic_order_keeps_the_circuit(tmp_path):
+    """The reordered subcircuit line names the same ports, and the instance connects
+    them by name: each pin on the same net as in the CDL's order."""
+    from drevslice.signoff.lvs import row_schematic
+
+    order = list(reversed(ports("fred_1")))
+    text = row_schematic(["tap_1", "fred_1", "tap_1"], tmp_path / "r.spice", "r",
+                         order={"fred_1": order}).read_text()
+    assert netgen.subckt_ports(text, "drevslice__fred_1") == order
+    inst = next(ln.split() for ln in netgen.logical_lines(text) if ln.startswith("Xi1 "))
+    nets = dict(zip(order, inst[1:-1]))
+    assert nets["VPB"] == nets["VPWR"] == "VPWR" and nets["VNB"] == nets["VGND"] == "VGND"
+    assert all(nets[p] == f"i1_{p}" for p in ports("fred_1") if not p.startswith("V"))
+    devs = [ln for ln in netgen.logical_lines(text) if ln.startswith("XN") or ln.startswith("XP")]
+    assert devs == [ln for ln in cdl.cdl_path("fred_1").read_text().splitlines() if ln.startswith("X")]
+    # a name the CDL does not have: the CDL's order is kept
+    text = row_schematic(["tap_1", "fred_1", "tap_1"], tmp_path / "s.spice", "r",
+                         order={"fred_1": order[:-1] + ["X"]}).read_text()
+    assert netgen.subckt_ports(text, "drevslice__fred_1") == ports("fred_1")
 
 
 # ------------------------------------------------------------------ cannot run
