@@ -1,10 +1,14 @@
 """Gate 7, the routed block: `python -m drevslice.signoff.block`.
 
-A small block of feyn_1 cells (count, name, seed and core utilisation from
-tech/specification.yaml `block`) is placed and routed by OpenROAD on the library's
-own SITE, with tap_1 inserted by `tapcell -distance` (tech/rules.yaml
-latchup.tapcell_distance) and met1 rails by pdngen.  The routed DEF and the cells'
-GDS are merged by Magic; the merged GDS must pass
+A small block of the library's logic cells (which cells and how many of each, the
+block's name, the router seed and the core utilisation from tech/specification.yaml
+`block`) is placed and routed by OpenROAD on the library's own SITE, with the cell
+of role `tap` (platform/config.yaml roles.tap) inserted by `tapcell -distance`
+(tech/rules.yaml latchup.tapcell_distance) and met1 rails by pdngen.  The gaps the
+placer leaves are filled by `filler_placement` with the cells of role `fill`, or,
+while none exists, with the tap cell (one site), so that no gap leaves two n-wells
+closer than nwell.2a or a run of cells with an n-well of its own and no tap.  The routed
+DEF and the cells' GDS are merged by Magic; the merged GDS must pass
 
 - OpenROAD's detailed router with 0 violations and check_placement,
 - the tap placement check below,
@@ -12,22 +16,46 @@ GDS are merged by Magic; the merged GDS must pass
 - the kit's KLayout deck (front end, back end, off-grid) with 0 errors,
 - netgen LVS of the Magic extraction against the block's netlist.
 
-The netlist: a cascade of feyn_1 cells computing the running parity of dual-rail
-inputs x0..xN (yk = x0 ^ x1 ^ ... ^ xk): gate k takes (y(k-1), xk) and gives yk;
-x0 passes through as the first gate's control.  The map (x0..xN) -> (x0, y1..yN)
-is a bijection, so the block is reversible.  The Verilog is written here; the
-schematic for LVS is that Verilog converted to SPICE, instantiating the cells'
-CDL subcircuits, with VPWR and VPB on VPWR and VGND and VNB on VGND, the same
-global connections OpenROAD makes.
+The netlist is written from the cells' rule-table rows alone (inputs, outputs,
+dual_rail, gate_inputs, pass_inputs), by one rule for any dual-rail cell
+(`block_netlist`):
 
-tap_1 has no devices.  Magic writes no subcircuit for it, and the block's Verilog
-has no tap instances (tapcell adds them), so neither netlist holds a tap.  What a
-tap does shows in the extraction: each feyn_1's VPB lands on VPWR and its VNB on
-VGND only through the taps' n-well and substrate ties.  The number of tap
-instances in the merged GDS is compared with the DEF.
+- the instances g1..gN: the block's cells spread evenly over the chain (cell c
+  with n instances stands at positions (2k+1)/2n, k < n; ties in the order of
+  `block.cells`);
+- a pool of dual-rail signals (a signal is a net and its complement net, `s` and
+  `s_n`) runs along the chain.  Each instance takes its first input pair from the
+  newest signal of the pool (a new primary input while the pool is empty) and its
+  other input pairs as new primary inputs x0, x1, ...; its output pairs enter the
+  pool as new signals y1, y2, ... in output order;
+- a pair of gate inputs (the row's gate_inputs: it drives transistor gates only and
+  passes straight through as the nets themselves) stays in the pool; a pair of
+  pass inputs leaves it (its value lives on in the outputs);
+- the block's inputs are the primary inputs; its outputs are the instances' signals
+  left in the pool at the end.
+
+For a block of Feynman cells alone (control A a gate pair, B a pass pair) this is
+the running parity of x0..xN: gate k takes (y(k-1), xk) and gives yk.  Where every
+cell maps the codes of its pairs one to one onto (gate pairs, outputs) (checked
+from the rule-table logic and reported), the block's map from its inputs to the
+pool's signals at the end is one to one too, so the block is reversible.
+
+The Verilog is written here; the schematic for LVS is that Verilog converted to
+SPICE, instantiating the cells' CDL subcircuits by the rule table's port order,
+with VPWR and VPB on VPWR and VGND and VNB on VGND, the same global connections
+OpenROAD makes.
+
+The tap cell has no devices (its schematic lists none).  Magic writes no
+subcircuit for it, and the block's Verilog has no tap instances (tapcell adds
+them), so neither netlist holds a tap.  What a tap does shows in the extraction:
+each logic cell's VPB lands on VPWR and its VNB on VGND only through the taps'
+n-well and substrate ties.  The number of tap instances in the merged GDS is
+compared with the DEF.
 
 Tap placement check (a simple model of the latch-up derivation in the rule table;
-Magic's LU.2/LU.3 is the judge): every row holds a tap, no two neighbouring taps
+Magic's LU.2/LU.3 is the judge of the layout): on the taps tapcell placed (the taps
+that fill gaps are left out, so the check judges the rule table's tap distance and
+not the fill), every row holds a tap, no two neighbouring taps
 of a row lie more than latchup.max_pitch apart (contact centre to contact centre),
 and no row end lies further than latchup.max_pitch / 2 from the nearest tap contact
 centre.  The model looks at each row alone, so it is stricter than the deck, whose
@@ -49,11 +77,16 @@ import shutil
 import sys
 import time
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
+import yaml
+
+from ..logic import LogicError, codes, evaluate, pairs
 from ..magic import drc as magic_drc
 from ..magic import extract_lvs, magicrc
-from ..rules import ROOT, T, cell, full_name, platform, ports, rules, spec
+from ..rules import (PLATFORM_FILE, RULES_FILE, SPEC_FILE, ROOT, T, TableError, cell, full_name,
+                     platform, ports, rules, spec)
 from ..tools import ToolError, run, run_dir
 
 # Rows of the core.  Two rows, the second flipped (FS), each longer than the
@@ -68,6 +101,11 @@ STRAP = {"layer": "met4", "width": 1.6, "pitch": 10.0, "offset": 2.0}
 # global connections (the kit's power pin names): pin -> net
 GLOBAL = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 TOP_POWER = ["VGND", "VPWR"]
+# net names of the netlist: primary inputs x<k>, instance outputs y<k>, the
+# complement rail of a signal s is s + COMPLEMENT
+IN_NET, OUT_NET, COMPLEMENT = "x", "y", "_n"
+# instance name prefixes of the taps tapcell places and of the cells that fill gaps
+TAP_PREFIX, FILL_PREFIX = "TAP_", "FILL_"
 
 
 class BlockError(RuntimeError):
@@ -75,33 +113,110 @@ class BlockError(RuntimeError):
 
 
 # ------------------------------------------------------------------ netlist
+def _spec_file() -> str:
+    return os.environ.get("DREVSLICE_SPEC", str(SPEC_FILE))
+
+
 def block_spec() -> dict:
-    b = spec()["block"]
+    b = spec().get("block")
+    if not isinstance(b, dict):
+        raise BlockError(f"{_spec_file()}: no 'block' mapping")
     for k in ("name", "seed", "cells", "core_utilisation"):
         if k not in b:
-            raise BlockError(f"tech/specification.yaml block: no '{k}'")
-    if list(b["cells"]) != ["feyn_1"]:
-        raise BlockError(f"block cells {list(b['cells'])}: this gate builds a cascade of feyn_1 only")
+            raise BlockError(f"{_spec_file()} block: no '{k}'")
+    block_cells(b)
     return b
 
 
-def block_verilog(name: str, n: int) -> str:
-    """The parity cascade of n feyn_1 cells as structural Verilog."""
-    if n < 1:
-        raise BlockError("the block needs at least one feyn_1")
-    cname = full_name("feyn_1")
-    ins = [s for i in range(n + 1) for s in (f"x{i}", f"x{i}_n")]
-    outs = [s for i in range(1, n + 1) for s in (f"y{i}", f"y{i}_n")]
-    s = (f"// {name}: running parity of dual-rail inputs through {n} feyn_1 cells,\n"
-         f"// y<k> = x0 ^ x1 ^ ... ^ x<k>.  Written by drevslice.signoff.block.\n"
-         f"module {name} ({', '.join(ins + outs)});\n"
-         f"  input {', '.join(ins)};\n"
-         f"  output {', '.join(outs)};\n")
-    for k in range(1, n + 1):
-        a = "x0" if k == 1 else f"y{k - 1}"
-        s += (f"  {cname} g{k} (.A({a}), .A_N({a}_n), .B(x{k}), .B_N(x{k}_n), "
-              f".Q(y{k}), .Q_N(y{k}_n));\n")
-    return s + "endmodule\n"
+def block_cells(b: dict) -> dict[str, int]:
+    """block.cells as {cell: count}: each a logic cell of the rule table (role logic in
+    platform/config.yaml), each count a whole number of at least 1."""
+    cs = b.get("cells")
+    if not isinstance(cs, dict) or not cs:
+        raise BlockError(f"{_spec_file()} block.cells: expected a mapping of cell to count")
+    logic = list(platform().get("roles", {}).get("logic") or [])
+    out = {}
+    for c, n in cs.items():
+        try:
+            cell(c)
+        except TableError:
+            raise BlockError(f"{_spec_file()} block.cells.{c}: no row in {RULES_FILE}") from None
+        if c not in logic:
+            raise BlockError(f"{_spec_file()} block.cells.{c}: not a logic cell "
+                             f"({PLATFORM_FILE} roles.logic is {logic}); taps come from roles.tap")
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            raise BlockError(f"{_spec_file()} block.cells.{c}: count {n!r}, expected a whole number >= 1")
+        out[c] = n
+    return out
+
+
+def instance_order(cells: dict[str, int]) -> list[str]:
+    """The cells of the chain in order: cell c with n instances at positions
+    (2k+1)/2n, k < n, ties in the mapping's order."""
+    slots = [(Fraction(2 * k + 1, 2 * n), i, c)
+             for i, (c, n) in enumerate(cells.items()) for k in range(n)]
+    return [c for _, _, c in sorted(slots)]
+
+
+@dataclass(frozen=True)
+class CellPairs:
+    """A logic cell's dual-rail structure from its rule-table row."""
+    cell: str
+    inputs: list[tuple[str, str, bool]]      # (true rail, complement rail, passes straight through)
+    outputs: list[tuple[str, str]]           # (true rail, complement rail)
+
+
+def _named_row(c: str) -> dict:
+    """The cell's rule-table row with its name, as drevslice.logic takes a row."""
+    return dict(cell(c), name=c)
+
+
+def cell_pairs(c: str) -> CellPairs:
+    row = _named_row(c)
+    where = f"{RULES_FILE}: cells.{c}"
+    try:
+        prs = pairs(row)
+    except LogicError as e:
+        raise BlockError(str(e)) from None
+    dr = row["dual_rail"]
+    gate = set(row.get("gate_inputs") or [])
+    pas = set(row.get("pass_inputs") or [])
+    ins = []
+    for p in prs:
+        rl = {p, dr[p]}
+        if rl <= gate and not rl & pas:
+            ins.append((p, dr[p], True))
+        elif rl <= pas and not rl & gate:
+            ins.append((p, dr[p], False))
+        else:
+            raise BlockError(f"{where}: both rails of the input pair {p}/{dr[p]} must be in exactly "
+                             "one of gate_inputs and pass_inputs")
+    outs_all = list(row.get("outputs") or [])
+    if not outs_all:
+        raise BlockError(f"{where}.outputs: a logic cell of the block needs outputs")
+    outs = [(o, dr[o]) for o in outs_all if o in dr]
+    paired = {r for pr in outs for r in pr}
+    if paired != set(outs_all):
+        raise BlockError(f"{where}.outputs {sorted(set(outs_all) - paired)} belong to no dual_rail pair")
+    return CellPairs(c, ins, outs)
+
+
+def one_to_one(c: str) -> bool:
+    """True where the cell maps the codes of its input pairs one to one onto the values
+    of (its gate pairs, its output pairs), from the rule-table logic."""
+    cp = cell_pairs(c)
+    gate_idx = [k for k, (_, _, g) in enumerate(cp.inputs) if g]
+    if len(gate_idx) + len(cp.outputs) != len(cp.inputs):
+        return False
+    seen = set()
+    row = _named_row(c)
+    try:
+        for code in codes(row):
+            v = evaluate(row, code)
+            seen.add(tuple(code[k] for k in gate_idx) + tuple(v[o] for o, _ in cp.outputs))
+    except LogicError as e:
+        raise BlockError(str(e)) from None
+    return len(seen) == 2 ** len(cp.inputs)
 
 
 @dataclass
@@ -110,6 +225,83 @@ class Netlist:
     inputs: list[str]
     outputs: list[str]
     instances: list[tuple[str, str, dict[str, str]]]   # (instance, master, pin -> net)
+
+
+def block_netlist(name: str, cells: dict[str, int]) -> Netlist:
+    """The chain of the module docstring as a Netlist (nets of both rails)."""
+    order = instance_order(cells)
+    if not order:
+        raise BlockError("the block needs at least one logic cell")
+    shape = {c: cell_pairs(c) for c in cells}
+    pool: list[tuple[str, bool]] = []            # (true net, a primary input)
+    nin = nout = 0
+    inputs: list[str] = []
+    insts = []
+    for k, c in enumerate(order, start=1):
+        cp = shape[c]
+        conns: dict[str, str] = {}
+        for j, (t, f, through) in enumerate(cp.inputs):
+            if j == 0 and pool:
+                sig = pool[-1]
+                if not through:
+                    pool.pop()
+            else:
+                sig = (f"{IN_NET}{nin}", True)
+                nin += 1
+                inputs += [sig[0], sig[0] + COMPLEMENT]
+                if through:
+                    pool.append(sig)
+            conns[t], conns[f] = sig[0], sig[0] + COMPLEMENT
+        for t, f in cp.outputs:
+            nout += 1
+            net = f"{OUT_NET}{nout}"
+            conns[t], conns[f] = net, net + COMPLEMENT
+            pool.append((net, False))
+        insts.append((f"g{k}", full_name(c), conns))
+    outputs = [n for net, prim in pool if not prim for n in (net, net + COMPLEMENT)]
+    return Netlist(name, inputs, outputs, insts)
+
+
+def netlist_verilog(nl: Netlist, comment: str = "") -> str:
+    s = "".join(f"// {x}\n" for x in comment.splitlines())
+    s += (f"module {nl.name} ({', '.join(nl.inputs + nl.outputs)});\n"
+          f"  input {', '.join(nl.inputs)};\n"
+          f"  output {', '.join(nl.outputs)};\n")
+    for inst, m, conns in nl.instances:
+        s += f"  {m} {inst} ({', '.join(f'.{p}({n})' for p, n in conns.items())});\n"
+    return s + "endmodule\n"
+
+
+def block_verilog(name: str, cells: dict[str, int]) -> str:
+    """The block's structural Verilog (see the module docstring for the rule)."""
+    nl = block_netlist(name, cells)
+    counts = ", ".join(f"{n} x {c}" for c, n in cells.items())
+    return netlist_verilog(nl, f"{name}: {counts} in one chain of dual-rail signals "
+                               f"({len(nl.inputs) // 2} input pairs, {len(nl.outputs) // 2} output pairs).\n"
+                               "Written by drevslice.signoff.block from the cells' rule-table rows.")
+
+
+def block_function(nl: Netlist, inputs: dict[str, int]) -> dict[str, int]:
+    """Every net's value (0 or 1) for values of the true input rails, from the cells'
+    rule-table logic, instances in netlist order; a complement rail that does not
+    hold the opposite of its true rail is an error."""
+    v: dict[str, int] = {}
+    for n in nl.inputs:
+        if not n.endswith(COMPLEMENT):
+            v[n], v[n + COMPLEMENT] = inputs[n] & 1, 1 - (inputs[n] & 1)
+    for inst, m, conns in nl.instances:
+        c = short_of(m)
+        cp = cell_pairs(c)
+        code = []
+        for t, f, _ in cp.inputs:
+            a, b = v[conns[t]], v[conns[f]]
+            if a == b:
+                raise BlockError(f"instance {inst}: {t} and {f} are not complementary")
+            code.append(a)
+        out = evaluate(_named_row(c), tuple(code))
+        for o, val in out.items():
+            v[conns[o]] = val
+    return v
 
 
 def parse_verilog(text: str) -> Netlist:
@@ -219,7 +411,7 @@ def openroad_script(fp: Floorplan, tlef: Path, lef: Path, verilog: Path, top: st
         f"add_global_connection -net {net} -pin_pattern {{^{pin}$}}"
         + (" -power" if pin == "VPWR" else " -ground" if pin == "VGND" else "")
         for pin, net in GLOBAL.items())
-    fill = (f"filler_placement {{{' '.join(fills)}}}\n" if fills else "")
+    fill = (f"filler_placement -prefix {FILL_PREFIX} {{{' '.join(fills)}}}\n" if fills else "")
     return f"""# drevslice block: written by drevslice.signoff.block
 read_lef {{{tlef}}}
 read_lef {{{lef}}}
@@ -232,7 +424,7 @@ make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
-tapcell -distance {lat['tapcell_distance']} -tapcell_master {full_name(platform()['roles']['tap'])}
+tapcell -distance {lat['tapcell_distance']} -tapcell_master {full_name(platform()['roles']['tap'])} -tap_prefix {TAP_PREFIX}
 {g}
 global_connect
 set_voltage_domain -power VPWR -ground VGND
@@ -313,24 +505,30 @@ class TapRow:
 
 
 def tap_rows(d: Def) -> list[TapRow]:
+    """The taps tapcell placed (instance names TAP_PREFIX...), row by row; taps that
+    fill gaps (FILL_PREFIX...) are not counted: the check judges the tap distance of
+    the rule table, not the fill."""
     tap = full_name(platform()["roles"]["tap"])
     tap_w = cell(platform()["roles"]["tap"])["sites"] * T()["site"]["width"]
     out = []
     for name, x, y, _o, n, step in d.rows:
-        xs = sorted(round(cx + tap_w / 2, 4) for _, m, cx, cy, _ in d.components
-                    if m == tap and abs(cy - y) < 1e-6)
+        xs = sorted(round(cx + tap_w / 2, 4) for iname, m, cx, cy, _ in d.components
+                    if m == tap and iname.startswith(TAP_PREFIX) and abs(cy - y) < 1e-6)
         out.append(TapRow(name, x, round(x + n * step, 4), xs))
     return out
 
 
-def row_gaps(d: Def) -> dict[str, list[int]]:
-    """Gaps (in sites) between neighbouring cells of each row, left to right."""
+def row_gaps(d: Def, skip: str | None = None) -> dict[str, list[int]]:
+    """Gaps (in sites) of each row, left to right: from the row's start to the first
+    cell, between neighbouring cells, from the last cell to the row's end (instances
+    whose names start with `skip` left out)."""
     sw = T()["site"]["width"]
     out = {}
     for name, x, y, _o, n, step in d.rows:
-        cs = sorted((cx, cell(short_of(m))["sites"] * sw) for _, m, cx, cy, _ in d.components
-                    if abs(cy - y) < 1e-6)
-        out[name] = [round((b[0] - (a[0] + a[1])) / sw) for a, b in zip(cs, cs[1:])]
+        cs = sorted((cx, cell(short_of(m))["sites"] * sw) for iname, m, cx, cy, _ in d.components
+                    if abs(cy - y) < 1e-6 and not (skip and iname.startswith(skip)))
+        edges = [(x, 0.0)] + cs + [(x + n * step, 0.0)]
+        out[name] = [round((b[0] - (a[0] + a[1])) / sw) for a, b in zip(edges, edges[1:])]
     return out
 
 
@@ -409,6 +607,25 @@ def kit_tlef() -> Path:
     return p
 
 
+def lef_macros(lef: Path) -> set[str]:
+    """The names of the MACROs of a LEF file."""
+    return set(re.findall(r"^\s*MACRO\s+(\S+)", Path(lef).read_text(), re.M))
+
+
+def tap_note(tap: str) -> str:
+    """What the netlists hold of the tap cell, from its schematic."""
+    path = ROOT / platform()["views"]["schematic"].format(cell=tap, name=full_name(tap))
+    if not path.is_file():
+        raise BlockError(f"{path} is missing (the schematic of the tap cell {tap})")
+    devs = (yaml.safe_load(path.read_text()) or {}).get("devices")
+    if devs is None:
+        raise BlockError(f"{path}: no 'devices' list")
+    if devs:
+        raise BlockError(f"{path}: the tap cell {tap} has devices; this gate expects a tap without devices")
+    return (f"{tap} (role tap) has no devices: Magic writes no subcircuit for it and the Verilog has no "
+            "taps; the taps' well and substrate ties show as each logic cell's VPB on VPWR and VNB on VGND.")
+
+
 def gds_path(c: str) -> Path:
     return ROOT / platform()["views"]["gds"].format(cell=c, name=full_name(c))
 
@@ -479,7 +696,7 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
 
     t0 = time.monotonic()
     b = block_spec()
-    top, seed, n = b["name"], int(b["seed"]), int(b["cells"]["feyn_1"])
+    top, seed, cells = b["name"], int(b["seed"]), block_cells(b)
     rundir = Path(rundir) if rundir else run_dir("block")
     for sub in ("pnr", "merge", "drc_magic", "drc_klayout", "ext", "lvs", "sta"):
         shutil.rmtree(rundir / sub, ignore_errors=True)
@@ -507,8 +724,19 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     if not lef.is_file():
         raise BlockError(f"{lef} is missing (python -m drevslice.views.lef)")
     roles = platform()["roles"]
+    if not roles.get("tap"):
+        raise BlockError(f"{PLATFORM_FILE} roles.tap: no tap cell named")
     fills = list(roles.get("fill") or [])
-    used = ["feyn_1", roles["tap"]] + fills
+    # What fills the gaps the placer leaves: the fill cells, or where none exists the
+    # tap cell (one site; it carries the n-well, the implants and the rails across a
+    # gap and ties them).  A gap left empty would leave the n-wells on both sides
+    # closer than nwell.2a or a run of cells with an n-well of its own and no tap.
+    fill_masters = fills or [roles["tap"]]
+    used = list(cells) + [roles["tap"]] + fills
+    macros = lef_macros(lef)
+    for c in used:
+        if full_name(c) not in macros:
+            raise BlockError(f"{lef} has no MACRO {full_name(c)} (python -m drevslice.views.lef)")
     gds = []
     for c in used:
         g = gds_path(c)
@@ -518,22 +746,34 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
 
     pnr = rundir / "pnr"
     v = pnr / f"{top}.v"
-    v.write_text(block_verilog(top, n))
+    v.write_text(block_verilog(top, cells))
     nl = parse_verilog(v.read_text())
     cell_sites = sum(cell(short_of(m))["sites"] for _, m, _ in nl.instances)
     fp = floorplan(cell_sites, float(b["core_utilisation"]))
-    res.add(f"Netlist: {len(nl.instances)} x feyn_1 (running parity of dual-rail x0..x{n}), "
-            f"{len(nl.inputs)} inputs, {len(nl.outputs)} outputs; written to {v.relative_to(rundir)}")
+    res.add(f"Netlist: {', '.join(f'{k} x {c}' for c, k in cells.items())} "
+            f"({len(nl.instances)} instances in one chain of dual-rail signals, order "
+            f"{' '.join(short_of(m) for _, m, _ in nl.instances)}), {len(nl.inputs)} inputs, "
+            f"{len(nl.outputs)} outputs; written to {v.relative_to(rundir)}")
+    rev = {c: one_to_one(c) for c in cells}
+    if all(rev.values()):
+        res.add("  every cell maps its input codes one to one onto (gate pairs, outputs) (rule-table "
+                "logic), so the block's map from its inputs to its outputs and passed-through "
+                "inputs is one to one: reversible")
+    else:
+        res.add(f"  not reversible: {', '.join(c for c, ok in rev.items() if not ok)} does not map its "
+                "input codes one to one (rule-table logic); reversibility is not one of gate 7's criteria")
     res.add(f"Floorplan: {fp.rows} rows of {fp.row_sites} sites ({T()['site']['name']} "
             f"{T()['site']['width']} x {T()['site']['height']} um), core {fp.core} um, "
             f"die {fp.die[2]} x {fp.die[3]} um = {fp.die[2] * fp.die[3]:.2f} um2, "
             f"utilisation {fp.utilisation * 100:.1f} % (specification: {b['core_utilisation']} %)")
-    res.add(f"Fill cells: {', '.join(fills) if fills else 'none (platform roles.fill is empty)'}")
+    res.add("Fill: " + (f"filler_placement with {', '.join(fills)}" if fills else
+                        f"no fill cell exists (platform roles.fill is empty): filler_placement fills the "
+                        f"gaps with the tap cell {roles['tap']}, so every empty site holds a tap"))
 
     # ---- OpenROAD
     ts = time.monotonic()
     (pnr / "pnr.tcl").write_text(openroad_script(fp, tlef, lef.resolve(), v.resolve(), top, seed,
-                                                 [full_name(f) for f in fills]))
+                                                 [full_name(f) for f in fill_masters]))
     p = run(["openroad", "-no_init", "-no_splash", "-exit", "pnr.tcl"], pnr, "openroad.log")
     if "DREVSLICE_DONE" not in p.stdout:
         raise BlockError(f"OpenROAD did not reach the end of its script; log {pnr / 'openroad.log'}")
@@ -563,14 +803,14 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     all_p = [x for r in trs for x in r.pitches]
     res.add(f"  produced in-row pitch: {sorted(set(all_p)) if all_p else 'none'} um")
     tprobs = tap_problems(trs, float(lat["max_pitch"]))
-    gaps = row_gaps(d)
-    res.add("Gaps between neighbouring cells (sites): " + "; ".join(f"{k} {v}" for k, v in gaps.items()))
-    if not fills:
-        small = sorted({g for v in gaps.values() for g in v if 0 < g < 4})
-        res.add("  No fill cell exists (fill_1, fill_2 are on the unmet list), so gaps stay empty; "
-                + (f"gaps of {small} sites leave n-wells closer than nwell.2a allows."
-                   if small else "this placement left no gap of 1 to 3 sites (which would leave "
-                   "n-wells closer than nwell.2a allows); the DRC below decides."))
+    placed = row_gaps(d, skip=FILL_PREFIX)
+    res.add("Gaps before fill (sites; row start, between neighbouring cells, row end): "
+            + "; ".join(f"{k} {v}" for k, v in placed.items()))
+    nfill = sum(1 for name, *_ in d.components if name.startswith(FILL_PREFIX))
+    left = {k: v for k, v in row_gaps(d).items() if any(v)}
+    res.add(f"  filled with {nfill} instances {FILL_PREFIX}*; gaps left after fill: "
+            + ("; ".join(f"{k} {v}" for k, v in left.items()) if left else "none")
+            + " (the DRC below decides)")
 
     # ---- merge
     ts = time.monotonic()
@@ -600,8 +840,7 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
         res.add(f"  property errors: {lv.property_errors}")
     if lv.port_order_errors:
         res.add(f"  port errors: {lv.port_order_errors}")
-    res.add("  tap_1 has no devices: Magic writes no subcircuit for it and the Verilog has no taps; "
-            "the taps' well and substrate ties show as each feyn_1's VPB on VPWR and VNB on VGND.")
+    res.add(f"  {tap_note(roles['tap'])}")
 
     # ---- timing (information, not part of the gate)
     res.add()
@@ -616,6 +855,11 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     res.add()
     res.add(f"Wall time of the gate: {time.monotonic() - t0:.1f} s")
     return res
+
+
+def liberty_cells(lib: Path) -> set[str]:
+    """The names of the cell groups of a Liberty file."""
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', Path(lib).read_text(), re.M))
 
 
 def sta_paths(text: str) -> list[tuple[str, str, str, str, str]]:
@@ -645,6 +889,10 @@ def sta_section(nl: Netlist, verilog: Path, rundir: Path) -> tuple[list[str], li
                 "(timing is not one of gate 7's criteria)."], []
     if not sdc.is_file():
         return [], [f"timing: {sdc.relative_to(ROOT)} is missing"]
+    have = liberty_cells(lib)
+    lack = sorted({m for _, m, _ in nl.instances} - have)
+    if lack:
+        return [], [f"timing: {lib.relative_to(ROOT)} has no cell {', '.join(lack)}"]
     rundir.mkdir(parents=True, exist_ok=True)
     script = (f"read_liberty {{{lib}}}\nread_verilog {{{Path(verilog).resolve()}}}\nlink_design {nl.name}\n"
               f"read_sdc {{{sdc}}}\nreport_checks -path_delay max -digits 4\n"
@@ -660,7 +908,7 @@ def sta_section(nl: Netlist, verilog: Path, rundir: Path) -> tuple[list[str], li
     return [f"Timing (OpenSTA, {lib.name}, {sdc.name}, no wire parasitics; not one of gate 7's criteria):",
             *(f"  {kind} path {a} -> {b}: arrival {arr} ns, slack {sl} ns ({st})"
               for kind, (a, b, arr, sl, st) in zip(("max", "min"), paths)),
-            "  (each feyn_1 stage is timed from its Liberty tables alone; OpenSTA does not model the "
+            "  (each stage is timed from its Liberty tables alone; OpenSTA does not model the "
             "pass gates' series resistance along the chain)"], []
 
 
