@@ -1,13 +1,20 @@
-"""Gate 2 (DRC), `python -m drevslice.signoff.drc feyn_1 tap_1`, run in scratch
-copies of the project.
+"""Gate 2 (DRC), `python -m drevslice.signoff.drc`, run in scratch copies of the project.
 
-- the product passes: zero errors from Magic and from KLayout on tap_1 and on every
-  array; feyn_1 alone shows Magic's no-tap rules (nwell.4, LU.2, LU.3), which proves
-  that the full Magic style ran, and nothing else;
+- the product passes with every cell of the rule table: zero errors from Magic and
+  from KLayout on the tap and on every array (abut_<cell>: each logic cell between
+  taps and beside every cell on both sides, mirrored too, in rows of which every
+  second is flipped; pitch_<cell>: rows at the tap pitch); a logic cell alone shows
+  Magic's no-tap rules (nwell.4, LU.2, LU.3), which proves that the full Magic style
+  ran, and nothing else;
+- the arrays hold what the issue asks for, read from the rows the gate recorded;
 - the li1 spacing in feyn_1 sits exactly at li.3 (0.17 um) and passes;
-- fault patches (tests/cases/faults): li1 spacing 0.165 caught by Magic and by
-  KLayout, each on its own; met1 rail gap 0.135 caught by both, 0.14 passes; a gate
-  0.005 um longer (caught by LVS, gate 3) leaves DRC clean;
+- fault patches (tests/cases/faults), each run with the faulted cell and the tap:
+  feyn_1's li1 spacing 0.165 caught by Magic and by KLayout, each on its own; its
+  met1 rail gap 0.135 caught by both, 0.14 passes; a gate 0.005 um longer (caught
+  by LVS, gate 3) leaves DRC clean; fred_1's li1 spacing cut to 0.165 um (its C
+  lane grown towards the n-strip straps) caught by both tools, 0.17 passes; its
+  gate 0.005 um longer and the specification's planted patch (C and A exchanged on
+  the .subckt line of its CDL) leave DRC clean;
 - a missing GDS, a tool absent from PATH, a Magic that prints nothing and a KLayout
   that writes no report each make the gate fail (exit 2), never pass.
 """
@@ -19,10 +26,8 @@ import pytest
 
 from drevslice.rules import R
 
-from drc_helpers import bin_without, built_copy, fake_tool, results, rules_of, run_gate
-
-ARRAYS = ("tap_feyn_tap", "abut_2x4", "tap_pitch_2x9")
-NO_TAP = {"nwell.4", "LU.2", "LU.3"}
+from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, fake_tool, holds,
+                         layouts_for, results, rules_of, run_gate)
 
 
 @pytest.fixture(scope="module")
@@ -36,22 +41,72 @@ def product(tmp_path_factory) -> Path:
 def test_product_passes(product):
     res = results(product)
     assert res["pass"] is True
-    assert set(res["layouts"]) == {"feyn_1", "tap_1", *ARRAYS}
-    for name in ("tap_1", *ARRAYS):
-        assert res["layouts"][name]["magic"] == [], name
+    assert set(res["layouts"]) == layouts_for(CELLS)
+    for name in res["layouts"]:
+        if name not in LOGIC:
+            assert res["layouts"][name]["magic"] == [], name
         assert res["layouts"][name]["klayout"] == [], name
-    assert res["layouts"]["feyn_1"]["klayout"] == []
 
 
-def test_lone_feyn_shows_the_no_tap_rules_and_they_are_reported(product):
+@pytest.mark.parametrize("x", LOGIC)
+def test_lone_logic_cell_shows_the_no_tap_rules_and_they_are_reported(product, x):
     res = results(product)
-    assert set(rules_of(res, "feyn_1", "magic")) == NO_TAP
+    assert set(rules_of(res, x, "magic")) == NO_TAP
     text = (product / "reports" / "drc.txt").read_text()
     assert "RESULT: PASS" in text
     assert "not counted as a pass or a fail" in text
-    feyn_line = next(ln for ln in text.splitlines() if ln.startswith("feyn_1 "))
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"{x} "))
     for r in NO_TAP:
-        assert r in feyn_line
+        assert r in line
+
+
+@pytest.mark.parametrize("x", LOGIC)
+def test_abutment_array_holds_every_pairing(product, x):
+    """abut_<x>: x between taps; every cell y beside x with each pairing of their
+    edges (y.right-x.left, x.right-y.left, and with y mirrored: x.right-y.right,
+    y.left-x.left); x beside a copy of itself, plain and mirrored; at least two rows,
+    so that a flipped row stands on an unflipped one."""
+    rows = results(product)["layouts"][f"abut_{x}"]["rows"]
+    assert len(rows) >= 2
+    for r in rows:
+        assert r[0].split("(")[0] == TAP and r[-1].split("(")[0] == TAP, r
+    pairs = {(a, b) for r in rows for a, b in zip(r, r[1:])}
+
+    def edge_pairs(y):
+        m = f"{y}(MY)"
+        return {(y, x), (x, y), (x, m), (m, x)}
+
+    for y in CELLS:
+        assert edge_pairs(y) <= pairs, (y, sorted(pairs))
+
+
+@pytest.mark.parametrize("x", LOGIC)
+def test_pitch_array_stands_at_the_tap_pitch(product, x):
+    """pitch_<x>: two equal rows between taps, no farther apart than the table's pitch,
+    with no room left for one more logic cell; x stands over the middle of the row."""
+    from drevslice.rules import cell, rules
+
+    rows = results(product)["layouts"][f"pitch_{x}"]["rows"]
+    assert len(rows) == 2 and rows[0] == rows[1]
+    r = rows[0]
+    assert r[0] == TAP and r[-1] == TAP and x in r
+    inner = r[1:-1]
+    assert set(inner) <= set(LOGIC)
+    span = cell(TAP)["sites"] + sum(cell(e)["sites"] for e in inner)   # tap centre to tap centre
+    want = rules()["latchup"]["tap_pitch_sites"]
+    assert span <= want < span + min(cell(c)["sites"] for c in LOGIC)
+    mid, at, over = (span + cell(TAP)["sites"]) / 2, 0, []
+    for e in r:
+        if at <= mid <= at + cell(e)["sites"]:
+            over.append(e)
+        at += cell(e)["sites"]
+    assert x in over, (mid, r)
+
+
+def test_report_gives_the_wall_time(product):
+    text = (product / "reports" / "drc.txt").read_text()
+    assert "s wall for" in text
+    assert results(product)["wall_s"] > 0
 
 
 def test_li1_spacing_in_the_product_is_exactly_the_rule(product):
@@ -74,16 +129,23 @@ def test_li1_spacing_in_the_product_is_exactly_the_rule(product):
 # ------------------------------------------------------------------ faults
 LI3 = {"magic": {"li.3"}, "klayout": {"li.3"}}
 M12 = {"magic": {"met1.2"}, "klayout": {"m1.2"}}
+CLEAN: dict = {}
 FAULT_CASES = {
-    # patch: (exit code, {layout: {tool: the rules listed}}); layouts not named are
-    # clean (feyn_1 alone: Magic's no-tap rules only)
-    "li1_space_0p165": (1, {
-        "feyn_1": {"magic": NO_TAP | {"li.3"}, "klayout": {"li.3"}},
-        "tap_feyn_tap": LI3, "abut_2x4": LI3, "tap_pitch_2x9": LI3,
-    }),
-    "m1_space_0p135": (1, {"tap_feyn_tap": M12, "abut_2x4": M12, "tap_pitch_2x9": M12}),
-    "m1_space_0p14_inside": (0, {}),
-    "nfet_l_0p155": (0, {}),       # LVS alone catches it (tests/gate3_lvs)
+    # patch: (faulted cell, exit code, rules listed on the cell alone (besides Magic's
+    # no-tap rules), rules listed on every array holding the cell); the gate runs
+    # with the faulted cell and the tap; other layouts are clean
+    "li1_space_0p165": ("feyn_1", 1, LI3, LI3),
+    "m1_space_0p135": ("feyn_1", 1, CLEAN, M12),
+    "m1_space_0p14_inside": ("feyn_1", 0, CLEAN, CLEAN),
+    "nfet_l_0p155": ("feyn_1", 0, CLEAN, CLEAN),       # LVS alone catches it (tests/gate3_lvs)
+    # fred_1's C lane (li1) grown up to 0.165 um from the n-strip straps: caught by
+    # both tools; grown to exactly 0.17 um: passes
+    "fred_1_li1_space_0p165": ("fred_1", 1, LI3, LI3),
+    "fred_1_li1_space_0p17_inside": ("fred_1", 0, CLEAN, CLEAN),
+    "fred_1_nfet_l_0p155": ("fred_1", 0, CLEAN, CLEAN),   # LVS alone catches it (tests/gate3_lvs)
+    # the specification's planted patch (C and A exchanged on the .subckt line of
+    # fred_1's CDL): LVS and the CDL simulation fail on it, DRC stays clean
+    "fred_1_cdl_c_a_swapped": ("fred_1", 0, CLEAN, CLEAN),
 }
 
 
@@ -91,16 +153,21 @@ FAULT_CASES = {
 def test_fault(tmp_path, patch):
     """Each tool's own list is checked: a fault both tools must catch fails this
     test if either tool alone misses it."""
-    rc, want = FAULT_CASES[patch]
+    x, rc, alone, arrays = FAULT_CASES[patch]
+    cells = (x, TAP)
     copy = built_copy(tmp_path / "c", patch)
-    p = run_gate(copy)
+    p = run_gate(copy, cells=cells)
     assert p.returncode == rc, p.stdout + p.stderr
     res = results(copy)
     assert res["pass"] is (rc == 0)
-    for layout in ("feyn_1", "tap_1", *ARRAYS):
-        clean = {"magic": NO_TAP if layout == "feyn_1" else set(), "klayout": set()}
+    assert set(res["layouts"]) == layouts_for(cells)
+    for layout in res["layouts"]:
         for tool in ("magic", "klayout"):
-            expect = want.get(layout, {}).get(tool, clean[tool])
+            expect = set(NO_TAP) if (layout in LOGIC and tool == "magic") else set()
+            if layout == x:
+                expect |= alone.get(tool, set())
+            elif layout != TAP and holds(res, layout, x):
+                expect |= arrays.get(tool, set())
             assert set(rules_of(res, layout, tool)) == expect, (layout, tool)
     text = (copy / "reports" / "drc.txt").read_text()
     assert ("RESULT: PASS" if rc == 0 else "RESULT: FAIL") in text

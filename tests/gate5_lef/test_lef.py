@@ -1,7 +1,8 @@
-"""Gate 5 (LEF): python -m drevslice.signoff.lefcheck passes on the project, and fails
-on a LEF pin moved off its shape (fault patch), a pin moved by one grid step, a pin
-off the tracks by one grid step, a missing or garbled LEF, a missing GDS and an
-absent klayout module.  Each limit is tested on both sides."""
+"""Gate 5 (LEF): python -m drevslice.signoff.lefcheck passes on the project (every cell
+of the rule table), and fails on a LEF pin moved off its shape (a fault patch per
+logic cell), a pin moved by one grid step, a pin off the tracks by one grid step, a
+missing or garbled LEF, a missing GDS and an absent klayout module.  Each limit is
+tested on both sides."""
 from __future__ import annotations
 
 import re
@@ -15,10 +16,13 @@ import pytest
 
 from harness import FAULTS, apply_patch, copy_project, env_for, run_module
 
-from drevslice.rules import full_name
+from drevslice.rules import cell, cell_names, full_name
 from drevslice.signoff import lefcheck as lc
 
-CELLS = ["feyn_1", "tap_1"]
+from pin_patches import PATCHES, pin_off_shape_patch
+
+CELLS = cell_names()
+LOGIC = [c for c in CELLS if cell(c)["role"] == "logic"]
 
 
 @pytest.fixture(scope="module")
@@ -64,16 +68,35 @@ def test_lef_regeneration_is_deterministic(built, tmp_path):
         texts.append([lef_path(c, x).read_text() for x in CELLS] + [(c / "lib" / "drevslice.lef").read_text()])
     assert texts[0] == texts[1]
     # and equal to what is committed
-    assert texts[0][0] == lef_path(built, "feyn_1").read_text()
+    for k, x in enumerate(CELLS):
+        assert texts[0][k] == lef_path(built, x).read_text(), x
+    assert texts[0][-1] == (built / "lib" / "drevslice.lef").read_text()
 
 
-def test_fault_pin_off_shape(built, tmp_path):
+@pytest.mark.parametrize("x", LOGIC)
+def test_fault_pin_off_shape(built, tmp_path, x):
+    """The planted case of each logic cell: its first input pin's LEF shape moved one
+    site to the left (tests/cases/faults/, PATCHES)."""
+    patch, pin, _ = PATCHES[x]
     c = fresh(built, tmp_path)
-    apply_patch(c, FAULTS / "lef_pin_off_shape.patch")
+    apply_patch(c, FAULTS / patch)
     rc, rep = lefcheck(c)
     assert rc == 1
-    assert "pin A li1" in rep and "off its GDS pin shape" in rep
+    block = rep.split(f"[{x}]")[1].split("\n[")[0]
+    assert f"pin {pin} li1" in block and "off its GDS pin shape" in block, rep
     assert "RESULT: FAIL" in rep
+    # the other cells still pass
+    for y in CELLS:
+        if y != x:
+            assert "FAIL" not in rep.split(f"[{y}]")[1].split("\n[")[0], rep
+
+
+@pytest.mark.parametrize("x", [c for c in LOGIC if PATCHES[c][2]])
+def test_written_pin_patch_is_current(x):
+    """A patch written by tests/gate5_lef/pin_patches.py equals what the script writes
+    from the committed LEF now (a stale patch would no longer apply)."""
+    patch, pin, _ = PATCHES[x]
+    assert (FAULTS / patch).read_text() == pin_off_shape_patch(x, pin)
 
 
 def test_missing_cell_lef_fails(built, tmp_path):
@@ -138,17 +161,30 @@ def _check(built, text, cell="feyn_1"):
     return lc.check_cell(cell, text, text, gds, "test.lef")
 
 
-@pytest.mark.parametrize("pin", ["A", "B", "Q_N", "VGND", "VPB"])
-def test_pin_exactly_on_its_shape_passes(built, pin):
-    text = lef_path(built, "feyn_1").read_text()
-    assert _check(built, _move_rect(text, pin, 0, 0)) == []
+def moved_pins(x: str) -> list[str]:
+    """Pins of a logic cell moved by the limit tests: the first and last input and
+    output, a rail and a body pin (feyn_1: also B, as before)."""
+    r = cell(x)
+    ps = [r["inputs"][0], r["inputs"][-1], r["outputs"][0], r["outputs"][-1], "VGND", "VPB"]
+    if x == "feyn_1":
+        ps.append("B")
+    return list(dict.fromkeys(ps))
 
 
-@pytest.mark.parametrize("pin", ["A", "B", "Q_N", "VGND", "VPB"])
+PIN_CASES = [(x, p) for x in LOGIC for p in moved_pins(x)]
+
+
+@pytest.mark.parametrize("x,pin", PIN_CASES)
+def test_pin_exactly_on_its_shape_passes(built, x, pin):
+    text = lef_path(built, x).read_text()
+    assert _check(built, _move_rect(text, pin, 0, 0), x) == []
+
+
+@pytest.mark.parametrize("x,pin", PIN_CASES)
 @pytest.mark.parametrize("dx,dy", [(0.005, 0), (-0.005, 0), (0, 0.005), (0, -0.005)])
-def test_pin_one_grid_step_off_fails(built, pin, dx, dy):
-    text = _move_rect(lef_path(built, "feyn_1").read_text(), pin, dx, dy)
-    probs = _check(built, text)
+def test_pin_one_grid_step_off_fails(built, x, pin, dx, dy):
+    text = _move_rect(lef_path(built, x).read_text(), pin, dx, dy)
+    probs = _check(built, text, x)
     assert any(f"pin {pin} " in p and "off its GDS pin shape" in p for p in probs), probs
     # the other pins still pass: only the moved one is named
     assert not any("off its GDS pin shape" in p and f"pin {pin} " not in p for p in probs)

@@ -1,5 +1,5 @@
 """Gate 8 (XOR against the kit's cells): python -m drevslice.signoff.xor passes on the
-project's cells and fails when a cell equals a kit cell.  The planted kit-equal cells
+project's cells (every cell of the rule table) and fails when a cell equals a kit cell.  The planted kit-equal cells
 are written at run time into scratch GDS files (the kit's inv_1, read where it lies,
 its four compared layers copied); nothing of the kit is committed."""
 from __future__ import annotations
@@ -15,10 +15,11 @@ from harness import copy_project, env_for, run_module
 
 import klayout.db as db
 
-from drevslice.rules import full_name
+from drevslice.rules import cell, cell_names, full_name
 from drevslice.signoff import xor as X
 
-CELLS = ["feyn_1", "tap_1"]
+CELLS = cell_names()
+LOGIC = [c for c in CELLS if cell(c)["role"] == "logic"]
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 
 
@@ -141,19 +142,23 @@ def test_planted_cells(built, tmp_path, kit_regions):
         assert "closest: sky130_fd_sc_hd__inv_1" in block and "3/4" in block, block
 
 
-def test_planted_cell_fails_the_gate_cli(built, tmp_path, kit_regions):
-    """The CLI on a project copy whose feyn_1 GDS is replaced by a kit-equal cell fails."""
+@pytest.mark.parametrize("x", LOGIC)
+def test_planted_cell_fails_the_gate_cli(built, tmp_path, kit_regions, x):
+    """The CLI on a project copy whose GDS of logic cell x is replaced by a kit-equal
+    cell fails, naming x alone."""
     c = tmp_path / "proj"
     shutil.copytree(built, c)
-    g = c / "build" / "gds" / f"{full_name('feyn_1')}.gds"
+    g = c / "build" / "gds" / f"{full_name(x)}.gds"
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(full_name("feyn_1"))
+    top = ly.create_cell(full_name(x))
     for (_, (l, d)), r in zip(X.xor_layers(), kit_regions):
         top.shapes(ly.layer(l, d)).insert(r)
     ly.write(str(g))
     rc, rep = xor_cli(c)
-    assert rc == 1 and "feyn_1 equals kit cell sky130_fd_sc_hd__inv_1" in rep
+    assert rc == 1 and f"{x} equals kit cell sky130_fd_sc_hd__inv_1" in rep
+    eq = [ln for ln in rep.splitlines() if "equals kit cell" in ln]
+    assert eq and all(ln.startswith(f"FAIL {x} equals kit cell") for ln in eq), rep
 
 
 def test_empty_cell_is_refused(tmp_path):
