@@ -1,25 +1,43 @@
 """Measurements of the characteriser on ngspice `wrdata` output: threshold crossings
 of the input and output waveforms (delay 50 % to 50 %, transition 20 % to 80 %),
-input charge (pin capacitance) and static power (leakage).
+input charge (pin capacitance) and static power (leakage), for any logic cell:
+which events exercise which arcs comes from drevslice.logic (event_arcs), the
+expected output levels from the row's `logic` (logic.evaluate).
 
 Every failure to find what is looked for (no crossing, a waveform crossing its
-50 % level more than once in an event, a missing vector, a short file) raises
-MeasureError: nothing is ever filled in with a default.
+50 % level more than once in an event, a missing vector, a short file, an arc
+measured twice or never in one direction) raises MeasureError: nothing is ever
+filled in with a default.
 """
 from __future__ import annotations
 
-import re
+import warnings
 from pathlib import Path
 
 import numpy as np
 
-from ..rules import cell
-
-from .deck import Event, Plan, events
+from .. import logic
+from ..logic import Arc, Event
+from .deck import Plan, row_of
 
 
 class MeasureError(RuntimeError):
     pass
+
+
+def _read_slow(path: Path, head: list[str]) -> list[list[float]]:
+    rows = []
+    with path.open() as f:
+        f.readline()
+        for n, line in enumerate(f, 2):
+            parts = line.split()
+            if len(parts) != len(head):
+                raise MeasureError(f"{path}:{n}: {len(parts)} fields, header has {len(head)}")
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError as e:
+                raise MeasureError(f"{path}:{n}: unparsable number ({e})") from e
+    return rows
 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
@@ -30,20 +48,19 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
         raise MeasureError(f"{path} is missing")
     with path.open() as f:
         head = f.readline().split()
-        if not head:
-            raise MeasureError(f"{path}: empty file")
-        rows = []
-        for n, line in enumerate(f, 2):
-            parts = line.split()
-            if len(parts) != len(head):
-                raise MeasureError(f"{path}:{n}: {len(parts)} fields, header has {len(head)}")
-            try:
-                rows.append([float(x) for x in parts])
-            except ValueError as e:
-                raise MeasureError(f"{path}:{n}: unparsable number ({e})") from e
-    if not rows:
+    if not head:
+        raise MeasureError(f"{path}: empty file")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")        # a file without rows is reported below
+            data = np.loadtxt(path, skiprows=1, ndmin=2, dtype=float)
+        if data.size and data.shape[1] != len(head):
+            raise ValueError("field count")
+    except ValueError:
+        # the fast reader refused the file: read it line by line to name the line
+        data = np.array(_read_slow(path, head))
+    if data.size == 0:
         raise MeasureError(f"{path}: no data rows")
-    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     return {name.lower(): data[:, k] for k, name in enumerate(head)}
@@ -60,11 +77,10 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
               t0: float, t1: float) -> list[float]:
     """Times in [t0, t1) where v crosses `level` in the given direction (linear
     interpolation between simulation points)."""
-    m = (t >= t0) & (t < t1)
-    idx = np.nonzero(m)[0]
-    if len(idx) < 2:
+    i0, i1 = np.searchsorted(t, t0, "left"), np.searchsorted(t, t1, "left")   # t is sorted
+    if i1 - i0 < 2:
         raise MeasureError(f"no simulation points in [{t0:.4g}, {t1:.4g})")
-    tt, vv = t[idx], v[idx]
+    tt, vv = t[i0:i1], v[i0:i1]
     d = vv - level
     if rising:
         k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
@@ -107,97 +123,84 @@ def event_window(plan: Plan, ev: Event) -> tuple[float, float]:
     return t0, t0 + plan.period
 
 
-_EXPR = re.compile(r"^[AB01!^&|() ]+$")
-
-
-def logic(code: tuple[int, int], table: dict | None = None) -> dict[str, int]:
-    """Output values of the cell for input code (A, B), from the rule table's
-    `logic` row (Liberty/Verilog operators ! ^ & |)."""
-    table = table or cell("feyn_1")["logic"]
-    a, b = code
-    out = {}
-    for o, expr in table.items():
-        if not _EXPR.match(expr):
-            raise MeasureError(f"logic of {o}: cannot evaluate '{expr}'")
-        out[o] = eval(expr.replace("!", "~"), {"__builtins__": {}}, {"A": a, "B": b}) & 1  # noqa: S307
-    return out
-
-
-def arcs_of_event(ev: Event) -> list[dict]:
-    """Every (output, related pin) arc one event exercises: the two rails of the pair
-    that switches, to both outputs.  Sense is positive_unate when the related pin and
-    the output move the same way; `when` is the value of the other pair's true rail."""
-    out = []
-    before, after = logic(ev.before), logic(ev.after)
-    other = "B" if ev.pair == "A" else "A"
-    for o in sorted(before):
-        if before[o] == after[o]:
-            raise MeasureError(f"event {ev.index}: output {o} does not change")
-        orise = after[o] > before[o]
-        for pin, inv in ((ev.pair, False), (ev.pair + "_N", True)):
-            prise = ev.rise != inv
-            out.append({"output": o, "pin": pin, "pin_rise": prise, "out_rise": orise,
-                        "sense": "positive_unate" if prise == orise else "negative_unate",
-                        "when": (other, ev.other)})
-    return out
-
-
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def timing(data, plan: Plan, vmap: dict) -> dict:
-    """Tables of every arc: result[(output, pin, sense)] = {"when": (pin, value),
-    kind: 2-D list over (input transition index, load index)} with kind in cell_rise,
-    cell_fall, rise_transition, fall_transition (ns)."""
+def arc_name(a: Arc) -> str:
+    return f"{a.pin}->{a.output} when {a.when_text or '(always)'}"
+
+
+def timing(data, plan: Plan, vmap: dict, events: list[Event] | None = None) -> dict[Arc, dict]:
+    """Tables of every arc: result[Arc] = {kind: 2-D list over (input transition
+    index, load index)} with kind in cell_rise, cell_fall, rise_transition,
+    fall_transition (ns).  `events` defaults to the cell's whole walk; every arc of
+    logic.arcs must get exactly one rising and one falling measurement."""
     t = vec(data, "time")
     lo, hi, mid = plan.slew_lo, plan.slew_hi, 0.5
     ni, nj = len(plan.slews), len(plan.loads)
-    res: dict = {}
-    for ev in events():
+    res: dict[Arc, dict] = {}
+    for ev in (plan.events if events is None else events):
         w0, w1 = event_window(plan, ev)
-        for arc in arcs_of_event(ev):
-            key = (arc["output"], arc["pin"], arc["sense"])
-            e = "rise" if arc["out_rise"] else "fall"
-            tabs = res.setdefault(key, {"when": arc["when"]})
-            if tabs["when"] != arc["when"]:
-                raise MeasureError(f"arc {key} seen under two conditions {tabs['when']} and {arc['when']}")
+        for arc, prise, orise in logic.event_arcs(plan.logic_cell, ev):
+            want = logic.POS if prise == orise else logic.NEG
+            if arc.sense != want:
+                raise MeasureError(f"arc {arc_name(arc)}: event {ev.index} moves it {want}, "
+                                   f"the logic says {arc.sense}")
+            e = "rise" if orise else "fall"
+            tabs = res.setdefault(arc, {})
             for kind in (f"cell_{e}", f"{e}_transition"):
                 if kind in tabs:
-                    raise MeasureError(f"arc {key} {kind} measured twice")
+                    raise MeasureError(f"arc {arc_name(arc)}: {kind} measured twice "
+                                       f"(again on event {ev.index})")
                 tabs[kind] = [[None] * nj for _ in range(ni)]
             for (i, j), names in vmap["points"].items():
-                vin = vec(data, names["in"][arc["pin"]])
-                vout = vec(data, names[arc["output"]])
-                what = f"{arc['pin']}->{arc['output']} event {ev.index} point ({i},{j})"
-                tin = one_crossing(t, vin, mid * plan.vdd, arc["pin_rise"], w0, w1, what + " input")
-                tout, tr = edge(t, vout, plan.vdd, arc["out_rise"], w0, w1, lo, mid, hi, what)
+                vin = vec(data, names["in"][arc.pin])
+                vout = vec(data, names[arc.output])
+                what = f"{arc.pin}->{arc.output} event {ev.index} point ({i},{j})"
+                tin = one_crossing(t, vin, mid * plan.vdd, prise, w0, w1, what + " input")
+                tout, tr = edge(t, vout, plan.vdd, orise, w0, w1, lo, mid, hi, what)
                 tabs[f"cell_{e}"][i][j] = (tout - tin) * 1e9
                 tabs[f"{e}_transition"][i][j] = tr * 1e9
-    for key, tabs in res.items():
-        if set(tabs) != {"when", *KINDS}:
-            raise MeasureError(f"arc {key}: tables {sorted(tabs)} incomplete")
+    complete(res, logic.arcs(plan.logic_cell))
     return res
 
 
+def complete(res: dict[Arc, dict], arcs: list[Arc]) -> None:
+    """Every arc has its four tables, each filled; no table of an arc that is not one."""
+    extra = [a for a in res if a not in arcs]
+    if extra:
+        raise MeasureError(f"measured arc {arc_name(extra[0])} is not an arc of the cell")
+    for a in arcs:
+        tabs = res.get(a, {})
+        missing = [k for k in KINDS if k not in tabs]
+        if missing:
+            raise MeasureError(f"arc {arc_name(a)}: no {' and no '.join(missing)} measured "
+                               "(each arc needs one rising and one falling output edge)")
+        for k in KINDS:
+            if any(v is None for row in tabs[k] for v in row):
+                raise MeasureError(f"arc {arc_name(a)}: {k} has an unmeasured table point")
+
+
 def settled(data, plan: Plan, vmap: dict, frac: float = 0.01) -> float:
-    """Check that at the end of every code period each output of every timing point
-    lies within frac * VDD of the level the cell's logic gives; return the largest
-    distance seen (V).  The characteriser's periods must be long enough for this."""
-    from .deck import CODES
+    """Check that at the end of every code period of the walk each output of every
+    timing point lies within frac * VDD of the level the cell's logic gives; return
+    the largest distance seen (V).  The characteriser's periods must be long enough
+    for this."""
     t = vec(data, "time")
+    outs = row_of(plan.logic_cell)["outputs"]
     worst_d = 0.0
-    for k, code in enumerate(CODES):
+    for k, code in enumerate(plan.codes):
         tend = plan.t0 + k * plan.period     # the instant before the next change
         idx = int(np.searchsorted(t, tend, side="right")) - 1
         if idx < 0 or tend - t[idx] > plan.period / 4:
             raise MeasureError(f"no simulation point near {tend:.4g} s")
-        want = logic(code)
+        want = logic.evaluate(plan.logic_cell, code)
         for (i, j), names in vmap["points"].items():
-            for o, val in want.items():
-                d = abs(float(vec(data, names[o])[idx]) - val * plan.vdd)
+            for o in outs:
+                d = abs(float(vec(data, names[o])[idx]) - want[o] * plan.vdd)
                 if d > frac * plan.vdd:
-                    raise MeasureError(f"point ({i},{j}) output {o} at {t[idx]:.4g} s is "
-                                       f"{d:.4g} V from its level: the period is too short "
+                    raise MeasureError(f"point ({i},{j}) output {o} at {t[idx]:.4g} s (code {code}) "
+                                       f"is {d:.4g} V from its level: the period is too short "
                                        f"or the cell does not do what the rule table says")
                 worst_d = max(worst_d, d)
     return worst_d
@@ -207,10 +210,10 @@ def charge(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:
     """Charge delivered INTO the circuit by a voltage source over [t0, t1]: ngspice's
     source current is positive into the + node from outside, so the charge into the
     circuit is the negative integral of i(V)."""
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 2:
+    i0, i1 = np.searchsorted(t, t0, "left"), np.searchsorted(t, t1, "right")  # t is sorted
+    if i1 - i0 < 2:
         raise MeasureError(f"no simulation points in [{t0:.4g}, {t1:.4g}]")
-    return float(-np.trapezoid(i[m], t[m]))
+    return float(-np.trapezoid(i[i0:i1], t[i0:i1]))
 
 
 def worst(values: list[float]) -> float:
@@ -221,31 +224,39 @@ def worst(values: list[float]) -> float:
 
 
 def capacitance(data, plan: Plan, vmap: dict) -> dict:
-    """Pin capacitance (pF) of A, A_N, B, B_N from the unloaded instance: the charge
+    """Pin capacitance (pF) of every input pin from the unloaded instance: the charge
     the ideal source delivers over a whole event window divided by VDD.  rise: the
-    pin rises; each is the larger over the two values of the other input."""
+    pin rises; each is the largest over every event in which the pin switches in
+    that direction (one per code of the other pairs); capacitance the larger of the
+    two."""
     t = vec(data, "time")
+    rl = logic.rails(plan.logic_cell)
+    n_other = 2 ** (len(logic.pairs(plan.logic_cell)) - 1)
     out = {}
     for pin, names in vmap["cap"].items():
+        if pin not in rl:
+            raise MeasureError(f"pin {pin} is not an input of the cell")
+        pair, inv = rl[pin]
         cur = vec(data, names["i"])
         rise, fall = [], []
-        for ev in events():
-            if pin not in (ev.pair, ev.pair + "_N"):
+        for ev in plan.events:
+            if ev.pair != pair:
                 continue
-            prise = ev.rise != pin.endswith("_N")
+            prise = ev.rise != inv
             w0, w1 = event_window(plan, ev)
             q = charge(t, cur, w0, w1)
             c = q / plan.vdd * 1e12
             if prise:
                 if q <= 0:
-                    raise MeasureError(f"pin {pin}: non-positive charge {q:.3e} C on a rising event")
+                    raise MeasureError(f"pin {pin}: non-positive charge {q:.3e} C on rising event {ev.index}")
                 rise.append(c)
             else:
                 if q >= 0:
-                    raise MeasureError(f"pin {pin}: non-negative charge {q:.3e} C on a falling event")
+                    raise MeasureError(f"pin {pin}: non-negative charge {q:.3e} C on falling event {ev.index}")
                 fall.append(-c)
-        if len(rise) != 2 or len(fall) != 2:
-            raise MeasureError(f"pin {pin}: {len(rise)} rising and {len(fall)} falling events, expected 2 and 2")
+        if len(rise) != n_other or len(fall) != n_other:
+            raise MeasureError(f"pin {pin}: {len(rise)} rising and {len(fall)} falling events, "
+                               f"expected {n_other} and {n_other}")
         r, f = worst(rise), worst(fall)
         out[pin] = {"rise_capacitance": r, "fall_capacitance": f, "capacitance": worst([r, f])}
     return out
