@@ -2,7 +2,8 @@
 # runs every gate; `make test` runs the test suite (README).
 SHELL := /bin/bash
 PY    ?= $(CURDIR)/.venv/bin/python
-CELLS ?= feyn_1 tap_1
+# CELLS empty: every gate takes every cell of the rule table (tech/rules.yaml)
+CELLS ?=
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv gds cdl lef lib verilog datasheet views rebuild drc lvs func lefcheck libcheck \

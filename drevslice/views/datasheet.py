@@ -6,9 +6,12 @@ Every figure is read at run time from where it was made, and the page names that
 run: size from tech/rules.yaml; the kit cells' SIZE from the kit's LEF and their
 transistor count from the kit's CDL (read where they lie under $PDK_ROOT); pin
 capacitance, delays and leakage from the committed Liberty files (their header names
-the characterisation run); the measured swing from reports/func.txt (gate 4's run).
-Cells without signal pins (tap_1) get no datasheet.  --check exits 1 when a
-committed datasheet differs from the regenerated one.
+the characterisation run); the measured swing from reports/func.txt (gate 4's run,
+the cell's lines after extraction); the function table from the row's `logic`
+(drevslice.logic).  The kit cells a cell is compared with are the row's `kit_twin`
+(names in sky130_fd_sc_hd, one entry per kit cell used).  Cells without signal
+outputs get no datasheet.  --check exits 1 when a committed datasheet differs from
+the regenerated one.
 """
 from __future__ import annotations
 
@@ -17,12 +20,12 @@ import re
 import sys
 from pathlib import Path
 
+from .. import logic
 from ..char import liberty
 from ..pdk import kit_dir
 from ..rules import ROOT, T, cell, cell_names, full_name, platform, rules, spec
 
 KIT_LIB = "sky130_fd_sc_hd"
-KIT_TWIN = {"feyn_1": ["xor2_1", "xnor2_1"]}
 FUNC_REPORT = ROOT / "reports" / "func.txt"
 
 
@@ -82,15 +85,25 @@ def cdl_devices(text: str, subckt: str) -> int:
     return n
 
 
-def func_swing(text: str) -> dict:
-    """Per corner: (worst high, worst low, verdict) and the run line of gate 4's report."""
+def func_swing(text: str, name: str | None = None) -> dict:
+    """Per corner: (worst high, worst low, verdict) after extraction, and the run line
+    of gate 4's report.  With a name, only that cell's section of the report is read
+    (from its line '<name>: ...' to the next cell's); a corner found twice is an error."""
     run = re.findall(r"^# run: (.*)$", text, re.M)
     tools = re.findall(r"^# tools: (.*)$", text, re.M)
     res = re.findall(r"^RESULT: (PASS|FAIL)$", text, re.M)
     if len(run) != 1 or len(tools) != 1 or len(res) != 1:
         raise DatasheetError(f"{FUNC_REPORT}: run, tools or RESULT line missing")
+    body = text
+    if name is not None:
+        m = re.search(rf"^{re.escape(name)}: (.*?)(?=^\S|\Z)", text, re.M | re.S)
+        if not m:
+            raise DatasheetError(f"{FUNC_REPORT}: no section for {name}")
+        body = m.group(0)
     out = {"run": run[0], "tools": tools[0], "result": res[0], "corners": {}}
-    for m in re.finditer(r"^  (\S+): (PASS|FAIL)  worst high ([\d.]+) VDD .*?worst low ([-\d.e]+) VDD", text, re.M):
+    for m in re.finditer(r"^  (\S+): (PASS|FAIL)  worst high ([\d.]+) VDD .*?worst low ([-\d.e]+) VDD", body, re.M):
+        if m.group(1) in out["corners"]:
+            raise DatasheetError(f"{FUNC_REPORT}: corner {m.group(1)} found twice")
         out["corners"][m.group(1)] = (float(m.group(3)), float(m.group(4)), m.group(2))
     return out
 
@@ -104,7 +117,7 @@ def delays(lib: liberty.Group, c: str, i: int, j: int) -> dict:
     the whole table, with where they occur."""
     g = lib.one("cell", full_name(c))
     row = cell(c)
-    pairs = {a: (a, b) for a, b in row.get("dual_rail", {}).items() if a in row["inputs"]}
+    pairs = {a: (a, row["dual_rail"][a]) for a in logic.pairs(c)}
     out = {}
     for a, pins in pairs.items():
         for kind in ("cell_rise", "cell_fall"):
@@ -132,6 +145,35 @@ def worst_delay(d: dict) -> tuple[float, str]:
     return max((v[0] for v in d.values()), key=lambda x: x[0])
 
 
+def cdl_terminals(text: str, subckt: str) -> list[list[str]]:
+    """The d g s b nets of every device of one subcircuit of a CDL."""
+    m = re.search(rf"^\.subckt {re.escape(subckt)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise DatasheetError(f"no .subckt {subckt} in its CDL")
+    out = []
+    for ln in m.group(1).splitlines():
+        if re.match(r"^[MX]", ln, re.I):
+            f = ln.split()
+            if len(f) < 6:
+                raise DatasheetError(f".subckt {subckt}: unreadable device line '{ln.strip()}'")
+            out.append(f[1:5])
+    return out
+
+
+def _twins(row: dict, lef_text: str, cdl_text: str) -> list[tuple]:
+    """(name, count, width, height, transistors, site, site width) per distinct kit cell
+    of the row's kit_twin, in the row's order."""
+    names = row.get("kit_twin", [])
+    if not isinstance(names, list) or not all(isinstance(k, str) and k for k in names):
+        raise DatasheetError(f"kit_twin {names!r} is not a list of {KIT_LIB} cell names")
+    out = []
+    for k in dict.fromkeys(names):
+        full = f"{KIT_LIB}__{k}"
+        out.append((k, names.count(k), *lef_size(lef_text, full), cdl_devices(cdl_text, full),
+                    *kit_site_width(lef_text, full)))
+    return out
+
+
 def render(c: str) -> str:
     row = cell(c)
     name = full_name(c)
@@ -141,9 +183,7 @@ def render(c: str) -> str:
     area = w * h
     lef_text = kit_lef().read_text()
     cdl_text = kit_cdl().read_text()
-    twins = [(k, *lef_size(lef_text, f"{KIT_LIB}__{k}"), cdl_devices(cdl_text, f"{KIT_LIB}__{k}"),
-              *kit_site_width(lef_text, f"{KIT_LIB}__{k}"))
-             for k in KIT_TWIN.get(c, [])]
+    twins = _twins(row, lef_text, cdl_text)
     libs = {}
     for corner in sp["corners"]:
         p = ROOT / platform()["views"]["liberty"].format(corner=corner)
@@ -151,22 +191,40 @@ def render(c: str) -> str:
     from .verilog import stated_point
     _, i, j = stated_point()
     ch = sp["characterisation"]
-    dev = row["devices"]
     own_cdl = ROOT / platform()["views"]["cdl"].format(cell=c, name=name)
     if not own_cdl.is_file():
         raise DatasheetError(f"{own_cdl} is missing (python -m drevslice.views.cdl)")
-    ndev = cdl_devices(own_cdl.read_text(), name)
+    terms = cdl_terminals(own_cdl.read_text(), name)
+    ndev = len(terms)
+    rails = [p for p in ("VPWR", "VGND") if any(p in tt[:3] for tt in terms)]
+    pass_only = not rails
+    dr = row["dual_rail"]
+    pairs = logic.pairs(c)
+    gate_in = [p for p in row["inputs"] if p in row.get("gate_inputs", [])]
+    pass_in = [p for p in row["inputs"] if p in row.get("pass_inputs", [])]
     L = [f"# {name}", "",
          f"{row['function']}.  Generated by `python -m drevslice.views.datasheet`; do not edit.", "",
-         "## Function", "",
-         "Q = A xor B, Q_N = !(A xor B).  A, A_N is the control pair: it drives transistor gates only",
-         "and passes straight through (the gate's P output is the net A itself, no separate pin).",
-         "B, B_N pass through four transmission gates (Thomsen, \"Design of Reversible Logic Circuits",
-         "using Standard Cells\", sections 2.3 and 3.2): no device connects to VPWR or VGND.", "",
-         "| A | B | A_N | B_N | Q | Q_N |", "|---|---|---|---|---|---|"]
-    for a in (0, 1):
-        for b in (0, 1):
-            L.append(f"| {a} | {b} | {1 - a} | {1 - b} | {a ^ b} | {1 - (a ^ b)} |")
+         "## Function", ""]
+    L.append(", ".join(f"{o} = {row['logic'][o]}" for o in row["outputs"])
+             + " (tech/rules.yaml `logic`; Liberty operators: ! not, & and, | or, ^ xor).")
+    L.append("Dual-rail pairs: " + ", ".join(f"{p}/{dr[p]}" for p in pairs + [o for o in row["outputs"] if o in dr])
+             + "; the two rails of a pair are complementary.")
+    if gate_in:
+        L.append(f"Gate inputs {', '.join(gate_in)} drive transistor gates only; the cell has no output pins "
+                 "of their own for them (where the reversible function passes them on unchanged, the input "
+                 "nets themselves carry them on).")
+    if pass_in:
+        L.append(f"Pass inputs {', '.join(pass_in)} reach the outputs through transmission gates "
+                 "(R-CPL: Thomsen, \"Design of Reversible Logic Circuits using Standard Cells\", section 2.3).")
+    L.append(f"{ndev} transistors; " + ("no device connects to VPWR or VGND (read from the CDL)."
+                                        if pass_only else f"devices connect to {' and '.join(rails)} (read from the CDL)."))
+    cols = pairs + [dr[p] for p in pairs]
+    L += ["", "| " + " | ".join(cols + list(row["outputs"])) + " |",
+          "|" + "---|" * (len(cols) + len(row["outputs"]))]
+    for code in logic.codes(c):
+        v, o = logic.pin_values(c, code), logic.evaluate(c, code)
+        L.append("| " + " | ".join(str(v[p]) for p in cols) + " | "
+                 + " | ".join(str(o[x]) for x in row["outputs"]) + " |")
     L += ["", "## Pins", "",
           "| pin | direction | role | capacitance " + " | ".join(f"{k} (pF)" for k in libs) + " |",
           "|---|---|---|" + "---|" * len(libs)]
@@ -175,42 +233,50 @@ def render(c: str) -> str:
         caps = [liberty.numbers(lb.one("cell", name).one("pin", p).attr("capacitance"))[0] for _, lb in libs.values()]
         L.append(f"| {p} | input | {role} | " + " | ".join(f"{x:.5f}" for x in caps) + " |")
     for p in row["outputs"]:
-        L.append(f"| {p} | output | pass output | " + " | ".join("-" for _ in libs) + " |")
+        L.append(f"| {p} | output | {'pass output' if pass_only else 'output'} | "
+                 + " | ".join("-" for _ in libs) + " |")
     L.append("| VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | " + " | ".join("-" for _ in libs) + " |")
     L += ["", "## Size", "",
           "| cell | sites | width (um) | height (um) | area (um2) | transistors |",
           "|---|---|---|---|---|---|",
           f"| {name} | {row['sites']} x {t['width']} um ({t['name']}) | {w:.2f} | {h:.2f} | {area:.4f} | {ndev} |"]
-    tw_area = 0.0
-    for k, kw, kh, kn, site, sw_ in twins:
+    tw_area = tw_w = 0.0
+    tw_n = 0
+    for k, n, kw, kh, kn, site, sw_ in twins:
         L.append(f"| {KIT_LIB}__{k} | {round(kw / sw_, 3):g} x {sw_:g} um ({site}) | {kw:.2f} | {kh:.2f} | "
                  f"{kw * kh:.4f} | {kn} |")
-        tw_area += kw * kh
+        tw_area += n * kw * kh
+        tw_w += n * kw
+        tw_n += n * kn
     if twins:
-        L += [f"| xor2_1 + xnor2_1 (the kit's dual-rail equivalent) | | {sum(x[1] for x in twins):.2f} | | "
-              f"{tw_area:.4f} | {sum(x[3] for x in twins)} |", "",
-              f"feyn_1's area is {area / tw_area:.3f} of the pair's (rows of different height: "
-              f"{h:.2f} um against {twins[0][2]:.2f} um).  Sizes: tech/rules.yaml; kit SIZE from "
-              f"$PDK_ROOT/{rules()['kit']}/libs.ref/{KIT_LIB}/lef/{KIT_LIB}.lef, transistor counts "
-              f"from .../cdl/{KIT_LIB}.cdl (feyn_1's from its CDL), site widths from .../techlef/{KIT_LIB}__nom.tlef, read by this command.",
-              f"Devices: nfet {dev['nfet']['model']} W {dev['nfet']['w']} L {dev['nfet']['l']}, "
-              f"pfet {dev['pfet']['model']} W {dev['pfet']['w']} L {dev['pfet']['l']} (tech/rules.yaml)."]
+        group = " + ".join(f"{n} x {k}" if n > 1 else k for k, n, *_ in twins)
+        L.append(f"| {group} (the kit's dual-rail equivalent, tech/rules.yaml `kit_twin`) | | "
+                 f"{tw_w:.2f} | | {tw_area:.4f} | {tw_n} |")
+    L += ["", f"{name} is {row['sites']} sites wide ({w:.2f} um, tech/rules.yaml `sites`)."]
+    if twins:
+        L[-1] += (f"  Its area is {area / tw_area:.3f} of {group}'s ({area:.4f} um2 against {tw_area:.4f} um2; "
+                  f"rows of different height: {h:.2f} um against {twins[0][3]:.2f} um).")
+        L.append(f"Kit SIZE from $PDK_ROOT/{rules()['kit']}/libs.ref/{KIT_LIB}/lef/{KIT_LIB}.lef, transistor counts "
+                 f"from .../cdl/{KIT_LIB}.cdl ({name}'s from its own CDL), site widths from "
+                 f".../techlef/{KIT_LIB}__nom.tlef, read by this command.")
+    L.append("Devices: " + ", ".join(f"{k} {d['model']} W {d['w']} L {d['l']}" for k, d in row["devices"].items())
+             + " (tech/rules.yaml).")
     sw = sp["swing"]
     L += ["", "## Swing", "",
-          f"Stated: each pass output (Q, Q_N) reaches >= {sw['high_min']} VDD high and <= {sw['low_max']} VDD "
-          "low once settled (tech/specification.yaml), driven by ideal inputs.", ""]
+          f"Stated: each output ({', '.join(row['outputs'])}) reaches >= {sw['high_min']} VDD high and "
+          f"<= {sw['low_max']} VDD low once settled (tech/specification.yaml), driven by ideal inputs.", ""]
     if not FUNC_REPORT.is_file():
         raise DatasheetError(f"{FUNC_REPORT} is missing: run gate 4 (python -m drevslice.signoff.func)")
-    fs = func_swing(FUNC_REPORT.read_text())
+    fs = func_swing(FUNC_REPORT.read_text(), name)
     L += ["| corner | worst high (VDD) | worst low (VDD) | gate 4 |", "|---|---|---|---|"]
     for corner in libs:
         if corner not in fs["corners"]:
-            raise DatasheetError(f"{FUNC_REPORT}: no line for {corner}")
+            raise DatasheetError(f"{FUNC_REPORT}: no line for {name} after extraction at {corner}")
         hi, lo, v = fs["corners"][corner]
         L.append(f"| {corner} | {hi:.5f} | {lo:.5f} | {v} |")
     L += ["", f"Measured by gate 4: `{fs['run']}` ({fs['tools']}); Magic-extracted netlist with "
           f"parasitics, {sp['liberty_limits']['max_capacitance']} pF on each output, "
-          f"{sp['sdc']['input_transition']} ns input ramps."]
+          f"{sp['sdc']['input_transition']} ns input ramps, every dual-rail input code."]
     L += ["", "## Delays", "",
           f"Input drive: {ch['pass_input_drive']} - ideal voltage ramps on every input, both rails of a pair "
           "together; a real driver's resistance adds to the pass path.  Worst (largest) cell delay per",
@@ -221,7 +287,7 @@ def render(c: str) -> str:
     for corner, (p, lb) in libs.items():
         d = delays(lb, c, i, j)
         for (a, kind), (at, anywhere) in d.items():
-            L.append(f"| {corner} | {a}, {a}_N | {kind.replace('cell_', 'output ')} | {at[0]:.4f} | "
+            L.append(f"| {corner} | {a}, {dr[a]} | {kind.replace('cell_', 'output ')} | {at[0]:.4f} | "
                      f"{anywhere[0]:.4f} ({anywhere[1]}) |")
         wv, wa = worst_delay(d)
         worst.append(f"- {corner}: worst delay at the point {wv:.4f} ns ({wa}).")
@@ -230,7 +296,9 @@ def render(c: str) -> str:
     L += [""] + worst
     L += ["", "Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:"]
     L += runs
-    L += ["", "Not characterised: internal power (the cell draws no supply current; see the Liberty header).", ""]
+    if pass_only:
+        L += ["", "Not characterised: internal power (the cell draws no supply current; see the Liberty header)."]
+    L.append("")
     return "\n".join(L)
 
 
@@ -250,7 +318,7 @@ def main(argv: list[str]) -> int:
             continue
         try:
             text = render(c)
-        except (DatasheetError, liberty.LibertyError, KeyError) as e:
+        except (DatasheetError, liberty.LibertyError, logic.LogicError, KeyError) as e:
             print(f"datasheet {c}: {e}", file=sys.stderr)
             return 1
         p = datasheet_path(c)

@@ -2,14 +2,18 @@
 
     python -m drevslice.views.verilog [cell ...] [--out DIR] [--check]
 
-feyn_1: a functional model (the rule table's `logic` row; both rails of each pair
-must be complementary, else the outputs are X - the transmission gates would fight)
-and a specify block whose delays are READ FROM the Liberty file of the first corner
-of tech/specification.yaml, at one stated table point: the index_1 and index_2 entries
+A cell with outputs gets a functional model (the rule table's `logic` row; both
+rails of each input pair must be complementary, else the outputs are X - the
+transmission gates would fight) and a specify block with one state-dependent path
+per timing arc of drevslice.logic.arcs(cell), in that order:
+    if (<arc.sdf_cond>) (<arc.pin> => <arc.output>) = (<cell_rise>, <cell_fall>);
+The delays are READ FROM the Liberty file of the first corner of
+tech/specification.yaml: the timing group of pin <arc.output> whose related_pin and
+when are the arc's (a missing, doubled or extra group, or a timing_sense other than
+the arc's, is an error), at one stated table point: the index_1 and index_2 entries
 nearest the specification's SDC input transition and output load (the larger on a
-tie).  Each Liberty timing group gives one state-dependent path:
-    if (<when>) (<related pin> => <output>) = (<cell_rise>, <cell_fall>);
-tap_1: power pins only.  --check exits 1 when a committed file differs.
+tie).  A cell without outputs gets its power pins only.  --check exits 1 when a
+committed file differs.
 """
 from __future__ import annotations
 
@@ -18,6 +22,7 @@ import re
 import sys
 from pathlib import Path
 
+from .. import logic
 from ..char import liberty
 from ..rules import ROOT, cell, cell_names, full_name, platform, ports, rules, spec
 
@@ -64,42 +69,53 @@ def _vexpr(expr: str) -> str:
     return expr.replace("!", "~")
 
 
-def _cond(when: str) -> str:
-    """Liberty `when` (pins, !, &) as a Verilog condition."""
-    if not re.match(r"^!?[A-Za-z_][A-Za-z_0-9]*(&!?[A-Za-z_][A-Za-z_0-9]*)*$", when):
-        raise VerilogError(f"cannot translate when '{when}'")
-    terms = []
-    for t in when.split("&"):
-        terms.append(f"{t[1:]} == 1'b0" if t.startswith("!") else f"{t} == 1'b1")
-    return " && ".join(terms)
+def _value_text(tg: liberty.Group, kind: str, i: int, j: int, where: str) -> str:
+    """The table entry (i, j) of one cell_rise / cell_fall group, as the Liberty writes it."""
+    t = tg.one(kind)
+    tab = liberty.table(t)
+    raw = t.attr("values")
+    rows = raw if isinstance(raw, list) else [raw]
+    try:
+        text = [x.strip() for x in rows[i].split(",")][j]
+    except IndexError:
+        raise VerilogError(f"{where} {kind}: no value at ({i}, {j})") from None
+    if float(text) != tab["values"][i][j]:
+        raise VerilogError(f"{where} {kind}: Liberty table text and numbers disagree")
+    return text
 
 
 def specify_paths(c: str, lib: liberty.Group, i: int, j: int) -> list[tuple]:
-    """(related pin, output, when, rise text, fall text) for every timing group of the
-    cell in the Liberty, read at table point (i, j)."""
+    """(arc, rise text, fall text) for every arc of drevslice.logic.arcs(c), in that
+    order, read from the Liberty's timing group of the arc at table point (i, j)."""
     g = lib.one("cell", full_name(c))
-    out = []
+    groups: dict[tuple[str, str, str], list] = {}
     for o in cell(c)["outputs"]:
-        pin = g.one("pin", o)
-        tgs = pin.sub("timing")
-        if not tgs:
-            raise VerilogError(f"{full_name(c)}/{o}: no timing group in the Liberty")
-        for tg in tgs:
-            vals = {}
-            for kind in ("cell_rise", "cell_fall"):
-                t = tg.one(kind)
-                tab = liberty.table(t)
-                raw = t.attr("values")
-                rows = raw if isinstance(raw, list) else [raw]
-                try:
-                    text = [x.strip() for x in rows[i].split(",")][j]
-                except IndexError:
-                    raise VerilogError(f"{o} {kind}: no value at ({i}, {j})") from None
-                if float(text) != tab["values"][i][j]:
-                    raise VerilogError("Liberty table text and numbers disagree")
-                vals[kind] = text
-            out.append((tg.attr("related_pin"), o, tg.attr("when"), vals["cell_rise"], vals["cell_fall"]))
+        for tg in g.one("pin", o).sub("timing"):
+            key = (o, tg.attr("related_pin", None), tg.attr("when", None))
+            groups.setdefault(key, []).append(tg)
+    out, used = [], set()
+    for arc in logic.arcs(c):
+        key = (arc.output, arc.pin, arc.when_text)
+        where = f"{full_name(c)}/{arc.output}: timing group related_pin {arc.pin} when {arc.when_text}"
+        found = groups.get(key, [])
+        if len(found) != 1:
+            raise VerilogError(f"{where}: {len(found)} in the Liberty, expected one")
+        tg = found[0]
+        sense = tg.attr("timing_sense", None)
+        if sense != arc.sense:
+            raise VerilogError(f"{where}: timing_sense {sense}, the arc's is {arc.sense}")
+        used.add(key)
+        out.append((arc, _value_text(tg, "cell_rise", i, j, where), _value_text(tg, "cell_fall", i, j, where)))
+    extra = sorted(k for k in groups if k not in used)
+    if extra:
+        raise VerilogError(f"{full_name(c)}: Liberty timing groups (output, related_pin, when) {extra} "
+                           "are no arc of the cell's logic")
     return out
+
+
+def specify_line(arc, rise: str, fall: str) -> str:
+    path = f"({arc.pin} => {arc.output}) = ({rise}, {fall});"
+    return f"        if ({arc.sdf_cond}) {path}" if arc.when else f"        {path}"
 
 
 def render(c: str, lib: liberty.Group | None = None, point: tuple | None = None) -> str:
@@ -140,15 +156,14 @@ def render(c: str, lib: liberty.Group | None = None, point: tuple | None = None)
     L += [f"    supply1 {p};" if p in ("VPWR", "VPB") else f"    supply0 {p};" for p in pw]
     L.append("`endif")
     if row["outputs"]:
-        pairs = row.get("dual_rail", {})
-        ins = [(a, b) for a, b in pairs.items() if a in row["inputs"]]
+        dr = row["dual_rail"]
         L.append("    // both rails of each input pair complementary, else the pass gates fight: X")
-        L.append("    wire valid = " + " & ".join(f"({a} ^ {b})" for a, b in ins) + ";")
+        L.append("    wire valid = " + " & ".join(f"({a} ^ {dr[a]})" for a in logic.pairs(c)) + ";")
         for o in row["outputs"]:
             L.append(f"    assign {o} = valid ? ({_vexpr(row['logic'][o])}) : 1'bx;")
         L.append("    specify")
-        for pin, o, when, r, f in specify_paths(c, lib, i, j):
-            L.append(f"        if ({_cond(when)}) ({pin} => {o}) = ({r}, {f});")
+        for arc, r, f in specify_paths(c, lib, i, j):
+            L.append(specify_line(arc, r, f))
         L.append("    endspecify")
     L += ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)
@@ -169,7 +184,7 @@ def main(argv: list[str]) -> int:
     for c in a.cells or cell_names():
         try:
             text = render(c)
-        except (VerilogError, liberty.LibertyError) as e:
+        except (VerilogError, liberty.LibertyError, logic.LogicError) as e:
             print(f"verilog {c}: {e}", file=sys.stderr)
             return 1
         p = verilog_path(c, a.out)

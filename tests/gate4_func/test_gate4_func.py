@@ -1,8 +1,10 @@
-"""Gate 4 (function after extraction): the judging function on planted values (each
-swing limit just inside and just outside, at each end, per output and per corner,
-worst values on unequal inputs in both orders), garbled and missing inputs, an
-absent ngspice, and the whole gate on a copy with inputs A and B swapped in the
-layout (fault patch)."""
+"""Gate 4 (function after extraction, and the CDL before layout): the judging
+function on planted values (each swing limit just inside and just outside, at each
+end, per output and per corner, worst values on unequal inputs in both orders), the
+Verilog model against the rule table's logic, the deck's connection by position and
+by name, garbled and missing inputs, an absent tool, and the whole gate on copies
+with fault patches: inputs swapped in a layout (caught after extraction), ports
+exchanged on a CDL's .subckt line (caught by the CDL simulation by position)."""
 from __future__ import annotations
 
 import os
@@ -15,7 +17,8 @@ import pytest
 
 from harness import FAULTS, apply_patch, copy_project, env_for
 
-from drevslice.char.measure import MeasureError, read_wrdata
+from drevslice import logic
+from drevslice.rules import ports
 from drevslice.signoff import func as F
 
 SWING = {"high_min": 0.95, "low_max": 0.05}
@@ -126,11 +129,103 @@ def test_sample_count_mismatch_fails():
         judge(s)
 
 
-def test_gray_codes():
-    for n in (1, 2, 3):
-        g = F.gray_codes(n)
-        assert g[0] == g[-1] and len(set(g)) == 2 ** n
-        assert all(sum(x != y for x, y in zip(a, b)) == 1 for a, b in zip(g, g[1:]))
+def test_model_against_table():
+    codes = [(0, 0), (0, 1)]
+    table = [{"Q": 0, "Q_N": 1}, {"Q": 1, "Q_N": 0}]
+    assert F.model_against_table(table, table, codes) == []
+    bad = [{"Q": 0, "Q_N": 1}, {"Q": 1, "Q_N": 1}]
+    m = F.model_against_table(bad, table, codes)
+    assert len(m) == 1 and m[0].startswith("Q_N at code 01")
+    xs = [{"Q": 0, "Q_N": 1}, {"Q": "x", "Q_N": 0}]
+    assert len(F.model_against_table(xs, table, codes)) == 1
+    with pytest.raises(F.FuncError):
+        F.model_against_table(table[:1], table, codes)
+    with pytest.raises(F.FuncError):
+        F.model_against_table([{"Q": 0}, table[1]], table, codes)
+
+
+# ------------------------------------------------------------------ the deck
+def _x_line(text: str, k: int) -> list[str]:
+    x = [ln for ln in text.splitlines() if ln.startswith(f"X{k} ")]
+    assert len(x) == 1, text
+    return x[0].split()[1:-1]
+
+
+@pytest.mark.parametrize("c", ["feyn_1", "fred_1"])
+def test_deck_by_position_ignores_the_subckt_names(tmp_path, c):
+    """A netlist whose .subckt line lists the ports in another order: by position the
+    rule table's order is kept (the stimulus lands on the wrong nets); by name the
+    nodes follow the .subckt line."""
+    order = ports(c)
+    shuffled = order[2:3] + order[1:2] + order[0:1] + order[3:]        # first and third exchanged
+    net = tmp_path / "n.spice"
+    net.write_text(f".subckt {F.full_name(c)} {' '.join(shuffled)}\n.ends\n")
+    codes = logic.walk_codes(c)
+    text, info = F.deck(c, [F.Netlist("pos", net, True)], "tt_025C_1v80", codes)
+    by_pos = dict(zip(order, _x_line(text, 0)))
+    text, info = F.deck(c, [F.Netlist("name", net, False)], "tt_025C_1v80", codes)
+    by_name = dict(zip(shuffled, _x_line(text, 0)))
+    assert by_pos == by_name                                  # the same node for each rule-table pin ...
+    assert _x_line(text, 0) != list(by_pos[p] for p in order)  # ... but in the other order on the X line
+    assert by_pos[order[0]] == f"in_{order[0].lower()}"
+    assert set(info["outs"]["name"]) == set(F.cell(c)["outputs"])
+
+
+def test_deck_two_netlists_share_the_sources(tmp_path):
+    c = "fred_1"
+    order = ports(c)
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(f".subckt {F.full_name(c)} {' '.join(reversed(order))}\n.ends\n")
+    b.write_text(f".subckt {F.full_name(c)}__1 {' '.join(order)}\n.ends\n")
+    text, info = F.deck(c, [F.Netlist("x", a, False), F.Netlist("y", b, True)], "tt_025C_1v80", logic.walk_codes(c))
+    x0, x1 = _x_line(text, 0), _x_line(text, 1)
+    assert list(reversed(x0))[:len(F.cell(c)["inputs"])] == x1[:len(F.cell(c)["inputs"])]
+    assert set(info["outs"]["x"].values()).isdisjoint(info["outs"]["y"].values())
+    assert sum(1 for ln in text.splitlines() if ln.startswith("Vin_")) == len(F.cell(c)["inputs"])
+
+
+def test_deck_stimulus_follows_the_codes(tmp_path):
+    """Each input source's levels at the end of each code are the code's rail values."""
+    c = "fred_1"
+    net = tmp_path / "n.spice"
+    net.write_text(f".subckt {F.full_name(c)} {' '.join(ports(c))}\n.ends\n")
+    codes = logic.walk_codes(c)
+    text, info = F.deck(c, [F.Netlist("n", net, True)], "tt_025C_1v80", codes)
+    vdd = info["vdd"]
+    for ln in text.splitlines():
+        if not ln.startswith("Vin_"):
+            continue
+        pin = next(p for p in F.cell(c)["inputs"] if ln.split()[0] == f"Vin_{p.lower()}")
+        nums = [float(x) for x in ln[ln.index("pwl(") + 4:ln.rindex(")")].split()]
+        pts = list(zip(nums[::2], nums[1::2]))
+        for k, code in enumerate(codes):
+            tend = F.T0 + k * F.PERIOD
+            level = [v for t, v in pts if t <= tend][-1]
+            assert level == logic.pin_values(c, code)[pin] * vdd, (pin, k)
+
+
+def test_deck_port_count_and_names_checked(tmp_path):
+    c = "feyn_1"
+    net = tmp_path / "n.spice"
+    net.write_text(f".subckt {F.full_name(c)} {' '.join(ports(c)[:-1])}\n.ends\n")
+    with pytest.raises(F.FuncError, match="ports"):
+        F.deck(c, [F.Netlist("n", net, True)], "tt_025C_1v80", logic.walk_codes(c))
+    with pytest.raises(F.FuncError, match="unconnected|not in the netlist"):
+        F.deck(c, [F.Netlist("n", net, False)], "tt_025C_1v80", logic.walk_codes(c))
+    net.write_text(".subckt other A B\n.ends\n")
+    with pytest.raises(F.FuncError, match="no .subckt"):
+        F.deck(c, [F.Netlist("n", net, True)], "tt_025C_1v80", logic.walk_codes(c))
+    with pytest.raises(F.FuncError, match="missing"):
+        F.subckt_ports(tmp_path / "none.spice", F.full_name(c))
+
+
+def test_renamed_copy(tmp_path):
+    src = tmp_path / "a.spice"
+    src.write_text("* x\n.subckt cellx A B\nX1 A B m\n.ends\n")
+    out = F.renamed_copy(src, "cellx", "cellx__1", tmp_path / "b.spice")
+    assert out.read_text() == "* x\n.subckt cellx__1 A B\nX1 A B m\n.ends\n"
+    with pytest.raises(F.FuncError):
+        F.renamed_copy(src, "celly", "celly__1", tmp_path / "c.spice")
 
 
 # ------------------------------------------------------------------ garbled input
@@ -146,21 +241,18 @@ def test_icarus_output_parsing():
 
 
 def test_waveform_file_missing_or_garbled(tmp_path):
-    with pytest.raises(MeasureError):
-        read_wrdata(tmp_path / "none.txt")
+    with pytest.raises(F.FuncError):
+        F.read_wrdata(tmp_path / "none.txt")
     p = tmp_path / "w.txt"
-    p.write_text(" time v(out_q)\n 0 1.8\n 1e-9 abc\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(p)
-    p.write_text(" time v(out_q)\n 0 1.8\n 1e-9\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(p)
-    p.write_text(" time v(out_q)\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(p)
+    for bad in (" time v(out_q)\n 0 1.8\n 1e-9 abc\n", " time v(out_q)\n 0 1.8\n 1e-9\n",
+                " time v(out_q)\n", "", " time v(out_q)\n 0 nan\n"):
+        p.write_text(bad)
+        with pytest.raises(F.FuncError):
+            F.read_wrdata(p)
     p.write_text(" time v(out_q)\n 0 1.8\n 1e-9 1.8\n")
-    with pytest.raises(MeasureError):        # a vector the gate asks for is not there
-        F.sample(read_wrdata(p), {"Q_N": "v(out_qn)"}, 1)
+    assert list(F.read_wrdata(p)["v(out_q)"]) == [1.8, 1.8]
+    with pytest.raises(F.FuncError):        # a vector the gate asks for is not there
+        F.sample(F.read_wrdata(p), {"Q_N": "v(out_qn)"}, 1)
 
 
 def _path_without(tool: str, tmp: Path) -> str:
@@ -199,27 +291,73 @@ def test_verilog_model_missing_fails(tmp_path):
 
 
 # ------------------------------------------------------------------ whole gate
-def test_inputs_a_b_swapped_in_layout_is_caught(tmp_path):
-    c = copy_project(tmp_path / "proj")
-    apply_patch(c, FAULTS / "func_inputs_a_b_swapped.patch")
-    p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", "feyn_1"], cwd=c,
-                       env=env_for(c), capture_output=True, text=True)
-    rep = (c / "reports" / "func.txt").read_text()
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def _gate(copy: Path, *args: str) -> tuple[subprocess.CompletedProcess, str]:
+    p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", *args], cwd=copy,
+                       env=env_for(copy), capture_output=True, text=True)
+    rep = copy / "reports" / "func.txt"
+    assert rep.is_file(), p.stdout + p.stderr
+    return p, rep.read_text()
+
+
+def _section(rep: str, c: str) -> str:
+    lines = rep.splitlines()
+    start = next(k for k, ln in enumerate(lines) if ln.startswith(f"drevslice__{c}: "))
+    end = next((k for k in range(start + 1, len(lines)) if lines[k] and not lines[k].startswith(" ")), len(lines))
+    return "\n".join(lines[start:end])
+
+
+# (patch, cell): two inputs swapped where the cell is asymmetric, in the layout's pin labels
+LAYOUT_FAULTS = [("func_inputs_a_b_swapped", "feyn_1"), ("fred_1_func_inputs_c_a_swapped", "fred_1")]
+
+
+@pytest.mark.parametrize("patch,c", LAYOUT_FAULTS)
+def test_inputs_swapped_in_layout_is_caught_after_extraction(tmp_path, patch, c):
+    copy = copy_project(tmp_path / "proj")
+    apply_patch(copy, FAULTS / f"{patch}.patch")
+    p, rep = _gate(copy, c)
     assert p.returncode != 0, rep
-    assert "RESULT: FAIL" in rep
-    # caught by the simulation, at both corners, not by a crash
-    assert "ERROR" not in rep
-    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
-        assert f"  {corner}: FAIL" in rep
-    assert "MISS" in rep
+    assert "RESULT: FAIL" in rep and "ERROR" not in rep     # caught by the simulation, not by a crash
+    sec = _section(rep, c)
+    for corner in CORNERS:
+        assert f"\n  {corner}: FAIL" in sec, sec           # after extraction, at both corners
+        assert f"\n  CDL {corner}: PASS" in sec, sec       # the CDL is untouched
+    assert "MISS" in sec
+
+
+# (patch, cell): ports exchanged on the CDL's .subckt line; the devices and the layout unchanged.
+# fred_1_cdl_c_a_swapped is the specification's planted patch (control C and data A).
+CDL_FAULTS = [("fred_1_cdl_c_a_swapped", "fred_1"), ("cdl_ports_swapped", "feyn_1")]
+
+
+@pytest.mark.parametrize("patch,c", CDL_FAULTS)
+def test_cdl_ports_exchanged_fail_the_cdl_simulation(tmp_path, patch, c):
+    copy = copy_project(tmp_path / "proj")
+    apply_patch(copy, FAULTS / f"{patch}.patch")
+    p, rep = _gate(copy, "--cdl-only", c)
+    assert p.returncode != 0, rep
+    assert "RESULT: FAIL" in rep and "ERROR" not in rep
+    sec = _section(rep, c)
+    for corner in CORNERS:
+        assert f"\n  CDL {corner}: FAIL" in sec, sec
+    assert "MISS" in sec and "after extraction: not run (--cdl-only)" in sec
 
 
 def test_project_passes(tmp_path):
-    c = copy_project(tmp_path / "proj")
-    p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", "feyn_1", "tap_1"], cwd=c,
-                       env=env_for(c), capture_output=True, text=True)
-    rep = (c / "reports" / "func.txt").read_text()
+    """Every cell of the rule table (no cell named), both netlists, both corners."""
+    from drevslice.rules import cell_names, cell
+    copy = copy_project(tmp_path / "proj")
+    p, rep = _gate(copy)
     assert p.returncode == 0, rep
     assert rep.rstrip().endswith("RESULT: PASS")
-    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
-        assert f"  {corner}: PASS" in rep
+    logic_cells = [c for c in cell_names() if cell(c)["outputs"]]
+    assert {"feyn_1", "fred_1"} <= set(logic_cells)
+    for c in logic_cells:
+        sec = _section(rep, c)
+        assert "Verilog model (Icarus) against the rule table's logic at every code: PASS" in sec
+        n = 2 ** len(logic.pairs(c))
+        assert f"over all {n} dual-rail input codes" in sec
+        for corner in CORNERS:
+            assert f"\n  {corner}: PASS" in sec and f"\n  CDL {corner}: PASS" in sec, sec
