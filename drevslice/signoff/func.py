@@ -256,31 +256,13 @@ def deck(c: str, nets: list[Netlist], corner: str, codes: list[tuple]) -> tuple[
 
 # ------------------------------------------------------------------ simulation
 def read_wrdata(path: Path) -> dict:
-    """A `wrdata` file written with wr_singlescale and wr_vecnames: a header of vector
-    names, then rows of numbers of the header's length."""
-    import numpy as np
-    path = Path(path)
-    if not path.is_file():
-        raise FuncError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    head = lines[0].split() if lines else []
-    if not head:
-        raise FuncError(f"{path}: empty file")
-    rows = []
-    for n, line in enumerate(lines[1:], 2):
-        parts = line.split()
-        if len(parts) != len(head):
-            raise FuncError(f"{path}:{n}: {len(parts)} fields, the header has {len(head)}")
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            raise FuncError(f"{path}:{n}: unreadable number in '{line.strip()}'") from None
-    if not rows:
-        raise FuncError(f"{path}: no data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FuncError(f"{path}: values that are not finite")
-    return {name.lower(): data[:, k] for k, name in enumerate(head)}
+    """An ngspice `wrdata` file, read by the characteriser's reader; its errors (missing
+    or empty file, a short line, an unreadable number) come back as FuncError."""
+    from ..char.measure import MeasureError, read_wrdata as _read
+    try:
+        return _read(path)
+    except MeasureError as e:
+        raise FuncError(str(e)) from None
 
 
 def _vec(data: dict, name: str):
