@@ -12,9 +12,10 @@ from drevslice.rules import ROOT
 
 from harness import env_for
 
-# What issue 2 says the list must hold (each must be a row's item).
-REQUIRED = ["fred_1", "toff_1", "drrest_1", "drrest_2", "inv_1", "inv_2", "buf_4", "conb_1",
-            "fill_1", "fill_2", "sizing comparison", "fred_1 planted patch", "4-slice ALU macro",
+# What issue 2 says the list must hold (each must be a row's item), less what issue 5
+# built (fred_1 and its planted patch).
+REQUIRED = ["toff_1", "drrest_1", "drrest_2", "inv_1", "inv_2", "buf_4", "conb_1",
+            "fill_1", "fill_2", "sizing comparison", "4-slice ALU macro",
             "ALU reference model", "routed block using every cell", "hd twin comparison",
             "3-transistor XOR Feynman variant", "8-bit stack", "remaining corners"]
 
@@ -94,7 +95,7 @@ def test_garbled_list_fails_naming_the_line(text, line, words):
 def test_cli_prints_the_list():
     p = run()
     assert p.returncode == 0, p.stderr
-    assert "fred_1" in p.stdout and "item(s)" in p.stdout
+    assert "toff_1" in p.stdout and "item(s)" in p.stdout
 
 
 def test_release_refuses_while_a_row_is_held(tmp_path):

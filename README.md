@@ -7,12 +7,22 @@ Every layout is drawn by our own gdsfactory generators from one rule table; ever
 view (CDL, LEF, Liberty, Verilog, datasheet) is written from source by one command,
 and every cell is signed off by gates that fail on a miss.
 
-The library now holds two cells:
+The library now holds three cells:
 
 - `feyn_1`: the Feynman (controlled-NOT) gate. Inputs A, A_N (control, passed straight
   through: P is the net A itself), B, B_N; outputs Q = A xor B and Q_N its complement.
-  Four transmission gates, eight transistors, no connection to VPWR or VGND.
+  Four transmission gates, eight transistors, no connection to VPWR or VGND. 7 sites.
+- `fred_1`: the Fredkin (controlled-swap) gate. Inputs C, C_N (control, passed straight
+  through as the nets themselves), A, A_N, B, B_N; outputs P = (C ? B : A), Q = (C ? A : B)
+  and their complements P_N, Q_N. Eight transmission gates, sixteen transistors, in two
+  disjoint rings (true rails and complement rails), no connection to VPWR or VGND. 11 sites.
 - `tap_1`: the well and substrate tap (pins VPWR, VGND); logic cells hold no taps.
+
+No module under `drevslice/` names a cell: every gate, the characteriser and the view
+writers take a cell from its rule-table row, its schematic and its role in
+`platform/config.yaml`, and its timing arcs from its `logic` row (`drevslice/logic.py`,
+one enumeration for the Liberty groups, the Verilog specify paths and the independent
+bench); `tests/unit/test_no_cell_names.py` fails if a module names one.
 
 Everything else of the specification is on the unmet list, [UNMET.md](UNMET.md).
 
@@ -50,12 +60,12 @@ session in which pytest collects no test fails.
 | gate | what | make target | tests |
 |---|---|---|---|
 | 1 | rebuild every cell from source; GDS template checks; committed CDL, LEF, Verilog equal the regenerated ones | `gds`, `views` | `tests/gate1_rebuild` |
-| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on cells and abutment arrays | `drc` | `tests/gate2_drc` |
+| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on each cell and, per logic cell, abutment arrays with every cell on both sides (flipped rows, mirrored neighbours) and rows at the tap pitch | `drc` | `tests/gate2_drc` |
 | 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_lvs` |
-| 4 | function after extraction: ngspice at both corners against the Verilog model in Icarus | `func` | `tests/gate4_func` |
+| 4 | function after extraction, and of each CDL before layout (instantiated by position in the rule table's port order; `--cdl-only` runs that part alone): ngspice at both corners on every single-pair change of every dual-rail code, against the Verilog model in Icarus, with the stated swing | `func` | `tests/gate4_func` |
 | 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
 | 6 | Liberty: regenerated figures, OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
-| 7 | routed block: OpenROAD on the own site, Magic DRC, KLayout DRC, netgen LVS | `block` | `tests/gate7_block` |
+| 7 | routed block (tech/specification.yaml `block`: feyn_1 and fred_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, KLayout DRC, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
 
