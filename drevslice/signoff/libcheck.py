@@ -1,30 +1,56 @@
-"""Gate 6: the Liberty files.
+"""Gate 6: the Liberty files, for every cell from its rule-table row, its platform role
+and drevslice.logic.
 
     python -m drevslice.signoff.libcheck [cell ...]
 
-1. Regeneration: the characteriser runs again (drevslice.char.characterise into
-   runs/libcheck/regen); every figure of every committed Liberty must lie within the
-   specification's tolerance of the regenerated one (tolerances.regenerate_rel, or
-   regenerate_abs_ns for times, whichever is larger); same groups, same attributes,
-   same strings (the run's `date` and `comment` aside).
-2. OpenSTA reads each committed Liberty, links a one-cell netlist and, under
-   platform/drevslice.sdc, times the path b -> u1/B -> u1/Q -> q; the cell delay
-   it reports (max and min path) must equal this module's own bilinear
-   interpolation of the Liberty tables at the SDC's input transition and load,
-   times the SDC's late / early derate.
-3. Verilog: every specify path of cells/<cell>/<name>.v must be one Liberty timing
-   group (pin, output, when), its delays equal to the Liberty's at the stated point.
-4. Independent bench (tests/gate6_liberty/independent/bench.py, which shares no
-   code with drevslice/char) re-simulates feyn_1 at two table points per corner;
-   every timing figure it measures must lie within tolerances.independent_rel or
-   independent_abs_ns (whichever larger) of the table, the pin capacitance and the
-   leakage within independent_rel.  The timing sense of every group must be the one
-   the bench sees under the group's `when`.  For every entry type the report states
-   which planted faults (x2, x0.5, swapped edge, swapped sense, min for max) the
-   comparison would catch and, where it cannot, by how little the two differ.
+Cells are those named, or every cell of the rule table.  A cell of role `logic`
+(platform/config.yaml roles.logic) gets checks 2 to 5, the `tap` cell (roles.tap)
+check 6; a cell of any other role fails (gate 6 has no check for it).
 
-Exit non-zero on any miss, on a missing file, tool or section, or on an unreadable
-result.  Report: reports/libcheck.txt.
+1. Regeneration: the characteriser runs again (drevslice.char.characterise on the
+   logic cells named, into runs/libcheck/regen); every figure of every committed
+   Liberty must lie within the specification's tolerance of the regenerated one
+   (tolerances.regenerate_rel, or regenerate_abs_ns for times, whichever is larger);
+   same groups, same attributes, same strings (the run's `date` and `comment` aside).
+   Cell entries of rule-table cells not named are left out of this comparison (on
+   both sides); any other difference is named with its cell, or with the library.
+2. Timing groups = logic: per logic cell and corner, the output pins' timing groups
+   are exactly drevslice.logic.arcs(cell): one group per arc (output, related_pin,
+   when), with the arc's timing_sense and sdf_cond; a missing, doubled or extra group
+   fails with its when and sense.  The input and output pins are the row's, each
+   output's `function` gives the row's logic on every code.
+3. OpenSTA reads each committed Liberty and, per logic cell, links a one-instance
+   netlist built from the row's pins and, under platform/drevslice.sdc, reports
+   every path of every related pin -> output pair that has an arc (in_<pin> ->
+   u1/<pin> -> u1/<output> -> out_<output>, max and min, one more path asked for
+   than the Liberty gives); per output edge, the cell delays it reports must equal,
+   one for one, this module's own bilinear interpolation of each of the pair's
+   timing groups at the SDC's input transition and load, times the SDC's late /
+   early derate (to OpenSTA's printed 6 digits).
+4. Verilog: every specify path of cells/<cell>/<name>.v must be one Liberty timing
+   group (pin, output, when), every group one path, its delays equal to the
+   Liberty's at the stated point.
+5. Independent bench (tests/gate6_liberty/independent/bench.py, which imports
+   nothing from drevslice/): this gate hands it, as a JSON file, every logic cell's
+   ports, input pairs, codes (pin values) and arcs (drevslice.logic.arcs: pin,
+   output, when, the pair that switches and the pin values held) - no timing sense
+   and no output edge - and the characteriser's extracted netlist of the cell.  The
+   bench runs one ngspice deck per cell and corner (at most two at a time) at table
+   points (0,3) and (3,0).  Every timing figure it measures must lie within
+   tolerances.independent_rel or independent_abs_ns (whichever larger) of the table,
+   the pin capacitance and the leakage within independent_rel; every arc must be
+   measured on both edges at both points; the timing sense of every group must be
+   the one the bench sees (from the output levels it measures) under the group's
+   `when`.  For every entry type the report states which planted faults (x2, x0.5,
+   swapped edge, swapped sense, min for max) the comparison would catch and, where it
+   cannot, says so; x2, x0.5, swapped edge, min for max and swapped sense (by
+   condition) must be caught for delay and transition of every cell.
+6. Tap entry (roles.tap): area from the row's sites, dont_touch and dont_use, pg_pins
+   the row's power pins, no signal pin.
+
+Problems are named with their cell; the report ends with a verdict per cell.  Exit
+non-zero on any miss, on a missing file, tool or section, or on an unreadable result.
+Report: reports/libcheck.txt.
 """
 from __future__ import annotations
 
@@ -33,13 +59,16 @@ import json
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
-from ..report import finish
+from .. import logic
 from ..char import liberty
 from ..char.liberty import Group, LibertyError
+from ..logic import LogicError
 from ..pdk import kit_dir
-from ..rules import ROOT, cell, cell_names, full_name, platform, rules, spec
+from ..report import finish
+from ..rules import ROOT, TableError, cell, cell_names, full_name, platform, rules, spec
 from ..tools import ToolError, need, run, run_dir
 
 REPORT = ROOT / "reports" / "libcheck.txt"
@@ -48,6 +77,10 @@ SDC = ROOT / "platform" / "drevslice.sdc"
 TIME_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RUN_ATTRS = ("date", "comment")     # differ from run to run by nature
 BENCH_POINTS = ((0, 3), (3, 0))     # opposite corners of the table
+# the kit's power and bias pin names and the level (fraction of VDD) the bench puts on them
+SUPPLY_LEVEL = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+LIBRARY = "library"                 # problems of no one cell
+BENCH_TIMEOUT_S = 3600
 
 
 class CheckError(RuntimeError):
@@ -152,39 +185,195 @@ def compare_groups(a: Group, b: Group, rel: float, abs_ns: float, path: str = ""
     return out
 
 
-def regen_compare(committed_libs: dict, regenerated: dict, tl: dict) -> dict[str, list[str]]:
-    """Per corner, the differences of the committed Liberty from the regenerated one;
-    a corner missing on either side is a difference."""
+def without_cells(lib: Group, drop: set[str]) -> Group:
+    """A shallow copy of a library without the cell groups named in `drop`."""
+    return Group(lib.kind, list(lib.args), list(lib.attrs),
+                 [g for g in lib.groups if not (g.kind == "cell" and g.args and g.args[0] in drop)],
+                 lib.line)
+
+
+def regen_compare(committed_libs: dict, regenerated: dict, tl: dict,
+                  drop: set[str] = frozenset()) -> dict[str, list[str]]:
+    """Per corner, the differences of the committed Liberty from the regenerated one
+    (cell groups named in `drop` left out on both sides); a corner missing on either
+    side is a difference."""
     out = {}
     for c in sorted(set(committed_libs) | set(regenerated)):
         if c not in committed_libs or c not in regenerated:
             out[c] = [f"corner {c} only {'committed' if c in committed_libs else 'regenerated'}"]
             continue
-        out[c] = compare_groups(committed_libs[c], regenerated[c], tl["regenerate_rel"], tl["regenerate_abs_ns"])
+        out[c] = compare_groups(without_cells(committed_libs[c], drop), without_cells(regenerated[c], drop),
+                                tl["regenerate_rel"], tl["regenerate_abs_ns"])
     return out
 
 
-def regenerate() -> dict[str, Path]:
+def owner(diff: str, names: list[str]) -> str:
+    """The cell a regeneration difference belongs to (by its full name in the
+    difference's path), or the library."""
+    for n in names:
+        if re.search(rf"(?<![A-Za-z0-9_]){re.escape(full_name(n))}(?![A-Za-z0-9_])", diff):
+            return n
+    return LIBRARY
+
+
+def regenerate(logic_named: list[str]) -> dict[str, Path]:
     from ..char.characterise import characterise
     out = run_dir("libcheck", "regen", "lib")
-    return characterise(out, runs=("libcheck", "regen"),
+    return characterise(out, runs=("libcheck", "regen"), cells=logic_named or None,
                         cmd="python -m drevslice.char.characterise (regenerated by libcheck)")
+
+
+def netlist_of(cellname: str) -> Path:
+    """The extracted netlist the regeneration simulated (the bench simulates it too)."""
+    from ..char.characterise import netlist_path
+    p = netlist_path(cellname, ("libcheck", "regen"))
+    if not p.is_file():
+        raise CheckError(f"extracted netlist {p} is missing")
+    return p
+
+
+# ------------------------------------------------------------------ roles
+def roles_of(cells: list[str]) -> dict[str, str]:
+    """Cell -> its role in platform/config.yaml roles; a cell in no role, or in a
+    role this gate has no check for, is an error."""
+    roles = platform().get("roles")
+    if not isinstance(roles, dict):
+        raise CheckError("platform/config.yaml: roles is missing")
+    where: dict[str, list[str]] = {}
+    for r, v in roles.items():
+        for n in (v if isinstance(v, list) else [v] if v else []):
+            where.setdefault(n, []).append(r)
+    out = {}
+    for c in cells:
+        cell(c)                      # a row in the rule table, or TableError
+        rs = where.get(c, [])
+        if len(rs) != 1:
+            raise CheckError(f"platform/config.yaml roles: cell '{c}' is in {len(rs)} roles {rs}, expected one")
+        if rs[0] not in ("logic", "tap"):
+            raise CheckError(f"cell '{c}': gate 6 has no check for role '{rs[0]}'")
+        if rs[0] == "logic" and c not in logic.logic_cells():
+            raise CheckError(f"cell '{c}' of role logic has no outputs in tech/rules.yaml")
+        out[c] = rs[0]
+    return out
+
+
+# ------------------------------------------------------------------ when texts
+def terms(when: str | None) -> list[str]:
+    """The terms of a Liberty `when` ('!C&B' -> ['!C', 'B']); '' or None: none."""
+    if when is None or not str(when).strip():
+        return []
+    out = [t.strip() for t in str(when).split("&")]
+    for t in out:
+        if not re.match(r"^!?[A-Za-z_][A-Za-z_0-9]*$", t):
+            raise CheckError(f"unreadable when '{when}'")
+    return out
+
+
+def canon(when: str | None, order: list[str]) -> str:
+    """A `when` with its terms in the pair order (unknown names after, by name)."""
+    def k(t):
+        n = t.lstrip("!")
+        return (order.index(n) if n in order else len(order), n)
+    return "&".join(sorted(terms(when), key=k))
+
+
+def sdf_terms(cond: str | None) -> str:
+    """An sdf_cond ("C == 1'b0 && B == 1'b1") as a `when` text ('!C&B')."""
+    if cond is None or not str(cond).strip():
+        return ""
+    out = []
+    for t in str(cond).split("&&"):
+        m = re.match(r"^\s*(\w+)\s*==\s*1'b([01])\s*$", t)
+        if not m:
+            raise CheckError(f"unreadable condition '{cond}'")
+        out.append(m.group(1) if m.group(2) == "1" else "!" + m.group(1))
+    return "&".join(out)
 
 
 # ------------------------------------------------------------------ tables
 def timing_groups(lib: Group, cellname: str) -> dict[tuple, Group]:
-    """(output, related pin, when) -> timing group."""
+    """(output, related pin, when in pair order) -> timing group."""
     g = lib.one("cell", full_name(cellname))
+    order = logic.pairs(cellname)
     out = {}
     for o in cell(cellname)["outputs"]:
         for tg in g.one("pin", o).sub("timing"):
-            k = (o, tg.attr("related_pin"), tg.attr("when"))
+            k = (o, tg.attr("related_pin"), canon(tg.attr("when", None), order))
             if k in out:
-                raise CheckError(f"two timing groups {k}")
+                raise CheckError(f"{full_name(cellname)}: two timing groups {k[1]}->{k[0]} when '{k[2]}'")
             out[k] = tg
     if not out:
         raise CheckError(f"{full_name(cellname)}: no timing groups")
     return out
+
+
+def arc_keys(cellname: str) -> dict[tuple, "logic.Arc"]:
+    order = logic.pairs(cellname)
+    return {(a.output, a.pin, canon(a.when_text, order)): a for a in logic.arcs(cellname)}
+
+
+def _d(k: tuple) -> str:
+    return f"{k[1]}->{k[0]} when '{k[2]}'"
+
+
+def arcs_check(lib: Group, cellname: str) -> list[str]:
+    """The cell's Liberty pins and timing groups against its row and drevslice.logic."""
+    row = cell(cellname)
+    g = lib.one("cell", full_name(cellname))
+    probs = []
+    pins = {p.args[0]: p.attr("direction", None) for p in g.sub("pin") if p.args}
+    want = {**{p: "input" for p in row["inputs"]}, **{o: "output" for o in row["outputs"]}}
+    if pins != want:
+        probs.append(f"pins {sorted(pins.items())}, the row has {sorted(want.items())}")
+    for o in row["outputs"]:
+        if o not in pins:
+            continue
+        f = g.one("pin", o).attr("function", None)
+        if f is None:
+            probs.append(f"output {o} has no function")
+            continue
+        alt = dict(row, logic={**row["logic"], o: str(f)}, name=cellname)
+        try:
+            bad = [c for c in logic.codes(cellname)
+                   if logic.evaluate(alt, c)[o] != logic.evaluate(cellname, c)[o]]
+        except LogicError as e:
+            probs.append(f"output {o} function '{f}' is unreadable ({e})")
+            continue
+        if bad:
+            probs.append(f"output {o} function '{f}' differs from the row's logic on codes {bad}")
+    groups: dict[tuple, list] = {}
+    order = logic.pairs(cellname)
+    for o in row["outputs"]:
+        if o not in pins:
+            continue
+        for tg in g.one("pin", o).sub("timing"):
+            k = (o, tg.attr("related_pin", None), canon(tg.attr("when", None), order))
+            groups.setdefault(k, []).append(tg)
+    arcs = arc_keys(cellname)
+    for k, a in arcs.items():
+        n = len(groups.get(k, []))
+        if n == 0:
+            probs.append(f"no timing group for arc {_d(k)} ({a.sense})")
+        elif n > 1:
+            probs.append(f"{n} timing groups for arc {_d(k)} ({a.sense}), expected one")
+        else:
+            tg = groups[k][0]
+            s = tg.attr("timing_sense", None)
+            if s != a.sense:
+                probs.append(f"timing group {_d(k)}: timing_sense {s}, the logic gives {a.sense}")
+            sc = canon(sdf_terms(tg.attr("sdf_cond", None)), order)
+            if sc != canon(a.when_text, order):
+                probs.append(f"timing group {_d(k)}: sdf_cond '{tg.attr('sdf_cond', None)}', "
+                             f"expected '{a.sdf_cond}'")
+            for kind in TIME_KINDS:
+                try:
+                    liberty.table(tg.one(kind))
+                except LibertyError as e:
+                    probs.append(f"timing group {_d(k)}: {e}")
+    for k in sorted(set(groups) - set(arcs), key=str):
+        for tg in groups[k]:
+            probs.append(f"timing group {_d(k)} ({tg.attr('timing_sense', None)}) is no arc of the logic")
+    return probs
 
 
 def interp(tab: dict, x: float, y: float) -> float:
@@ -205,7 +394,7 @@ def interp(tab: dict, x: float, y: float) -> float:
     return (v00 * (1 - tx) * (1 - ty) + v01 * (1 - tx) * ty + v10 * tx * (1 - ty) + v11 * tx * ty)
 
 
-# ------------------------------------------------------------------ 2. OpenSTA
+# ------------------------------------------------------------------ 3. OpenSTA
 def sdc_values(text: str) -> dict:
     def one(pat):
         m = re.findall(pat, text, re.M)
@@ -218,76 +407,119 @@ def sdc_values(text: str) -> dict:
             "early": one(r"^set_timing_derate\s+-early\s+([-\d.eE+]+)")}
 
 
-def sta_expected(groups: dict, output: str, pin: str, slew: float, load: float,
-                 late: float, early: float) -> tuple[float, float]:
-    """(max, min) cell delay OpenSTA should give from pin to output: every group of
-    the pair, both output edges, interpolated, times the derate."""
-    vals = []
+def sta_delay(report: str, output: str = "Q") -> float:
+    """The delay column of the one u1/<output> line of a report_checks text report."""
+    hits = sta_delays(report, output)
+    if len(hits) != 1:
+        raise CheckError(f"OpenSTA report: {len(hits)} lines for u1/{output}, expected one")
+    return hits[0][1]
+
+
+def sta_delays(report: str, output: str) -> list[tuple[str, float]]:
+    """(output edge 'rise' or 'fall', delay column) of every u1/<output> line of a
+    report_checks text report (one per path); a line it cannot read is an error."""
+    o = re.escape(output)
+    out = []
+    for ln in report.splitlines():
+        if not re.search(rf"\su1/{o}\s+\(", ln):
+            continue
+        m = re.match(rf"^\s*([-\d.]+)\s+([-\d.]+)\s+([\^v])\s+u1/{o}\s+\(", ln)
+        if not m:
+            raise CheckError(f"OpenSTA report: cannot read '{ln.strip()}'")
+        out.append(("rise" if m.group(3) == "^" else "fall", float(m.group(1))))
+    return out
+
+
+def sta_every_path(groups: dict, output: str, pin: str, slew: float, load: float,
+                   derate: float) -> dict[str, list[float]]:
+    """Per output edge, the sorted cell delays OpenSTA should give on the paths from
+    pin to output: one per timing group of the pair (cell_rise for 'rise', cell_fall
+    for 'fall'), interpolated, times the derate."""
+    out: dict[str, list[float]] = {"rise": [], "fall": []}
     for (o, p, _), tg in groups.items():
         if o == output and p == pin:
-            for kind in ("cell_rise", "cell_fall"):
-                vals.append(interp(liberty.table(tg.one(kind)), slew, load))
-    if not vals:
+            for e in out:
+                out[e].append(interp(liberty.table(tg.one(f"cell_{e}")), slew, load) * derate)
+    if not out["rise"]:
         raise CheckError(f"no arc {pin} -> {output}")
-    return largest(vals) * late, smallest(vals) * early
+    return {e: sorted(v) for e, v in out.items()}
 
 
-def sta_delay(report: str) -> float:
-    """The delay column of the u1/Q line of a report_checks text report."""
-    hits = [ln for ln in report.splitlines() if re.search(r"\su1/Q\s+\(", ln)]
-    if len(hits) != 1:
-        raise CheckError(f"OpenSTA report: {len(hits)} lines for u1/Q, expected one")
-    m = re.match(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([\^v])\s+u1/Q\s+\(", hits[0])
-    if not m:
-        raise CheckError(f"OpenSTA report: cannot read '{hits[0].strip()}'")
-    return float(m.group(1))
+def sta_pairs(cellname: str) -> list[tuple[str, str]]:
+    """(related pin, output) of every arc, once each, in arc order."""
+    return list(dict.fromkeys((a.pin, a.output) for a in logic.arcs(cellname)))
 
 
-def sta_check(lib_path: Path, lib: Group, corner: str, rundir: Path) -> list[str]:
-    """Problems found timing b -> q through feyn_1 with OpenSTA."""
+def sta_netlist(cellname: str) -> str:
+    """A one-instance Verilog netlist of the cell: top port in_<pin> / out_<pin> on each
+    of the row's signal pins."""
+    row = cell(cellname)
+    ins = [f"in_{p}" for p in row["inputs"]]
+    outs = [f"out_{o}" for o in row["outputs"]]
+    conns = [f".{p}(in_{p})" for p in row["inputs"]] + [f".{o}(out_{o})" for o in row["outputs"]]
+    return (f"module top ({', '.join(ins + outs)});\n  input {', '.join(ins)};\n"
+            f"  output {', '.join(outs)};\n  {full_name(cellname)} u1 ({', '.join(conns)});\nendmodule\n")
+
+
+def sta_check(lib_path: Path, lib: Group, cellname: str, corner: str,
+              rundir: Path) -> tuple[list[str], list[str]]:
+    """Problems and report lines of timing every related pin -> output pair of the
+    cell with OpenSTA: every path (each timing group, each output edge) of the pair,
+    max and min, against the Liberty interpolated x derate."""
     if not SDC.is_file():
         raise CheckError(f"{SDC} is missing")
-    sdc = SDC.read_text()
-    sv = sdc_values(sdc)
-    (rundir / "top.v").write_text(
-        "module top (a, a_n, b, b_n, q, q_n);\n  input a, a_n, b, b_n;\n  output q, q_n;\n"
-        f"  {full_name('feyn_1')} u1 (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .Q(q), .Q_N(q_n));\n"
-        "endmodule\n")
-    tcl = (f"read_liberty {lib_path}\nread_verilog top.v\nlink_design top\nsource {SDC}\n"
-           "puts DREVSLICE_MAX\n"
-           "report_checks -from [get_ports b] -to [get_ports q] -path_delay max -digits 6 -fields {input_pins}\n"
-           "puts DREVSLICE_MIN\n"
-           "report_checks -from [get_ports b] -to [get_ports q] -path_delay min -digits 6 -fields {input_pins}\n"
-           "puts DREVSLICE_END\nexit\n")
-    (rundir / "run.tcl").write_text(tcl)
+    sv = sdc_values(SDC.read_text())
+    groups = timing_groups(lib, cellname)
+    pairs = sta_pairs(cellname)
+    want = {}
+    for pin, o in pairs:
+        for d, derate in (("max", sv["late"]), ("min", sv["early"])):
+            want[(pin, o, d)] = sta_every_path(groups, o, pin, sv["input_transition"], sv["load"], derate)
+    (rundir / "top.v").write_text(sta_netlist(cellname))
+    tcl = [f"read_liberty {lib_path}", "read_verilog top.v", "link_design top", f"source {SDC}"]
+    for (pin, o, d), w in want.items():
+        # one more path than the Liberty gives, so that an extra path shows
+        n = len(w["rise"]) + len(w["fall"]) + 1
+        tcl += [f"puts \"DREVSLICE_BEGIN {pin} {o} {d}\"",
+                f"report_checks -from [get_ports in_{pin}] -to [get_ports out_{o}] -path_delay {d} "
+                f"-group_path_count {n} -endpoint_path_count {n} -digits 6 -fields {{input_pins}}"]
+    tcl += ["puts DREVSLICE_END", "exit"]
+    (rundir / "run.tcl").write_text("\n".join(tcl) + "\n")
     p = run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], rundir, "sta.log")
     out = p.stdout + p.stderr
     if "DREVSLICE_END" not in out:
         raise CheckError(f"OpenSTA did not reach the end of its script; log {rundir / 'sta.log'}")
     errs = [ln for ln in out.splitlines() if re.match(r"^\s*(Error|\[ERROR)", ln)]
     if errs:
-        raise CheckError(f"OpenSTA: {errs[0]}")
-    warns = [ln for ln in out.splitlines() if "Warning" in ln]
-    mx = out.split("DREVSLICE_MAX", 1)[1].split("DREVSLICE_MIN", 1)[0]
-    mn = out.split("DREVSLICE_MIN", 1)[1].split("DREVSLICE_END", 1)[0]
-    if "No paths found" in mx or "No paths found" in mn:
-        raise CheckError("OpenSTA found no path b -> q")
-    got_max, got_min = sta_delay(mx), sta_delay(mn)
-    groups = timing_groups(lib, "feyn_1")
-    want_max, want_min = sta_expected(groups, "Q", "B", sv["input_transition"], sv["load"],
-                                      sv["late"], sv["early"])
-    probs = [f"OpenSTA warning: {w.strip()}" for w in warns]
-    t = spec()["tolerances"]
-    for what, got, want in (("max", got_max, want_max), ("min", got_min, want_min)):
-        # OpenSTA prints 6 digits: allow that rounding on top of nothing else
-        if abs(got - want) > 1e-6 + 1e-6 * abs(want):
-            probs.append(f"{corner}: OpenSTA {what} delay b->q through u1 {got:.6f} ns, the "
-                         f"Liberty interpolated x derate gives {want:.6f} ns")
-    return probs, (got_max, got_min)
+        raise CheckError(f"OpenSTA: {errs[0].strip()}; log {rundir / 'sta.log'}")
+    probs = [f"{corner}: OpenSTA warning: {w.strip()}" for w in out.splitlines() if "Warning" in w]
+    sections = re.split(r"^DREVSLICE_(?:BEGIN|END)\b", out, flags=re.M)
+    heads = re.findall(r"^DREVSLICE_BEGIN (\S+) (\S+) (max|min)\s*$", out, re.M)
+    if heads != list(want) or len(sections) != len(heads) + 2:
+        raise CheckError(f"OpenSTA log: {len(heads)} report sections, expected {len(want)}; "
+                         f"log {rundir / 'sta.log'}")
+    lines = []
+    for (pin, o, d), body in zip(heads, sections[1:-1]):
+        if "No paths found" in body:
+            raise CheckError(f"OpenSTA found no {d} path in_{pin} -> out_{o}")
+        got = sta_delays(body, o)
+        for e in ("rise", "fall"):
+            g = sorted(x for edge, x in got if edge == e)
+            w = want[(pin, o, d)][e]
+            # OpenSTA prints 6 digits: allow that rounding on top of nothing else
+            ok = len(g) == len(w) and all(abs(x - y) <= 1e-6 + 1e-6 * abs(y) for x, y in zip(g, w))
+            lines.append(f"    {pin:>4}->{o:<4} {d} {e}: OpenSTA {', '.join(f'{x:.6f}' for x in g)} ns; "
+                         f"Liberty x derate {', '.join(f'{x:.6f}' for x in w)}  {'ok' if ok else 'MISS'}")
+            if not ok:
+                probs.append(f"{corner}: OpenSTA {d} paths {pin}->{o} (output {e}): "
+                             f"{', '.join(f'{x:.6f}' for x in g) or 'none'} ns, the Liberty interpolated x "
+                             f"derate gives {', '.join(f'{x:.6f}' for x in w)} ns")
+    return probs, lines
 
 
-# ------------------------------------------------------------------ 3. Verilog
-_SPEC_RE = re.compile(r"^\s*if\s*\((.*?)\)\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([-\d.eE+]+)\s*,\s*([-\d.eE+]+)\s*\)\s*;\s*$")
+# ------------------------------------------------------------------ 4. Verilog
+_SPEC_RE = re.compile(r"^\s*(?:if\s*\((.*?)\)\s*)?\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([-\d.eE+]+)\s*,"
+                      r"\s*([-\d.eE+]+)\s*\)\s*;\s*$")
 
 
 def verilog_paths(text: str) -> list[tuple]:
@@ -305,115 +537,181 @@ def verilog_paths(text: str) -> list[tuple]:
         m = _SPEC_RE.match(ln)
         if not m:
             raise CheckError(f"unreadable specify line '{ln.strip()}'")
-        terms = []
-        for t in m.group(1).split("&&"):
-            mm = re.match(r"^\s*(\w+)\s*==\s*1'b([01])\s*$", t)
-            if not mm:
-                raise CheckError(f"unreadable condition '{m.group(1)}'")
-            terms.append(mm.group(1) if mm.group(2) == "1" else "!" + mm.group(1))
-        out.append((m.group(2), m.group(3), "&".join(terms), float(m.group(4)), float(m.group(5))))
+        when = sdf_terms(m.group(1)) if m.group(1) is not None else ""
+        out.append((m.group(2), m.group(3), when, float(m.group(4)), float(m.group(5))))
     return out
 
 
 def verilog_check(vtext: str, lib: Group, cellname: str, i: int, j: int) -> list[str]:
     groups = timing_groups(lib, cellname)
-    paths = verilog_paths(vtext)
+    order = logic.pairs(cellname)
     probs = []
     seen = set()
-    for pin, o, when, r, f in paths:
-        k = (o, pin, when)
+    for pin, o, when, r, f in verilog_paths(vtext):
+        k = (o, pin, canon(when, order))
+        if k in seen:
+            probs.append(f"Verilog path {pin}->{o} if '{when}' given twice")
+            continue
         if k not in groups:
-            probs.append(f"Verilog path {pin}->{o} if {when}: no such Liberty timing group")
+            probs.append(f"Verilog path {pin}->{o} if '{when}': no such Liberty timing group")
             continue
         seen.add(k)
         tg = groups[k]
         for kind, v in (("cell_rise", r), ("cell_fall", f)):
             want = liberty.table(tg.one(kind))["values"][i][j]
             if v != want:
-                probs.append(f"Verilog {pin}->{o} if {when} {kind} {v} != Liberty {want}")
+                probs.append(f"Verilog {pin}->{o} if '{when}' {kind} {v} != Liberty {want}")
     for k in sorted(set(groups) - seen):
-        probs.append(f"Liberty timing group {k} has no Verilog specify path")
+        probs.append(f"Liberty timing group {_d(k)} has no Verilog specify path")
     return probs
 
 
-# ------------------------------------------------------------------ 4. independent bench
-def run_bench(netlist: Path, corner: str, rundir: Path) -> dict:
+# ------------------------------------------------------------------ 5. independent bench
+def code_label(cellname: str, code: tuple[int, ...]) -> str:
+    """A code as a `when` text over every pair: '!C&A&!B'."""
+    return "&".join(p if v else f"!{p}" for p, v in zip(logic.pairs(cellname), code))
+
+
+def bench_cell(cellname: str, netlist: Path) -> dict:
+    """What the bench is told about one logic cell: ports, pairs, codes and arcs
+    (drevslice.logic.arcs), never a timing sense or an output edge."""
+    row = cell(cellname)
+    dr = row["dual_rail"]
+    ps = logic.pairs(cellname)
+    rl = logic.rails(cellname)
+    power = list(row.get("power_pins", rules()["power_pins"]))
+    unknown = [p for p in power if p not in SUPPLY_LEVEL]
+    if unknown:
+        raise CheckError(f"{cellname}: power pins {unknown} have no level for the bench")
+    arcs = []
+    for a in logic.arcs(cellname):
+        p, _ = rl[a.pin]
+        held = dict(a.when)
+        code = tuple(0 if q == p else held[q] for q in ps)
+        hold = {pin: v for pin, v in logic.pin_values(cellname, code).items() if pin not in (p, dr[p])}
+        arcs.append({"output": a.output, "pin": a.pin, "when": a.when_text,
+                     "switch": [p, dr[p]], "hold": hold})
+    return {"name": full_name(cellname), "netlist": str(netlist),
+            "ports": list(row["inputs"]) + power + list(row["outputs"]),
+            "supplies": {p: SUPPLY_LEVEL[p] for p in power},
+            "outputs": list(row["outputs"]),
+            "pairs": [[p, dr[p]] for p in ps],
+            "codes": [{"label": code_label(cellname, c), "pins": logic.pin_values(cellname, c)}
+                      for c in logic.codes(cellname)],
+            "arcs": arcs}
+
+
+def run_bench(cells: dict[str, Path], corners: list[str], rundir: Path) -> dict:
+    """Run the bench once on every logic cell (cell -> extracted netlist) at every
+    corner; its JSON result."""
     if not BENCH.is_file():
         raise CheckError(f"{BENCH} is missing")
+    arcs = rundir / "arcs.json"
+    arcs.write_text(json.dumps({"cells": [bench_cell(c, n) for c, n in cells.items()]}, indent=1))
     out = rundir / "bench.json"
     out.unlink(missing_ok=True)
-    cmd = [sys.executable, str(BENCH), "--netlist", str(netlist), "--cell", full_name("feyn_1"),
-           "--corner", corner, "--spec", str(ROOT / "tech" / "specification.yaml"),
+    cmd = [sys.executable, str(BENCH), "--arcs", str(arcs),
+           "--spec", str(ROOT / "tech" / "specification.yaml"),
            "--kit", str(kit_dir(rules()["kit"])), "--rundir", str(rundir), "--out", str(out)]
+    for c in corners:
+        cmd += ["--corner", c]
     for i, j in BENCH_POINTS:
         cmd += ["--point", f"{i},{j}"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=BENCH_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"independent bench did not finish within {BENCH_TIMEOUT_S} s") from None
     (rundir / "bench_run.log").write_text(p.stdout + "\n" + p.stderr)
     if p.returncode != 0 or not out.is_file():
         raise CheckError(f"independent bench failed: {p.stderr.strip()[-400:]}")
-    return json.loads(out.read_text())
+    try:
+        return json.loads(out.read_text())
+    except json.JSONDecodeError as e:
+        raise CheckError(f"{out}: unreadable ({e})") from None
 
 
 def _flip(e: str) -> str:
     return "fall" if e == "rise" else "rise"
 
 
-def bench_entries(bench: dict) -> list[dict]:
-    """Bench timing measurements as entries keyed like the Liberty: one per
-    (output, related pin, when, kind, point).  Arcs from A_N and B_N are the bench's
-    A and B events seen from the complementary rail (which crosses 50 % at the same
-    instant and moves the other way)."""
-    out = []
-    for pt in bench["points"]:
-        for a in pt["arcs"]:
-            (cp, cv), = a["cond"].items()
-            when = cp if cv else f"!{cp}"
-            for pin, pedge in ((a["pin"], a["pin_edge"]), (a["pin"] + "_N", _flip(a["pin_edge"]))):
-                sense = "positive_unate" if pedge == a["out_edge"] else "negative_unate"
-                base = {"output": a["output"], "pin": pin, "when": when, "sense": sense,
-                        "i": pt["i"], "j": pt["j"], "out_edge": a["out_edge"]}
-                out.append(dict(base, kind=f"cell_{a['out_edge']}", value=a["delay_ns"]))
-                out.append(dict(base, kind=f"{a['out_edge']}_transition", value=a["transition_ns"]))
-    return out
+def bench_entries(cellname: str, res: dict) -> tuple[list[dict], list[str]]:
+    """The bench's timing measurements of one cell at one corner as entries keyed like
+    the Liberty (output, related pin, when, kind, point) with the sense the bench saw,
+    and the problems of the measurements themselves: a figure not measured, an
+    output that does not move, a transition against the levels, an arc or edge the
+    bench did not run."""
+    order = logic.pairs(cellname)
+    out, probs = [], []
+    seen = set()
+    for m in res.get("timing", []):
+        when = canon(m["when"], order)
+        where = f"{m['pin']}->{m['output']} when '{m['when']}' pin {m['pin_edge']} at ({m['i']},{m['j']})"
+        seen.add((m["output"], m["pin"], when, m["pin_edge"], m["i"], m["j"]))
+        if m.get("out_edge") not in ("rise", "fall"):
+            probs.append(f"{where}: the output does not move (levels {m.get('v_before')} -> {m.get('v_after')} V)")
+            continue
+        if m.get("delay_ns") is None or m.get("transition_ns") is None:
+            probs.append(f"{where}: the bench measured no {'delay' if m.get('delay_ns') is None else 'transition'}")
+            continue
+        if m["transition_sign"] != (1 if m["out_edge"] == "rise" else -1):
+            probs.append(f"{where}: the output crosses its thresholds against its levels' direction")
+            continue
+        sense = "positive_unate" if m["pin_edge"] == m["out_edge"] else "negative_unate"
+        base = {"output": m["output"], "pin": m["pin"], "when": when, "sense": sense,
+                "i": m["i"], "j": m["j"], "out_edge": m["out_edge"]}
+        out.append(dict(base, kind=f"cell_{m['out_edge']}", value=m["delay_ns"]))
+        out.append(dict(base, kind=f"{m['out_edge']}_transition", value=m["transition_ns"]))
+    for a in logic.arcs(cellname):
+        for i, j in BENCH_POINTS:
+            for e in ("rise", "fall"):
+                if (a.output, a.pin, canon(a.when_text, order), e, i, j) not in seen:
+                    probs.append(f"{a.pin}->{a.output} when '{a.when_text}' pin {e} at ({i},{j}): "
+                                 "not in the bench's result")
+    return out, probs
 
 
 def faults_for(e: dict, entries: list[dict]) -> dict[str, float | None]:
     """What a planted fault would put in the table in place of entry e, from the
-    bench's own numbers (None where the bench has no counterpart)."""
+    bench's own numbers (None where the bench has no counterpart).  Where several
+    entries could stand in (a swapped sense), the nearest to e's value."""
     def find(**kw):
         hits = [x for x in entries if all(x[k] == v for k, v in kw.items())]
         return hits[0]["value"] if hits else None
     other_edge = e["kind"].replace(e["out_edge"], _flip(e["out_edge"]))
-    other_when = e["when"][1:] if e["when"].startswith("!") else "!" + e["when"]
+    senses = [x["value"] for x in entries if x["kind"] == e["kind"] and x["output"] == e["output"]
+              and x["pin"] == e["pin"] and x["sense"] != e["sense"] and (x["i"], x["j"]) == (e["i"], e["j"])]
     others = [x["value"] for x in entries if x["kind"] == e["kind"] and x["output"] == e["output"]
               and x["pin"] == e["pin"] and x["when"] == e["when"] and (x["i"], x["j"]) != (e["i"], e["j"])]
     return {"x2": 2 * e["value"], "x0.5": 0.5 * e["value"],
             "swapped edge": find(output=e["output"], pin=e["pin"], when=e["when"], kind=other_edge,
                                  i=e["i"], j=e["j"]),
-            "swapped sense (by value)": find(output=e["output"], pin=e["pin"], when=other_when,
-                                             kind=e["kind"], i=e["i"], j=e["j"]),
+            "swapped sense (by value)": min(senses, key=lambda v: abs(v - e["value"])) if senses else None,
             "min for max (opposite table corner)": (smallest(others) if e["value"] >= largest(others) else largest(others)) if others else None}
 
 
-def compare_timing(lib: Group, bench: dict, rel: float, abs_ns: float) -> tuple[list[str], list[str], dict]:
-    """(problems, report lines, caught[entry type][fault] -> bool)."""
-    groups = timing_groups(lib, "feyn_1")
-    entries = bench_entries(bench)
-    probs, lines = [], []
+def compare_timing(lib: Group, cellname: str, res: dict, rel: float,
+                   abs_ns: float) -> tuple[list[str], list[str], dict]:
+    """(problems, report lines, caught[entry type][fault] -> bool) of one cell at one
+    corner."""
+    groups = timing_groups(lib, cellname)
+    entries, probs = bench_entries(cellname, res)
+    lines = []
     caught: dict = {"delay": {}, "transition": {}}
+    sense_seen: dict = {}
     for e in entries:
         k = (e["output"], e["pin"], e["when"])
         if k not in groups:
-            probs.append(f"bench arc {e['pin']}->{e['output']} when {e['when']}: no Liberty group")
+            probs.append(f"bench arc {_d(k)}: no Liberty group")
             continue
         tg = groups[k]
-        if tg.attr("timing_sense") != e["sense"]:
-            probs.append(f"{e['pin']}->{e['output']} when {e['when']}: Liberty says "
-                         f"{tg.attr('timing_sense')}, the bench sees {e['sense']}")
+        sense_seen.setdefault(k, set()).add(e["sense"])
+        if tg.attr("timing_sense", None) != e["sense"]:
+            probs.append(f"{_d(k)} {e['kind']} at ({e['i']},{e['j']}): Liberty says "
+                         f"{tg.attr('timing_sense', None)}, the bench sees {e['sense']}")
         tab = liberty.table(tg.one(e["kind"]))
         t = tab["values"][e["i"]][e["j"]]
         ok = within(e["value"], t, rel, abs_ns)
-        lines.append(f"    {e['pin']:>3}->{e['output']:<3} {e['when']:>2} {e['kind']:<15} ({e['i']},{e['j']}) "
+        lines.append(f"    {e['pin']:>4}->{e['output']:<4} {e['when']:>10} {e['kind']:<15} ({e['i']},{e['j']}) "
                      f"table {t:.6f} bench {e['value']:.6f} ns  allowed {tol(t, rel, abs_ns):.6f}"
                      f"  {'ok' if ok else 'MISS'}")
         if not ok:
@@ -426,26 +724,36 @@ def compare_timing(lib: Group, bench: dict, rel: float, abs_ns: float) -> tuple[
             c = not within(e["value"], alt, rel, abs_ns)
             caught[typ][fault] = caught[typ].get(fault, False) or c
     # the sense check above compares a group's sense with the bench under the group's
-    # condition: it catches a swapped sense wherever every group met a bench entry
-    covered = {(e["output"], e["pin"], e["when"]) for e in entries}
+    # condition: it catches a swapped sense wherever every group met a bench entry, and
+    # the bench saw one sense only there
+    covered = {k for k, s in sense_seen.items() if len(s) == 1}
     for typ in caught:
         caught[typ]["swapped sense (by condition)"] = covered >= set(groups)
     return probs, lines, caught
 
 
-def compare_static(lib: Group, bench: dict, rel: float) -> tuple[list[str], list[str], dict]:
-    g = lib.one("cell", full_name("feyn_1"))
+def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[list[str], list[str], dict]:
+    g = lib.one("cell", full_name(cellname))
+    row = cell(cellname)
+    rl = logic.rails(cellname)
+    dr = row["dual_rail"]
+    order = logic.pairs(cellname)
     probs, lines = [], []
+    caps = res.get("cap", [])
+    for c in caps:
+        if c.get("cap_pf") is None:
+            probs.append(f"{c['pin']} {c['edge']} from {c['from_code']}: the bench measured no charge")
+    caps = [c for c in caps if c.get("cap_pf") is not None]
     caught: dict = {"pin capacitance": {}, "leakage": {}}
-    for pin in cell("feyn_1")["inputs"]:
-        meas = [c for c in bench["cap"] if c["pin"] == pin]
-        if not meas:
-            probs.append(f"bench measured no charge on {pin}")
+    for pin in row["inputs"]:
+        meas = [c for c in caps if c["pin"] == pin]
+        if {c["edge"] for c in meas} != {"rise", "fall"}:
+            probs.append(f"the bench measured no charge on {pin} for both edges")
             continue
         for c in meas:
             want_sign = 1 if c["edge"] == "rise" else -1
             if c["charge_sign"] != want_sign:
-                probs.append(f"{pin} {c['edge']} when {c['cond']}: the bench's charge has the wrong sign")
+                probs.append(f"{pin} {c['edge']} from {c['from_code']}: the bench's charge has the wrong sign")
         p = g.one("pin", pin)
         want = {"rise_capacitance": largest(c["cap_pf"] for c in meas if c["edge"] == "rise"),
                 "fall_capacitance": largest(c["cap_pf"] for c in meas if c["edge"] == "fall")}
@@ -453,7 +761,8 @@ def compare_static(lib: Group, bench: dict, rel: float) -> tuple[list[str], list
         least = {"rise_capacitance": smallest(c["cap_pf"] for c in meas if c["edge"] == "rise"),
                  "fall_capacitance": smallest(c["cap_pf"] for c in meas if c["edge"] == "fall")}
         least["capacitance"] = smallest(least.values())
-        other_pin = pin[:-2] if pin.endswith("_N") else pin + "_N"
+        pair, inv = rl[pin]
+        other_pin = pair if inv else dr[pair]
         for k, w in want.items():
             t = float(p.attr(k))
             ok = within(w, t, rel)
@@ -462,7 +771,7 @@ def compare_static(lib: Group, bench: dict, rel: float) -> tuple[list[str], list
                 probs.append(f"{pin} {k}: table {t:.7f} pF, bench {w:.7f} pF")
             edge_alt = {"rise_capacitance": want["fall_capacitance"],
                         "fall_capacitance": want["rise_capacitance"]}.get(k)
-            pin_alt = [c["cap_pf"] for c in bench["cap"] if c["pin"] == other_pin]
+            pin_alt = [c["cap_pf"] for c in caps if c["pin"] == other_pin]
             alts = {"x2": 2 * w, "x0.5": w / 2, "swapped edge": edge_alt, "min for max (over conditions)": least[k],
                     "swapped pin of the pair": largest(pin_alt) if pin_alt else None}
             for fault, alt in alts.items():
@@ -471,26 +780,35 @@ def compare_static(lib: Group, bench: dict, rel: float) -> tuple[list[str], list
                     caught["pin capacitance"][fault] = caught["pin capacitance"].get(fault, False) or c
     leaks = {}
     for lk in g.sub("leakage_power"):
-        leaks[lk.attr("when")] = float(lk.attr("value"))
+        w = canon(lk.attr("when", None), order)
+        if w in leaks:
+            probs.append(f"two leakage_power groups when '{w}'")
+        leaks[w] = float(lk.attr("value"))
     bench_l = {}
-    for x in bench["leak"]:
-        a, b = x["code"]["A"], x["code"]["B"]
-        bench_l[f"{'' if a else '!'}A&{'' if b else '!'}B"] = x["power_nw"]
-    if set(leaks) != set(bench_l):
-        probs.append(f"leakage states: Liberty {sorted(leaks)}, bench {sorted(bench_l)}")
+    for x in res.get("leak", []):
+        if x.get("power_nw") is None:
+            probs.append(f"leakage {x['code']}: the bench measured no current")
+            continue
+        bench_l[canon(x["code"], order)] = x["power_nw"]
+    codes = {canon(code_label(cellname, c), order) for c in logic.codes(cellname)}
+    if set(leaks) != codes:
+        probs.append(f"leakage states: Liberty {sorted(leaks)}, the codes {sorted(codes)}")
+    if set(bench_l) != codes:
+        probs.append(f"leakage states: bench {sorted(bench_l)}, the codes {sorted(codes)}")
     for w, v in sorted(bench_l.items()):
         if w not in leaks:
             continue
         ok = within(v, leaks[w], rel)
-        lines.append(f"    leakage {w:<6} table {leaks[w]:.6g} bench {v:.6g} nW  {'ok' if ok else 'MISS'}")
+        lines.append(f"    leakage {w:<12} table {leaks[w]:.6g} bench {v:.6g} nW  {'ok' if ok else 'MISS'}")
         if not ok:
             probs.append(f"leakage {w}: table {leaks[w]:.6g} nW, bench {v:.6g} nW")
         others = [x for k, x in bench_l.items() if k != w]
-        for fault, alt in (("x2", 2 * v), ("x0.5", v / 2), ("swapped state", others[0] if others else None)):
+        nearest = min(others, key=lambda x: abs(x - v)) if others else None
+        for fault, alt in (("x2", 2 * v), ("x0.5", v / 2), ("swapped state", nearest)):
             if alt is not None:
                 caught["leakage"][fault] = caught["leakage"].get(fault, False) or not within(v, alt, rel)
-    mean = sum(bench_l.values()) / len(bench_l) if bench_l else None
-    if mean is not None:
+    if bench_l:
+        mean = sum(bench_l.values()) / len(bench_l)
         t = float(g.attr("cell_leakage_power"))
         ok = within(mean, t, rel)
         lines.append(f"    cell_leakage_power table {t:.6g} bench mean {mean:.6g} nW  {'ok' if ok else 'MISS'}")
@@ -501,22 +819,23 @@ def compare_static(lib: Group, bench: dict, rel: float) -> tuple[list[str], list
     return probs, lines, caught
 
 
-# ------------------------------------------------------------------ tap_1
-def tap_check(lib: Group) -> list[str]:
+# ------------------------------------------------------------------ 6. tap
+def tap_check(lib: Group, cellname: str) -> list[str]:
     probs = []
-    g = lib.one("cell", full_name("tap_1"))
+    g = lib.one("cell", full_name(cellname))
+    row = cell(cellname)
     t = rules()["template"]["site"]
-    area = cell("tap_1")["sites"] * t["width"] * t["height"]
+    area = row["sites"] * t["width"] * t["height"]
     if abs(float(g.attr("area")) - area) > 1e-6:
-        probs.append(f"tap_1 area {g.attr('area')} != {area}")
+        probs.append(f"area {g.attr('area')} != {area} ({row['sites']} sites)")
     for k in ("dont_touch", "dont_use"):
         if g.attr(k, None) != "true":
-            probs.append(f"tap_1: {k} is not true")
+            probs.append(f"{k} is not true")
     pg = sorted(x.args[0] for x in g.sub("pg_pin"))
-    if pg != sorted(cell("tap_1")["power_pins"]):
-        probs.append(f"tap_1 pg_pins {pg}")
+    if pg != sorted(row.get("power_pins", [])):
+        probs.append(f"pg_pins {pg}, the row has {sorted(row.get('power_pins', []))}")
     if g.sub("pin"):
-        probs.append("tap_1 has signal pins")
+        probs.append("has signal pins")
     return probs
 
 
@@ -525,97 +844,189 @@ def committed(corner: str) -> Path:
     return ROOT / platform()["views"]["liberty"].format(corner=corner)
 
 
+REQUIRED_CAUGHT = {"delay": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
+                             "swapped sense (by condition)"),
+                   "transition": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
+                                  "swapped sense (by condition)"),
+                   "pin capacitance": ("x2", "x0.5"),
+                   "leakage": ("x2", "x0.5")}
+CHECK_ERRORS = (CheckError, LibertyError, LogicError, ToolError, TableError, KeyError, ValueError)
+
+
+def shown(path: Path) -> str:
+    """A run file's path as the report gives it: relative to the project where it lies in it."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def _err(e: Exception) -> str:
+    return f"{type(e).__name__}: {e}" if isinstance(e, (KeyError, ValueError)) else str(e)
+
+
 def check(cells: list[str]) -> tuple[bool, list[str]]:
     sp = spec()
     tl = sp["tolerances"]
     corners = list(sp["corners"])
-    lines: list[str] = []
-    probs: list[str] = []
+    roles = roles_of(cells)
+    logic_named = [c for c in cells if roles[c] == "logic"]
+    taps = [c for c in cells if roles[c] == "tap"]
     for t in ("ngspice", "magic", "sta"):
         need(t)
     # every input is looked for before the long runs start
-    from ..views.verilog import verilog_path
+    from ..views.verilog import stated_point, verilog_path
     needed = [committed(c) for c in corners]
-    if "feyn_1" in cells:
-        needed += [BENCH, SDC, verilog_path("feyn_1")]
+    if logic_named:
+        needed += [BENCH, SDC] + [verilog_path(c) for c in logic_named]
     for f in needed:
         if not Path(f).is_file():
             raise CheckError(f"{f} is missing")
+    lines: list[str] = []
+    probs: dict[str, list[str]] = {c: [] for c in cells}
+
+    def add(who: str, msg: str) -> None:
+        probs.setdefault(who, []).append(msg)
+
     libs = {}
     for c in corners:
         libs[c] = liberty.read(committed(c))
         cm = libs[c].attr("comment", "")
         drive = sp["characterisation"]["pass_input_drive"]
         if f"drive {drive}" not in cm:
-            probs.append(f"{committed(c).name}: the comment does not state the input drive '{drive}'")
+            add(LIBRARY, f"{committed(c).name}: the comment does not state the input drive '{drive}'")
     # 1. regeneration
-    regen = regenerate()
+    regen = regenerate(logic_named)
+    drop = {full_name(n) for n in cell_names() if n not in cells}
     lines.append(f"1. regeneration (tolerance {tl['regenerate_rel'] * 100:g} % or "
-                 f"{tl['regenerate_abs_ns'] * 1000:g} ps for times):")
-    diffs = regen_compare(libs, {c: liberty.read(regen[c]) for c in corners}, tl)
+                 f"{tl['regenerate_abs_ns'] * 1000:g} ps for times)"
+                 + (f"; entries of cells not named left out: {sorted(drop)}" if drop else "") + ":")
+    diffs = regen_compare(libs, {c: liberty.read(regen[c]) for c in corners}, tl, drop)
     for c, d in diffs.items():
         lines.append(f"  {c}: {'ok' if not d else f'{len(d)} differences'}")
         lines += [f"    DIFF {x}" for x in d[:40]]
-        probs += [f"{c} regeneration: {x}" for x in d]
-    if "feyn_1" in cells:
-        # 2. OpenSTA
-        lines.append("2. OpenSTA: b -> u1/B -> u1/Q -> q under platform/drevslice.sdc")
+        for x in d:
+            add(owner(x, cell_names()), f"{c} regeneration: {x}")
+    # 2. timing groups against the logic
+    lines.append("2. timing groups = drevslice.logic.arcs (related_pin, when, timing_sense, sdf_cond), "
+                 "pins and functions = the rule-table row:")
+    for n in logic_named:
         for c in corners:
-            p, (mx, mn) = sta_check(committed(c), libs[c], c, run_dir("libcheck", "sta", c))
-            lines.append(f"  {c}: max {mx:.6f} ns, min {mn:.6f} ns (cell arc, derated) "
-                         f"{'ok' if not p else 'MISS'}")
-            probs += p
-        # 3. Verilog
-        from ..views.verilog import stated_point, verilog_path
-        corner, i, j = stated_point()
-        vp = verilog_path("feyn_1")
-        if not vp.is_file():
-            raise CheckError(f"{vp} is missing")
-        p = verilog_check(vp.read_text(), libs[corner], "feyn_1", i, j)
-        lines.append(f"3. Verilog specify = Liberty {corner} at ({i},{j}): {'ok' if not p else 'MISS'}")
-        probs += p
-        # 4. independent bench
-        from ..tools import RUNS
-        netlist = RUNS / "libcheck" / "regen" / "feyn_1" / "extract" / f"{full_name('feyn_1')}.rc.spice"
-        if not netlist.is_file():
-            raise CheckError(f"extracted netlist {netlist} is missing")
-        lines.append(f"4. independent bench at points {list(BENCH_POINTS)} (timing within "
+            try:
+                p = arcs_check(libs[c], n)
+                what = f"{len(logic.arcs(n))} arcs"
+            except CHECK_ERRORS as e:
+                p, what = [_err(e)], "unreadable"
+            lines.append(f"  {n} {c}: {what} {'ok' if not p else 'MISS'}")
+            for x in p:
+                add(n, f"{c} timing groups: {x}")
+    # 3. OpenSTA
+    lines.append("3. OpenSTA: in_<pin> -> u1 -> out_<output> for every related pin -> output pair "
+                 "of each logic cell, under platform/drevslice.sdc:")
+    for n in logic_named:
+        for c in corners:
+            rd = run_dir("libcheck", "sta", n, c)
+            try:
+                p, detail = sta_check(committed(c), libs[c], n, c, rd)
+            except CHECK_ERRORS as e:
+                p, detail = [f"{c}: {_err(e)}"], []
+            (rd / "compare.txt").write_text("\n".join(detail) + "\n")
+            lines.append(f"  {n} {c}: {len(sta_pairs(n))} pairs, every path max and min, "
+                         f"{'ok' if not p else 'MISS'} (each: {shown(rd / 'compare.txt')})")
+            lines += [x for x in detail if not x.endswith("ok")]
+            for x in p:
+                add(n, x)
+    # 4. Verilog
+    corner, i, j = stated_point()
+    lines.append(f"4. Verilog specify = Liberty {corner} at ({i},{j}):")
+    for n in logic_named:
+        try:
+            p = verilog_check(verilog_path(n).read_text(), libs[corner], n, i, j)
+        except CHECK_ERRORS as e:
+            p = [_err(e)]
+        lines.append(f"  {n}: {'ok' if not p else 'MISS'}")
+        for x in p:
+            add(n, f"Verilog: {x}")
+    # 5. independent bench
+    if logic_named:
+        lines.append(f"5. independent bench at points {list(BENCH_POINTS)} (timing within "
                      f"{tl['independent_rel'] * 100:g} % or {tl['independent_abs_ns'] * 1000:g} ps, "
                      f"capacitance and leakage within {tl['independent_rel'] * 100:g} %):")
-        caught_all: dict = {}
+        netlists = {}
+        for n in logic_named:
+            try:
+                netlists[n] = netlist_of(n)
+            except CheckError as e:
+                add(n, f"bench: {e}")
+        bench = None
+        if netlists:
+            rd = run_dir("libcheck", "bench")
+            t0 = time.monotonic()
+            try:
+                bench = run_bench(netlists, corners, rd)
+            except CHECK_ERRORS as e:
+                for n in netlists:
+                    add(n, f"bench: {_err(e)}")
+            wall = time.monotonic() - t0
+            if bench is not None:
+                decks = []
+                for c, co in bench.get("corners", {}).items():
+                    for name, r in co.get("cells", {}).items():
+                        decks.append(f"{name} {c} {r.get('ngspice_s')} s")
+                lines.append(f"  bench wall time {wall:.0f} s, one ngspice deck per cell and corner, two at "
+                             f"a time: {'; '.join(decks)}")
+        for n in netlists if bench is not None else []:
+            caught_all: dict = {}
+            for c in corners:
+                try:
+                    res = bench["corners"][c]["cells"][full_name(n)]
+                except (KeyError, TypeError):
+                    add(n, f"{c} bench: no result for {full_name(n)}")
+                    continue
+                try:
+                    p1, l1, c1 = compare_timing(libs[c], n, res, tl["independent_rel"], tl["independent_abs_ns"])
+                    p2, l2, c2 = compare_static(libs[c], n, res, tl["independent_rel"])
+                except CHECK_ERRORS as e:
+                    add(n, f"{c} bench: {_err(e)}")
+                    continue
+                detail = l1 + l2
+                rd = run_dir("libcheck", "bench", full_name(n), c)
+                (rd / "compare.txt").write_text("\n".join(detail) + "\n")
+                n_ok = sum(1 for x in detail if x.endswith("ok"))
+                lines.append(f"  {n} {c}: {'ok' if not (p1 or p2) else 'MISS'} - {n_ok} of {len(detail)} "
+                             f"figures within tolerance (each figure: {shown(rd / 'compare.txt')})")
+                lines += [x for x in detail if not x.endswith("ok")]
+                for x in p1 + p2:
+                    add(n, f"{c} bench: {x}")
+                for typ, d in {**c1, **c2}.items():
+                    for f, v in d.items():
+                        caught_all.setdefault(typ, {})
+                        caught_all[typ][f] = caught_all[typ].get(f, False) or v
+            lines.append(f"  {n}: planted faults the comparison would catch (True) or cannot tell apart (False):")
+            for typ, d in caught_all.items():
+                lines.append(f"    {typ}: " + ", ".join(f"{f} {v}" for f, v in d.items()))
+            for typ, fs in REQUIRED_CAUGHT.items():
+                for f in fs:
+                    if not caught_all.get(typ, {}).get(f):
+                        add(n, f"the bench comparison could not catch '{f}' for {typ} at the points checked")
+    # 6. tap
+    if taps:
+        lines.append("6. tap entry (platform roles.tap):")
+    for n in taps:
         for c in corners:
-            bench = run_bench(netlist, c, run_dir("libcheck", "bench", c))
-            p1, l1, c1 = compare_timing(libs[c], bench, tl["independent_rel"], tl["independent_abs_ns"])
-            p2, l2, c2 = compare_static(libs[c], bench, tl["independent_rel"])
-            detail = l1 + l2
-            (run_dir("libcheck", "bench", c) / "compare.txt").write_text("\n".join(detail) + "\n")
-            n_ok = sum(1 for x in detail if x.endswith("ok"))
-            lines.append(f"  {c}: {'ok' if not (p1 or p2) else 'MISS'} - {n_ok} of {len(detail)} figures "
-                         f"within tolerance (each figure: runs/libcheck/bench/{c}/compare.txt)")
-            lines += [x for x in detail if not x.endswith("ok")]
-            probs += [f"{c} bench: {x}" for x in p1 + p2]
-            for typ, d in {**c1, **c2}.items():
-                for f, v in d.items():
-                    caught_all.setdefault(typ, {})
-                    caught_all[typ][f] = caught_all[typ].get(f, False) or v
-        lines.append("  planted faults the comparison would catch (True) or cannot tell apart (False):")
-        for typ, d in caught_all.items():
-            lines.append(f"    {typ}: " + ", ".join(f"{f} {v}" for f, v in d.items()))
-        for typ in ("delay", "transition"):
-            for f in ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
-                      "swapped sense (by condition)"):
-                if not caught_all.get(typ, {}).get(f):
-                    probs.append(f"the bench comparison could not catch '{f}' for {typ} at the points checked")
-        for typ in ("pin capacitance", "leakage"):
-            for f in ("x2", "x0.5"):
-                if not caught_all.get(typ, {}).get(f):
-                    probs.append(f"the bench comparison could not catch '{f}' for {typ}")
-    if "tap_1" in cells:
-        for c in corners:
-            p = tap_check(libs[c])
-            lines.append(f"tap_1 entry ({c}): {'ok' if not p else 'MISS'}")
-            probs += p
-    return not probs, lines + [f"PROBLEM {x}" for x in probs]
+            try:
+                p = tap_check(libs[c], n)
+            except CHECK_ERRORS as e:
+                p = [_err(e)]
+            lines.append(f"  {n} {c}: {'ok' if not p else 'MISS'}")
+            for x in p:
+                add(n, f"{c} tap entry: {x}")
+    lines.append("verdict per cell:")
+    for who in list(cells) + sorted(k for k in probs if k not in cells):
+        ps = probs.get(who, [])
+        if ps or who != LIBRARY:
+            lines.append(f"  {who}: {'ok' if not ps else f'FAIL ({len(ps)} problems)'}")
+    bad = [f"PROBLEM {who}: {x}" for who in list(cells) + sorted(k for k in probs if k not in cells)
+           for x in probs.get(who, [])]
+    return not bad, lines + bad
 
 
 def main(argv: list[str]) -> int:
@@ -623,15 +1034,14 @@ def main(argv: list[str]) -> int:
     date = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Gate 6: Liberty (drevslice.signoff.libcheck)",
              f"# run: python -m drevslice.signoff.libcheck {' '.join(cells)}; {date}"]
+    t0 = time.monotonic()
     try:
         ok, body = check(cells)
         lines += body
-    except (CheckError, LibertyError, ToolError, KeyError, OSError) as e:
+    except Exception as e:  # noqa: BLE001 - any crash, of this gate or of the characteriser, is a failure
         lines.append(f"ERROR {type(e).__name__}: {e}")
         ok = False
-    except Exception as e:  # noqa: BLE001 - any crash of the characteriser is a failure too
-        lines.append(f"ERROR {type(e).__name__}: {e}")
-        ok = False
+    lines.append(f"# wall time {time.monotonic() - t0:.0f} s")
     return finish(REPORT, lines, ok)
 
 

@@ -2,17 +2,23 @@
 tolerance and the 5 % / 2 ps bench tolerance just inside and just outside in each
 regime and in both orders, largest/smallest on unequal inputs in both orders, a
 swapped sense, a swapped edge, a halved or doubled figure, min for max, and garbled
-Liberty, Verilog, SDC and OpenSTA text."""
+Liberty, Verilog, SDC and OpenSTA text; the timing groups against drevslice.logic's
+arcs (missing, doubled, extra, wrong sense, sdf_cond or function); the arc list
+handed to the independent bench, which imports nothing from drevslice/; roles."""
 from __future__ import annotations
 
-import copy
+import ast
+import json
 import re
+import subprocess
+import sys
 
 import pytest
 
+from drevslice import logic
 from drevslice.char import liberty
 from drevslice.char.liberty import LibertyError
-from drevslice.rules import ROOT, spec
+from drevslice.rules import ROOT, full_name, ports, spec
 from drevslice.signoff import libcheck as L
 from drevslice.views import verilog as V
 
@@ -183,14 +189,14 @@ class _G:
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_sta_expected_takes_largest_and_smallest(order):
+def test_sta_every_path_per_edge_sorted(order):
     g = {("Q", "B", "!A"): _G(0.3, 0.1), ("Q", "B", "A"): _G(0.2, 0.4)}
     if order:
         g = dict(reversed(list(g.items())))
-    mx, mn = L.sta_expected(g, "Q", "B", 0.5, 0.5, 1.05, 0.95)
-    assert mx == pytest.approx(0.4 * 1.05) and mn == pytest.approx(0.1 * 0.95)
+    w = L.sta_every_path(g, "Q", "B", 0.5, 0.5, 1.05)
+    assert w["rise"] == pytest.approx([0.2 * 1.05, 0.3 * 1.05]) and w["fall"] == pytest.approx([0.1 * 1.05, 0.4 * 1.05])
     with pytest.raises(L.CheckError):
-        L.sta_expected(g, "Q", "A", 0.5, 0.5, 1.0, 1.0)
+        L.sta_every_path(g, "Q", "A", 0.5, 0.5, 1.0)
 
 
 def test_sta_report_parsing():
@@ -253,82 +259,324 @@ def test_nearest_index_tie_takes_the_larger(index, value, want):
     assert V.nearest(index, value) == want
 
 
+def test_sta_report_parsing_names_the_output():
+    rep = ("   0.000000    1.000000 v in_C (in)\n   0.051000    1.051000 ^ u1/P_N (drevslice__fred_1)\n"
+           "   0.062000    1.062000 ^ u1/P (drevslice__fred_1)\n")
+    assert L.sta_delay(rep, "P") == pytest.approx(0.062) and L.sta_delay(rep, "P_N") == pytest.approx(0.051)
+    two = rep + "   0.033000    1.033000 v u1/P (drevslice__fred_1)\n"
+    assert L.sta_delays(two, "P") == [("rise", 0.062), ("fall", 0.033)]
+    with pytest.raises(L.CheckError):
+        L.sta_delays(two + "   x    1.0 v u1/P (drevslice__fred_1)\n", "P")
+
+
+@pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 24)])
+def test_sta_netlist_and_pairs_from_the_row(cellname, npairs):
+    from drevslice.rules import cell
+    row = cell(cellname)
+    text = L.sta_netlist(cellname)
+    assert f"{full_name(cellname)} u1 (" in text
+    for p in row["inputs"]:
+        assert f".{p}(in_{p})" in text
+    for o in row["outputs"]:
+        assert f".{o}(out_{o})" in text
+    pairs = L.sta_pairs(cellname)
+    assert len(pairs) == npairs == len(set(pairs))
+    assert set(pairs) == {(a.pin, a.output) for a in logic.arcs(cellname)}
+
+
+# ------------------------------------------------------------------ when texts
+def test_canon_and_sdf_terms():
+    assert L.canon("B&!C", ["C", "A", "B"]) == "!C&B"
+    assert L.canon("", ["A"]) == "" and L.canon(None, ["A"]) == ""
+    assert L.sdf_terms("C == 1'b0 && B == 1'b1") == "!C&B"
+    with pytest.raises(L.CheckError):
+        L.sdf_terms("C === 1'b0")
+    with pytest.raises(L.CheckError):
+        L.canon("!C|B", ["C", "B"])
+
+
+# ------------------------------------------------------------------ timing groups = logic
+def _cellgroup(lib, cellname="feyn_1"):
+    return lib.one("cell", full_name(cellname))
+
+
+def _tg(lib, o, pin, when, cellname="feyn_1"):
+    return L.timing_groups(lib, cellname)[(o, pin, when)]
+
+
+def _set(g, name, value):
+    g.attrs = [(n, value if n == name else v) for n, v in g.attrs]
+
+
+def test_committed_feyn_arcs_pass(lib):
+    assert L.arcs_check(lib, "feyn_1") == []
+
+
+@pytest.mark.parametrize("cellname", ["feyn_1", "fred_1"])
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_liberty_holds_exactly_the_arcs(cellname, corner):
+    lib = liberty.read(ROOT / "lib" / f"drevslice__{corner}.lib")
+    assert L.arcs_check(lib, cellname) == []
+
+
+def test_missing_timing_group_named_with_when_and_sense(lib):
+    pin = _cellgroup(lib).one("pin", "Q")
+    tg = _tg(lib, "Q", "B", "!A")
+    pin.groups.remove(tg)
+    p = L.arcs_check(lib, "feyn_1")
+    assert p == ["no timing group for arc B->Q when '!A' (positive_unate)"], p
+
+
+def test_doubled_and_extra_timing_groups(lib):
+    pin = _cellgroup(lib).one("pin", "Q")
+    pin.groups.append(_tg(lib, "Q", "B", "!A"))
+    p = L.arcs_check(lib, "feyn_1")
+    assert any("2 timing groups for arc B->Q when '!A'" in x for x in p), p
+    lib2 = liberty.parse(LIB.read_text())
+    tg = _tg(lib2, "Q", "B", "!A")
+    _set(tg, "when", "!A&B")            # a condition no arc has
+    p = L.arcs_check(lib2, "feyn_1")
+    assert any("no timing group for arc B->Q when '!A'" in x for x in p), p
+    assert any("timing group B->Q when '!A&B' (positive_unate) is no arc of the logic" in x for x in p), p
+
+
+def test_wrong_sense_sdf_cond_and_function(lib):
+    tg = _tg(lib, "Q", "A", "!B")
+    _set(tg, "timing_sense", "negative_unate")
+    _set(tg, "sdf_cond", "B == 1'b1")
+    p = L.arcs_check(lib, "feyn_1")
+    assert any("timing_sense negative_unate, the logic gives positive_unate" in x for x in p), p
+    assert any("sdf_cond 'B == 1'b1', expected 'B == 1'b0'" in x for x in p), p
+    lib2 = liberty.parse(LIB.read_text())
+    _set(_cellgroup(lib2).one("pin", "Q_N"), "function", "(A ^ !B)")      # the same function
+    assert L.arcs_check(lib2, "feyn_1") == []
+    _set(_cellgroup(lib2).one("pin", "Q_N"), "function", "(A ^ B)")       # another one
+    p = L.arcs_check(lib2, "feyn_1")
+    assert any("output Q_N function '(A ^ B)' differs" in x for x in p), p
+    _set(_cellgroup(lib2).one("pin", "Q_N"), "function", "A + B")         # unreadable
+    assert any("unreadable" in x for x in L.arcs_check(lib2, "feyn_1"))
+
+
+def test_pins_against_the_row(lib):
+    g = _cellgroup(lib)
+    g.groups = [x for x in g.groups if not (x.kind == "pin" and x.args[0] == "B_N")]
+    p = L.arcs_check(lib, "feyn_1")
+    assert any(x.startswith("pins ") for x in p), p
+
+
+def test_cell_missing_from_the_liberty(lib):
+    with pytest.raises(LibertyError):
+        L.arcs_check(liberty.parse('library (x) { cell ("drevslice__other") { area : 1; } }'), "feyn_1")
+
+
+# ------------------------------------------------------------------ roles
+def test_roles_from_the_platform(monkeypatch):
+    assert L.roles_of(["feyn_1", "fred_1", "tap_1"]) == {"feyn_1": "logic", "fred_1": "logic", "tap_1": "tap"}
+    plat = {"roles": {"logic": ["feyn_1"], "tap": "tap_1", "fill": ["fred_1"]}}
+    monkeypatch.setattr(L, "platform", lambda: plat)
+    assert L.roles_of(["tap_1"]) == {"tap_1": "tap"}
+    with pytest.raises(L.CheckError, match="no check for role 'fill'"):
+        L.roles_of(["fred_1"])
+    plat["roles"] = {"logic": ["feyn_1"]}
+    with pytest.raises(L.CheckError, match="in 0 roles"):
+        L.roles_of(["tap_1"])
+
+
+def test_tap_entry_by_role(lib, text):
+    tap = L.roles_of(["tap_1"])
+    assert list(tap.values()) == ["tap"]
+    assert L.tap_check(lib, "tap_1") == []
+    assert L.tap_check(liberty.parse(text.replace("dont_use : true;", "", 1)), "tap_1")
+    assert L.tap_check(liberty.parse(text.replace("area : 1.8768;", "area : 1.88;")), "tap_1")
+
+
+# ------------------------------------------------------------------ regeneration per cell
+def test_regeneration_differences_are_named_by_cell(text):
+    base = liberty.parse(text)
+    names = ["feyn_1", "fred_1", "tap_1"]
+    assert L.owner("/library(x)/cell(drevslice__feyn_1)/pin(Q)/timing()/cell_rise(t).values[3]: ...",
+                   names) == "feyn_1"
+    assert L.owner("/library(x).nom_voltage: committed 1.8, regenerated 1.9", names) == L.LIBRARY
+    assert L.owner("/library(x): group ('cell', 'drevslice__tap_1') 0 times", names) == "tap_1"
+    # a cell left out is left out on both sides, and nothing else
+    other = liberty.parse(text.replace('cell ("drevslice__tap_1")', 'cell ("drevslice__tap_9")'))
+    assert L.compare_groups(L.without_cells(base, {"drevslice__tap_1"}),
+                            L.without_cells(other, {"drevslice__tap_1"}), RR, RA)
+    assert L.compare_groups(L.without_cells(base, {"drevslice__tap_1", "drevslice__tap_9"}),
+                            L.without_cells(other, {"drevslice__tap_1", "drevslice__tap_9"}), RR, RA) == []
+
+
+# ------------------------------------------------------------------ the bench's arc list
+@pytest.mark.parametrize("cellname,narcs,ncodes", [("feyn_1", 16, 4), ("fred_1", 48, 8)])
+def test_bench_arc_list_from_the_logic(cellname, narcs, ncodes):
+    from drevslice.rules import cell
+    row = cell(cellname)
+    c = L.bench_cell(cellname, ROOT / "x.spice")
+    assert c["name"] == full_name(cellname)
+    assert sorted(c["ports"]) == sorted(ports(cellname))
+    assert len(c["arcs"]) == narcs == len(logic.arcs(cellname)) and len(c["codes"]) == ncodes
+    assert "sense" not in json.dumps(c) and "rise" not in json.dumps(c) and "unate" not in json.dumps(c)
+    for a, arc in zip(c["arcs"], logic.arcs(cellname)):
+        assert (a["output"], a["pin"], a["when"]) == (arc.output, arc.pin, arc.when_text)
+        assert a["switch"] == [logic.rails(cellname)[arc.pin][0], row["dual_rail"][logic.rails(cellname)[arc.pin][0]]]
+        assert set(a["hold"]) | set(a["switch"]) == set(row["inputs"])
+        # the held rails give the arc's condition, each pair complementary
+        for q, v in arc.when:
+            assert a["hold"][q] == v and a["hold"][row["dual_rail"][q]] == 1 - v
+    assert c["supplies"] == {"VGND": 0, "VNB": 0, "VPB": 1, "VPWR": 1}
+
+
+BENCH_SRC = ROOT / "tests" / "gate6_liberty" / "independent" / "bench.py"
+
+
+def test_bench_imports_nothing_from_drevslice():
+    tree = ast.parse(BENCH_SRC.read_text())
+    mods = []
+    for n in ast.walk(tree):
+        if isinstance(n, ast.Import):
+            mods += [a.name for a in n.names]
+        elif isinstance(n, ast.ImportFrom):
+            mods.append(n.module or "")
+            assert n.level == 0, "relative import in the bench"
+        elif isinstance(n, ast.Call) and getattr(n.func, "id", "") in ("__import__", "exec", "eval"):
+            pytest.fail(f"the bench calls {n.func.id}")
+    assert not [m for m in mods if m.split(".")[0] == "drevslice"], mods
+    assert set(m.split(".")[0] for m in mods) <= {"__future__", "argparse", "json", "os", "re", "subprocess",
+                                                   "sys", "time", "concurrent", "pathlib", "yaml"}, mods
+    assert "drevslice" not in BENCH_SRC.read_text().replace("drevslice/", "")
+
+
+def _bench(tmp_path, arcs_text):
+    f = tmp_path / "arcs.json"
+    f.write_text(arcs_text)
+    return subprocess.run([sys.executable, str(BENCH_SRC), "--arcs", str(f), "--corner", "tt_025C_1v80",
+                           "--spec", str(ROOT / "tech" / "specification.yaml"), "--kit", str(tmp_path),
+                           "--point", "0,3", "--rundir", str(tmp_path / "run"), "--out", str(tmp_path / "o.json")],
+                          capture_output=True, text=True, timeout=120)
+
+
+def _good_list(tmp_path):
+    n = tmp_path / "n.spice"
+    n.write_text(".subckt drevslice__feyn_1 A A_N B B_N VGND VNB VPB VPWR Q Q_N\n.ends\n")
+    return {"cells": [L.bench_cell("feyn_1", n)]}
+
+
+@pytest.mark.parametrize("garble", ["not json", "no cells", "hold short", "hold alike", "switch not a pair",
+                                    "code short", "ports", "netlist missing"])
+def test_bench_refuses_a_garbled_arc_list(tmp_path, garble):
+    d = _good_list(tmp_path)
+    c = d["cells"][0]
+    if garble == "not json":
+        text = "{cells: ["
+    else:
+        if garble == "no cells":
+            d = {"cells": []}
+        elif garble == "hold short":
+            del c["arcs"][3]["hold"][next(iter(c["arcs"][3]["hold"]))]
+        elif garble == "hold alike":
+            h = c["arcs"][0]["hold"]
+            for k in h:
+                h[k] = 1
+        elif garble == "switch not a pair":
+            c["arcs"][0]["switch"] = ["A", "B_N"]
+        elif garble == "code short":
+            del c["codes"][1]["pins"]["B_N"]
+        elif garble == "ports":
+            c["ports"] = c["ports"][:-1]
+        elif garble == "netlist missing":
+            c["netlist"] = str(tmp_path / "none.spice")
+        text = json.dumps(d)
+    p = _bench(tmp_path, text)
+    assert p.returncode == 1 and p.stderr.startswith("bench: "), p.stderr
+    assert not (tmp_path / "o.json").exists()
+    assert not (tmp_path / "run").exists()          # refused before any ngspice run
+
+
+def test_bench_failure_is_a_check_error(tmp_path, monkeypatch):
+    fake = tmp_path / "bench.py"
+    fake.write_text("import sys\nprint('bench: broken', file=sys.stderr)\nsys.exit(1)\n")
+    monkeypatch.setattr(L, "BENCH", fake)
+    with pytest.raises(L.CheckError, match="independent bench failed: bench: broken"):
+        L.run_bench({"feyn_1": tmp_path / "n.spice"}, ["tt_025C_1v80"], tmp_path)
+    fake.write_text("import sys\nopen(sys.argv[sys.argv.index('--out') + 1], 'w').write('{garbled')\n")
+    with pytest.raises(L.CheckError, match="unreadable"):
+        L.run_bench({"feyn_1": tmp_path / "n.spice"}, ["tt_025C_1v80"], tmp_path)
+
+
 # ------------------------------------------------------------------ independent comparison
-def bench_from(lib, points=L.BENCH_POINTS, caps=None, leaks=None):
-    """A bench result that agrees exactly with the Liberty (Q = A xor B)."""
-    groups = L.timing_groups(lib, "feyn_1")
-    pts = []
-    for i, j in points:
-        arcs = []
-        for sw, held in (("B", "A"), ("A", "B")):
-            for hv in (0, 1):
-                for out, follows in (("Q", hv == 0), ("Q_N", hv == 1)):
-                    for pe in ("rise", "fall"):
-                        oe = pe if follows else ("fall" if pe == "rise" else "rise")
-                        tg = groups[(out, sw, held if hv else "!" + held)]
-                        arcs.append({"pin": sw, "output": out, "cond": {held: hv}, "pin_edge": pe,
-                                     "out_edge": oe,
-                                     "delay_ns": liberty.table(tg.one(f"cell_{oe}"))["values"][i][j],
-                                     "transition_ns": liberty.table(tg.one(f"{oe}_transition"))["values"][i][j]})
-        pts.append({"i": i, "j": j, "arcs": arcs})
-    g = lib.one("cell", "drevslice__feyn_1")
-    cap = caps if caps is not None else []
-    if caps is None:
-        for pin in ("A", "A_N", "B", "B_N"):
-            p = g.one("pin", pin)
-            other = "B" if pin.startswith("A") else "A"
+def _flip(e):
+    return "fall" if e == "rise" else "rise"
+
+
+def bench_from(lib, cellname="feyn_1", points=L.BENCH_POINTS):
+    """A bench result (the bench's JSON for one cell and corner) that agrees exactly
+    with the Liberty."""
+    groups = L.timing_groups(lib, cellname)
+    timing = []
+    for (o, pin, when), tg in groups.items():
+        pos = tg.attr("timing_sense") == "positive_unate"
+        first = "fall" if logic.rails(cellname)[pin][1] else "rise"
+        for i, j in points:
+            for pe in (first, _flip(first)):
+                oe = pe if pos else _flip(pe)
+                timing.append({"output": o, "pin": pin, "when": when, "i": i, "j": j, "pin_edge": pe,
+                               "out_edge": oe,
+                               "delay_ns": liberty.table(tg.one(f"cell_{oe}"))["values"][i][j],
+                               "transition_ns": liberty.table(tg.one(f"{oe}_transition"))["values"][i][j],
+                               "transition_sign": 1 if oe == "rise" else -1,
+                               "v_before": 0.0 if oe == "rise" else 1.8, "v_after": 1.8 if oe == "rise" else 0.0})
+    g = lib.one("cell", full_name(cellname))
+    cap = []
+    ps = logic.pairs(cellname)
+    for pin, (pair, inv) in logic.rails(cellname).items():
+        p = g.one("pin", pin)
+        for code in logic.codes(cellname):
+            if code[ps.index(pair)]:
+                continue
             for edge in ("rise", "fall"):
-                for hv in (0, 1):
-                    cap.append({"pin": pin, "edge": edge, "cond": {other: hv},
-                                "cap_pf": float(p.attr(f"{edge}_capacitance")),
-                                "charge_sign": 1 if edge == "rise" else -1})
-    lk = leaks if leaks is not None else []
-    if leaks is None:
-        for x in g.sub("leakage_power"):
-            w = x.attr("when")
-            lk.append({"code": {"A": 0 if w.startswith("!A") else 1, "B": 0 if w.endswith("!B") else 1},
-                       "power_nw": float(x.attr("value"))})
-    return {"points": pts, "cap": cap, "leak": lk}
+                cap.append({"pin": pin, "edge": edge, "from_code": L.code_label(cellname, code),
+                            "cap_pf": float(p.attr(f"{edge}_capacitance")),
+                            "charge_sign": 1 if edge == "rise" else -1})
+    leak = [{"code": x.attr("when"), "power_nw": float(x.attr("value"))} for x in g.sub("leakage_power")]
+    return {"timing": timing, "cap": cap, "leak": leak, "failed": []}
 
 
 def test_bench_agreeing_passes_and_catches(lib):
     b = bench_from(lib)
-    p1, _, c1 = L.compare_timing(lib, b, IR, IA)
-    p2, _, c2 = L.compare_static(lib, b, IR)
+    p1, _, c1 = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    p2, _, c2 = L.compare_static(lib, "feyn_1", b, IR)
     assert p1 == [] and p2 == []
     for typ in ("delay", "transition"):
-        for f in ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
-                  "swapped sense (by condition)"):
+        for f in L.REQUIRED_CAUGHT[typ]:
             assert c1[typ][f], (typ, f)
     for typ in ("pin capacitance", "leakage"):
         assert c2[typ]["x2"] and c2[typ]["x0.5"]
 
 
 def _arc(b, **kw):
-    for pt in b["points"]:
-        for a in pt["arcs"]:
-            if all((pt.get(k) if k in ("i", "j") else a.get(k)) == v for k, v in kw.items()):
-                yield a
+    for a in b["timing"]:
+        if all(a.get(k) == v for k, v in kw.items()):
+            yield a
 
 
 @pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False),
                                        (2.0, False), (0.5, False)])
 def test_bench_relative_regime(lib, factor, ok):
     b = bench_from(lib)
-    a = next(_arc(b, pin="B", output="Q", cond={"A": 0}, pin_edge="rise", i=0, j=3))
+    a = next(_arc(b, pin="B", output="Q", when="!A", pin_edge="rise", i=0, j=3))
     assert a["delay_ns"] > 0.1                      # 5 % of it is more than 2 ps
     a["delay_ns"] *= factor                         # the bench `factor` times the table
-    probs, _, _ = L.compare_timing(lib, b, IR, IA)
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
     assert (probs == []) is ok, probs
 
 
 @pytest.mark.parametrize("delta,ok", [(0.0019, True), (0.0021, False), (-0.0019, True), (-0.0021, False)])
 def test_bench_absolute_regime(lib, delta, ok):
     b = bench_from(lib)
-    a = next(_arc(b, pin="A", output="Q", cond={"B": 0}, pin_edge="fall", i=3, j=0))
+    a = next(_arc(b, pin="A", output="Q", when="!B", pin_edge="fall", i=3, j=0))
     assert abs(a["delay_ns"]) < 0.01                # 5 % of it is less than 2 ps
     a["delay_ns"] += delta
-    probs, _, _ = L.compare_timing(lib, b, IR, IA)
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
     assert (probs == []) is ok, probs
 
 
@@ -338,15 +586,41 @@ def test_bench_swapped_edge_and_sense_caught(lib, text):
     tg = L.timing_groups(lib, "feyn_1")[("Q", "B", "!A")]
     r, f = tg.one("cell_rise"), tg.one("cell_fall")
     r.kind, f.kind = "cell_fall", "cell_rise"
-    probs, _, _ = L.compare_timing(lib, b, IR, IA)
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
     assert probs
     # sense attribute swapped on one group
     lib2 = liberty.parse(text)
     tg = L.timing_groups(lib2, "feyn_1")[("Q", "A", "!B")]
-    tg.attrs = [(n, ("negative_unate" if v == "positive_unate" else v) if n == "timing_sense" else v)
-                for n, v in tg.attrs]
-    probs, _, _ = L.compare_timing(lib2, b, IR, IA)
+    _set(tg, "timing_sense", "negative_unate")
+    probs, _, _ = L.compare_timing(lib2, "feyn_1", b, IR, IA)
     assert any("the bench sees positive_unate" in x for x in probs)
+
+
+def test_bench_result_problems_are_named(lib):
+    # an arc the bench did not run
+    b = bench_from(lib)
+    b["timing"] = [a for a in b["timing"] if not (a["pin"] == "B_N" and a["output"] == "Q_N" and a["when"] == "A")]
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    assert any("B_N->Q_N when 'A'" in x and "not in the bench's result" in x for x in probs), probs
+    # an output that does not move, a figure not measured, a transition against the levels
+    b = bench_from(lib)
+    a = next(_arc(b, pin="A", output="Q", when="!B", pin_edge="rise", i=0, j=3))
+    a["out_edge"], a["v_after"] = None, a["v_before"]
+    a2 = next(_arc(b, pin="B", output="Q", when="!A", pin_edge="rise", i=0, j=3))
+    a2["delay_ns"] = None
+    a3 = next(_arc(b, pin="B", output="Q_N", when="!A", pin_edge="rise", i=3, j=0))
+    a3["transition_sign"] = -a3["transition_sign"]
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    assert any("A->Q when '!B' pin rise at (0,3): the output does not move" in x for x in probs), probs
+    assert any("B->Q when '!A' pin rise at (0,3): the bench measured no delay" in x for x in probs), probs
+    assert any("B->Q_N when '!A' pin rise at (3,0): the output crosses" in x for x in probs), probs
+    # the bench sees the output move the other way: the sense differs
+    b = bench_from(lib)
+    for a in _arc(b, pin="A", output="Q", when="!B"):
+        a["out_edge"] = _flip(a["out_edge"])
+        a["transition_sign"] = -a["transition_sign"]
+    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    assert any("Liberty says positive_unate, the bench sees negative_unate" in x for x in probs), probs
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -359,43 +633,60 @@ def test_capacitance_is_the_largest_min_for_max_caught(lib, order):
     for c in base["cap"]:
         c = dict(c)
         if c["pin"] == "B" and c["edge"] == "rise":
-            c["cap_pf"] = vals[c["cond"]["A"]]
+            c["cap_pf"] = vals[0 if c["from_code"].startswith("!A") else 1]
         caps.append(c)
     b = dict(base, cap=caps)
-    probs, _, caught = L.compare_static(lib, b, IR)
+    probs, _, caught = L.compare_static(lib, "feyn_1", b, IR)
     assert probs == [], probs                                   # the table holds the largest: passes
     assert caught["pin capacitance"]["min for max (over conditions)"]
     # a table holding the smaller of the two fails
     caps2 = [dict(c, cap_pf=c["cap_pf"] / 0.9) if c["pin"] == "B" and c["edge"] == "rise" else c for c in caps]
-    probs, _, _ = L.compare_static(lib, dict(base, cap=caps2), IR)
+    probs, _, _ = L.compare_static(lib, "feyn_1", dict(base, cap=caps2), IR)
     assert any("B rise_capacitance" in x for x in probs)
 
 
 def test_static_sign_and_leakage_checks(lib):
     b = bench_from(lib)
     b["cap"][0]["charge_sign"] *= -1
-    probs, _, _ = L.compare_static(lib, b, IR)
+    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
     assert any("wrong sign" in x for x in probs)
     b = bench_from(lib)
+    b["cap"][0]["cap_pf"] = None
+    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    assert any("measured no charge" in x for x in probs)
+    b = bench_from(lib)
     b["leak"][1]["power_nw"] *= 2
-    probs, _, _ = L.compare_static(lib, b, IR)
+    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
     assert any("leakage" in x for x in probs)
     b = bench_from(lib)
     b["leak"] = b["leak"][:3]
-    probs, _, _ = L.compare_static(lib, b, IR)
+    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
     assert any("leakage states" in x for x in probs)
+    b = bench_from(lib)
+    b["leak"][2]["power_nw"] = None
+    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    assert any("measured no current" in x for x in probs)
 
 
 @pytest.mark.parametrize("vals", [(0.2, 0.1), (0.1, 0.2)])
 def test_min_for_max_alternative_both_orders(vals):
     es = [{"output": "Q", "pin": "B", "when": "!A", "kind": "cell_rise", "out_edge": "rise",
-           "i": k, "j": 0, "value": v} for k, v in enumerate(vals)]
+           "sense": "positive_unate", "i": k, "j": 0, "value": v} for k, v in enumerate(vals)]
     for e in es:
         alt = L.faults_for(e, es)["min for max (opposite table corner)"]
         assert alt == [x["value"] for x in es if x is not e][0]
 
 
-def test_tap_entry(lib, text):
-    assert L.tap_check(lib) == []
-    assert L.tap_check(liberty.parse(text.replace("dont_use : true;", "", 1)))
-    assert L.tap_check(liberty.parse(text.replace("area : 1.8768;", "area : 1.88;")))
+def test_swapped_sense_alternative_is_the_nearest():
+    base = {"output": "P", "pin": "C", "kind": "cell_rise", "out_edge": "rise", "i": 0, "j": 3}
+    es = [dict(base, when="!A&B", sense="positive_unate", value=0.10),
+          dict(base, when="A&!B", sense="negative_unate", value=0.13),
+          dict(base, when="A&!B", sense="negative_unate", value=0.104)]
+    assert L.faults_for(es[0], es)["swapped sense (by value)"] == 0.104
+
+
+def test_missing_netlist_is_a_check_error(tmp_path, monkeypatch):
+    import drevslice.tools as tools
+    monkeypatch.setattr(tools, "RUNS", tmp_path)
+    with pytest.raises(L.CheckError, match="extracted netlist .* is missing"):
+        L.netlist_of("fred_1")

@@ -1,26 +1,46 @@
-"""Independent bench for gate 6: re-simulates feyn_1 with code of its own.
+"""Independent bench for gate 6: re-simulates every logic cell's timing arcs, pin
+capacitance and leakage with code of its own.
 
-It shares no code with drevslice/char (it imports nothing from drevslice): its own
-reading of the extracted netlist's .subckt line, its own stimulus (PULSE sources,
-one input change per edge, one instance per condition), its own measurement
-(ngspice `.meas` statements in batch mode, no .control block, parsed from
-ngspice's output) and its own leakage method (source currents found at the end of a
-transient, not an operating point).
+It shares no code with drevslice/ (it imports nothing from it): its own reading of the
+extracted netlist's .subckt line, its own stimulus (PULSE and DC sources, one
+instance per stimulus), its own measurement (ngspice `.meas` statements in batch
+mode, no .control block, parsed from ngspice's output) and its own leakage method
+(source currents found at the end of a transient, not an operating point).  It reads
+the corners and the table grid from the specification itself.
 
-    python bench.py --netlist N --cell NAME --corner C --spec S --kit K
+    python bench.py --arcs ARCS.json --corner C [--corner C ...] --spec S --kit K
                     --point I,J [--point I,J ...] --rundir D --out result.json
 
-For each table point (I, J) of the specification's characterisation grid it
-measures, on outputs Q and Q_N, from related pins A and B:
-  - the pair B switching with A held at 0 and at 1 (rise, then fall),
-  - the pair A switching with B held at 0 and at 1 (rise, then fall),
-  delay 50 % -> 50 % and transition 20 % -> 80 %, with the load on Q and Q_N;
-and once per corner (input transition = the grid's first, outputs unloaded) the
-charge each rail of each pair draws on each change (per held value of the other
-pair) and, with each of the four codes held, the power all sources deliver.
+ARCS.json names what to simulate, per cell (written by the gate from the rule table;
+the bench is told no timing sense and no output edge):
+  {"cells": [{"name": subcircuit name, "netlist": extracted netlist,
+              "ports": every port of the subcircuit,
+              "supplies": {power pin: level as a fraction of VDD},
+              "outputs": [output pins],
+              "pairs": [[true rail, complement rail], ...],
+              "codes": [{"label": text, "pins": {input pin: 0 or 1}}, ...],
+              "arcs": [{"output": pin, "pin": related pin, "when": text,
+                        "switch": [true rail, complement rail] of the pair that moves,
+                        "hold": {every other input pin: 0 or 1}}, ...]}]}
 
-Results are written as JSON in ns, pF and nW, keyed by pin, edge and condition -
-never by Liberty names: mapping them onto Liberty groups is the checker's job.
+For each cell and corner it writes ONE deck and runs ngspice once on it (at most two
+ngspice runs at a time, each single-threaded).  The deck holds:
+  - per table point (I, J) and per stimulus (a pair that switches, the other inputs
+    held): one instance whose pair's true rail rises at T1 and falls at T1 + W, the
+    complement rail doing the opposite, every output loaded with the grid's load J,
+    the ramps of the grid's transition I.  For every arc of that stimulus and both
+    edges: the delay from the arc's pin's 50 % crossing to the output's 50 % crossing,
+    the output's time between the specification's slew thresholds (20 % <-> 80 %),
+    and its levels just before each edge and just before the next one, from which
+    the bench states the output's edge itself;
+  - per pair and per code in which the pair is 0: one unloaded instance, ramps of the
+    grid's first transition, the charge each rail's source delivers on each edge;
+  - per code: one instance held at that code, the power every source delivers at the
+    end of the transient.
+One transient (largest step TSTEP) serves the whole deck.
+Results are written as JSON in ns, pF, V and nW, keyed by pin, edge and code - never by
+Liberty names: mapping them onto Liberty groups is the checker's job.  A measurement
+ngspice could not make is written as null and listed under "failed".
 """
 from __future__ import annotations
 
@@ -30,6 +50,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,8 +58,14 @@ import yaml
 
 T1 = 1e-9      # first edge starts
 W = 4e-9       # time between the two edges, and after the second
+LEVEL_AHEAD = 1e-11   # output levels are read this long before an edge starts
+# largest time step of the transient.  Against 1 ps it moved no delay or transition of
+# fred_1's schematic deck by more than 0.03 % (0.014 ps) and halved the run time
+# (ngspice-45, tt_025C_1v80, 2026-12-17)
+TSTEP = 2e-12
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-HANG_S = 900
+HANG_S = 1800
+WORKERS = 2    # ngspice runs at a time
 
 
 class BenchError(RuntimeError):
@@ -70,107 +97,199 @@ def _pulse(v0: float, v1: float, ramp: float) -> str:
     return f"PULSE({v0:g} {v1:g} {T1:.4e} {ramp:.4e} {ramp:.4e} {W - ramp:.4e} {4 * W:.4e})"
 
 
-def _header(c: dict, kit: Path, netlist: Path) -> list[str]:
-    return [f"* independent bench {c['name']}",
-            f".lib {kit / c['models']} {c['models_section']}",
-            f".include {netlist}",
-            f".temp {c['temp']}",
-            f"VSUP sup 0 {c['vdd']}"]
+def _check_cell(c: dict) -> None:
+    """The arc list of one cell is complete and consistent: every input pin is set in
+    every stimulus and code, each pair's rails are complementary."""
+    for k in ("name", "netlist", "ports", "supplies", "outputs", "pairs", "codes", "arcs"):
+        if k not in c:
+            raise BenchError(f"arc list: cell {c.get('name', '?')} has no '{k}'")
+    ins = [p for pr in c["pairs"] for p in pr]
+    if any(len(pr) != 2 for pr in c["pairs"]) or len(set(ins)) != len(ins):
+        raise BenchError(f"arc list: {c['name']}: pairs {c['pairs']} are not disjoint two-rail pairs")
+    if not c["arcs"] or not c["codes"] or not c["outputs"]:
+        raise BenchError(f"arc list: {c['name']}: no arcs, codes or outputs")
+    names = set(ins) | set(c["outputs"]) | set(c["supplies"])
+    if names != set(c["ports"]) or len(names) != len(c["ports"]):
+        raise BenchError(f"arc list: {c['name']}: ports {c['ports']} are not the inputs, outputs "
+                         f"and supplies {sorted(names)}")
+    if len({p.lower() for p in c["ports"]}) != len(c["ports"]):
+        raise BenchError(f"arc list: {c['name']}: ports differ only by case (ngspice folds case)")
+    for code in c["codes"]:
+        if set(code["pins"]) != set(ins):
+            raise BenchError(f"arc list: {c['name']} code {code['label']} does not set every input")
+        for t, n in c["pairs"]:
+            if {code["pins"][t], code["pins"][n]} != {0, 1}:
+                raise BenchError(f"arc list: {c['name']} code {code['label']}: {t} and {n} not complementary")
+    for a in c["arcs"]:
+        sw = a["switch"]
+        if list(sw) not in [list(p) for p in c["pairs"]]:
+            raise BenchError(f"arc list: {c['name']} arc {a}: switch is not a pair")
+        if a["pin"] not in sw or a["output"] not in c["outputs"]:
+            raise BenchError(f"arc list: {c['name']} arc {a}: pin not in the switching pair or not an output")
+        if set(a["hold"]) != set(ins) - set(sw):
+            raise BenchError(f"arc list: {c['name']} arc {a}: hold does not set exactly the other inputs")
+        for t, n in c["pairs"]:
+            if t in a["hold"] and {a["hold"][t], a["hold"][n]} != {0, 1}:
+                raise BenchError(f"arc list: {c['name']} arc {a}: {t} and {n} held alike")
 
 
-def timing_deck(c: dict, kit: Path, netlist: Path, cell: str, ports: list[str],
-                slew: float, load: float, lo: float, hi: float) -> tuple[str, list[dict]]:
-    vdd = float(c["vdd"])
+class Deck:
+    """One cell's deck at one corner: lines and the measurements it asks for."""
+
+    def __init__(self, corner: dict, kit: Path, cell: dict, ports: list[str]):
+        self.vdd = float(corner["vdd"])
+        self.cell = cell
+        self.ports = ports
+        self.lines = [f"* independent bench {cell['name']} at {corner['name']}",
+                      f".lib {kit / corner['models']} {corner['models_section']}",
+                      f".include {cell['netlist']}",
+                      f".temp {corner['temp']}",
+                      f"VSUP sup 0 {self.vdd}"]
+        self.n = 0
+        self.meas: list[str] = []
+
+    def name(self, prefix: str) -> str:
+        self.n += 1
+        name = f"{prefix}{self.n}"
+        self.meas.append(name)
+        return name
+
+    def supplies(self) -> dict:
+        nodes = {}
+        for p, lvl in self.cell["supplies"].items():
+            if float(lvl) == 1.0:
+                nodes[p] = "sup"
+            elif float(lvl) == 0.0:
+                nodes[p] = "0"
+            else:
+                raise BenchError(f"supply {p} at {lvl} of VDD: only 0 and 1 are supported")
+        return nodes
+
+    def source(self, node: str, spec: str) -> str:
+        self.lines.append(f"V{node} {node} 0 {spec}")
+        return f"V{node}"
+
+    def instance(self, tag: str, nodes: dict) -> None:
+        self.lines.append(_x(tag, self.ports, nodes, self.cell["name"]))
+
+    def text(self) -> str:
+        return "\n".join(self.lines + [f".tran {TSTEP:.4e} {T1 + 2 * W:.4e} 0 {TSTEP:.4e}", ".end"]) + "\n"
+
+
+def stimuli(cell: dict) -> list[tuple[tuple, dict, list[dict]]]:
+    """Arcs grouped by stimulus: (switch pair, held pins, arcs)."""
+    out: dict = {}
+    for a in cell["arcs"]:
+        k = (tuple(a["switch"]), tuple(sorted(a["hold"].items())))
+        out.setdefault(k, []).append(a)
+    return [(k[0], dict(k[1]), arcs) for k, arcs in out.items()]
+
+
+def timing_part(d: Deck, point: tuple[int, int], slew: float, load: float, lo: float, hi: float,
+                jobs: list[dict]) -> None:
+    vdd = d.vdd
     ramp = slew / (hi - lo)
-    lines = _header(c, kit, netlist)
-    meas: list[dict] = []
-    for sw, held in (("B", "A"), ("A", "B")):
-        for hv in (0, 1):
-            tag = f"{sw.lower()}{held.lower()}{hv}"
-            nodes = {"VPWR": "sup", "VPB": "sup", "VGND": "0", "VNB": "0",
-                     "Q": f"q_{tag}", "Q_N": f"qn_{tag}"}
-            for pin, inv in ((sw, False), (sw + "_N", True)):
-                n = f"{pin.lower()}_{tag}"
-                lines.append(f"V{n} {n} 0 " + (_pulse(vdd, 0, ramp) if inv else _pulse(0, vdd, ramp)))
-                nodes[pin] = n
-            for pin, val in ((held, hv), (held + "_N", 1 - hv)):
-                n = f"{pin.lower()}_{tag}"
-                lines.append(f"V{n} {n} 0 {vdd * val:g}")
-                nodes[pin] = n
-            lines.append(_x(tag, ports, nodes, cell))
-            lines.append(f"CQ{tag} q_{tag} 0 {load:.5e}")
-            lines.append(f"CQN{tag} qn_{tag} 0 {load:.5e}")
-            # Q = A xor B: with the held pin at 0, Q follows the switching pin and Q_N
-            # opposes it; with the held pin at 1 the other way round
-            for out, node, follows in (("Q", f"q_{tag}", hv == 0), ("Q_N", f"qn_{tag}", hv == 1)):
-                for k, (pin_edge, t0) in enumerate((("rise", T1), ("fall", T1 + W))):
-                    other = "fall" if pin_edge == "rise" else "rise"
-                    out_edge = pin_edge if follows else other
-                    pe = "RISE" if pin_edge == "rise" else "FALL"
-                    oe = "RISE" if out_edge == "rise" else "FALL"
-                    d = f"d_{tag}_{out.lower()}_{k}"
-                    t = f"t_{tag}_{out.lower()}_{k}"
-                    lines.append(f".meas tran {d} TRIG v({nodes[sw]}) VAL={vdd / 2:g} {pe}=1 TD={t0:.4e} "
-                                 f"TARG v({node}) VAL={vdd / 2:g} {oe}=1 TD={t0:.4e}")
-                    a, b = (lo, hi) if out_edge == "rise" else (hi, lo)
-                    lines.append(f".meas tran {t} TRIG v({node}) VAL={a * vdd:g} {oe}=1 TD={t0:.4e} "
-                                 f"TARG v({node}) VAL={b * vdd:g} {oe}=1 TD={t0:.4e}")
-                    meas.append({"pin": sw, "output": out, "cond": {held: hv}, "pin_edge": pin_edge,
-                                 "out_edge": out_edge, "delay": d, "transition": t})
-    lines += [f".tran 1p {T1 + 2 * W:.4e}", ".end"]
-    return "\n".join(lines) + "\n", meas
+    for s, (sw, hold, arcs) in enumerate(stimuli(d.cell)):
+        tag = f"t{point[0]}{point[1]}s{s}"
+        nodes = d.supplies()
+        for o in d.cell["outputs"]:
+            nodes[o] = f"{tag}_{o}"
+            d.lines.append(f"C{tag}_{o} {tag}_{o} 0 {load:.5e}")
+        # the true rail rises at T1 and falls at T1 + W; the complement the other way
+        for pin, first in ((sw[0], "rise"), (sw[1], "fall")):
+            n = f"{tag}_{pin}"
+            d.source(n, _pulse(0, vdd, ramp) if first == "rise" else _pulse(vdd, 0, ramp))
+            nodes[pin] = n
+        for pin, v in hold.items():
+            n = f"{tag}_{pin}"
+            d.source(n, f"{vdd * v:g}")
+            nodes[pin] = n
+        d.instance(tag, nodes)
+        outs_meas = {}
+        for o in sorted({a["output"] for a in arcs}):
+            node = nodes[o]
+            for k, t0 in enumerate((T1, T1 + W)):
+                vb, va, tr = d.name("vb"), d.name("va"), d.name("tr")
+                d.lines.append(f".meas tran {vb} FIND v({node}) AT={t0 - LEVEL_AHEAD:.4e}")
+                d.lines.append(f".meas tran {va} FIND v({node}) AT={t0 + W - LEVEL_AHEAD:.4e}")
+                # first crossing of each threshold after the edge starts, either way:
+                # negative for a falling output
+                d.lines.append(f".meas tran {tr} TRIG v({node}) VAL={lo * vdd:g} CROSS=1 TD={t0:.4e} "
+                               f"TARG v({node}) VAL={hi * vdd:g} CROSS=1 TD={t0:.4e}")
+                outs_meas[(o, k)] = (vb, va, tr)
+        for a in arcs:
+            first = "rise" if a["pin"] == sw[0] else "fall"
+            for k, t0 in enumerate((T1, T1 + W)):
+                pin_edge = first if k == 0 else ("fall" if first == "rise" else "rise")
+                dl = d.name("dl")
+                d.lines.append(f".meas tran {dl} TRIG v({nodes[a['pin']]}) VAL={vdd / 2:g} CROSS=1 "
+                               f"TD={t0:.4e} TARG v({nodes[a['output']]}) VAL={vdd / 2:g} CROSS=1 TD={t0:.4e}")
+                vb, va, tr = outs_meas[(a["output"], k)]
+                jobs.append({"kind": "timing", "output": a["output"], "pin": a["pin"], "when": a["when"],
+                             "i": point[0], "j": point[1], "pin_edge": pin_edge,
+                             "m": {"delay": dl, "transition": tr, "before": vb, "after": va}})
 
 
-def static_deck(c: dict, kit: Path, netlist: Path, cell: str, ports: list[str],
-                slew: float, lo: float, hi: float) -> tuple[str, list[dict], list[dict]]:
-    vdd = float(c["vdd"])
+def static_part(d: Deck, slew: float, lo: float, hi: float, jobs: list[dict]) -> None:
+    vdd = d.vdd
     ramp = slew / (hi - lo)
-    lines = _header(c, kit, netlist)
-    caps, leaks = [], []
-    # charge: each pair switching once up and once down, the other pair held; outputs open
-    for sw, held in (("A", "B"), ("B", "A")):
-        for hv in (0, 1):
-            tag = f"c{sw.lower()}{held.lower()}{hv}"
-            nodes = {"VPWR": "sup", "VPB": "sup", "VGND": "0", "VNB": "0",
-                     "Q": f"q_{tag}", "Q_N": f"qn_{tag}"}
-            for pin, inv in ((sw, False), (sw + "_N", True)):
-                n = f"{pin.lower()}_{tag}"
-                lines.append(f"V{n} {n} 0 " + (_pulse(vdd, 0, ramp) if inv else _pulse(0, vdd, ramp)))
+    c = d.cell
+    # charge: each pair switching up then down, the other inputs held; outputs open
+    for pk, (t, n_) in enumerate(c["pairs"]):
+        for ck, code in enumerate(c["codes"]):
+            if code["pins"][t] != 0:
+                continue
+            tag = f"c{pk}k{ck}"
+            nodes = d.supplies()
+            for o in c["outputs"]:
+                nodes[o] = f"{tag}_{o}"
+            for pin, first in ((t, "rise"), (n_, "fall")):
+                n = f"{tag}_{pin}"
+                src = d.source(n, _pulse(0, vdd, ramp) if first == "rise" else _pulse(vdd, 0, ramp))
                 nodes[pin] = n
-                for k, (t0, t1) in enumerate(((T1, T1 + W), (T1 + W, T1 + 2 * W))):
-                    name = f"q_{tag}_{pin.lower()}_{k}"
-                    lines.append(f".meas tran {name} INTEG i(V{n}) FROM={t0:.4e} TO={t1:.4e}")
-                    edge = ("rise" if k == 0 else "fall") if not inv else ("fall" if k == 0 else "rise")
-                    caps.append({"pin": pin, "edge": edge, "cond": {held: hv}, "meas": name})
-            for pin, val in ((held, hv), (held + "_N", 1 - hv)):
-                n = f"{pin.lower()}_{tag}"
-                lines.append(f"V{n} {n} 0 {vdd * val:g}")
+                for k, (ta, tb) in enumerate(((T1, T1 + W), (T1 + W, T1 + 2 * W))):
+                    q = d.name("q")
+                    d.lines.append(f".meas tran {q} INTEG i({src}) FROM={ta:.4e} TO={tb:.4e}")
+                    edge = first if k == 0 else ("fall" if first == "rise" else "rise")
+                    jobs.append({"kind": "cap", "pin": pin, "edge": edge, "from_code": code["label"],
+                                 "m": {"q": q}})
+            for pin, v in code["pins"].items():
+                if pin not in (t, n_):
+                    n = f"{tag}_{pin}"
+                    d.source(n, f"{vdd * v:g}")
+                    nodes[pin] = n
+            d.instance(tag, nodes)
+    # leakage: each code held, every input and supply terminal on its own source
+    for ck, code in enumerate(c["codes"]):
+        tag = f"l{ck}"
+        nodes = {}
+        terms = []
+        levels = dict(code["pins"])
+        for p, lvl in c["supplies"].items():
+            levels[p] = float(lvl)
+        for o in c["outputs"]:
+            nodes[o] = f"{tag}_{o}"
+        for pin, v in levels.items():
+            n = f"{tag}_{pin}"
+            if v == 0:
                 nodes[pin] = n
-            lines.append(_x(tag, ports, nodes, cell))
-    # leakage: each code held, every terminal on its own source
-    for a in (0, 1):
-        for b in (0, 1):
-            tag = f"l{a}{b}"
-            nodes = {"VGND": "0", "VNB": "0", "Q": f"q_{tag}", "Q_N": f"qn_{tag}"}
-            terms = []
-            for pin, val in (("A", a), ("A_N", 1 - a), ("B", b), ("B_N", 1 - b), ("VPWR", 1), ("VPB", 1)):
-                n = f"{pin.lower()}_{tag}"
-                lines.append(f"V{n} {n} 0 {vdd * val:g}")
-                nodes[pin] = n
-                name = f"i_{tag}_{pin.lower()}"
-                lines.append(f".meas tran {name} FIND i(V{n}) AT={T1 + 2 * W - 1e-9:.4e}")
-                terms.append((vdd * val, name))
-            lines.append(_x(tag, ports, nodes, cell))
-            leaks.append({"code": {"A": a, "B": b}, "terms": terms})
-    lines += [f".tran 1p {T1 + 2 * W:.4e}", ".end"]
-    return "\n".join(lines) + "\n", caps, leaks
+                d.lines.append(f"V{n} {n} 0 0")
+                continue         # a source at 0 V delivers no power
+            src = d.source(n, f"{vdd * v:g}")
+            nodes[pin] = n
+            i = d.name("i")
+            d.lines.append(f".meas tran {i} FIND i({src}) AT={T1 + 2 * W - LEVEL_AHEAD:.4e}")
+            terms.append([vdd * v, i])
+        d.instance(tag, nodes)
+        jobs.append({"kind": "leak", "code": code["label"], "terms": terms})
 
 
-def run_ngspice(deck: str, rundir: Path) -> dict[str, float]:
+def run_ngspice(deck: str, wanted: list[str], rundir: Path) -> tuple[dict, list[str], float]:
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(SPICEINIT)
     (rundir / "bench.spice").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
     try:
         p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=rundir, capture_output=True,
                            text=True, timeout=HANG_S, env=env)
@@ -178,77 +297,131 @@ def run_ngspice(deck: str, rundir: Path) -> dict[str, float]:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice hung in {rundir}") from None
+    secs = time.monotonic() - t0
     out = p.stdout + "\n" + p.stderr
     (rundir / "bench.log").write_text(out)
     if p.returncode != 0:
         raise BenchError(f"ngspice exited {p.returncode}; log {rundir / 'bench.log'}")
-    wanted = set(re.findall(r"^\.meas tran (\S+)", deck, re.M))
+    if not re.search(r"^\s*Total elapsed time", out, re.M | re.I) and "No. of Data Rows" not in out:
+        raise BenchError(f"ngspice did not finish its transient; log {rundir / 'bench.log'}")
+    want = set(wanted)
     got: dict[str, float] = {}
     for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", out, re.M):
-        if m.group(1) in wanted:
+        if m.group(1) in want:
+            if m.group(1) in got:
+                raise BenchError(f"measurement {m.group(1)} printed twice; log {rundir / 'bench.log'}")
             got[m.group(1)] = float(m.group(2))
-    missing = sorted(wanted - set(got))
-    if missing:
-        raise BenchError(f"measurements failed or missing: {missing[:6]}; log {rundir / 'bench.log'}")
-    return got
+    failed = sorted(want - set(got))
+    return got, failed, secs
+
+
+def run_cell(cell: dict, corner: dict, kit: Path, grid: dict, points: list[tuple[int, int]],
+             rundir: Path) -> dict:
+    ports = ports_of(Path(cell["netlist"]), cell["name"])
+    if sorted(ports) != sorted(cell["ports"]):
+        raise BenchError(f"{cell['netlist']}: {cell['name']} has ports {ports}, the arc list "
+                         f"{cell['ports']}")
+    lo, hi = grid["lo"], grid["hi"]
+    d = Deck(corner, kit, cell, ports)
+    jobs: list[dict] = []
+    for i, j in points:
+        timing_part(d, (i, j), grid["slews"][i], grid["loads"][j], lo, hi, jobs)
+    static_part(d, grid["slews"][0], lo, hi, jobs)
+    got, failed, secs = run_ngspice(d.text(), d.meas, rundir)
+    vdd = d.vdd
+
+    def val(name, scale=1.0):
+        return got[name] * scale if name in got else None
+
+    res = {"timing": [], "cap": [], "leak": [], "failed": failed, "ngspice_s": round(secs, 1),
+           "deck": str(rundir / "bench.spice")}
+    for j in jobs:
+        if j["kind"] == "timing":
+            m = j["m"]
+            vb, va = val(m["before"]), val(m["after"])
+            tr = val(m["transition"], 1e9)
+            edge = None
+            if vb is not None and va is not None and va != vb:
+                edge = "rise" if va > vb else "fall"
+            res["timing"].append({k: j[k] for k in ("output", "pin", "when", "i", "j", "pin_edge")}
+                                 | {"out_edge": edge, "delay_ns": val(m["delay"], 1e9),
+                                    "transition_ns": None if tr is None else abs(tr),
+                                    "transition_sign": None if tr is None else (1 if tr > 0 else -1),
+                                    "v_before": vb, "v_after": va})
+        elif j["kind"] == "cap":
+            q = val(j["m"]["q"])
+            if q is None:
+                res["cap"].append({k: j[k] for k in ("pin", "edge", "from_code")}
+                                  | {"cap_pf": None, "charge_sign": None})
+                continue
+            q = -q     # charge INTO the cell is minus the integral of the source current
+            res["cap"].append({k: j[k] for k in ("pin", "edge", "from_code")}
+                              | {"cap_pf": abs(q) / vdd * 1e12, "charge_sign": 1 if q > 0 else -1})
+        else:
+            vals = [val(name) for _, name in j["terms"]]
+            p = None if any(v is None for v in vals) else sum(-v * x for (v, _), x in zip(j["terms"], vals))
+            res["leak"].append({"code": j["code"], "power_nw": None if p is None else p * 1e9})
+    return res
 
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("--netlist", required=True, type=Path)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--corner", required=True)
+    ap.add_argument("--arcs", required=True, type=Path)
+    ap.add_argument("--corner", action="append", required=True)
     ap.add_argument("--spec", required=True, type=Path)
     ap.add_argument("--kit", required=True, type=Path)
     ap.add_argument("--point", action="append", required=True)
     ap.add_argument("--rundir", required=True, type=Path)
     ap.add_argument("--out", required=True, type=Path)
     a = ap.parse_args(argv)
+    t_start = time.monotonic()
     try:
         sp = yaml.safe_load(a.spec.read_text())
-        c = dict(sp["corners"][a.corner], name=a.corner)
+        try:
+            cells = json.loads(a.arcs.read_text())["cells"]
+        except (json.JSONDecodeError, TypeError) as e:
+            raise BenchError(f"{a.arcs}: not an arc list ({e})") from None
+        if not isinstance(cells, list) or not cells:
+            raise BenchError(f"{a.arcs}: no cells")
+        for c in cells:
+            if not isinstance(c, dict):
+                raise BenchError(f"{a.arcs}: a cell entry is not a mapping")
+            _check_cell(c)
+            c["netlist"] = str(Path(c["netlist"]).resolve())
+            if not Path(c["netlist"]).is_file():
+                raise BenchError(f"netlist {c['netlist']} is missing")
         ch = sp["characterisation"]
-        lo, hi = ch["thresholds"]["slew_lower"] / 100, ch["thresholds"]["slew_upper"] / 100
-        slews = [float(x) for x in ch["input_transition"]]      # ns
-        loads = [float(x) for x in ch["output_load"]]           # pF
-        a.netlist = a.netlist.resolve()
-        a.kit = a.kit.resolve()
-        ports = ports_of(a.netlist, a.cell)
-        jobs = []
+        grid = {"lo": ch["thresholds"]["slew_lower"] / 100, "hi": ch["thresholds"]["slew_upper"] / 100,
+                "slews": [float(x) * 1e-9 for x in ch["input_transition"]],
+                "loads": [float(x) * 1e-12 for x in ch["output_load"]]}
+        points = []
         for pt in a.point:
             i, j = (int(x) for x in pt.split(","))
-            deck, meas = timing_deck(c, a.kit, a.netlist, a.cell, ports, slews[i] * 1e-9,
-                                     loads[j] * 1e-12, lo, hi)
-            jobs.append(("point", (i, j), deck, meas))
-        sdeck, caps, leaks = static_deck(c, a.kit, a.netlist, a.cell, ports, slews[0] * 1e-9, lo, hi)
-        jobs.append(("static", None, sdeck, None))
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            futs = [pool.submit(run_ngspice, d, a.rundir / (f"p{k[0]}_{k[1]}" if k else "static"))
-                    for _, k, d, _ in jobs]
+            if not (0 <= i < len(grid["slews"]) and 0 <= j < len(grid["loads"])):
+                raise BenchError(f"point {pt} is outside the grid")
+            points.append((i, j))
+        kit = a.kit.resolve()
+        jobs = []
+        for c in cells:
+            for cn in a.corner:
+                if cn not in sp["corners"]:
+                    raise BenchError(f"corner {cn} is not in {a.spec}")
+                jobs.append((c, dict(sp["corners"][cn], name=cn)))
+        # the largest decks first, so the two workers finish together
+        jobs.sort(key=lambda x: -len(x[0]["arcs"]))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futs = [pool.submit(run_cell, c, cn, kit, grid, points,
+                                a.rundir / c["name"] / cn["name"]) for c, cn in jobs]
             res = [f.result() for f in futs]
-        vdd = float(c["vdd"])
-        out = {"corner": a.corner, "vdd": vdd, "netlist": str(a.netlist), "points": [],
-               "cap_slew_ns": slews[0], "cap": [], "leak": []}
-        for (kind, k, _, meas), got in zip(jobs, res):
-            if kind == "point":
-                arcs = [dict(m, delay_ns=got[m["delay"]] * 1e9, transition_ns=got[m["transition"]] * 1e9)
-                        for m in meas]
-                for x in arcs:
-                    del x["delay"], x["transition"]
-                out["points"].append({"i": k[0], "j": k[1], "slew_ns": slews[k[0]],
-                                      "load_pf": loads[k[1]], "arcs": arcs})
-            else:
-                for m in caps:
-                    # charge INTO the cell is minus the integral of the source current
-                    q = -got[m["meas"]]
-                    out["cap"].append({"pin": m["pin"], "edge": m["edge"], "cond": m["cond"],
-                                       "cap_pf": abs(q) / vdd * 1e12, "charge_sign": 1 if q > 0 else -1})
-                for lk in leaks:
-                    p = sum(-v * got[name] for v, name in lk["terms"])
-                    out["leak"].append({"code": lk["code"], "power_nw": p * 1e9})
+        out = {"points": [list(p) for p in points], "cap_slew_ns": grid["slews"][0] * 1e9,
+               "corners": {}}
+        for (c, cn), r in zip(jobs, res):
+            co = out["corners"].setdefault(cn["name"], {"vdd": float(cn["vdd"]), "cells": {}})
+            co["cells"][c["name"]] = r
+        out["wall_s"] = round(time.monotonic() - t_start, 1)
         a.out.write_text(json.dumps(out, indent=1))
-    except (BenchError, KeyError, ValueError, OSError, yaml.YAMLError) as e:
-        print(f"bench: {e}", file=sys.stderr)
+    except (BenchError, KeyError, ValueError, TypeError, OSError, yaml.YAMLError) as e:
+        print(f"bench: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     return 0
 
