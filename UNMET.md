@@ -31,11 +31,11 @@ model, gate, release. Remove a row only in the change that meets it.
 | 8-bit stack | release | next release: not designed |
 | remaining corners | corner | next release: only tt_025C_1v80 and ss_100C_1v60 are in tech/specification.yaml and characterised; no other corner (e.g. the kit's ff_n40C_1v95) has models, RC pairing or Liberty |
 | corner-RC pairs in a flow | gate | no flow reads an RC set yet: gate 7's OpenSTA run times the block without wire parasitics, so gate 9 can check only the pairs in tech/specification.yaml (tt_025C_1v80 with nom, ss_100C_1v60 with max, each naming an existing kit file), not a pair in use |
-| internal power in Liberty | view | not written at either corner: feyn_1 draws no supply current (every device is a pass gate); the switching energy comes from the input drivers, and Liberty's internal_power cannot hold it without an arbitrary split between pins (stated in both Liberty headers and the datasheet) |
+| internal power in Liberty | view | not written at either corner for feyn_1 or fred_1: neither draws supply current (every device is a pass gate; no drain, gate or source on a supply pin, which the characteriser checks in the schematic and the extraction); the switching energy comes from the input drivers, and Liberty's internal_power cannot hold it without an arbitrary split between pins (stated in both Liberty headers and the datasheets) |
 | antenna figures in LEF | view | the cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA; the routed block has no antenna check |
 | routed block with gaps between cells | block | no fill cell exists (fill_1, fill_2 above): gate 7 fills every empty site with tap_1 (OpenROAD filler_placement with the tap as master). A tap in every gap keeps the n-wells joined and on VPWR, but it also means Magic's latch-up rules (LU.2, LU.3) on the block no longer judge the tap distance of the rule table: only gate 7's own check on the tapcell-placed taps does (planted case block_tapcell_distance_pitch). With fill cells, the block would show the tap distance holding under Magic's latch-up rules |
-| independent bench over the whole table | gate | gate 6's independent bench re-simulates every feyn_1 arc at two table points, (0,3) and (3,0) of the 4 x 4 tables, plus pin capacitance and leakage; the other 14 points per table are compared only with the characteriser's own rerun |
-| planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so |
+| independent bench over the whole table | gate | gate 6's independent bench re-simulates every arc of every logic cell (feyn_1 and fred_1) at two table points, (0,3) and (3,0) of the 4 x 4 tables, plus pin capacitance and leakage; the other 14 points per table are compared only with the characteriser's own rerun |
+| planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so For fred_1 the bench also cannot tell a pin capacitance swapped between the two rails of a pair (their figures lie within 5 %). A swapped timing sense is caught by gate 6's check of each group's sense and condition against the arc enumeration, not by the bench's values, for both cells; the mean leakage replaced by the largest is caught on fred_1 but not on feyn_1 |
 | layout W fault that only LVS catches | fault | one device's W just past the tolerance cannot be drawn DRC-clean in either logic cell: feyn_1's four nfets (and each of fred_1's rings) share one diffusion strip with gates 0.31 um apart, so any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge and Magic flags it too. The one-device case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes, for both cells). In the layout, fred_1 has a DRC-clean case that LVS alone catches (fred_1_nfet_w_layout_1p275: one ring's whole n-strip, four nfets, at W 1.275); feyn_1's layout case (nfet_w_layout_1p275, one device) is caught by LVS and by Magic, and feyn_1 has no whole-strip layout case yet |
 | layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side (0.1514 passes, 0.1516 fails); just outside is also planted in the layout (0.155 fails LVS, DRC stays clean) |
 | driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is |
