@@ -125,11 +125,15 @@ A new cell's source is three things and nothing else:
 2. a schematic, `cells/<cell>/schematic.yaml`: its devices with terminals d g s b, and
    model, W and L naming fields of the cell's rule-table row;
 3. a row under `cells:` in `tech/rules.yaml`: role, function, sites, inputs, outputs,
-   and for logic cells logic, dual_rail, pass_inputs, gate_inputs and devices.
+   and for logic cells logic, dual_rail, pass_inputs, gate_inputs, devices and kit_twin
+   (the kit's cells its datasheet compares with).
 
 Then name it under its role in `platform/config.yaml`, run `make views` and commit the
 written CDL, LEF, Liberty, Verilog and datasheet, run `make signoff` and `make test`,
-and remove its row from `UNMET.md` in the same change.
+and remove its row from `UNMET.md` in the same change. The gates' tests name the cells
+they run on, and the fixed fault list (`tests/cases/faults/fault_list.yaml`) wants the
+new logic cell's patch in every damage class (`tests/unit/test_fault_list.py` fails
+until each is there): those patches are test inputs, written for the new layout.
 
 ## The unmet list
 
