@@ -33,7 +33,7 @@ from pathlib import Path
 
 import gdstk
 
-from .rules import T, cell, cell_names, platform, rules
+from .rules import T, cell, cell_names, rules, tap_cell
 
 
 @dataclass(frozen=True)
@@ -118,14 +118,6 @@ def build_array(name: str, rows: list[list], cells: dict[str, Path], out: Path) 
 
 
 # ------------------------------------------------------------------ the DRC gate's arrays
-def tap_cell() -> str:
-    t = platform()["roles"].get("tap")
-    if not t:
-        raise ValueError("platform/config.yaml roles.tap names no tap cell; the arrays need one")
-    cell(t)
-    return t
-
-
 def logic_cells() -> list[str]:
     return [c for c in cell_names() if cell(c)["role"] == "logic"]
 

@@ -81,6 +81,11 @@ def rails(c: str | dict) -> dict[str, tuple[str, bool]]:
     return out
 
 
+def code_text(c: str | dict, code: tuple[int, ...]) -> str:
+    """A code as a Liberty `when` over every pair: '!C&A&!B' (true rails, pair order)."""
+    return "&".join(p if v else f"!{p}" for p, v in zip(pairs(c), code))
+
+
 def codes(c: str | dict) -> list[tuple[int, ...]]:
     """Every code of the cell's pairs, in counting order (first pair most significant)."""
     return list(itertools.product((0, 1), repeat=len(pairs(c))))
@@ -153,7 +158,7 @@ class Arc:
     @property
     def when_text(self) -> str:
         """Liberty `when`: '!C&B' (true rails of the other pairs)."""
-        return "&".join(p if v else f"!{p}" for p, v in self.when)
+        return "&".join(p if v else f"!{p}" for p, v in self.when)  # the other pairs only
 
     @property
     def sdf_cond(self) -> str:

@@ -72,6 +72,15 @@ def cell(cell: str) -> dict:
         raise TableError(f"cell '{cell}' has no row in {RULES_FILE}") from e
 
 
+def tap_cell() -> str:
+    """The tap cell: platform/config.yaml roles.tap, which must name a rule-table row."""
+    t = platform().get("roles", {}).get("tap")
+    if not isinstance(t, str) or not t:
+        raise TableError(f"{PLATFORM_FILE}: roles.tap names no cell")
+    cell(t)
+    return t
+
+
 def ports(cellname: str) -> list[str]:
     """Subcircuit port order: inputs, power pins, outputs."""
     c = cell(cellname)

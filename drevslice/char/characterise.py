@@ -50,6 +50,7 @@ from ..build import build_cell
 from ..magic import extract_rc
 from ..pdk import kit_dir
 from ..rules import ROOT, T, TableError, cell, full_name, platform, rules, spec
+from ..rules import tap_cell as role_tap
 from ..tools import ToolError, need, run, run_dir
 from ..views.cdl import SchematicError
 from ..views.cdl import load as load_schematic
@@ -118,15 +119,10 @@ def logic_cells(names: list[str] | None = None) -> list[str]:
 
 
 def tap_name() -> str:
-    roles = platform().get("roles", {})
-    t = roles.get("tap")
-    if not isinstance(t, str) or not t:
-        raise CharError("platform/config.yaml: roles.tap names no cell")
     try:
-        cell(t)
+        return role_tap()
     except TableError as e:
         raise CharError(str(e)) from None
-    return t
 
 
 def supply_devices(cellname: str) -> list[str]:
@@ -237,9 +233,7 @@ def simulate(plan: Plan, rundir: Path) -> dict:
 
 
 # ------------------------------------------------------------------ Liberty entries
-def code_when(cellname: str | dict, code: tuple[int, ...]) -> str:
-    """Liberty `when` of one input code: '!C&A&!B' (true rails, in pair order)."""
-    return "&".join(p if v else f"!{p}" for p, v in zip(logic.pairs(cellname), code))
+code_when = logic.code_text          # Liberty `when` of one input code: '!C&A&!B'
 
 
 def _area(cellname: str) -> float:

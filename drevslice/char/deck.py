@@ -38,21 +38,18 @@ class DeckError(RuntimeError):
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
     """Port names of `.subckt name ...` in a SPICE file (continuation lines joined)."""
-    text = Path(netlist).read_text()
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        f = ln.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
-            ports = [p for p in f[2:] if "=" not in p]
-            if not ports:
-                raise DeckError(f"{netlist}: .subckt {name} has no ports")
-            return ports
-    raise DeckError(f"{netlist}: no .subckt {name}")
+    from ..netgen import subckt_ports as ports_of
+    from ..tools import ToolError
+    if not Path(netlist).is_file():
+        raise DeckError(f"{netlist} is missing")
+    try:
+        ports = ports_of(Path(netlist).read_text(), name)
+    except ToolError as e:
+        missing = str(e).startswith("no subcircuit")
+        raise DeckError(f"{netlist}: no .subckt {name}" if missing else f"{netlist}: {e}") from None
+    if not ports:
+        raise DeckError(f"{netlist}: .subckt {name} has no ports")
+    return ports
 
 
 def pwl(levels: list[float], t0: float, period: float, ramp: float) -> str:

@@ -46,8 +46,10 @@ from ..report import finish
 from ..build import build_cell
 from ..magic import extract_rc
 from ..pdk import kit_dir
-from ..rules import ROOT, TableError, cell, cell_names, full_name, platform, ports, rules, spec
+from ..rules import ROOT, TableError, cell, cell_names, full_name, ports, rules, spec
 from ..tools import ToolError, need, run, run_dir
+from ..views.cdl import cdl_path
+from ..views.verilog import verilog_path
 
 PERIOD = 4e-9
 T0 = 1e-9
@@ -144,28 +146,12 @@ def verdict(results: list[CornerResult]) -> bool:
 
 # ------------------------------------------------------------------ netlists
 def subckt_ports(netlist: Path, name: str) -> list[str]:
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise FuncError(f"{netlist} is missing")
-    lines = netlist.read_text().splitlines()
-    for k, ln in enumerate(lines):
-        f = ln.split()
-        if len(f) > 1 and f[0].lower() == ".subckt" and f[1] == name:
-            ports_ = f[2:]
-            for more in lines[k + 1:]:          # continuation lines
-                if not more.startswith("+"):
-                    break
-                ports_ += more[1:].split()
-            return [p for p in ports_ if "=" not in p]
-    raise FuncError(f"{netlist}: no .subckt {name}")
-
-
-def cdl_path(c: str) -> Path:
-    return ROOT / platform()["views"]["cdl"].format(cell=c, name=full_name(c))
-
-
-def verilog_file(c: str) -> Path:
-    return ROOT / platform()["views"]["verilog"].format(cell=c, name=full_name(c))
+    """The characteriser's reader of a .subckt line; its errors as FuncError."""
+    from ..char.deck import DeckError, subckt_ports as ports_of
+    try:
+        return ports_of(netlist, name)
+    except DeckError as e:
+        raise FuncError(str(e)) from None
 
 
 @dataclass(frozen=True)
@@ -308,7 +294,7 @@ def sample(data: dict, outs: dict[str, str], ncodes: int) -> list[dict[str, floa
 def icarus(c: str, codes: list[tuple], rundir: Path, vfile: Path | None = None) -> list[dict[str, int]]:
     """Run the committed Verilog model on the codes; return each output per code."""
     row = cell(c)
-    vfile = vfile or verilog_file(c)
+    vfile = vfile or verilog_path(c)
     if not vfile.is_file():
         raise FuncError(f"{vfile} is missing")
     regs = logic.pairs(c)

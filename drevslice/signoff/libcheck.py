@@ -567,9 +567,7 @@ def verilog_check(vtext: str, lib: Group, cellname: str, i: int, j: int) -> list
 
 
 # ------------------------------------------------------------------ 5. independent bench
-def code_label(cellname: str, code: tuple[int, ...]) -> str:
-    """A code as a `when` text over every pair: '!C&A&!B'."""
-    return "&".join(p if v else f"!{p}" for p, v in zip(logic.pairs(cellname), code))
+code_label = logic.code_text         # a code as a `when` text over every pair: '!C&A&!B'
 
 
 def bench_cell(cellname: str, netlist: Path) -> dict:

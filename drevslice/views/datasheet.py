@@ -108,10 +108,6 @@ def func_swing(text: str, name: str | None = None) -> dict:
     return out
 
 
-def _tabval(tg, kind, i, j):
-    return liberty.table(tg.one(kind))["values"][i][j]
-
-
 def delays(lib: liberty.Group, c: str, i: int, j: int) -> dict:
     """Worst (largest) cell_rise and cell_fall per input pair at point (i, j) and over
     the whole table, with where they occur."""

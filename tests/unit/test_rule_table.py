@@ -124,7 +124,7 @@ def test_feyn_1_pins_and_sizing():
 
 
 # ------------------------------------------------------------------ schematic ports
-# cells/<cell>/schematic.yaml (helper A's format): `cell: <name>` and `devices:`, a
+# cells/<cell>/schematic.yaml (the project's schematic format): `cell: <name>` and `devices:`, a
 # list of {name, model, d, g, s, b, w, l}; the subcircuit's ports are the row's
 # (drevslice.rules.ports), so the schematic's nets must agree with the row's pins.
 TERMINALS = ("d", "g", "s", "b")
