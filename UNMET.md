@@ -22,7 +22,7 @@ model, gate, release. Remove a row only in the change that meets it.
 | conb_1 | cell | not built yet: no generator, schematic, rule-table row or views yet (platform/config.yaml roles.tie is empty) |
 | fill_1 | cell | not built yet: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
 | fill_2 | cell | not built yet: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
-| sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. Issue 2 chose section 3.2.1 (tech/rules.yaml feyn_1: nfet W 1.26, pfet W 0.42, L 0.15); feyn_1 with the section-3 sizing (pMOS about three times the nMOS) has not been drawn, characterised or compared |
+| sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. Issue 2 chose section 3.2.1 (tech/rules.yaml feyn_1: nfet W 1.26, pfet W 0.42, L 0.15) and issue 5 sized fred_1 the same way; neither cell with the section-3 sizing (pMOS about three times the nMOS) has been drawn, characterised or compared |
 | 4-slice ALU macro | macro | not built: it needs the cells above (toff_1, drrest_*, inv_*, buf_4, conb_1, fill_*) |
 | ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist yet) |
 | routed block using every cell | block | gate 7 routes a block of feyn_1, fred_1 and tap_1 (tech/specification.yaml block); the other cells do not exist yet |
@@ -37,6 +37,6 @@ model, gate, release. Remove a row only in the change that meets it.
 | independent bench over the whole table | gate | gate 6's independent bench re-simulates every arc of every logic cell (feyn_1 and fred_1) at two table points, (0,3) and (3,0) of the 4 x 4 tables, plus pin capacitance and leakage; the other 14 points per table are compared only with the characteriser's own rerun |
 | planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so For fred_1 the bench also cannot tell a pin capacitance swapped between the two rails of a pair (their figures lie within 5 %). A swapped timing sense is caught by gate 6's check of each group's sense and condition against the arc enumeration, not by the bench's values, for both cells; the mean leakage replaced by the largest is caught on fred_1 but not on feyn_1 |
 | layout W fault that only LVS catches | fault | one device's W just past the tolerance cannot be drawn DRC-clean in either logic cell: feyn_1's four nfets (and each of fred_1's rings) share one diffusion strip with gates 0.31 um apart, so any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge and Magic flags it too. The one-device case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes, for both cells). In the layout, fred_1 has a DRC-clean case that LVS alone catches (fred_1_nfet_w_layout_1p275: one ring's whole n-strip, four nfets, at W 1.275); feyn_1's layout case (nfet_w_layout_1p275, one device) is caught by LVS and by Magic, and feyn_1 has no whole-strip layout case yet |
-| layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side (0.1514 passes, 0.1516 fails); just outside is also planted in the layout (0.155 fails LVS, DRC stays clean) |
+| layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side of both logic cells (0.1514 passes, 0.1516 fails); just outside is also planted in each cell's layout (0.155 fails LVS, DRC stays clean) |
 | driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is |
 | fred_1 DRC row at exactly the tap pitch | comparison | gate 2's tap-pitch rows put taps as close to the rule table's 64 sites as whole cells allow: feyn_1's row is exact (9 x 7 sites), but no mix of fred_1 (11 sites) and feyn_1 (7) fills the 63 sites between two taps, so pitch_fred_1 has its taps 63 sites apart. A 1-site fill cell would close the gap and fill_1 is not built; the routed block fills its gaps with taps, so it does not show the 64-site pitch under Magic's latch-up rules either |
