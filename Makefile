@@ -7,7 +7,7 @@ CELLS ?=
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv gds cdl lef lib verilog datasheet views rebuild drc lvs func lefcheck libcheck \
-        block xor spec signoff test unmet release clean
+        block xor spec signoff reports test unmet release clean
 
 all: signoff
 
@@ -28,7 +28,7 @@ lib: gds cdl
 	$(PY) -m drevslice.char.characterise
 verilog: venv
 	$(PY) -m drevslice.views.verilog $(CELLS)
-datasheet: venv
+datasheet: gds
 	$(PY) -m drevslice.views.datasheet $(CELLS)
 views: gds cdl lef lib verilog datasheet
 
@@ -55,6 +55,11 @@ spec: venv                    # gate 9
 	$(PY) -m pytest -q tests/gate9_spec
 
 signoff: gds rebuild drc lvs func lefcheck libcheck block xor spec unmet
+
+# The gates write their reports to runs/reports/ and leave the tree clean; this copies
+# the last run's reports over the committed ones in reports/ (only when asked).
+reports: venv
+	$(PY) -m drevslice.reports
 
 test: venv
 	@# One pytest session, in sign-off order: the unit tests, the central cells' gates

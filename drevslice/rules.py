@@ -1,4 +1,11 @@
-"""The rule table (tech/rules.yaml) and the specification (tech/specification.yaml)."""
+"""The rule table (tech/rules.yaml) and the specification (tech/specification.yaml).
+
+Both are checked when read (drevslice.schema): a missing key or a value of the
+wrong kind stops the reader with one TableError line naming the file, the key and
+what was expected.  The tables are handed out as `Node` mappings: a key read later
+that the file does not hold raises MissingKey (a TableError and a KeyError) naming
+the file and the key's path, never a bare KeyError.
+"""
 from __future__ import annotations
 
 import os
@@ -17,21 +24,85 @@ class TableError(RuntimeError):
     pass
 
 
-def _load(path: Path) -> dict:
+class MissingKey(TableError, KeyError):
+    """A key the file does not hold (a KeyError too, for code that tests for one)."""
+
+    def __str__(self) -> str:          # KeyError would quote the message
+        return str(self.args[0]) if self.args else ""
+
+
+def _rel(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+class Node(dict):
+    """A mapping of a table that knows where it stands: file and key path."""
+
+    def __init__(self, data: dict, file: str, where: str = ""):
+        super().__init__()
+        self._file = file
+        self._where = where
+        for k, v in data.items():
+            super().__setitem__(k, _wrap(v, file, f"{where}.{k}" if where else str(k)))
+
+    def __missing__(self, key):
+        at = f"{self._where}.{key}" if self._where else str(key)
+        raise MissingKey(f"{self._file}: key '{at}' is missing")
+
+    def __reduce__(self):              # pickles and deep copies as a plain dict
+        return (dict, (dict(self),))
+
+
+def _wrap(v, file: str, where: str):
+    if isinstance(v, dict) and not isinstance(v, Node):
+        return Node(v, file, where)
+    if isinstance(v, list):
+        return [_wrap(x, file, f"{where}[{i}]") for i, x in enumerate(v)]
+    return v
+
+
+def _load(path: Path, check=None) -> dict:
+    path = Path(path)
+    rel = _rel(path)
     if not path.is_file():
-        raise TableError(f"{path} is missing")
+        raise TableError(f"{rel} is missing")
     try:
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
-        raise TableError(f"{path}: {e}") from e
+        mark = getattr(e, "problem_mark", None)
+        where = f" line {mark.line + 1}, column {mark.column + 1}" if mark else ""
+        what = getattr(e, "problem", None) or str(e).splitlines()[0]
+        raise TableError(f"{rel}:{where}: not readable YAML ({what})") from None
     if not isinstance(data, dict):
-        raise TableError(f"{path}: not a mapping")
-    return data
+        raise TableError(f"{rel}: expected a mapping at the top, got {type(data).__name__}")
+    if check is not None:
+        from .schema import SchemaError
+
+        try:
+            check(data, rel)
+        except SchemaError as e:
+            raise TableError(str(e)) from None
+    return Node(data, rel)
+
+
+def _check_rules(data: dict, rel: str) -> None:
+    from .schema import check_rules
+
+    check_rules(data, rel, roles=tuple(platform().get("roles", {})))
+
+
+def _check_spec(data: dict, rel: str) -> None:
+    from .schema import check_spec
+
+    check_spec(data, rel)
 
 
 @lru_cache(maxsize=None)
 def rules() -> dict:
-    data = _load(Path(os.environ.get("DREVSLICE_RULES", RULES_FILE)))
+    data = _load(Path(os.environ.get("DREVSLICE_RULES", RULES_FILE)), _check_rules)
     kit = os.environ.get("DREVSLICE_KIT")
     if kit:
         data["kit"] = kit
@@ -40,7 +111,7 @@ def rules() -> dict:
 
 @lru_cache(maxsize=None)
 def spec() -> dict:
-    return _load(Path(os.environ.get("DREVSLICE_SPEC", SPEC_FILE)))
+    return _load(Path(os.environ.get("DREVSLICE_SPEC", SPEC_FILE)), _check_spec)
 
 
 @lru_cache(maxsize=None)
@@ -49,7 +120,7 @@ def platform() -> dict:
 
 
 def R(name: str) -> float:
-    """One design-rule value of the table."""
+    """One design-rule value of the table (a number: checked when the table is read)."""
     return float(rules()["rules"][name])
 
 
@@ -69,7 +140,7 @@ def cell(cell: str) -> dict:
     try:
         return rules()["cells"][cell]
     except KeyError as e:
-        raise TableError(f"cell '{cell}' has no row in {RULES_FILE}") from e
+        raise TableError(f"cell '{cell}' has no row in {_rel(RULES_FILE)}") from None
 
 
 def tap_cell() -> str:

@@ -158,4 +158,6 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from drevslice.cli import run_main
+
+    sys.exit(run_main(lambda argv: main(argv), sys.argv[1:], "drevslice.unmet"))

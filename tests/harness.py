@@ -52,10 +52,43 @@ def env_for(copy: Path) -> dict:
     return e
 
 
+# what a run may write in a copy: its run folder, the built layouts, Python's caches
+SCRATCH = ("runs", "build", "__pycache__", ".pytest_cache")
+
+
+def tree(copy: Path) -> dict[str, tuple[int, int]]:
+    """Every file of a copy outside SCRATCH: path -> (size, mtime in ns)."""
+    copy = Path(copy)
+    out = {}
+    for p in copy.rglob("*"):
+        rel = p.relative_to(copy)
+        if any(part in SCRATCH for part in rel.parts) or not p.is_file():
+            continue
+        st = p.stat()
+        out[str(rel)] = (st.st_size, st.st_mtime_ns)
+    return out
+
+
+def assert_tree_unchanged(copy: Path, before: dict, what: str) -> None:
+    """A gate's run leaves the tree as it found it (its reports go to runs/reports/)."""
+    after = tree(copy)
+    changed = sorted(k for k in set(before) | set(after) if before.get(k) != after.get(k))
+    assert not changed, f"{what} changed files outside runs/ and build/: {changed[:10]}"
+
+
+def is_gate(module: str) -> bool:
+    return module.startswith("drevslice.signoff.")
+
+
 def run_module(copy: Path, module: str, *args: str) -> subprocess.CompletedProcess:
-    """python -m <module> inside the copy (its own sources, its own run folder)."""
-    return subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env_for(copy),
-                          capture_output=True, text=True)
+    """python -m <module> inside the copy (its own sources, its own run folder); a gate
+    (drevslice.signoff.*) must leave the copy's files outside runs/ and build/ as they were."""
+    before = tree(copy) if is_gate(module) else None
+    p = subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env_for(copy),
+                       capture_output=True, text=True)
+    if before is not None:
+        assert_tree_unchanged(copy, before, f"python -m {module}")
+    return p
 
 
 def built_copy(dest: Path, patch: str | None = None) -> Path:
@@ -73,8 +106,11 @@ def run_gate(copy: Path, gate: str, cells: tuple[str, ...], env: dict | None = N
     e = env_for(copy)
     if env:
         e.update(env)
-    return subprocess.run([sys.executable, "-m", gate, *cells], cwd=copy, env=e,
-                          capture_output=True, text=True)
+    before = tree(copy)
+    p = subprocess.run([sys.executable, "-m", gate, *cells], cwd=copy, env=e,
+                       capture_output=True, text=True)
+    assert_tree_unchanged(copy, before, f"python -m {gate}")
+    return p
 
 
 def bin_without(dest: Path, missing: str, tools=("magic", "klayout", "netgen")) -> str:

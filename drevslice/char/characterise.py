@@ -46,7 +46,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import logic
-from ..build import build_cell
+from ..build import layout
 from ..magic import extract_rc
 from ..pdk import kit_dir
 from ..rules import ROOT, T, TableError, cell, full_name, platform, rules, spec
@@ -413,7 +413,7 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
     netlists = {}
     for c in chosen:
         try:
-            gds = build_cell(c)
+            gds = layout(c, rebuild=True)
         except FileNotFoundError as e:
             raise CharError(str(e)) from None
         netlists[c] = extract_rc(gds, full_name(c), run_dir(*runs, c, "extract"))
@@ -470,7 +470,9 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
 
 
 def main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="python -m drevslice.char.characterise")
+    from ..cli import _Parser
+
+    ap = _Parser(prog="python -m drevslice.char.characterise")
     ap.add_argument("--out", type=Path, help="folder for the Liberty files (default: lib/)")
     ap.add_argument("--corner", action="extend", nargs="+", metavar="NAME",
                     help="only these corners (default: every corner of the specification)")
@@ -484,10 +486,12 @@ def main(argv: list[str]) -> int:
             print(f"{n}: {p}")
     except (CharError, DeckError, MeasureError, ToolError, TableError, logic.LogicError,
             liberty.LibertyError) as e:
-        print(f"characterise: {e}", file=sys.stderr)
-        return 1
+        print(f"characterise: could not run: {' '.join(str(e).split())}", file=sys.stderr)
+        return 2
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    from drevslice.cli import run_main
+
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.char.characterise"))

@@ -64,8 +64,11 @@ tapcell gives an inner row taps at 2 x distance starting 1 or 2 x distance from 
 row's start (seen with OpenROAD 26Q2), which this model would refuse.  ROWS = 2
 keeps both rows edge rows, where tapcell puts taps at 1 x distance.
 
+A tool that is missing (looked for before any work), crashes or does not finish
+(drevslice.tools: DREVSLICE_HANG_GUARD) fails the gate with the tool's name.
+
 Routed results go to runs/block/ (DREVSLICE_RUNS overrides runs/), never into the
-repository.  Report: reports/block.txt, ending in `RESULT: PASS` or `RESULT: FAIL`.
+repository.  Report: runs/reports/block.txt, ending in `RESULT: PASS` or `RESULT: FAIL`.
 """
 from __future__ import annotations
 
@@ -84,11 +87,17 @@ import yaml
 
 from ..logic import LogicError, codes, evaluate, pairs
 from ..magic import drc as magic_drc
+from ..build import GIVEN, LayoutError, layout
+from ..cli import _Parser as _BlockParser
+from ..cli import given_layout, given_text, run_main
 from ..magic import extract_lvs, magicrc
 from ..rules import (PLATFORM_FILE, RULES_FILE, SPEC_FILE, ROOT, T, TableError, cell, full_name,
                      platform, ports, rules, spec)
-from ..tools import ToolError, run, run_dir
+from ..report import report_path
+from ..tools import ToolError, need, run, run_dir
 
+# the programs this gate runs (a missing one stops it before any work)
+TOOLS = ("openroad", "magic", "klayout", "netgen", "sta")
 # Rows of the core.  Two rows, the second flipped (FS), each longer than the
 # derived tap pitch, so that a row can hold more than one tap.
 ROWS = 2
@@ -627,7 +636,8 @@ def tap_note(tap: str) -> str:
 
 
 def gds_path(c: str) -> Path:
-    return ROOT / platform()["views"]["gds"].format(cell=c, name=full_name(c))
+    """The layout judged (drevslice.build.layout: --gds given, or a fresh build/gds)."""
+    return layout(c)
 
 
 def merge(gds: list[Path], tlef: Path, def_path: Path, top: str, rundir: Path) -> Path:
@@ -707,7 +717,9 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
         shown = Path(rundir).resolve().relative_to(ROOT)
     except ValueError:
         shown = rundir
-    res.add(f"Command: python -m drevslice.signoff.block   run: {stamp}   run folder: {shown}")
+    res.add(f"Command: python -m drevslice.signoff.block{given_text()}   run: {stamp}   run folder: {shown}")
+    for t in TOOLS:           # a missing tool stops the gate before any work
+        need(t)
     vers = {
         "OpenROAD": tool_version(["openroad", "-version"], rundir, r"\S+"),
         "Magic": tool_version(["magic", "--version"], rundir, r"\S+"),
@@ -739,9 +751,10 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
             raise BlockError(f"{lef} has no MACRO {full_name(c)} (python -m drevslice.views.lef)")
     gds = []
     for c in used:
-        g = gds_path(c)
-        if not g.is_file():
-            raise BlockError(f"{g} is missing (python -m drevslice.build {c})")
+        try:
+            g = gds_path(c)
+        except LayoutError as e:
+            raise BlockError(str(e)) from None
         gds.append(g.resolve())
 
     pnr = rundir / "pnr"
@@ -913,7 +926,16 @@ def sta_section(nl: Netlist, verilog: Path, rundir: Path) -> tuple[list[str], li
 
 
 def main(argv: list[str]) -> int:
-    rep = ROOT / "reports" / "block.txt"
+    """python -m drevslice.signoff.block [--gds CELL=FILE ...]: the block's cells come
+    from the specification; --gds gives the layout of one of them."""
+    ap = _BlockParser(prog="python -m drevslice.signoff.block")
+    ap.add_argument("--gds", action="append", default=[], metavar="CELL=FILE")
+    a = ap.parse_args(argv)
+    GIVEN.clear()
+    for item in a.gds:
+        n, p = given_layout(item)
+        GIVEN[n] = p
+    rep = report_path("block")
     rep.parent.mkdir(parents=True, exist_ok=True)
     res = Result()
     try:
@@ -925,8 +947,9 @@ def main(argv: list[str]) -> int:
     text = "\n".join(res.lines) + "\n"
     rep.write_text(text)
     print(text)
+    print(f"report: {rep}")
     return 1 if res.problems else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.block"))

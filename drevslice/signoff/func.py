@@ -27,7 +27,7 @@ At the end of each code's period every output is read:
     every output must equal the model's value, and the model's value must equal the
     rule table's logic at every code.
 The worst swing per netlist and corner (the lowest high level and the highest low
-level of the outputs, as fractions of VDD) goes to reports/func.txt.  Any miss, a
+level of the outputs, as fractions of VDD) goes to runs/reports/func.txt.  Any miss, a
 missing tool or file, or an unreadable result exits non-zero.  --cdl-only runs the
 CDL simulation alone (a cell without a layout yet); the report's run line says so.
 """
@@ -42,8 +42,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import logic
-from ..report import finish
-from ..build import build_cell
+from ..report import finish, report_path
+from ..build import layout
+from ..cli import gate_args, given_text, parser, run_main
 from ..magic import extract_rc
 from ..pdk import kit_dir
 from ..rules import ROOT, TableError, cell, cell_names, full_name, ports, rules, spec
@@ -54,7 +55,7 @@ from ..views.verilog import verilog_path
 PERIOD = 4e-9
 T0 = 1e-9
 TSTEP = 2e-12
-REPORT = ROOT / "reports" / "func.txt"
+REPORT = report_path("func")
 CDL = "CDL"          # the label of the CDL's lines in the report
 
 
@@ -390,7 +391,7 @@ def check_cell(c: str, cdl_only: bool = False) -> CellResult:
     if cdl_only:
         ext_net = None
     else:
-        ext_net = Netlist("extracted", extract_rc(build_cell(c), full_name(c), run_dir("func", c, "extract")), False)
+        ext_net = Netlist("extracted", extract_rc(layout(c, rebuild=True), full_name(c), run_dir("func", c, "extract")), False)
     nets = [cdl_net] if ext_net is None else [ext_net, cdl_net]
     with ThreadPoolExecutor(max_workers=2) as pool:
         futs = {k: pool.submit(simulate, c, nets, k, codes, run_dir("func", c, k)) for k in corners}
@@ -435,15 +436,14 @@ def report_lines(c: str, res: CellResult) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="python -m drevslice.signoff.func")
+    ap = parser("python -m drevslice.signoff.func")
     ap.add_argument("--cdl-only", action="store_true",
                     help="simulate the CDL only (before layout); no build, no extraction")
-    ap.add_argument("cells", nargs="*")
-    a = ap.parse_args(argv)
-    cells = a.cells or cell_names()
+    a = gate_args(argv, ap.prog, ap)
+    cells = a.cells
     date = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Gate 4: function after extraction and the CDL before layout (drevslice.signoff.func)",
-             f"# run: python -m drevslice.signoff.func {'--cdl-only ' if a.cdl_only else ''}{' '.join(cells)}; {date}"]
+             f"# run: python -m drevslice.signoff.func {'--cdl-only ' if a.cdl_only else ''}{' '.join(cells)}{given_text()}; {date}"]
     ok = True
     try:
         for t in ("ngspice", "iverilog", "vvp") + (() if a.cdl_only else ("magic",)):
@@ -472,4 +472,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.func"))

@@ -15,7 +15,7 @@ For each cell named (all cells of the rule table when none is named):
    vertical track; a pad (no taller than pins.pad_max_height) also has its y centre
    on a horizontal track; a taller rectangle crosses at least one horizontal track.
 The lib LEF is parsed too and its SITE must be the template's.
-Report: reports/lef.txt, ending in `RESULT: PASS` or `RESULT: FAIL`; exit 1 on FAIL
+Report: runs/reports/lef.txt, ending in `RESULT: PASS` or `RESULT: FAIL`; exit 1 on FAIL
 and on anything that cannot be checked.
 """
 from __future__ import annotations
@@ -26,8 +26,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..report import finish
+from ..cli import gate_args, given_text, run_main
+from ..report import finish, report_path
 from ..rules import ROOT, T, cell, cell_names, full_name, ports
+from ..tools import run_dir, run_python
 
 NM = 1000  # LEF microns to integer nanometres
 
@@ -357,17 +359,34 @@ def check_lib(text: str, src: str) -> list[str]:
     return probs
 
 
+def regenerate() -> dict[Path, str]:
+    """drevslice.views.lef.generate() (every LEF text regenerated from the layouts)
+    run in a child process under the hang guard (drevslice.tools.run_python): the
+    klayout Python module that reads the GDS can then crash or hang without ending or
+    stalling the gate's process; either is a ToolError naming the module.  Errors the
+    regeneration raises come back as drevslice.tools.PythonError."""
+    res = run_python("drevslice.signoff.lefcheck:_regenerate_in_child", {}, run_dir("lefcheck"),
+                     "lef_regenerate.log", "the klayout Python module (LEF regeneration)")
+    return {Path(k): v for k, v in res.items()}
+
+
+def _regenerate_in_child() -> dict[str, str]:
+    from ..views import lef as lefview
+    return {str(k): v for k, v in lefview.generate().items()}
+
+
 def main(argv: list[str]) -> int:
     from ..views import lef as lefview
 
-    cells = argv or cell_names()
-    lines = ["Gate 5 (LEF): committed LEF against the LEF regenerated from build/gds;",
-             "pin shapes against the GDS pin shapes; signal pins on li1 and on the site tracks.",
-             "Command: python -m drevslice.signoff.lefcheck " + " ".join(cells),
+    cells = gate_args(argv, "python -m drevslice.signoff.lefcheck").cells
+    lines = ["Gate 5 (LEF): committed LEF against the LEF regenerated from the layout judged",
+             "(build/gds, or --gds); pin shapes against the GDS pin shapes; signal pins on li1",
+             "and on the site tracks.",
+             "Command: python -m drevslice.signoff.lefcheck " + " ".join(cells) + given_text(),
              "Run: " + dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), ""]
     failed = False
     try:
-        regen = lefview.generate()
+        regen = regenerate()
     except Exception as e:  # noqa: BLE001 - any failure to regenerate is a failed gate
         regen = None
         failed = True
@@ -405,8 +424,8 @@ def main(argv: list[str]) -> int:
         if not probs:
             lines.append("  pass: SITE as the template; equals the regenerated LEF")
         failed |= bool(probs)
-    return finish(ROOT / "reports" / "lef.txt", lines, not failed)
+    return finish(report_path("lef"), lines, not failed)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.lefcheck"))

@@ -17,7 +17,7 @@ netlist written from the CDLs in which X's body pins are on the tap's rails
 extraction keeps VPB and VNB apart and netgen fails. A tap cell named without a
 cell with devices cannot be checked: the gate does not run (exit 2).
 
-Writes reports/lvs.txt and runs/lvs/lvs_results.json; exits 0 on a pass, 1 on an LVS failure, 2 when a check
+Writes runs/reports/lvs.txt and runs/lvs/lvs_results.json; exits 0 on a pass, 1 on an LVS failure, 2 when a check
 could not run (missing GDS or CDL, missing tool, output netgen leaves undecided).
 """
 from __future__ import annotations
@@ -28,15 +28,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..report import finish
+from ..report import finish, report_path
 from .. import magic, netgen
 from ..arrays import build_array
-from ..build import gds_path
+from ..build import LayoutError, layout
+from ..cli import UsageError, gate_args, run_main
 from ..rules import ROOT, TableError, cell, cell_names, full_name, ports, rules
 from ..tools import ToolError, need, run, run_dir
 from ..views import cdl
 
-REPORT = ROOT / "reports" / "lvs.txt"
+REPORT = report_path("lvs")
 # what a tap does: each body pin of a cell is tied to this rail (a pin of the tap)
 BODY_TIES = {"VPB": "VPWR", "VNB": "VGND"}
 
@@ -57,10 +58,11 @@ def _res(r: netgen.LVSResult) -> dict:
 
 
 def _gds(c: str) -> Path:
-    p = gds_path(c)
-    if not p.is_file():
-        raise ToolError(f"{p} is missing (run python -m drevslice.build)")
-    return p
+    """The layout judged (drevslice.build.layout: --gds given, or a fresh build/gds)."""
+    try:
+        return layout(c)
+    except LayoutError as e:
+        raise ToolError(str(e)) from None
 
 
 def _cdl(c: str) -> Path:
@@ -215,14 +217,14 @@ def versions() -> dict[str, str]:
 
 def main(argv: list[str]) -> int:
     try:
-        cells = list(dict.fromkeys(argv)) or cell_names()
+        cells = gate_args(argv, "python -m drevslice.signoff.lvs").cells
         for t in ("magic", "netgen"):
             need(t)
         alone, rows = plan(cells)
         items = [cell_lvs(c, [row_name([t, x, t]) for t, x in rows if t == c]) for c in alone]
         items += [row_lvs(t, x) for t, x in rows]
         ver = versions()
-    except (ToolError, TableError, OSError, ValueError, cdl.SchematicError) as e:
+    except (ToolError, TableError, OSError, ValueError, cdl.SchematicError, UsageError) as e:
         print(f"LVS gate could not run: {e}", file=sys.stderr)
         return 2
     passed = all(i.ok for i in items)
@@ -232,7 +234,8 @@ def main(argv: list[str]) -> int:
         "Gate 3 (LVS): Magic extraction (extract all; ext2spice lvs) against the CDL with netgen",
         f"and the kit's {netgen.setup_file().name} (w, l tolerance 1 %), plus the .subckt port order.",
         "Command: python -m drevslice.signoff.lvs" + "".join(f" {a}" for a in argv)
-        + ("" if argv else f" (no cell named: every cell of the rule table, {' '.join(cells)})"),
+        + ("" if any(not a.startswith("--") and "=" not in a for a in argv)
+           else f" (no cell named: every cell of the rule table, {' '.join(cells)})"),
         f"Run: {_dt.datetime.now().strftime('%Y-%m-%d %H:%M')}; {ver['magic']}; {ver['netgen']}; kit {rules()['kit']}",
         "",
     ]
@@ -243,4 +246,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.lvs"))

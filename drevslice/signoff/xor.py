@@ -14,8 +14,11 @@ The drevslice cell is compared in these placements:
 A drevslice cell is "equal to a kit cell" when, in one placement, the XOR is empty
 on every compared layer.  The gate fails if any cell is equal to any kit cell, and
 on any input it cannot read (missing GDS, a kit GDS without cells, a missing cell).
+The comparisons run in a child Python process under the hang guard of
+drevslice.tools (DREVSLICE_HANG_GUARD): a klayout module that is missing, crashes or
+does not finish fails the gate with the module's name.
 
-Report: reports/xor.txt, with each cell's closest kit cell (most layers with an
+Report: runs/reports/xor.txt, with each cell's closest kit cell (most layers with an
 empty XOR, then the least XOR area), ending in `RESULT: PASS` or `RESULT: FAIL`.
 """
 from __future__ import annotations
@@ -25,9 +28,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..report import finish
+from ..build import layout
+from ..cli import gate_args, given_text, run_main
+from ..report import finish, report_path
 from ..pdk import kit_file, layers
 from ..rules import ROOT, cell, cell_names, full_name, platform, rules
+from ..tools import PythonError, run_dir, run_python
 
 KIT_LIB = "sky130_fd_sc_hd"
 VARIANTS = ["origin", "bbox/R0", "bbox/MX", "bbox/MY", "bbox/R180"]
@@ -158,7 +164,29 @@ def load_kit(gds: Path | None = None):
 
 
 def check(cells: dict[str, tuple[Path, str]], kit_path: Path | None = None) -> tuple[list[str], list[str]]:
-    """cells: label -> (gds, top cell).  Returns (report lines, problems)."""
+    """cells: label -> (gds, top cell).  Returns (report lines, problems).
+
+    The klayout Python module does the work in a child process under the hang guard
+    (drevslice.tools.run_python), so that a crash or a hang of the module fails the
+    gate with the module's name instead of ending or stalling the gate's process."""
+    try:
+        lines, probs = run_python(
+            "drevslice.signoff.xor:_check_in_child",
+            {"cells": {k: [str(g), t] for k, (g, t) in cells.items()},
+             "kit_path": None if kit_path is None else str(kit_path)},
+            run_dir("xor"), "klayout_xor.log", "the klayout Python module (XOR)")
+    except PythonError as e:
+        raise XorError(e.message if e.kind == "XorError" else str(e)) from None
+    return list(lines), list(probs)
+
+
+def _check_in_child(cells: dict, kit_path: str | None) -> tuple[list[str], list[str]]:
+    return _check({k: (Path(g), t) for k, (g, t) in cells.items()},
+                  None if kit_path is None else Path(kit_path))
+
+
+def _check(cells: dict[str, tuple[Path, str]], kit_path: Path | None = None) -> tuple[list[str], list[str]]:
+    """check() in this process."""
     t0 = time.monotonic()
     kit = load_kit(kit_path)
     lines = [f"Kit: {kit_path or kit_gds()} ({len(kit[1])} cells)",
@@ -198,8 +226,9 @@ def _rel(p: Path) -> str:
 def main(argv: list[str]) -> int:
     import datetime as dt
 
-    cells = argv or cell_names()
-    lines = ["Gate 8 (XOR against the kit's cells): python -m drevslice.signoff.xor " + " ".join(cells)]
+    cells = gate_args(argv, "python -m drevslice.signoff.xor").cells
+    lines = ["Gate 8 (XOR against the kit's cells): python -m drevslice.signoff.xor " + " ".join(cells)
+             + given_text()]
     try:
         import klayout
         kv = getattr(klayout, "__version__", None) or _db().__version__
@@ -212,16 +241,15 @@ def main(argv: list[str]) -> int:
         todo = {}
         for c in cells:
             cell(c)
-            g = ROOT / platform()["views"]["gds"].format(cell=c, name=full_name(c))
-            todo[c] = (g, full_name(c))
+            todo[c] = (layout(c), full_name(c))
         ls, probs = check(todo)
         lines += ls
     except Exception as e:  # noqa: BLE001 - a gate that cannot run fails
         probs.append(f"could not run: {type(e).__name__}: {e}")
     for p in probs:
         lines.append(f"FAIL {p}")
-    return finish(ROOT / "reports" / "xor.txt", lines, not probs)
+    return finish(report_path("xor"), lines, not probs)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.xor"))

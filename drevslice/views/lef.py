@@ -66,8 +66,11 @@ class CellShapes:
 
 
 def gds_of(cellname: str) -> Path:
-    p = platform()["views"]["gds"].format(cell=cellname, name=full_name(cellname))
-    return ROOT / p
+    """The layout the LEF is written from and checked against: drevslice.build.layout
+    (a --gds given layout, else build/gds, refused when older than its sources)."""
+    from ..build import layout
+
+    return layout(cellname)
 
 
 def lef_of(cellname: str) -> Path:
@@ -289,8 +292,6 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (LefError, RuntimeError) as e:
-        print(f"lef: {e}", file=sys.stderr)
-        sys.exit(1)
+    from drevslice.cli import run_main
+
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.views.lef"))

@@ -69,4 +69,6 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    from drevslice.cli import run_main
+
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.views.sdc"))

@@ -42,7 +42,10 @@ def lvs_copy(dest: Path, patch: str | None = None, cells: tuple[str, ...] = CELL
         out = copy / "build" / "gds"
         out.mkdir(parents=True, exist_ok=True)
         for c in cells:
+            # the layout and its source stamp: the copy's generator and rule table are
+            # the unpatched ones the stamp was written from, so the gate takes it
             shutil.copy2(Path(gds_from) / "build" / "gds" / f"drevslice__{c}.gds", out)
+            shutil.copy2(Path(gds_from) / "build" / "gds" / f"drevslice__{c}.src.json", out)
         return copy
     p = run_module(copy, "drevslice.build", *cells)
     assert p.returncode == 0, f"build failed in {copy}:\n{p.stdout}\n{p.stderr}"

@@ -72,7 +72,7 @@ def test_product_passes(product):
         assert f["schematic_ports"] == f["reference_ports"]
         assert res["items"][row(c)]["ok"] and res["items"][row(c)]["match"]
     assert res["items"][TAP]["ok"]
-    text = (product / "reports" / "lvs.txt").read_text()
+    text = (product / "runs" / "reports" / "lvs.txt").read_text()
     assert "RESULT: PASS" in text and "Circuits match uniquely." in text
 
 
@@ -139,7 +139,7 @@ def test_fault(product, tmp_path, patch):
             assert want[item](r), (item, r)
         else:
             assert r["ok"], (item, r)
-    text = (copy / "reports" / "lvs.txt").read_text()
+    text = (copy / "runs" / "reports" / "lvs.txt").read_text()
     assert ("RESULT: FAIL" if want else "RESULT: PASS") in text
     if patch in DRC_CLEAN:
         found = drc_row(copy, DRC_CLEAN[patch], tmp_path / "drc")

@@ -278,7 +278,7 @@ def test_tool_absent_fails(tmp_path, tool):
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", "feyn_1"], cwd=c, env=env,
                        capture_output=True, text=True)
     assert p.returncode != 0
-    rep = (c / "reports" / "func.txt").read_text()
+    rep = (c / "runs" / "reports" / "func.txt").read_text()
     assert f"tool '{tool}' is not on PATH" in rep and "RESULT: FAIL" in rep
 
 
@@ -287,7 +287,7 @@ def test_verilog_model_missing_fails(tmp_path):
     (c / "cells" / "feyn_1" / "drevslice__feyn_1.v").unlink()
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", "feyn_1"], cwd=c,
                        env=env_for(c), capture_output=True, text=True)
-    assert p.returncode != 0 and "is missing" in (c / "reports" / "func.txt").read_text()
+    assert p.returncode != 0 and "is missing" in (c / "runs" / "reports" / "func.txt").read_text()
 
 
 # ------------------------------------------------------------------ whole gate
@@ -297,7 +297,7 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 def _gate(copy: Path, *args: str) -> tuple[subprocess.CompletedProcess, str]:
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.func", *args], cwd=copy,
                        env=env_for(copy), capture_output=True, text=True)
-    rep = copy / "reports" / "func.txt"
+    rep = copy / "runs" / "reports" / "func.txt"
     assert rep.is_file(), p.stdout + p.stderr
     return p, rep.read_text()
 

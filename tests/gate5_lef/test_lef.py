@@ -44,7 +44,7 @@ def lefcheck(copy: Path, env: dict | None = None) -> tuple[int, str]:
     e = env or env_for(copy)
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.lefcheck", *CELLS], cwd=copy,
                        env=e, capture_output=True, text=True)
-    rep = copy / "reports" / "lef.txt"
+    rep = copy / "runs" / "reports" / "lef.txt"
     return p.returncode, rep.read_text() if rep.is_file() else p.stdout + p.stderr
 
 

@@ -33,7 +33,7 @@ import gdstk
 import pytest
 import yaml
 
-from harness import FAULTS, apply_patch, copy_project, env_for, run_module
+from harness import FAULTS, apply_patch, assert_tree_unchanged, copy_project, env_for, run_module, tree
 
 from drevslice import klayout_drc
 from drevslice.magic import drc as magic_drc
@@ -50,9 +50,11 @@ FEYN_ONLY = {"feyn_1": 8}
 
 
 def block_cli(copy: Path, env=None) -> tuple[int, str]:
+    before = tree(copy)
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.block"], cwd=copy,
                        env=env or env_for(copy), capture_output=True, text=True)
-    rep = copy / "reports" / "block.txt"
+    assert_tree_unchanged(copy, before, "python -m drevslice.signoff.block")
+    rep = copy / "runs" / "reports" / "block.txt"
     return p.returncode, rep.read_text() if rep.is_file() else p.stdout + p.stderr
 
 
@@ -117,7 +119,8 @@ def test_routed_results_stay_in_runs(routed, built):
     rundir, _ = routed
     assert (rundir / "pnr" / "block.def").is_file()
     assert (rundir / "merge" / f"{TOP}.gds").is_file()
-    assert not list((built / "reports").glob("*.def")) and not list((built / "reports").glob("*.gds"))
+    assert not list((built / "runs" / "reports").glob("*.def")) and not list((built / "runs" / "reports").glob("*.gds"))
+    assert not (built / "reports").exists()
 
 
 def test_feyn_only_block_passes(built, tmp_path):
@@ -293,6 +296,9 @@ def test_planted_tapcell_distance_pitch_fails(built, tmp_path):
     check is what catches it.)"""
     c = fresh(built, tmp_path)
     apply_patch(c, FAULTS / "block_tapcell_distance_pitch.patch")
+    # the patch changes the rule table, a source of every layout: rebuild (the gate
+    # refuses layouts older than their sources); the cells come out the same
+    assert run_module(c, "drevslice.build", *CELLS).returncode == 0
     rc, rep = block_cli(c)
     assert rc == 1 and rep.rstrip().endswith("RESULT: FAIL"), rep
     assert "tapcell -distance 29.44" in rep

@@ -56,7 +56,7 @@ def planted(path: Path, regions, trans=None, edit=None) -> tuple[Path, str]:
 def xor_cli(copy: Path, env=None) -> tuple[int, str]:
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.xor", *CELLS], cwd=copy,
                        env=env or env_for(copy), capture_output=True, text=True)
-    rep = copy / "reports" / "xor.txt"
+    rep = copy / "runs" / "reports" / "xor.txt"
     return p.returncode, rep.read_text() if rep.is_file() else p.stdout + p.stderr
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from drevslice.pdk import kit_dir
+from drevslice.tools import run
 from drevslice.rules import ROOT, cell, cell_names, full_name, platform, rules, spec
 
 from gate9_check import (SpecError, derate_problems, liberty_cells_and_pins, liberty_limits,
@@ -159,10 +160,10 @@ puts "== plain min"
 report_checks -path_delay min -format full -digits 6
 puts "== DONE"
 """)
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300, stdin=subprocess.DEVNULL)
+    # drevslice.tools.run: a missing sta, a crash or a run past the hang guard
+    # (DREVSLICE_HANG_GUARD) is a ToolError naming sta; its log is sta.log
+    p = run(["sta", "-no_init", "-exit", str(tcl)], tmp_path, "sta.log", check=False)
     out = p.stdout + p.stderr
-    (tmp_path / "sta.log").write_text(out)
     if p.returncode != 0 or "Error" in out or "Warning" in out or "== DONE" not in out:
         raise SpecError(f"OpenSTA failed on {sdc} (exit {p.returncode}):\n{out}")
     res = {}

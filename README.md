@@ -16,7 +16,8 @@ The library now holds three cells:
   through as the nets themselves), A, A_N, B, B_N; outputs P = (C ? B : A), Q = (C ? A : B)
   and their complements P_N, Q_N. Eight transmission gates, sixteen transistors, in two
   disjoint rings (true rails and complement rails), no connection to VPWR or VGND. 11 sites.
-- `tap_1`: the well and substrate tap (pins VPWR, VGND); logic cells hold no taps.
+- `tap_1`: the well and substrate tap (pins VPWR, VGND), 1 site; logic cells hold no
+  taps, and tap cells stand at most 64 sites apart (its datasheet gives the derivation).
 
 No module under `drevslice/` names a cell: every gate, the characteriser and the view
 writers take a cell from its rule-table row, its schematic and its role in
@@ -40,9 +41,13 @@ make test       # run the test suite (what CI runs)
 
 Both create `.venv` from `requirements.txt` first (`make venv`). `make signoff` builds
 every cell's GDS, rebuilds every cell and its views in a scratch copy and compares the
-views with the committed ones (gate 1), runs gates 2 to 9 and prints the unmet list;
-the gates write short reports to `reports/`. `make views` rewrites the committed views
-(CDL, LEF, Liberty, Verilog, datasheet) from source. `bash .ci/run` is
+views with the committed ones (gate 1), runs gates 2 to 9 and prints the unmet list.
+Each gate writes its short report to the run folder, `runs/reports/<gate>.txt`, and
+prints its path: a sign-off leaves the tree as it found it. `make reports` copies the
+last run's reports over the committed ones in `reports/` (only when asked; rerun
+`make datasheet` after it, since the datasheets quote the committed reports).
+`make views` rewrites the committed views (CDL, LEF, Liberty, Verilog, datasheet) from
+source. `bash .ci/run` is
 what CI runs: it installs the Debian packages it uses, fails with the tool's name if
 one of the EDA tools is not on PATH, creates `.venv`, prints the unmet list and then
 runs `make test`. It is written to pass on a fresh clone with an empty HOME and no
@@ -69,6 +74,19 @@ session in which pytest collects no test fails.
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
 
+Every gate module takes the same command line,
+`python -m drevslice.signoff.<gate> [CELL ...] [--gds CELL=FILE ...]` (gate 7 takes
+only `--gds`; its cells come from the specification): no CELL means every cell of the
+rule table, and `--gds CELL=FILE` makes the gate judge FILE (which must hold the cell
+`drevslice__CELL`) as that cell's layout. Without it a gate judges `build/gds/`, where
+`python -m drevslice.build` writes a stamp of each layout's sources (its generator, the
+rule table, `drevslice/geom.py`, `drevslice/pdk.py`) beside each GDS: a layout older
+than any of them is refused in one line naming the source (gates 4 and 6 rebuild the
+cell instead). An error in the rule table, the specification, the kit's layer file or
+the command line stops any command in one line naming the file and the key or line and
+what was expected, with exit 2 and no traceback (`drevslice/schema.py`,
+`drevslice/cli.py`; `DREVSLICE_TRACEBACK=1` prints the traceback too).
+
 Each gate's tests include deliberate bugs: patch files whose first line starts with
 `# deliberate test bug`, applied by the tests to scratch copies of the project
 (`tests/harness.py`), never to the product.
@@ -82,7 +100,8 @@ cells/<cell>/             one folder per cell, with its committed views:
   drevslice__<cell>.cdl     written from the schematic, not from the layout
   drevslice__<cell>.lef     written from the cell's GDS
   drevslice__<cell>.v       Verilog, with delays read from the Liberty
-  datasheet.md              one page: function, pins, size, swing, delays, runs
+  datasheet.md              one page: function, pins, size, and for a logic cell swing and
+                            delays, for the tap its taps and pitch; the runs behind each figure
 lib/                      Liberty per corner (drevslice__<corner>.lib), drevslice.lef (SITE and macros)
 tech/rules.yaml           THE rule table: template (12 tracks at 0.34 um, 4.08 um rows,
                           0.46 um site), kit layer names, rule values, the tap pitch
@@ -97,7 +116,8 @@ drevslice/                the Python package: kit layers (pdk.py), rule table (r
                           signoff/ (the gates), unmet.py
 tests/                    unit/, gate1_* ... gate9_*, harness.py, cases/ (inputs we
                           write, fault patches), fixtures/ (files from elsewhere)
-reports/                  short reports of the gates' runs
+reports/                  short reports of a sign-off run, committed (`make reports`
+                          copies them from runs/reports/)
 UNMET.md                  the unmet list
 ```
 
