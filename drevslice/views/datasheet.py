@@ -1,32 +1,48 @@
-"""One-page datasheets: cells/<cell>/datasheet.md.
+"""One-page datasheets: cells/<cell>/datasheet.md, one for every cell of the rule table.
 
     python -m drevslice.views.datasheet [cell ...] [--check]
 
 Every figure is read at run time from where it was made, and the page names that
-run: size from tech/rules.yaml; the kit cells' SIZE from the kit's LEF and their
-transistor count from the kit's CDL (read where they lie under $PDK_ROOT); pin
-capacitance, delays and leakage from the committed Liberty files (their header names
-the characterisation run); the measured swing from reports/func.txt (gate 4's run,
-the cell's lines after extraction); the function table from the row's `logic`
-(drevslice.logic).  The kit cells a cell is compared with are the row's `kit_twin`
-(names in sky130_fd_sc_hd, one entry per kit cell used).  Cells without signal
-outputs get no datasheet.  --check exits 1 when a committed datasheet differs from
-the regenerated one.
+run.  A logic cell's page: size from tech/rules.yaml; the kit cells' SIZE from the
+kit's LEF and their transistor count from the kit's CDL (read where they lie under
+$PDK_ROOT); pin capacitance, delays and leakage from the committed Liberty files
+(their header names the characterisation run); the measured swing from
+reports/func.txt (gate 4's run, the cell's lines after extraction); the function
+table from the row's `logic` (drevslice.logic).  The kit cells a cell is compared
+with are the row's `kit_twin` (names in sky130_fd_sc_hd, one entry per kit cell used).
+
+The tap cell's page (platform/config.yaml roles.tap): pins, class and size from its
+committed LEF (the size checked against the row's `sites`); its taps, their
+contacts and the rail each is tied to (followed through licon, li1, mcon and met1
+to the met1 pin labels) and the n-well from its GDS (drevslice.build.layout: the
+build/gds layout, refused when older than its sources); the tap pitch and its
+derivation from the rule table's `latchup` section, each step recomputed from the
+values before it; its Liberty entries; and the lines of the committed reports of
+gate 2 (reports/drc.txt) and gate 3 (reports/lvs.txt) that name the cell, with
+each report's command, run line and verdict.  A row naming `kit_twin` adds the kit
+cells' size.
+
+A cell of any other role has no page layout yet: the writer stops on it.  --check
+exits 1 when a committed datasheet differs from the regenerated one.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
+from importlib import metadata
 from pathlib import Path
 
 from .. import logic
 from ..char import liberty
-from ..pdk import kit_dir
-from ..rules import ROOT, T, cell, cell_names, full_name, platform, rules, spec
+from ..pdk import KitError, kit_dir, layers
+from ..rules import ROOT, R, T, TableError, cell, cell_names, full_name, platform, rules, spec, tap_cell
 
 KIT_LIB = "sky130_fd_sc_hd"
 FUNC_REPORT = ROOT / "reports" / "func.txt"
+DRC_REPORT = ROOT / "reports" / "drc.txt"
+LVS_REPORT = ROOT / "reports" / "lvs.txt"
 
 
 class DatasheetError(RuntimeError):
@@ -170,7 +186,7 @@ def _twins(row: dict, lef_text: str, cdl_text: str) -> list[tuple]:
     return out
 
 
-def render(c: str) -> str:
+def render_logic(c: str) -> str:
     row = cell(c)
     name = full_name(c)
     t = T()["site"]
@@ -298,23 +314,390 @@ def render(c: str) -> str:
     return "\n".join(L)
 
 
+# ------------------------------------------------------------------ the tap cell
+def _um(v: float) -> str:
+    """A length in um on the 0.005 um grid: as many decimals as it needs, at least two."""
+    t = f"{v:.3f}".rstrip("0")
+    return t + "0" * max(0, 2 - len(t.split(".")[1]))
+
+
+def lef_macro(text: str, macro: str, path: Path | str) -> dict:
+    """CLASS, SIZE, SITE, SYMMETRY and per pin its DIRECTION, USE and (layer, rect)
+    port shapes, from one MACRO of a LEF."""
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", text, re.M | re.S)
+    if not m:
+        raise DatasheetError(f"{path}: no MACRO {macro}")
+    body = m.group(1)
+
+    def one(key: str) -> str:
+        v = re.findall(rf"^  {key}\s+(.*?)\s*;\s*$", body, re.M)
+        if len(v) != 1:
+            raise DatasheetError(f"{path}: MACRO {macro}: {len(v)} {key} lines, expected one")
+        return v[0]
+
+    size = re.fullmatch(r"([\d.]+)\s+BY\s+([\d.]+)", one("SIZE"))
+    if not size:
+        raise DatasheetError(f"{path}: MACRO {macro}: unreadable SIZE '{one('SIZE')}'")
+    out = {"class": one("CLASS"), "size": (float(size.group(1)), float(size.group(2))),
+           "site": one("SITE"), "symmetry": one("SYMMETRY"), "pins": {}}
+    for pm in re.finditer(r"^  PIN (\S+)\s*$(.*?)^  END \1\s*$", body, re.M | re.S):
+        pin, pb = pm.group(1), pm.group(2)
+        d = re.findall(r"^\s+DIRECTION\s+(\S+)\s*;", pb, re.M)
+        u = re.findall(r"^\s+USE\s+(\S+)\s*;", pb, re.M)
+        shapes, layer = [], None
+        for ln in pb.splitlines():
+            lm = re.match(r"^\s+LAYER\s+(\S+)\s*;", ln)
+            rm = re.match(r"^\s+RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", ln)
+            if lm:
+                layer = lm.group(1)
+            elif rm:
+                if layer is None:
+                    raise DatasheetError(f"{path}: MACRO {macro} PIN {pin}: RECT before any LAYER")
+                shapes.append((layer, tuple(float(x) for x in rm.groups())))
+        if len(d) != 1 or len(u) != 1 or not shapes:
+            raise DatasheetError(f"{path}: MACRO {macro} PIN {pin}: expected one DIRECTION, one USE "
+                                 "and at least one RECT")
+        out["pins"][pin] = {"direction": d[0], "use": u[0], "shapes": shapes}
+    if not out["pins"]:
+        raise DatasheetError(f"{path}: MACRO {macro}: no PIN")
+    return out
+
+
+def tap_geometry(gds: Path, c: str) -> dict:
+    """From a cell's GDS: its n-well boxes, and per tap shape (bottom first) whether it
+    lies in the n-well, its implant, size, area, contact centres and the met1 pin
+    labels its contacts reach through li1, mcon and met1."""
+    try:
+        import klayout.db as db
+    except ImportError as e:  # pragma: no cover - depends on the installation
+        raise DatasheetError("the klayout Python module is not installed") from e
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"{gds} is missing (python -m drevslice.build {c})")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise DatasheetError(f"{gds}: cannot read: {e}") from None
+    top = ly.cell(full_name(c))
+    if top is None:
+        raise DatasheetError(f"{gds}: no cell {full_name(c)}")
+    L = layers()
+    um = ly.dbu
+
+    def reg(key: str):
+        idx = ly.find_layer(*L[key])
+        return db.Region() if idx is None else db.Region(top.begin_shapes_rec(idx)).merged()
+
+    labels = []
+    idx = ly.find_layer(*L["met1_label"])
+    if idx is not None:
+        it = top.begin_shapes_rec(idx)
+        while not it.at_end():
+            if it.shape().is_text():
+                t = it.shape().text.transformed(it.trans())
+                labels.append((t.string, db.Point(t.x, t.y)))
+            it.next()
+    nwell, tap, licon = reg("nwell"), reg("tap"), reg("licon")
+    li1, mcon, met1 = reg("li1"), reg("mcon"), reg("met1")
+    implants = {k: reg(k) for k in ("nsdm", "psdm")}
+    taps = []
+    for poly in sorted(tap.each(), key=lambda q: (q.bbox().bottom, q.bbox().left)):
+        b = poly.bbox()
+        where = f"{gds}: tap shape at ({b.left * um:.3f}, {b.bottom * um:.3f})"
+        tr = db.Region(poly)
+        inside, outside = (tr - nwell).is_empty(), (tr & nwell).is_empty()
+        if inside == outside:
+            raise DatasheetError(f"{where} lies partly in the n-well")
+        imp = [k for k, r in implants.items() if (tr - r).is_empty()]
+        if len(imp) != 1:
+            raise DatasheetError(f"{where}: covered by {len(imp)} of {sorted(implants)}, expected one")
+        cons = licon.interacting(tr)
+        if cons.is_empty():
+            raise DatasheetError(f"{where} has no contact")
+        m1 = met1.interacting(mcon.interacting(li1.interacting(cons)))
+        pins = sorted({s for s, pt in labels if any(q.inside(pt) for q in m1.each())})
+        if len(pins) != 1:
+            raise DatasheetError(f"{where}: its contacts reach met1 pin labels {pins}, expected one")
+        centres = sorted(((q.bbox().center().x * um, q.bbox().center().y * um) for q in cons.each()),
+                         key=lambda xy: (xy[1], xy[0]))
+        taps.append({"in_nwell": inside, "implant": imp[0], "w": b.width() * um, "h": b.height() * um,
+                     "area": poly.area() * um * um, "contacts": centres, "pin": pins[0]})
+    if not taps:
+        raise DatasheetError(f"{gds}: {full_name(c)} holds no {L.kit_names['tap']} shape")
+    wells = [tuple(v * um for v in (q.bbox().left, q.bbox().bottom, q.bbox().right, q.bbox().top))
+             for q in nwell.each()]
+    return {"taps": taps, "nwell": sorted(wells, key=lambda r: (r[1], r[0]))}
+
+
+def pitch_derivation(site_w: float) -> list[str]:
+    """The rule table's tap pitch, each step recomputed from the values before it;
+    DatasheetError naming the key where the table differs."""
+    lu = rules()["latchup"]
+    s = R("licon_size")
+    f = "tech/rules.yaml"
+
+    def same(key: str, got: float) -> None:
+        if abs(float(lu[key]) - got) > 1e-6:
+            raise DatasheetError(f"{f}: latchup.{key} is {lu[key]}, its derivation gives {got:g}")
+
+    if not float(lu["deck_reach"]) < float(lu["rule_distance"]):
+        raise DatasheetError(f"{f}: latchup.deck_reach {lu['deck_reach']} is not below "
+                             f"latchup.rule_distance {lu['rule_distance']}")
+    mp = 2 * (float(lu["deck_reach"]) + s / 2)
+    same("max_pitch", mp)
+    n = math.floor((float(lu["max_pitch"]) - site_w) / site_w + 1e-9)
+    same("tap_pitch_sites", n)
+    same("tap_pitch", n * site_w)
+    same("tapcell_distance", float(lu["tap_pitch"]) / 2)
+    return [
+        f"- LU.2 (N-diff to P-tap) and LU.3 (P-diff to N-tap) of the kit's Magic deck: the distance must "
+        f"be below {lu['rule_distance']} um (`rule_distance`).",
+        f"- The deck grows each tap contact by {lu['deck_reach']} um in all (`deck_reach`, the sum of its "
+        "grow steps).",
+        f"- With taps at pitch P, the diffusion farthest from a tap lies P/2 - {s:g}/2 um from the nearer "
+        f"contact's edge, so P <= 2 x ({lu['deck_reach']} + {s / 2:g}) = {lu['max_pitch']} um (`max_pitch`).",
+        f"- In whole sites, one site kept for a placer that shifts a tap by a site: "
+        f"floor(({lu['max_pitch']} - {site_w:g}) / {site_w:g}) = {lu['tap_pitch_sites']} sites = "
+        f"{lu['tap_pitch']} um (`tap_pitch_sites`, `tap_pitch`).",
+        f"- OpenROAD `tapcell -distance {lu['tapcell_distance']}` (`tapcell_distance`, half the pitch): "
+        "tapcell puts taps every D in the top and bottom rows and every 2 x D in the inner rows.",
+    ]
+
+
+def _names(text: str, c: str) -> bool:
+    """Whether text names the cell (short or full name, as a whole word)."""
+    return re.search(rf"(?<!\w)(?:{re.escape(c)}|{re.escape(full_name(c))})(?!\w)", text) is not None
+
+
+def report_head(text: str, path: Path) -> dict:
+    """A gate report's Command and Run lines and its verdict (each exactly once)."""
+    out = {}
+    for key, label, pat in (("command", "Command:", r"^Command: (.*)$"), ("run", "Run:", r"^Run: (.*)$"),
+                            ("result", "RESULT: PASS|FAIL", r"^RESULT: (PASS|FAIL)$")):
+        v = re.findall(pat, text, re.M)
+        if len(v) != 1:
+            raise DatasheetError(f"{path}: {len(v)} '{label}' lines, expected one")
+        out[key] = v[0].strip()
+    return out
+
+
+def drc_lines(text: str, c: str, path: Path = DRC_REPORT) -> list[str]:
+    """Gate 2's layout tables (each from a header line 'layout  ...' to the next blank
+    line): per table its header and every entry (a line and its indented continuation
+    lines) that names the cell; each table must hold the cell's own entry."""
+    lines = text.splitlines()
+    heads = [k for k, ln in enumerate(lines) if re.match(r"^layout\s{2,}\S", ln)]
+    if not heads:
+        raise DatasheetError(f"{path}: no layout table (a header line 'layout  ...')")
+    out: list[str] = []
+    for h in heads:
+        entries: list[list[str]] = []
+        for ln in lines[h + 1:]:
+            if not ln.strip():
+                break
+            if ln[0].isspace():
+                if not entries:
+                    raise DatasheetError(f"{path}:{h + 2}: indented line before the first layout: '{ln.strip()}'")
+                entries[-1].append(ln)
+            else:
+                entries.append([ln])
+        own = [e for e in entries if e[0].split()[0] == c]
+        if len(own) != 1:
+            raise DatasheetError(f"{path}:{h + 1}: {len(own)} lines for layout {c} alone in the table, expected one")
+        out += ([""] if out else []) + [lines[h]] + [ln for e in entries if any(_names(x, c) for x in e) for ln in e]
+    return out
+
+
+def lvs_lines(text: str, c: str, path: Path = LVS_REPORT) -> list[str]:
+    """Gate 3's sections ('[name] verdict' and the lines under it) that name the cell;
+    the cell's own section must be there."""
+    out: list[list[str]] = []
+    cur = None
+    for ln in text.splitlines():
+        if re.match(r"^\[\S+\] \S", ln):
+            cur = [ln]
+            out.append(cur)
+        elif not ln.strip() or re.match(r"^RESULT:", ln):
+            cur = None
+        elif cur is not None:
+            cur.append(ln)
+    own = [s for s in out if s[0].startswith(f"[{c}] ")]
+    if len(own) != 1:
+        raise DatasheetError(f"{path}: {len(own)} sections [{c}], expected one")
+    return [ln for s in out if any(_names(x, c) for x in s) for ln in s]
+
+
+def _kit_taps(row: dict, lef_text: str) -> list[tuple]:
+    """(name, sites, site, width, height) per kit cell of the row's kit_twin."""
+    names = row.get("kit_twin", [])
+    if not isinstance(names, list) or not all(isinstance(k, str) and k for k in names):
+        raise DatasheetError(f"kit_twin {names!r} is not a list of {KIT_LIB} cell names")
+    out = []
+    for k in dict.fromkeys(names):
+        full = f"{KIT_LIB}__{k}"
+        kw, kh = lef_size(lef_text, full)
+        site, sw = kit_site_width(lef_text, full)
+        out.append((k, round(kw / sw, 3), site, sw, kw, kh))
+    return out
+
+
+def render_tap(c: str, gds: Path | None = None) -> str:
+    """The tap cell's page; gds: the layout to read (default: drevslice.build.layout)."""
+    from ..build import layout
+
+    row = cell(c)
+    name = full_name(c)
+    t = T()["site"]
+    w, h = row["sites"] * t["width"], t["height"]
+    lef_p = ROOT / platform()["views"]["lef"].format(cell=c, name=name)
+    if not lef_p.is_file():
+        raise DatasheetError(f"{lef_p} is missing (python -m drevslice.views.lef)")
+    lef_rel = lef_p.relative_to(ROOT)
+    mac = lef_macro(lef_p.read_text(), name, lef_rel)
+    if abs(mac["size"][0] - w) > 1e-6 or abs(mac["size"][1] - h) > 1e-6:
+        raise DatasheetError(f"{lef_rel}: SIZE {mac['size'][0]:g} BY {mac['size'][1]:g}, the rule table gives "
+                             f"{row['sites']} sites x {t['width']} = {w:g} BY {h:g}")
+    power = list(row.get("power_pins", rules()["power_pins"]))
+    if sorted(mac["pins"]) != sorted(power + list(row["inputs"]) + list(row["outputs"])):
+        raise DatasheetError(f"{lef_rel}: pins {sorted(mac['pins'])}, the rule table gives "
+                             f"{power + list(row['inputs']) + list(row['outputs'])}")
+    gds_file = Path(gds) if gds is not None else layout(c)
+    geo = tap_geometry(gds_file, c)
+    own_cdl = ROOT / platform()["views"]["cdl"].format(cell=c, name=name)
+    if not own_cdl.is_file():
+        raise DatasheetError(f"{own_cdl} is missing (python -m drevslice.views.cdl)")
+    ndev = len(cdl_terminals(own_cdl.read_text(), name))
+    gds_rel = platform()["views"]["gds"].format(cell=c, name=name)
+    kit_rows = _kit_taps(row, kit_lef().read_text())
+    lu = rules()["latchup"]
+
+    ties = " and ".join(f"the {'n-well' if tp['in_nwell'] else 'substrate'} to {tp['pin']} through "
+                        f"{'an n-tap' if tp['in_nwell'] else 'a p-tap'}" for tp in geo["taps"])
+    L = [f"# {name}", "",
+         f"{row['function'][:1].upper()}{row['function'][1:]}.  Generated by `python -m drevslice.views.datasheet`; "
+         "do not edit.", "",
+         "## Function", "",
+         f"The library's tap cell (platform/config.yaml `roles.tap`): it ties {ties} (read from the GDS: "
+         f"Taps, below).  Logic cells hold no taps: their n-well and substrate reach the rails "
+         f"only through tap cells in the row, at most {lu['tap_pitch_sites']} sites apart (tap pitch, below).",
+         f"Pins: {', '.join(power)} (tech/rules.yaml `power_pins`); "
+         + ("no signal pins" if not row["inputs"] and not row["outputs"] else
+            f"signal pins {', '.join(list(row['inputs']) + list(row['outputs']))}")
+         + f"; {ndev or 'no'} transistor{'s' if ndev != 1 else ''} (read from its CDL, "
+         f"{own_cdl.relative_to(ROOT)}).", "",
+         "## Pins", "",
+         "| pin | direction | use | layer | rectangle (um) |", "|---|---|---|---|---|"]
+    for pin in power + [p for p in mac["pins"] if p not in power]:
+        pd = mac["pins"][pin]
+        for layer, r in pd["shapes"]:
+            L.append(f"| {pin} | {pd['direction'].lower()} | {pd['use'].lower()} | {layer} | "
+                     f"{' '.join(f'{v:.3f}' for v in r)} |")
+    L += ["", f"From {lef_rel} (written by `python -m drevslice.views.lef` from the GDS): CLASS {mac['class']}, "
+          f"SITE {mac['site']}, SYMMETRY {mac['symmetry']}.", "",
+          "## Size", "",
+          "| cell | sites | width (um) | height (um) | area (um2) |", "|---|---|---|---|---|",
+          f"| {name} | {row['sites']} x {t['width']} um ({t['name']}) | {w:.2f} | {h:.2f} | {w * h:.4f} |"]
+    for k, n, site, sw, kw, kh in kit_rows:
+        L.append(f"| {KIT_LIB}__{k} (tech/rules.yaml `kit_twin`) | {n:g} x {sw:g} um ({site}) | {kw:.2f} | "
+                 f"{kh:.2f} | {kw * kh:.4f} |")
+    L += ["", f"{name} is {row['sites']} site{'s' if row['sites'] != 1 else ''} wide ({w:.2f} um, tech/rules.yaml "
+          f"`sites`; the LEF's SIZE is {mac['size'][0]:.3f} BY {mac['size'][1]:.3f})."]
+    if not kit_rows:
+        L.append("The row names no `kit_twin`: no kit cell is compared.")
+    else:
+        L.append(f"Kit SIZE from $PDK_ROOT/{rules()['kit']}/libs.ref/{KIT_LIB}/lef/{KIT_LIB}.lef, site widths from "
+                 f".../techlef/{KIT_LIB}__nom.tlef, read by this command; the kit's rows are "
+                 f"{kit_rows[0][5]:.2f} um high, these {h:.2f} um.")
+        L.append("Its area is " + ", ".join(f"{w * h / (kw * kh):.3f} of {k}'s" for k, _, _, _, kw, kh in kit_rows) + ".")
+    L += ["", "## Taps", "",
+          "| tap | in | implant | size (um) | area (um2) | contact centres x, y (um) | tied to |",
+          "|---|---|---|---|---|---|---|"]
+    for tp in geo["taps"]:
+        L.append(f"| {'n-tap' if tp['in_nwell'] else 'p-tap'} | {'n-well' if tp['in_nwell'] else 'substrate'} | "
+                 f"{tp['implant']} | {_um(tp['w'])} x {_um(tp['h'])} | {tp['area']:.4f} | "
+                 + "; ".join(f"{_um(x)}, {_um(y)}" for x, y in tp["contacts"]) + f" | {tp['pin']} |")
+    L.append("")
+    L.append("N-well: " + "; ".join(f"x {_um(a)} to {_um(b2)}, y {_um(b)} to {_um(d)} um" for a, b, b2, d in geo["nwell"])
+             + f" (the outline is x 0 to {_um(w)}, y 0 to {_um(h)} um)." if geo["nwell"] else "N-well: none.")
+    xs = sorted({round(x, 6) for tp in geo["taps"] for x, _ in tp["contacts"]})
+    if len(xs) == 1 and abs(xs[0] - w / 2) < 1e-6:
+        L.append(f"Every tap contact stands at x = {_um(xs[0])} um, the middle of the cell: tap cells placed a pitch "
+                 "apart, mirrored or not, have their contacts that pitch apart.")
+    else:
+        L.append("Tap contacts at x = " + ", ".join(f"{_um(x)}" for x in xs) + f" um (the middle is {_um(w / 2)} um): "
+                 "a tap cell mirrored about the y axis moves its contacts, and the pitch between contacts differs "
+                 "from the pitch between cells by that much.")
+    try:
+        import klayout
+        kv = getattr(klayout, "__version__", None) or metadata.version("klayout")
+        gv = metadata.version("gdsfactory")
+    except metadata.PackageNotFoundError as e:
+        raise DatasheetError(f"no version of the Python package {e}") from None
+    L.append(f"Read from {gds_rel} (written by `python -m drevslice.build` with gdsfactory {gv} from "
+             f"cells/{c}/generator.py) by this command with the klayout Python module {kv}; each tap's rail is "
+             "the met1 pin label reached from its contacts through li1, mcon and met1.")
+    L += ["", "## Tap pitch", "",
+          f"Tap cells in a row stand at most {lu['tap_pitch_sites']} sites ({lu['tap_pitch']} um) apart.  "
+          "The rule table (tech/rules.yaml `latchup`) derives it; this command recomputes each step from the "
+          "values before it and stops if the table differs:", ""]
+    L += pitch_derivation(t["width"])
+    L += ["", "## Liberty", ""]
+    for corner in spec()["corners"]:
+        p = ROOT / platform()["views"]["liberty"].format(corner=corner)
+        lb = liberty.read(p)
+        g = lb.one("cell", name)
+        pg = ", ".join(f"{x.args[0]} ({x.attr('pg_type')})" for x in g.sub("pg_pin"))
+        kinds = sorted({x.kind for x in g.groups} - {"pg_pin"})
+        flags = ", ".join(f"{k} {g.attr(k)}" for k in ("dont_use", "dont_touch") if g.attr(k, None) is not None)
+        L.append(f"- {corner}: {p.relative_to(ROOT)}, area {g.attr('area')} um2"
+                 + (f", {flags}" if flags else "") + f"; pg_pin {pg or 'none'}; "
+                 + (f"other groups: {', '.join(kinds)}" if kinds else "no pin, timing or power group")
+                 + f"; written by `{lb.attr('comment').split(';')[0]}` on {lb.attr('date')} "
+                 f"({'; '.join(x.strip() for x in lb.attr('comment').split(';')[1:3])}).")
+    L += ["", "## Sign-off runs on the cell", ""]
+    for gate, path, pick, what in (
+            ("Gate 2 (DRC)", DRC_REPORT, drc_lines, f"its layout table's lines for {c} alone and for every "
+                                                    f"array and row that holds it"),
+            ("Gate 3 (LVS)", LVS_REPORT, lvs_lines, f"its sections that name {c}")):
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing: run the gate, then make reports")
+        text = path.read_text()
+        hd = report_head(text, path)
+        L += [f"{gate}, {path.relative_to(ROOT)}: `{hd['command']}`; run {hd['run']}; RESULT: {hd['result']}.  "
+              f"From the report, {what}:", "", "```text"] + pick(text, c, path) + ["```", ""]
+    return "\n".join(L).rstrip("\n") + "\n"
+
+
+def render(c: str, gds: Path | None = None) -> str:
+    """The datasheet of any cell of the rule table, by its role; gds: the layout the
+    tap cell's page reads (default: drevslice.build.layout)."""
+    if c == tap_cell():
+        return render_tap(c, gds)
+    role = cell(c)["role"]
+    if role == "logic" and cell(c)["outputs"]:
+        return render_logic(c)
+    raise DatasheetError(f"tech/rules.yaml cells.{c}: role '{role}' has no datasheet layout in "
+                         "drevslice/views/datasheet.py")
+
+
 def datasheet_path(c: str) -> Path:
     return ROOT / platform()["views"]["datasheet"].format(cell=c, name=full_name(c))
 
 
 def main(argv: list[str]) -> int:
+    from ..build import LayoutError
+
     ap = argparse.ArgumentParser(prog="python -m drevslice.views.datasheet")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
     bad = 0
     for c in a.cells or cell_names():
-        if not cell(c)["outputs"]:
-            print(f"{full_name(c)}: no signal pins, no datasheet")
-            continue
         try:
             text = render(c)
-        except (DatasheetError, liberty.LibertyError, logic.LogicError, KeyError) as e:
+        except (DatasheetError, liberty.LibertyError, logic.LogicError, TableError, LayoutError, KitError,
+                KeyError) as e:
             print(f"datasheet {c}: {e}", file=sys.stderr)
             return 1
         p = datasheet_path(c)

@@ -2,16 +2,24 @@
 drevslice.logic.arcs, in that order, with the delays of the Liberty group that
 matches the arc (related_pin, when); a missing, doubled or extra group or a wrong
 timing_sense is an error; the datasheet reads the kit cells to compare with from the
-row's kit_twin and its swing from the cell's own section of gate 4's report."""
+row's kit_twin and its swing from the cell's own section of gate 4's report.  The tap
+cell's datasheet reads its taps from a GDS built here (the contacts followed to their
+rail), its pins and size from the committed LEF, the tap pitch from the rule table
+(each step recomputed: a changed value stops it) and the lines of gates 2 and 3's
+committed reports that name it.  Every cell's committed datasheet equals the one
+written again from source."""
 from __future__ import annotations
 
 import copy as _copy
+from pathlib import Path
 
+import gdstk
 import pytest
 
 from drevslice import logic
 from drevslice.char import liberty
-from drevslice.rules import ROOT, cell, full_name
+from drevslice.pdk import layers
+from drevslice.rules import ROOT, cell, cell_names, full_name, rules, tap_cell
 from drevslice.views import datasheet as DS
 from drevslice.views import verilog as V
 
@@ -152,8 +160,174 @@ def test_fred_1_size_against_four_mux2i_1():
     assert f"Its area is {ratio:.3f} of 4 x mux2i_1's" in text
 
 
-@pytest.mark.parametrize("c", LOGIC)
-def test_committed_datasheet_equals_regenerated(c):
+TAP = tap_cell()
+
+
+@pytest.fixture(scope="module")
+def tap_gds(tmp_path_factory) -> Path:
+    """The tap cell's GDS, built from its generator into a scratch folder."""
+    from drevslice.build import build_cell
+
+    return build_cell(TAP, tmp_path_factory.mktemp("tap_gds"))
+
+
+@pytest.mark.parametrize("c", cell_names())
+def test_committed_datasheet_equals_regenerated(c, tap_gds):
     p = DS.datasheet_path(c)
     assert p.is_file(), f"{p} is missing (python -m drevslice.views.datasheet)"
-    assert p.read_text() == DS.render(c), f"{p.relative_to(ROOT)} differs from the regenerated datasheet"
+    again = DS.render(c, tap_gds if c == TAP else None)
+    assert p.read_text() == again, f"{p.relative_to(ROOT)} differs from the regenerated datasheet"
+
+
+# ------------------------------------------------------------------ the tap cell's datasheet
+def _edit_gds(src: Path, dest: Path, edit) -> Path:
+    lib = gdstk.read_gds(str(src))
+    edit(lib.top_level()[0])
+    lib.write_gds(str(dest))
+    return dest
+
+
+def _on(top, key):
+    n = layers()[key]
+    return [x for x in top.polygons if (x.layer, x.datatype) == n]
+
+
+def test_tap_geometry_follows_each_contact_to_its_rail(tap_gds, tmp_path):
+    g = DS.tap_geometry(tap_gds, TAP)
+    taps = g["taps"]
+    assert [(t["in_nwell"], t["implant"], t["pin"]) for t in taps] == [(False, "psdm", "VGND"), (True, "nsdm", "VPWR")]
+    assert all(len(t["contacts"]) == 1 and t["area"] >= rules()["rules"]["tap_area"] for t in taps)
+    assert len(g["nwell"]) == 1
+
+    def swap_labels(top):                    # the rail labels exchanged: the ties follow them
+        n = layers()["met1_label"]
+        lab = [x for x in top.labels if (x.layer, x.texttype) == n]
+        assert sorted(x.text for x in lab) == ["VGND", "VPWR"]
+        lab[0].text, lab[1].text = lab[1].text, lab[0].text
+    g = DS.tap_geometry(_edit_gds(tap_gds, tmp_path / "swapped.gds", swap_labels), TAP)
+    assert [t["pin"] for t in g["taps"]] == ["VPWR", "VGND"]
+
+
+def _straddle(top):
+    n = layers()["tap"]
+    y = rules()["template"]["nwell_edge_y"]
+    top.add(gdstk.rectangle((0.145, y - 0.2), (0.315, y + 0.2), layer=n[0], datatype=n[1]))
+
+
+@pytest.mark.parametrize("name, edit, words", [
+    ("no_contacts", lambda top: top.remove(*_on(top, "licon")), "has no contact"),
+    ("no_mcon", lambda top: top.remove(*_on(top, "mcon")), "expected one"),
+    ("straddles_the_well", _straddle, "partly in the n-well"),
+    ("no_taps", lambda top: top.remove(*_on(top, "tap")), "holds no"),
+    ("no_implant", lambda top: top.remove(*_on(top, "psdm")), "expected one"),
+])
+def test_tap_geometry_damage_is_an_error(tap_gds, tmp_path, name, edit, words):
+    with pytest.raises(DS.DatasheetError, match=words):
+        DS.tap_geometry(_edit_gds(tap_gds, tmp_path / f"{name}.gds", edit), TAP)
+    with pytest.raises(DS.DatasheetError, match="missing"):
+        DS.tap_geometry(tmp_path / "none.gds", TAP)
+
+
+DRC = """Gate 2 (DRC): x
+Command: python -m drevslice.signoff.drc a t
+Run: 2026-01-01 00:00; Magic m; KLayout k
+layout      Magic           KLayout
+a           0 errors        0 errors
+            (alone)
+t           0 errors        0 errors
+            (alone)
+arr_a       0 errors        0 errors
+            (rows t | a | t)
+arr_b       0 errors        0 errors
+            (rows u | a | u; not the tap)
+
+Rows: t mentioned after the table is not read
+RESULT: PASS
+"""
+
+LVS = """Gate 3 (LVS): x
+Command: python -m drevslice.signoff.lvs
+Run: 2026-01-01 00:00; Magic m; Netgen n
+
+[a] pass
+  a alone
+[t] pass
+  no devices
+[row_t_a_t] pass
+  row t | a | t
+[row_u_a_u] pass
+  row u | a | u
+
+RESULT: PASS
+"""
+
+
+def test_tap_report_readers_take_the_lines_that_name_the_cell(monkeypatch):
+    monkeypatch.setattr(DS, "full_name", lambda c: "lib__" + c)
+    assert DS.drc_lines(DRC, "t") == ["layout      Magic           KLayout", "t           0 errors        0 errors",
+                                      "            (alone)", "arr_a       0 errors        0 errors",
+                                      "            (rows t | a | t)"]
+    assert DS.lvs_lines(LVS, "t") == ["[t] pass", "  no devices", "[row_t_a_t] pass", "  row t | a | t"]
+    with pytest.raises(DS.DatasheetError, match="0 lines for layout v"):
+        DS.drc_lines(DRC, "v")
+    two = DS.drc_lines(DRC + DRC, "t")                 # two tables: each one's lines
+    assert two == DS.drc_lines(DRC, "t") + [""] + DS.drc_lines(DRC, "t")
+    with pytest.raises(DS.DatasheetError, match="2 lines for layout t"):
+        DS.drc_lines(DRC.replace("arr_a ", "t     "), "t")
+    with pytest.raises(DS.DatasheetError, match="no layout table"):
+        DS.drc_lines(DRC.replace("layout  ", "cell    "), "t")
+    with pytest.raises(DS.DatasheetError, match=r"0 sections \[v\]"):
+        DS.lvs_lines(LVS, "v")
+    assert DS.report_head(DRC, Path("d"))["result"] == "PASS"
+    for gone in ("Command: ", "Run: ", "RESULT: "):
+        bad = "\n".join(ln for ln in DRC.splitlines() if not ln.startswith(gone))
+        with pytest.raises(DS.DatasheetError, match="expected one"):
+            DS.report_head(bad, Path("d"))
+
+
+@pytest.mark.parametrize("key, value, ok", [
+    ("max_pitch", 30.0, True), ("max_pitch", 30.005, False), ("max_pitch", 29.995, False),
+    ("tap_pitch_sites", 65, False), ("tap_pitch_sites", 63, False),
+    ("tap_pitch", 29.9, False), ("tapcell_distance", 14.73, False), ("deck_reach", 15.0, False),
+])
+def test_tap_pitch_derivation_is_recomputed(monkeypatch, key, value, ok):
+    real = rules()
+    lu = {**real["latchup"], key: value}
+    monkeypatch.setattr(DS, "rules", lambda: {**real, "latchup": lu})
+    site = real["template"]["site"]["width"]
+    if ok:
+        lines = DS.pitch_derivation(site)
+        assert any(f"= {real['latchup']['tap_pitch_sites']} sites" in ln for ln in lines)
+    else:
+        with pytest.raises(DS.DatasheetError, match=f"latchup.{key}"):
+            DS.pitch_derivation(site)
+
+
+def test_tap_datasheet_kit_twin_size_and_role(monkeypatch, tap_gds):
+    real = DS.cell
+    text = DS.render(TAP, tap_gds)
+    assert "The row names no `kit_twin`" in text or "kit_twin" in real(TAP)
+    monkeypatch.setattr(DS, "cell", lambda c: {**real(c), "kit_twin": ["tapvpwrvgnd_1"]} if c == TAP else real(c))
+    text = DS.render(TAP, tap_gds)
+    assert "| sky130_fd_sc_hd__tapvpwrvgnd_1 (tech/rules.yaml `kit_twin`) | 1 x 0.46 um (unithd) | 0.46 | 2.72 |" in text
+    monkeypatch.setattr(DS, "cell", lambda c: {**real(c), "kit_twin": ["no_such_cell_1"]} if c == TAP else real(c))
+    with pytest.raises(DS.DatasheetError, match="no MACRO"):
+        DS.render(TAP, tap_gds)
+    monkeypatch.setattr(DS, "cell", lambda c: {**real(c), "sites": real(c)["sites"] + 1} if c == TAP else real(c))
+    with pytest.raises(DS.DatasheetError, match="SIZE"):
+        DS.render(TAP, tap_gds)
+    other = LOGIC[0]
+    monkeypatch.setattr(DS, "cell", lambda c: {**real(c), "role": "fill"} if c == other else real(c))
+    with pytest.raises(DS.DatasheetError, match="no datasheet layout"):
+        DS.render(other)
+
+
+def test_tap_datasheet_says_what_it_read(tap_gds):
+    text = DS.datasheet_path(TAP).read_text()
+    lu = rules()["latchup"]
+    for words in (f"at most {lu['tap_pitch_sites']} sites ({lu['tap_pitch']} um) apart",
+                  "the substrate to VGND through a p-tap and the n-well to VPWR through an n-tap",
+                  "Pins: VGND, VPWR", "reports/drc.txt: `python -m drevslice.signoff.drc",
+                  "reports/lvs.txt: `python -m drevslice.signoff.lvs", f"[{TAP}] pass",
+                  f"`tapcell -distance {lu['tapcell_distance']}`"):
+        assert words in text, words

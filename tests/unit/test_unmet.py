@@ -18,6 +18,9 @@ REQUIRED = ["toff_1", "drrest_1", "drrest_2", "inv_1", "inv_2", "buf_4", "conb_1
             "fill_1", "fill_2", "sizing comparison", "4-slice ALU macro",
             "ALU reference model", "routed block using every cell", "hd twin comparison",
             "3-transistor XOR Feynman variant", "8-bit stack", "remaining corners"]
+# What issue 6 names as missing from the list (tap_1's datasheet, the third item it
+# names, is written: cells/tap_1/datasheet.md, compared in tests/gate1_rebuild).
+REQUIRED += ["rup wires 4 and 5 exchanged", "slice bijection check in both directions"]
 
 GOOD = """# Unmet
 

@@ -1,10 +1,11 @@
 # Unmet list
 
-Everything of the drevslice specification that is not yet built or met, each with its
-reason. Issues 2 and 5 built feyn_1, fred_1 and tap_1; the rest of the specification is
-listed here. `python -m drevslice.unmet` prints this table (CI prints it before the
-tests); `make release` (`python -m drevslice.unmet --release`) refuses while the table
-holds a row.
+Everything of the drevslice specification (issues 2, 5, 6 and 7) that is not yet built
+or met, each with its reason. feyn_1, fred_1 and tap_1 are built (issues 2 and 5); what
+else the specification names and the repository does not hold or meet is listed here.
+`python -m drevslice.unmet` prints this table (CI prints it before the tests);
+`make release` (`python -m drevslice.unmet --release`) refuses while the table holds a
+row.
 
 Format (read by drevslice/unmet.py, which fails on anything else): prose above, then
 exactly one table with the columns `item | kind | reason`, one row per item, nothing
@@ -13,19 +14,22 @@ model, gate, release. Remove a row only in the change that meets it.
 
 | item | kind | reason |
 |---|---|---|
-| toff_1 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| drrest_1 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| drrest_2 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| inv_1 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| inv_2 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| buf_4 | cell | not built yet: no generator, schematic, rule-table row or views yet |
-| conb_1 | cell | not built yet: no generator, schematic, rule-table row or views yet (platform/config.yaml roles.tie is empty) |
-| fill_1 | cell | not built yet: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
-| fill_2 | cell | not built yet: no generator, rule-table row or views yet (platform/config.yaml roles.fill is empty) |
-| sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. Issue 2 chose section 3.2.1 (tech/rules.yaml feyn_1: nfet W 1.26, pfet W 0.42, L 0.15) and issue 5 sized fred_1 the same way; neither cell with the section-3 sizing (pMOS about three times the nMOS) has been drawn, characterised or compared |
-| 4-slice ALU macro | macro | not built: it needs the cells above (toff_1, drrest_*, inv_*, buf_4, conb_1, fill_*) |
-| ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist yet) |
-| routed block using every cell | block | gate 7 routes a block of feyn_1, fred_1 and tap_1 (tech/specification.yaml block); the other cells do not exist yet |
+| toff_1 | cell | not built: no generator, schematic, rule-table row or views (issue 7: the dual-rail R-CPL Toffoli gate, R, R_N = C xor (A and B)). Its width against the goal of at most 11 sites, 0.97 of sky130_fd_sc_hd nand2_1 + xor2_1 + xnor2_1 (21.27 um2), is not measured, and its fault-list patches (an inner-node cut on a series node, a control swapped with the target) are not written |
+| drrest_1 | cell | not built: no generator, schematic, rule-table row or views (issue 7: the dual-rail level restorer, X, X_N = A, A_N at full swing from VPWR and VGND). No topology is chosen, so none of what issue 7 asks of it exists: no static current in either valid input code, a statement of what its outputs do while both inputs sit at the same level mid-transition, a Liberty with timing, internal power and leakage at both corners whose input-transition index reaches the slowest edge a pass chain delivers, and its swing after extraction from inputs short of the rails |
+| drrest_1 energy per transition | figure | not measured: drrest_1 is not built (issue 7 asks for the figure, with the run that made it) |
+| drrest_2 | cell | not built: no generator, schematic, rule-table row or views |
+| inv_1 | cell | not built: no generator, schematic, rule-table row or views |
+| inv_2 | cell | not built: no generator, schematic, rule-table row or views |
+| buf_4 | cell | not built: no generator, schematic, rule-table row or views |
+| conb_1 | cell | not built: no generator, schematic, rule-table row or views (platform/config.yaml roles.tie is empty) |
+| fill_1 | cell | not built: no generator, rule-table row or views (platform/config.yaml roles.fill is empty) |
+| fill_2 | cell | not built: no generator, rule-table row or views (platform/config.yaml roles.fill is empty) |
+| sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3.1 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. tech/rules.yaml sizes feyn_1 and fred_1 by section 3.2.1 (nfet W 1.26, pfet W 0.42, L 0.15), the sizing issues 2 and 5 name; no cell with the section-3.1 sizing (pMOS about three times the nMOS) has been drawn, characterised or compared |
+| 4-slice ALU macro | macro | not built: no netlist, layout or views of the macro. Its upward slice rup holds a Toffoli gate (Thomsen, section 5.2, equation (2)) and toff_1 is not built; nor are the other cells above (drrest_*, inv_*, buf_4, conb_1, fill_*) |
+| ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist) |
+| rup wires 4 and 5 exchanged | fault | the planted patch exchanging wires 4 and 5 in rup's permutation (Thomsen, section 5.2: in equation (5) the upward ripple applies the permutation {1, 2, 3, 5, 4, 6} with rup) is not written: the 4-slice ALU macro, its netlist and its reference model do not exist, so there is no rup to patch and nothing to catch the patch |
+| slice bijection check in both directions | gate | not built: no check runs each slice of the 4-slice ALU macro (rdn and rup, Thomsen, section 5.2, equations (1) and (2)) over every code of its six wires forward and backward to show it is a bijection; no slice netlist exists (the macro is not built) |
+| routed block using every cell | block | gate 7 routes a block of feyn_1, fred_1 and tap_1 (tech/specification.yaml block); the block of issue 7 (feyn_1, fred_1, toff_1, drrest_1 and tap_1) and a block using every cell need the cells above, which are not built |
 | hd twin comparison | comparison | not run: the ALU macro through OpenROAD-flow-scripts on sky130hd beside the drevslice macro needs the macro first |
 | 3-transistor XOR Feynman variant | release | next release: not designed |
 | 8-bit stack | release | next release: not designed |
@@ -35,8 +39,10 @@ model, gate, release. Remove a row only in the change that meets it.
 | antenna figures in LEF | view | the cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA; the routed block has no antenna check |
 | routed block with gaps between cells | block | no fill cell exists (fill_1, fill_2 above): gate 7 fills every empty site with tap_1 (OpenROAD filler_placement with the tap as master). A tap in every gap keeps the n-wells joined and on VPWR, but it also means Magic's latch-up rules (LU.2, LU.3) on the block no longer judge the tap distance of the rule table: only gate 7's own check on the tapcell-placed taps does (planted case block_tapcell_distance_pitch). With fill cells, the block would show the tap distance holding under Magic's latch-up rules |
 | independent bench over the whole table | gate | gate 6's independent bench re-simulates every arc of every logic cell (feyn_1 and fred_1) at two table points, (0,3) and (3,0) of the 4 x 4 tables, plus pin capacitance and leakage; the other 14 points per table are compared only with the characteriser's own rerun |
-| planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so For fred_1 the bench also cannot tell a pin capacitance swapped between the two rails of a pair (their figures lie within 5 %). A swapped timing sense is caught by gate 6's check of each group's sense and condition against the arc enumeration, not by the bench's values, for both cells; the mean leakage replaced by the largest is caught on fred_1 but not on feyn_1 |
+| planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so. For fred_1 the bench also cannot tell a pin capacitance swapped between the two rails of a pair (their figures lie within 5 %). A swapped timing sense is caught by gate 6's check of each group's sense and condition against the arc enumeration, not by the bench's values, for both cells; the mean leakage replaced by the largest is caught on fred_1 but not on feyn_1 |
 | layout W fault that only LVS catches | fault | one device's W just past the tolerance cannot be drawn DRC-clean in either logic cell: feyn_1's four nfets (and each of fred_1's rings) share one diffusion strip with gates 0.31 um apart, so any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge and Magic flags it too. The one-device case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes, for both cells). In the layout, fred_1 has a DRC-clean case that LVS alone catches (fred_1_nfet_w_layout_1p275: one ring's whole n-strip, four nfets, at W 1.275); feyn_1's layout case (nfet_w_layout_1p275, one device) is caught by LVS and by Magic, and feyn_1 has no whole-strip layout case yet |
 | layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side of both logic cells (0.1514 passes, 0.1516 fails); just outside is also planted in each cell's layout (0.155 fails LVS, DRC stays clean) |
 | driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is |
 | fred_1 DRC row at exactly the tap pitch | comparison | gate 2's tap-pitch rows put taps as close to the rule table's 64 sites as whole cells allow: feyn_1's row is exact (9 x 7 sites), but no mix of fred_1 (11 sites) and feyn_1 (7) fills the 63 sites between two taps, so pitch_fred_1 has its taps 63 sites apart. A 1-site fill cell would close the gap and fill_1 is not built; the routed block fills its gaps with taps, so it does not show the 64-site pitch under Magic's latch-up rules either |
+| tap_1 implant edge at the stated height | row | the specification puts the nsdm/psdm edge at one stated height for every cell (tech/rules.yaml template implant_edge_y, 2.62 um); the logic cells meet it, tap_1 does not: it holds the opposite implants (psdm over its p-tap below the edge, nsdm over its n-tap above it) and, as its generator's comment says, stops them one implant spacing (0.38 um) from the edge so that no implant corner of its meets a neighbour's (psdm up to 2.24 um, nsdm from 3.00 um in its GDS). No tap with its implant edges at 2.62 um is drawn or run through gate 2 |
+| tap_1 in the fixed fault list | fault | tests/cases/faults/fault_list.yaml holds the logic cells only. tap_1 has one planted patch (tap_ntap_contact_removed: the n-tap's licon left out, caught by gate 3 in every row) and gate 5's test moves its VPWR pin in the LEF; no spacing cut and no ports swapped on its .subckt line (VGND against VPWR) is planted for it. The list's other classes need devices or signal pins, which tap_1 has none of |
