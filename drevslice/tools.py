@@ -101,13 +101,15 @@ def _kill_tree(p: subprocess.Popen) -> None:
 
 def run(cmd: list[str], cwd: Path, log: str, env: dict | None = None, check: bool = True,
         stdin: str | None = None, vmem_kb: int | None = None,
-        name: str | None = None) -> subprocess.CompletedProcess:
+        name: str | None = None, guard: int | None = None) -> subprocess.CompletedProcess:
     """Run a tool in its run folder, output to <log>; ToolError naming the tool (`name`,
-    default the command) on a missing tool, a non-zero exit (when check) or a hang."""
+    default the command) on a missing tool, a non-zero exit (when check) or a hang.
+    `guard`: the hang guard in seconds for this run (default DREVSLICE_HANG_GUARD), for
+    a run that itself runs tools under the guard and must outlast them."""
     tool = name or os.path.basename(str(cmd[0]))
     if not shutil.which(str(cmd[0])):
         raise ToolError(f"tool '{cmd[0]}' is not on PATH")
-    guard = hang_guard()
+    guard = guard or hang_guard()
     e = dict(os.environ)
     e["OMP_NUM_THREADS"] = "1"
     if env:

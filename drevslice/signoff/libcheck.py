@@ -8,12 +8,17 @@ Cells are those named, or every cell of the rule table.  A cell of role `logic`
 check 6; a cell of any other role fails (gate 6 has no check for it).
 
 1. Regeneration: the characteriser runs again (drevslice.char.characterise on the
-   logic cells named, into runs/libcheck/regen); every figure of every committed
-   Liberty must lie within the specification's tolerance of the regenerated one
-   (tolerances.regenerate_rel, or regenerate_abs_ns for times, whichever is larger);
-   same groups, same attributes, same strings (the run's `date` and `comment` aside).
-   Cell entries of rule-table cells not named are left out of this comparison (on
-   both sides); any other difference is named with its cell, or with the library.
+   logic cells named, into runs/libcheck/regen): the same deterministic
+   characterisation with the same tools, so its limit is the Liberty's printed
+   resolution, not a timing tolerance.  Every measured figure (timing values and pin
+   capacitances printed with 7 decimals, 1e-07 ns and 1e-07 pF; leakage values and
+   cell_leakage_power with 9, 1e-09 nW) of every committed Liberty must lie within one
+   unit of its last printed digit of the regenerated one (a rounding flip), never
+   more than the specification's tolerances.regenerate_rel (or regenerate_abs_ns for
+   times); every other number (index, area, limits, ...) and every string must be
+   equal; same groups, same attributes (the run's `date` and `comment` aside).  Cell
+   entries of rule-table cells not named are left out of this comparison (on both
+   sides).
 2. Timing groups = logic: per logic cell and corner, the output pins' timing groups
    are exactly drevslice.logic.arcs(cell): one group per arc (output, related_pin,
    when), with the arc's timing_sense and sdf_cond; a missing, doubled or extra group
@@ -41,25 +46,39 @@ check 6; a cell of any other role fails (gate 6 has no check for it).
    the pin capacitance and the leakage within independent_rel; every arc must be
    measured on both edges at both points; the timing sense of every group must be
    the one the bench sees (from the output levels it measures) under the group's
-   `when`.  For every entry type the report states which planted faults (x2, x0.5,
-   swapped edge, swapped sense, min for max) the comparison would catch and, where it
-   cannot, says so; x2, x0.5, swapped edge, min for max and swapped sense (by
-   condition) must be caught for delay and transition of every cell.
+   `when`.
 6. Tap entry (roles.tap): area from the row's sites, dont_touch and dont_use, pg_pins
    the row's power pins, no signal pin.
+7. Every entry on its own: each Liberty entry - each timing table of each timing
+   group (index and 16 values), each pin capacitance, each leakage value,
+   cell_leakage_power and each other attribute - has its own comparisons (the
+   regeneration compare; the bench at its two points; the Verilog delay at the
+   stated point; the bench's sense for a group's timing_sense) and its own verdict,
+   one line per entry in the report (attributes that only the regeneration compares
+   and that pass: one line per group, each named).  For every entry the bench checks, and every
+   bench point of it, the report states which of the entry's own comparisons would
+   catch each planted fault (x2, x0.5, swapped edge, swapped sense, min for max, ...:
+   faults_for, the fault's value taken from the bench's figures for the bench and
+   from the regenerated figures for the regeneration compare); a required fault
+   (REQUIRED_CAUGHT) that none of the entry's own comparisons catches fails that
+   entry.  Nothing is pooled over entries: a fault one entry's comparisons cannot see
+   is not counted as caught because another entry's would see it.  Section 5 counts,
+   per cell, entry type and fault, the entry points at which the bench, the
+   regeneration compare alone, or neither would catch it.
 
 Problems are named with their cell; the report ends with a verdict per cell.  Exit
 non-zero on any miss, on a missing file, tool or section, or on an unreadable result.
-Report: reports/libcheck.txt.
+Report: runs/reports/libcheck.txt.
 """
 from __future__ import annotations
 
 import datetime as _dt
 import json
 import re
-import subprocess
 import sys
 import time
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from .. import logic
@@ -67,11 +86,12 @@ from ..char import liberty
 from ..char.liberty import Group, LibertyError
 from ..logic import LogicError
 from ..pdk import kit_dir
-from ..report import finish
+from ..cli import gate_args, given_text, run_main
+from ..report import finish, report_path
 from ..rules import ROOT, TableError, cell, cell_names, full_name, platform, rules, spec
-from ..tools import ToolError, need, run, run_dir
+from ..tools import ToolError, hang_guard, need, run, run_dir
 
-REPORT = ROOT / "reports" / "libcheck.txt"
+REPORT = report_path("libcheck")
 BENCH = ROOT / "tests" / "gate6_liberty" / "independent" / "bench.py"
 SDC = ROOT / "platform" / "drevslice.sdc"
 TIME_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -80,7 +100,6 @@ BENCH_POINTS = ((0, 3), (3, 0))     # opposite corners of the table
 # the kit's power and bias pin names and the level (fraction of VDD) the bench puts on them
 SUPPLY_LEVEL = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 LIBRARY = "library"                 # problems of no one cell
-BENCH_TIMEOUT_S = 3600
 
 
 class CheckError(RuntimeError):
@@ -114,75 +133,287 @@ def smallest(values):
     return min(vals)
 
 
+# ------------------------------------------------------------------ entries
+@dataclass
+class Entry:
+    """One Liberty entry of one corner - a timing table (its index and its 16 values), a
+    measured figure (a pin capacitance, a leakage value, cell_leakage_power) or any
+    other attribute - with its own comparisons and its own verdict."""
+    corner: str
+    who: str                  # the rule-table cell it belongs to, or LIBRARY
+    name: str                 # its path in the library: cell(x)/pin(Q)/timing(A when !B)/cell_rise
+    kind: str                 # table, figure, attribute or group
+    comps: list = field(default_factory=list)     # (comparison, ok, detail)
+    faults: dict = field(default_factory=dict)    # (planted fault, point) -> {comparison: caught}
+
+    @property
+    def ok(self) -> bool:
+        return all(ok for _, ok, _ in self.comps)
+
+    def add(self, comparison: str, ok: bool, detail: str = "") -> None:
+        self.comps.append((comparison, bool(ok), detail))
+
+
+def timing_label(pin: str | None, when: str | None) -> str:
+    return f"timing({pin}" + (f" when {when}" if when else "") + ")"
+
+
+def table_name(cellname: str, output: str, pin: str, when: str, kind: str) -> str:
+    """The entry name of a timing table (when in pair order)."""
+    return f"cell({cellname})/pin({output})/{timing_label(pin, when)}/{kind}"
+
+
+def timing_name(cellname: str, output: str, pin: str, when: str) -> str:
+    return f"cell({cellname})/pin({output})/{timing_label(pin, when)}"
+
+
+def pin_name(cellname: str, pin: str) -> str:
+    return f"cell({cellname})/pin({pin})"
+
+
+def leakage_name(cellname: str, when: str) -> str:
+    return f"cell({cellname})/leakage_power(when {when})" if when else f"cell({cellname})/leakage_power()"
+
+
 # ------------------------------------------------------------------ 1. regeneration
-def _num(s):
+# Figures the characteriser measures: the regeneration compare allows them one unit of
+# their last printed digit (the rerun is the same deterministic characterisation with
+# the same tools); every other number and every string must be equal.
+MEASURED = ("values", "capacitance", "rise_capacitance", "fall_capacitance", "value", "cell_leakage_power")
+
+
+def _dec(t) -> Decimal | None:
     try:
-        return float(s)
-    except (TypeError, ValueError):
+        d = Decimal(str(t).strip())
+    except InvalidOperation:
         return None
+    return d if d.is_finite() else None
 
 
-def _key(g: Group) -> tuple:
-    if g.kind == "timing":
-        return ("timing", g.attr("related_pin"), g.attr("timing_sense"), g.attr("when", None))
-    if g.kind == "leakage_power":
-        return ("leakage_power", g.attr("when", None))
-    return (g.kind, *g.args)
+def places(t: str) -> int | None:
+    """Digits printed after the decimal point ('0.0512133' -> 7, '2' -> 0); None for a
+    number in exponent form or no number."""
+    t = str(t).strip()
+    if _dec(t) is None or "e" in t.lower():
+        return None
+    return len(t.split(".", 1)[1]) if "." in t else 0
 
 
-def _compare_attr(here: str, name: str, va, vb, rel: float, abs_: float) -> list[str]:
+def printed_limit(tok: str, ref: float, spec_tol: float) -> Decimal | None:
+    """The regeneration compare's allowance for a measured figure printed as `tok`: one
+    unit of its last printed digit, and never more than the specification's tolerance
+    (spec_tol, for the reference value); None when the token is no plain number."""
+    p = places(tok)
+    if p is None:
+        return None
+    return min(Decimal(1).scaleb(-p), Decimal(repr(float(spec_tol))))
+
+
+def figure_diff(ta: str, tb: str, spec_tol: float) -> str | None:
+    """None when the committed figure `ta` lies within the printed resolution of the
+    regenerated `tb`; else what differs."""
+    a, b = _dec(ta), _dec(tb)
+    if a is None or b is None:
+        return None if str(ta).strip() == str(tb).strip() else f"committed '{ta}', regenerated '{tb}'"
+    pa, pb = places(ta), places(tb)
+    if pa is None or pa != pb:
+        return f"committed {ta}, regenerated {tb}: printed with other digits"
+    lim = printed_limit(tb, float(b), spec_tol)
+    if abs(a - b) <= lim:
+        return None
+    unit = Decimal(1).scaleb(-pb)
+    return (f"committed {ta}, regenerated {tb}: {abs(a - b) / unit:g} units of the last printed "
+            f"digit ({float(unit):.0e}), allowed {lim / unit:g}")
+
+
+def _items(v) -> list[str]:
+    """The comma-separated items of an attribute value (a complex attribute's arguments
+    and a values list's rows split at their commas)."""
     out = []
-    if name in ("values", "index_1", "index_2"):
-        lista, listb = liberty.numbers(va), liberty.numbers(vb)
-        if len(lista) != len(listb):
-            return [f"{here}.{name}: {len(lista)} numbers against {len(listb)}"]
-        for k, (x, y) in enumerate(zip(lista, listb)):
-            if not within(x, y, rel, abs_):
-                out.append(f"{here}.{name}[{k}]: committed {x:g}, regenerated {y:g}")
+    for x in (v if isinstance(v, list) else [v]):
+        out += [t.strip() for t in str(x).split(",")]
+    return out
+
+
+def value_diff(va, vb) -> str | None:
+    """None when an attribute that is no measured figure is the same on both sides:
+    numbers equal (as printed decimals), everything else equal as text."""
+    if isinstance(va, list) != isinstance(vb, list):
+        return f"committed {va}, regenerated {vb}"
+    ia, ib = _items(va), _items(vb)
+    if len(ia) != len(ib):
+        return f"committed {len(ia)} items, regenerated {len(ib)}"
+    for x, y in zip(ia, ib):
+        dx, dy = _dec(x), _dec(y)
+        same = (dx == dy) if (dx is not None and dy is not None) else (x == y)
+        if not same:
+            return f"committed '{va if not isinstance(va, list) else ', '.join(map(str, va))}', " \
+                   f"regenerated '{vb if not isinstance(vb, list) else ', '.join(map(str, vb))}'"
+    return None
+
+
+def grid(g: Group) -> list[list[str]]:
+    """The printed values of a table group, row by row (over index_1)."""
+    raw = g.attr("values")
+    return [[t.strip() for t in str(r).split(",") if t.strip()] for r in (raw if isinstance(raw, list) else [raw])]
+
+
+def table_diffs(a: Group, b: Group, tl: dict) -> list[str]:
+    """What differs between a committed and a regenerated table group: index_1 and
+    index_2 exactly, every value within its printed resolution."""
+    out = []
+    if a.args != b.args:
+        out.append(f"template {a.args}, regenerated {b.args}")
+    an, bn = sorted(n for n, _ in a.attrs), sorted(n for n, _ in b.attrs)
+    if an != bn:
+        out.append(f"attributes {sorted(set(an) ^ set(bn))} in one file only (or given a different number of times)")
         return out
-    if isinstance(va, list) or isinstance(vb, list):
-        return [] if va == vb else [f"{here}.{name}: committed {va}, regenerated {vb}"]
-    xa, xb = _num(va), _num(vb)
-    if xa is not None and xb is not None:
-        if not within(xa, xb, rel, 0.0):
-            out.append(f"{here}.{name}: committed {xa:g}, regenerated {xb:g}")
-    elif va != vb:
-        out.append(f"{here}.{name}: committed '{va}', regenerated '{vb}'")
+    for name in ("index_1", "index_2"):
+        if name in an:
+            d = value_diff(a.attr(name), b.attr(name))
+            if d:
+                out.append(f"{name}: {d}")
+    if "values" not in an:
+        return out + ["no values"]
+    ga, gb = grid(a), grid(b)
+    if [len(r) for r in ga] != [len(r) for r in gb]:
+        return out + [f"values: {[len(r) for r in ga]} numbers per row committed, {[len(r) for r in gb]} regenerated"]
+    for i, (ra, rb) in enumerate(zip(ga, gb)):
+        for j, (x, y) in enumerate(zip(ra, rb)):
+            ref = _dec(y)
+            d = figure_diff(x, y, tol(float(ref) if ref is not None else 0.0,
+                                      tl["regenerate_rel"], tl["regenerate_abs_ns"]))
+            if d:
+                out.append(f"values[{i}][{j}]: {d}")
     return out
 
 
-def compare_groups(a: Group, b: Group, rel: float, abs_ns: float, path: str = "",
-                   timed: bool = False) -> list[str]:
-    """Differences between committed `a` and regenerated `b` beyond the tolerance."""
-    out: list[str] = []
-    here = f"{path}/{a.kind}({','.join(a.args)})"
-    timed = timed or a.kind in TIME_KINDS
-    an = [n for n, _ in a.attrs if n not in RUN_ATTRS]
-    bn = [n for n, _ in b.attrs if n not in RUN_ATTRS]
-    if sorted(an) != sorted(bn):
-        out.append(f"{here}: attributes {sorted(set(an) ^ set(bn))} in one file only "
-                   f"(or given a different number of times)")
-    for name in sorted(set(an) & set(bn)):
-        vas = [v for n, v in a.attrs if n == name]
-        vbs = [v for n, v in b.attrs if n == name]
-        if len(vas) != len(vbs):
-            continue          # reported above
-        for va, vb in zip(vas, vbs):
-            out += _compare_attr(here, name, va, vb, rel, abs_ns if timed else 0.0)
-    ka: dict = {}
-    for g in a.groups:
-        ka.setdefault(_key(g), []).append(g)
-    kb: dict = {}
-    for g in b.groups:
-        kb.setdefault(_key(g), []).append(g)
-    for k in sorted(set(ka) | set(kb), key=str):
-        la, lb = ka.get(k, []), kb.get(k, [])
-        if len(la) != len(lb):
-            out.append(f"{here}: group {k} {len(la)} times committed, {len(lb)} regenerated")
-            continue
-        for x, y in zip(la, lb):
-            out += compare_groups(x, y, rel, abs_ns, here, timed)
+def _first(g: Group, name: str):
+    vals = [v for n, v in g.attrs if n == name]
+    return vals[0] if vals else None
+
+
+def _short(full: str) -> str:
+    for n in cell_names():
+        if full_name(n) == full:
+            return n
+    return full
+
+
+def _when(g: Group, who: str) -> str:
+    w = _first(g, "when")
+    if who in logic.logic_cells():
+        try:
+            return canon(w, logic.pairs(who))
+        except (CheckError, LogicError):
+            pass
+    return "" if w is None else str(w)
+
+
+def label(g: Group, who: str) -> str:
+    """A group's name in an entry path; timing and leakage groups by pin and condition."""
+    if g.kind == "cell":
+        return f"cell({_short(g.args[0]) if g.args else ''})"
+    if g.kind in TIME_KINDS:
+        return g.kind                # its template is compared with the table
+    if g.kind == "timing":
+        return timing_label(_first(g, "related_pin"), _when(g, who))
+    if g.kind == "leakage_power":
+        w = _when(g, who)
+        return f"leakage_power(when {w})" if w else "leakage_power()"
+    return f"{g.kind}({','.join(g.args)})"
+
+
+def _join(path: str, lab: str) -> str:
+    return f"{path}/{lab}" if path else lab
+
+
+def regen_entries(corner: str, a: Group, b: Group, tl: dict) -> list[Entry]:
+    """Every entry of committed library `a` with its regeneration comparison against
+    regenerated `b`: a timing table at once (index_1, index_2 equal, every value within
+    one unit of its last printed digit), each other measured figure within one unit of
+    its last printed digit, each other attribute equal; a group or an attribute in one
+    file only is a failing entry of its own."""
+    out: list[Entry] = []
+
+    def walk(ga: Group, gb: Group, path: str, who: str) -> None:
+        if ga.kind in TIME_KINDS:
+            d = table_diffs(ga, gb, tl)
+            n = sum(len(r) for r in grid(ga)) if "values" in [x for x, _ in ga.attrs] else 0
+            e = Entry(corner, who, path, "table")
+            e.add("regeneration", not d, "; ".join(d) if d else f"{n} values")
+            out.append(e)
+            return
+        an = [n for n, _ in ga.attrs if n not in RUN_ATTRS]
+        bn = [n for n, _ in gb.attrs if n not in RUN_ATTRS]
+        for name in list(dict.fromkeys(an + bn)):
+            vas = [v for n, v in ga.attrs if n == name]
+            vbs = [v for n, v in gb.attrs if n == name]
+            measured = name in MEASURED
+            e = Entry(corner, who, f"{path or 'library'}.{name}", "figure" if measured else "attribute")
+            if len(vas) != len(vbs):
+                e.add("regeneration", False, f"given {len(vas)} times committed, {len(vbs)} regenerated")
+            else:
+                ds = []
+                for va, vb in zip(vas, vbs):
+                    if measured:
+                        ref = _dec(vb)
+                        d = figure_diff(str(va), str(vb),
+                                        tol(float(ref) if ref is not None else 0.0, tl["regenerate_rel"]))
+                    else:
+                        d = value_diff(va, vb)
+                    if d:
+                        ds.append(d)
+                e.add("regeneration", not ds, "; ".join(ds))
+            out.append(e)
+        la: dict = {}
+        for g in ga.groups:
+            w = _short(g.args[0]) if g.kind == "cell" and g.args else who
+            la.setdefault(label(g, w), []).append((g, w))
+        lb: dict = {}
+        for g in gb.groups:
+            w = _short(g.args[0]) if g.kind == "cell" and g.args else who
+            lb.setdefault(label(g, w), []).append((g, w))
+        for lab in list(dict.fromkeys(list(la) + list(lb))):
+            xa, xb = la.get(lab, []), lb.get(lab, [])
+            if len(xa) != len(xb):
+                w = (xa or xb)[0][1]
+                e = Entry(corner, w, _join(path, lab), "group")
+                e.add("regeneration", False, f"{len(xa)} times committed, {len(xb)} regenerated")
+                out.append(e)
+                continue
+            for (x, w), (y, _) in zip(xa, xb):
+                walk(x, y, _join(path, lab), w)
+
+    walk(a, b, "", LIBRARY)
     return out
+
+
+def printed_digits(lib: Group) -> dict[str, list[int]]:
+    """Per kind of measured figure (timing values, pin capacitances, leakage), the
+    numbers of decimals it is printed with in a library."""
+    out: dict[str, set] = {}
+
+    def walk(g: Group) -> None:
+        for name, v in g.attrs:
+            if name not in MEASURED:
+                continue
+            what = ("timing values (ns)" if name == "values" else "pin capacitances (pF)"
+                    if name.endswith("capacitance") else "leakage (nW)")
+            for x in _items(v):
+                p = places(x)
+                if p is not None:
+                    out.setdefault(what, set()).add(p)
+        for s in g.groups:
+            walk(s)
+    walk(lib)
+    return {k: sorted(v) for k, v in out.items()}
+
+
+def compare_groups(a: Group, b: Group, tl: dict) -> list[str]:
+    """The failing entries of committed `a` against regenerated `b`, as 'entry: what
+    differs' (an empty list: every entry within its limit)."""
+    return [f"{e.name}: {e.comps[0][2]}" for e in regen_entries("", a, b, tl) if not e.ok]
 
 
 def without_cells(lib: Group, drop: set[str]) -> Group:
@@ -193,27 +424,19 @@ def without_cells(lib: Group, drop: set[str]) -> Group:
 
 
 def regen_compare(committed_libs: dict, regenerated: dict, tl: dict,
-                  drop: set[str] = frozenset()) -> dict[str, list[str]]:
-    """Per corner, the differences of the committed Liberty from the regenerated one
-    (cell groups named in `drop` left out on both sides); a corner missing on either
-    side is a difference."""
+                  drop: set[str] = frozenset()) -> dict[str, list[Entry]]:
+    """Per corner, every entry of the committed Liberty with its regeneration
+    comparison (cell groups named in `drop` left out on both sides); a corner missing
+    on either side is one failing entry."""
     out = {}
     for c in sorted(set(committed_libs) | set(regenerated)):
         if c not in committed_libs or c not in regenerated:
-            out[c] = [f"corner {c} only {'committed' if c in committed_libs else 'regenerated'}"]
+            e = Entry(c, LIBRARY, "library", "group")
+            e.add("regeneration", False, f"corner {c} only {'committed' if c in committed_libs else 'regenerated'}")
+            out[c] = [e]
             continue
-        out[c] = compare_groups(without_cells(committed_libs[c], drop), without_cells(regenerated[c], drop),
-                                tl["regenerate_rel"], tl["regenerate_abs_ns"])
+        out[c] = regen_entries(c, without_cells(committed_libs[c], drop), without_cells(regenerated[c], drop), tl)
     return out
-
-
-def owner(diff: str, names: list[str]) -> str:
-    """The cell a regeneration difference belongs to (by its full name in the
-    difference's path), or the library."""
-    for n in names:
-        if re.search(rf"(?<![A-Za-z0-9_]){re.escape(full_name(n))}(?![A-Za-z0-9_])", diff):
-            return n
-    return LIBRARY
 
 
 def regenerate(logic_named: list[str]) -> dict[str, Path]:
@@ -542,10 +765,15 @@ def verilog_paths(text: str) -> list[tuple]:
     return out
 
 
-def verilog_check(vtext: str, lib: Group, cellname: str, i: int, j: int) -> list[str]:
+def verilog_records(vtext: str, lib: Group, cellname: str, i: int,
+                    j: int) -> tuple[list[str], dict[tuple, tuple[bool, str]]]:
+    """(problems of the specify block as a whole, and per Liberty timing table
+    (output, pin, when, cell_rise or cell_fall) whether its specify delay equals the
+    table's value at (i, j))."""
     groups = timing_groups(lib, cellname)
     order = logic.pairs(cellname)
     probs = []
+    recs: dict[tuple, tuple[bool, str]] = {}
     seen = set()
     for pin, o, when, r, f in verilog_paths(vtext):
         k = (o, pin, canon(when, order))
@@ -559,10 +787,17 @@ def verilog_check(vtext: str, lib: Group, cellname: str, i: int, j: int) -> list
         tg = groups[k]
         for kind, v in (("cell_rise", r), ("cell_fall", f)):
             want = liberty.table(tg.one(kind))["values"][i][j]
-            if v != want:
-                probs.append(f"Verilog {pin}->{o} if '{when}' {kind} {v} != Liberty {want}")
+            recs[(*k, kind)] = (v == want, f"specify {v:g}, Liberty ({i},{j}) {want:g}")
     for k in sorted(set(groups) - seen):
         probs.append(f"Liberty timing group {_d(k)} has no Verilog specify path")
+    return probs, recs
+
+
+def verilog_check(vtext: str, lib: Group, cellname: str, i: int, j: int) -> list[str]:
+    probs, recs = verilog_records(vtext, lib, cellname, i, j)
+    for (o, pin, when, kind), (ok, detail) in recs.items():
+        if not ok:
+            probs.append(f"Verilog {pin}->{o} if '{when}' {kind}: {detail}")
     return probs
 
 
@@ -615,11 +850,10 @@ def run_bench(cells: dict[str, Path], corners: list[str], rundir: Path) -> dict:
         cmd += ["--corner", c]
     for i, j in BENCH_POINTS:
         cmd += ["--point", f"{i},{j}"]
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=BENCH_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"independent bench did not finish within {BENCH_TIMEOUT_S} s") from None
-    (rundir / "bench_run.log").write_text(p.stdout + "\n" + p.stderr)
+    # the bench runs each ngspice deck under the hang guard itself (and names ngspice when
+    # one hangs); this run's own guard outlasts that, and kills the bench with its children
+    p = run(cmd, rundir, "bench_run.log", check=False, name="independent bench",
+            guard=2 * hang_guard() + 60)
     if p.returncode != 0 or not out.is_file():
         raise CheckError(f"independent bench failed: {p.stderr.strip()[-400:]}")
     try:
@@ -688,61 +922,63 @@ def faults_for(e: dict, entries: list[dict]) -> dict[str, float | None]:
 
 
 def compare_timing(lib: Group, cellname: str, res: dict, rel: float,
-                   abs_ns: float) -> tuple[list[str], list[str], dict]:
-    """(problems, report lines, caught[entry type][fault] -> bool) of one cell at one
-    corner."""
+                   abs_ns: float) -> tuple[list[str], list[dict], dict]:
+    """(problems of the bench's measurements, one record per bench figure, the senses
+    the bench saw per timing group) of one cell at one corner.  A record holds the
+    table entry (output, pin, when, kind, i, j), the table's and the bench's value,
+    the allowance, whether it is within, and per planted fault whether this figure's
+    comparison would catch it (None where the bench has no counterpart)."""
     groups = timing_groups(lib, cellname)
     entries, probs = bench_entries(cellname, res)
-    lines = []
-    caught: dict = {"delay": {}, "transition": {}}
-    sense_seen: dict = {}
+    records = []
+    seen: dict = {}
     for e in entries:
         k = (e["output"], e["pin"], e["when"])
         if k not in groups:
             probs.append(f"bench arc {_d(k)}: no Liberty group")
             continue
-        tg = groups[k]
-        sense_seen.setdefault(k, set()).add(e["sense"])
-        if tg.attr("timing_sense", None) != e["sense"]:
-            probs.append(f"{_d(k)} {e['kind']} at ({e['i']},{e['j']}): Liberty says "
-                         f"{tg.attr('timing_sense', None)}, the bench sees {e['sense']}")
-        tab = liberty.table(tg.one(e["kind"]))
-        t = tab["values"][e["i"]][e["j"]]
-        ok = within(e["value"], t, rel, abs_ns)
-        lines.append(f"    {e['pin']:>4}->{e['output']:<4} {e['when']:>10} {e['kind']:<15} ({e['i']},{e['j']}) "
-                     f"table {t:.6f} bench {e['value']:.6f} ns  allowed {tol(t, rel, abs_ns):.6f}"
-                     f"  {'ok' if ok else 'MISS'}")
-        if not ok:
-            probs.append(f"{e['pin']}->{e['output']} when {e['when']} {e['kind']} at ({e['i']},{e['j']}): "
-                         f"table {t:.6f} ns, bench {e['value']:.6f} ns")
-        typ = "delay" if e["kind"].startswith("cell_") else "transition"
-        for fault, alt in faults_for(e, entries).items():
-            if alt is None:
-                continue
-            c = not within(e["value"], alt, rel, abs_ns)
-            caught[typ][fault] = caught[typ].get(fault, False) or c
-    # the sense check above compares a group's sense with the bench under the group's
-    # condition: it catches a swapped sense wherever every group met a bench entry, and
-    # the bench saw one sense only there
-    covered = {k for k, s in sense_seen.items() if len(s) == 1}
-    for typ in caught:
-        caught[typ]["swapped sense (by condition)"] = covered >= set(groups)
-    return probs, lines, caught
+        seen.setdefault(k, set()).add(e["sense"])
+        t = liberty.table(groups[k].one(e["kind"]))["values"][e["i"]][e["j"]]
+        faults = {f: (None if alt is None else not within(e["value"], alt, rel, abs_ns))
+                  for f, alt in faults_for(e, entries).items()}
+        records.append({"output": e["output"], "pin": e["pin"], "when": e["when"], "kind": e["kind"],
+                        "i": e["i"], "j": e["j"], "table": t, "bench": e["value"],
+                        "allowed": tol(t, rel, abs_ns), "ok": within(e["value"], t, rel, abs_ns),
+                        "faults": faults})
+    senses = {k: {"liberty": groups[k].attr("timing_sense", None), "bench": sorted(s)} for k, s in seen.items()}
+    return probs, records, senses
 
 
-def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[list[str], list[str], dict]:
+def timing_misses(records: list[dict], senses: dict) -> list[str]:
+    """The bench figures outside their tolerance and the groups whose sense the bench
+    does not see, as problems."""
+    out = []
+    for r in records:
+        if not r["ok"]:
+            out.append(f"{r['pin']}->{r['output']} when {r['when']} {r['kind']} at ({r['i']},{r['j']}): "
+                       f"table {r['table']:.6f} ns, bench {r['bench']:.6f} ns")
+    for k, s in senses.items():
+        if s["bench"] != [s["liberty"]]:
+            out.append(f"{_d(k)}: Liberty says {s['liberty']}, the bench sees {' and '.join(s['bench'])}")
+    return out
+
+
+def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[list[str], list[dict]]:
+    """(problems of the bench's measurements, one record per pin capacitance, leakage
+    value and cell_leakage_power of one cell at one corner): its entry name, type,
+    table and bench value, whether within, and per planted fault whether this figure's
+    comparison would catch it."""
     g = lib.one("cell", full_name(cellname))
     row = cell(cellname)
     rl = logic.rails(cellname)
     dr = row["dual_rail"]
     order = logic.pairs(cellname)
-    probs, lines = [], []
+    probs, records = [], []
     caps = res.get("cap", [])
     for c in caps:
         if c.get("cap_pf") is None:
             probs.append(f"{c['pin']} {c['edge']} from {c['from_code']}: the bench measured no charge")
     caps = [c for c in caps if c.get("cap_pf") is not None]
-    caught: dict = {"pin capacitance": {}, "leakage": {}}
     for pin in row["inputs"]:
         meas = [c for c in caps if c["pin"] == pin]
         if {c["edge"] for c in meas} != {"rise", "fall"}:
@@ -763,19 +999,15 @@ def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[li
         other_pin = pair if inv else dr[pair]
         for k, w in want.items():
             t = float(p.attr(k))
-            ok = within(w, t, rel)
-            lines.append(f"    {pin:<4} {k:<17} table {t:.7f} bench {w:.7f} pF  {'ok' if ok else 'MISS'}")
-            if not ok:
-                probs.append(f"{pin} {k}: table {t:.7f} pF, bench {w:.7f} pF")
             edge_alt = {"rise_capacitance": want["fall_capacitance"],
                         "fall_capacitance": want["rise_capacitance"]}.get(k)
             pin_alt = [c["cap_pf"] for c in caps if c["pin"] == other_pin]
             alts = {"x2": 2 * w, "x0.5": w / 2, "swapped edge": edge_alt, "min for max (over conditions)": least[k],
                     "swapped pin of the pair": largest(pin_alt) if pin_alt else None}
-            for fault, alt in alts.items():
-                if alt is not None:
-                    c = not within(w, alt, rel)
-                    caught["pin capacitance"][fault] = caught["pin capacitance"].get(fault, False) or c
+            records.append({"name": f"{pin_name(cellname, pin)}.{k}", "type": "pin capacitance", "unit": "pF",
+                            "table": t, "bench": w, "ok": within(w, t, rel), "allowed": tol(t, rel),
+                            "least_ratio": least[k] / w if w else None,
+                            "faults": {f: (None if a is None else not within(w, a, rel)) for f, a in alts.items()}})
     leaks = {}
     for lk in g.sub("leakage_power"):
         w = canon(lk.attr("when", None), order)
@@ -796,25 +1028,102 @@ def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[li
     for w, v in sorted(bench_l.items()):
         if w not in leaks:
             continue
-        ok = within(v, leaks[w], rel)
-        lines.append(f"    leakage {w:<12} table {leaks[w]:.6g} bench {v:.6g} nW  {'ok' if ok else 'MISS'}")
-        if not ok:
-            probs.append(f"leakage {w}: table {leaks[w]:.6g} nW, bench {v:.6g} nW")
         others = [x for k, x in bench_l.items() if k != w]
         nearest = min(others, key=lambda x: abs(x - v)) if others else None
-        for fault, alt in (("x2", 2 * v), ("x0.5", v / 2), ("swapped state", nearest)):
-            if alt is not None:
-                caught["leakage"][fault] = caught["leakage"].get(fault, False) or not within(v, alt, rel)
+        alts = {"x2": 2 * v, "x0.5": v / 2, "swapped state": nearest}
+        records.append({"name": f"{leakage_name(cellname, w)}.value", "type": "leakage", "unit": "nW",
+                        "table": leaks[w], "bench": v, "ok": within(v, leaks[w], rel), "allowed": tol(leaks[w], rel),
+                        "faults": {f: (None if a is None else not within(v, a, rel)) for f, a in alts.items()}})
     if bench_l:
         mean = sum(bench_l.values()) / len(bench_l)
         t = float(g.attr("cell_leakage_power"))
-        ok = within(mean, t, rel)
-        lines.append(f"    cell_leakage_power table {t:.6g} bench mean {mean:.6g} nW  {'ok' if ok else 'MISS'}")
-        if not ok:
-            probs.append(f"cell_leakage_power: table {t:.6g} nW, bench mean {mean:.6g} nW")
-        caught["leakage"]["max for mean"] = (caught["leakage"].get("max for mean", False)
-                                             or not within(mean, largest(bench_l.values()), rel))
-    return probs, lines, caught
+        alts = {"x2": 2 * mean, "x0.5": mean / 2, "max for mean": largest(bench_l.values())}
+        records.append({"name": f"cell({cellname}).cell_leakage_power", "type": "leakage", "unit": "nW",
+                        "table": t, "bench": mean, "ok": within(mean, t, rel), "allowed": tol(t, rel),
+                        "faults": {f: not within(mean, a, rel) for f, a in alts.items()}})
+    return probs, records
+
+
+def static_misses(records: list[dict]) -> list[str]:
+    return [f"{r['name']}: table {r['table']:.7g} {r['unit']}, bench {r['bench']:.7g} {r['unit']}"
+            for r in records if not r["ok"]]
+
+
+# ------------------------------------------------------------------ planted faults, entry by entry
+def _caught_in_print(alt: float | None, tok: str, spec_tol: float) -> bool | None:
+    """Whether a committed figure holding `alt` in place of the regenerated `tok`
+    (printed with the same digits) would fail the regeneration compare."""
+    if alt is None:
+        return None
+    p = places(tok)
+    b = _dec(tok)
+    if p is None or b is None:
+        return None
+    a = Decimal(repr(float(alt))).quantize(Decimal(1).scaleb(-p))
+    return abs(a - b) > printed_limit(tok, float(b), spec_tol)
+
+
+def regen_timing_faults(regen: Group, cellname: str, tl: dict) -> dict[tuple, dict]:
+    """Per table entry and bench point ((output, pin, when, kind, i, j)), per planted
+    fault: would the regeneration compare catch it, the fault's value taken from the
+    regenerated tables themselves (as faults_for does from the bench's)."""
+    groups = timing_groups(regen, cellname)
+    figs, toks = [], {}
+    for (o, p, w), tg in groups.items():
+        sense = tg.attr("timing_sense", None)
+        for kind in TIME_KINDS:
+            gr = grid(tg.one(kind))
+            edge = "rise" if "rise" in kind else "fall"
+            for i, j in BENCH_POINTS:
+                toks[(o, p, w, kind, i, j)] = gr[i][j]
+                figs.append({"output": o, "pin": p, "when": w, "sense": sense, "kind": kind, "out_edge": edge,
+                             "i": i, "j": j, "value": float(gr[i][j])})
+    out = {}
+    for e in figs:
+        k = (e["output"], e["pin"], e["when"], e["kind"], e["i"], e["j"])
+        st = tol(e["value"], tl["regenerate_rel"], tl["regenerate_abs_ns"])
+        out[k] = {f: _caught_in_print(a, toks[k], st) for f, a in faults_for(e, figs).items()}
+    return out
+
+
+def regen_static_faults(regen: Group, cellname: str, tl: dict, bench_records: list[dict]) -> dict[str, dict]:
+    """Per pin capacitance and leakage entry (by entry name), per planted fault: would
+    the regeneration compare catch it, the fault's value taken from the regenerated
+    figures (min for max over conditions: the regenerated figure times the bench's
+    smallest-to-largest ratio, the Liberty holding the largest only)."""
+    g = regen.one("cell", full_name(cellname))
+    row = cell(cellname)
+    rl = logic.rails(cellname)
+    dr = row["dual_rail"]
+    order = logic.pairs(cellname)
+    rel = tl["regenerate_rel"]
+    out: dict[str, dict] = {}
+    ratio = {r["name"]: r.get("least_ratio") for r in bench_records if r["type"] == "pin capacitance"}
+    for pin in row["inputs"]:
+        p = g.one("pin", pin)
+        pair, inv = rl[pin]
+        other = g.one("pin", pair if inv else dr[pair])
+        for k in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            tok = str(p.attr(k))
+            v = float(tok)
+            edge = {"rise_capacitance": "fall_capacitance", "fall_capacitance": "rise_capacitance"}.get(k)
+            name = f"{pin_name(cellname, pin)}.{k}"
+            alts = {"x2": 2 * v, "x0.5": v / 2, "swapped edge": float(p.attr(edge)) if edge else None,
+                    "min for max (over conditions)": v * ratio[name] if ratio.get(name) is not None else None,
+                    "swapped pin of the pair": float(other.attr(k))}
+            out[name] = {f: _caught_in_print(a, tok, tol(v, rel)) for f, a in alts.items()}
+    leaks = {canon(lk.attr("when", None), order): str(lk.attr("value")) for lk in g.sub("leakage_power")}
+    for w, tok in leaks.items():
+        v = float(tok)
+        others = [float(x) for k, x in leaks.items() if k != w]
+        alts = {"x2": 2 * v, "x0.5": v / 2,
+                "swapped state": min(others, key=lambda x: abs(x - v)) if others else None}
+        out[f"{leakage_name(cellname, w)}.value"] = {f: _caught_in_print(a, tok, tol(v, rel)) for f, a in alts.items()}
+    tok = str(g.attr("cell_leakage_power"))
+    v = float(tok)
+    alts = {"x2": 2 * v, "x0.5": v / 2, "max for mean": max(float(x) for x in leaks.values()) if leaks else None}
+    out[f"cell({cellname}).cell_leakage_power"] = {f: _caught_in_print(a, tok, tol(v, rel)) for f, a in alts.items()}
+    return out
 
 
 # ------------------------------------------------------------------ 6. tap
@@ -861,6 +1170,97 @@ def _err(e: Exception) -> str:
     return f"{type(e).__name__}: {e}" if isinstance(e, (KeyError, ValueError)) else str(e)
 
 
+SHORT = {"x2": "x2", "x0.5": "x0.5", "swapped edge": "edge", "swapped sense (by value)": "sense-by-value",
+         "min for max (opposite table corner)": "min-for-max", "swapped sense (by condition)": "sense",
+         "min for max (over conditions)": "min-for-max", "swapped pin of the pair": "pair-pin",
+         "swapped state": "state", "max for mean": "max-for-mean"}
+
+
+def entry_type(e: Entry) -> str | None:
+    """The entry type whose planted faults REQUIRED_CAUGHT names, or None."""
+    last = e.name.rsplit("/", 1)[-1]
+    if e.kind == "table":
+        return "delay" if last.startswith("cell_") else "transition"
+    if e.name.endswith("capacitance") and "/pin(" in e.name:
+        return "pin capacitance"
+    if e.name.endswith(".cell_leakage_power") or ("/leakage_power(" in e.name and e.name.endswith(".value")):
+        return "leakage"
+    if e.name.endswith(".timing_sense"):
+        return "sense"
+    return None
+
+
+def required_faults(e: Entry) -> list[str]:
+    t = entry_type(e)
+    if t == "sense":
+        return ["swapped sense (by condition)"]
+    if t in ("delay", "transition"):
+        return [f for f in REQUIRED_CAUGHT[t] if f != "swapped sense (by condition)"]
+    return list(REQUIRED_CAUGHT.get(t, ()))
+
+
+def uncaught(e: Entry) -> list[str]:
+    """The required planted faults that no comparison of this entry would catch (at a
+    point the bench checks)."""
+    out = []
+    req = required_faults(e)
+    if not e.faults:
+        return out
+    points = sorted({p for _, p in e.faults}, key=str)
+    for f in req:
+        for p in points:
+            got = e.faults.get((f, p))
+            if not got or not any(v for v in got.values()):
+                out.append(f"a planted '{f}'" + (f" at {p}" if p is not None else "")
+                           + " would be caught by no comparison of this entry")
+    return out
+
+
+def _fault_text(e: Entry) -> str:
+    if not e.faults:
+        return ""
+    points = sorted({p for _, p in e.faults}, key=lambda p: BENCH_POINTS.index(p) if p in BENCH_POINTS else -1)
+    parts = []
+    for f in dict.fromkeys(f for f, _ in e.faults):
+        codes = []
+        for p in points:
+            got = e.faults.get((f, p), {})
+            codes.append(("B" if got.get("bench") else "") + ("R" if got.get("regeneration") else "") or "-")
+        parts.append(f"{SHORT.get(f, f)} {'/'.join(codes)}")
+    return "; planted faults " + ", ".join(parts)
+
+
+def entry_line(e: Entry) -> str:
+    comps = []
+    for name, ok, detail in e.comps:
+        if ok:
+            comps.append(f"{name} ok" + (f" ({detail})" if detail and e.kind == "table" and name == "regeneration"
+                                          else ""))
+        else:
+            comps.append(f"{name} MISS ({detail})")
+    return f"    {'ok  ' if e.ok and not uncaught(e) else 'FAIL'} {e.name}: {'; '.join(comps)}{_fault_text(e)}"
+
+
+def entry_lines(es: list[Entry]) -> list[str]:
+    """One line per entry; passing attributes that have only the regeneration
+    comparison are named together on one line per group (where the group's first
+    such attribute comes)."""
+    out: list = []
+    groups: dict[str, list[str]] = {}
+    for e in es:
+        simple = (e.kind == "attribute" and e.ok and not e.faults and [c for c, _, _ in e.comps] == ["regeneration"])
+        if simple:
+            par, _, attr = e.name.rpartition(".")
+            if par not in groups:
+                groups[par] = []
+                out.append(par)
+            groups[par].append(attr)
+        else:
+            out.append(e)
+    return [entry_line(x) if isinstance(x, Entry) else f"    ok   {x}: {', '.join(groups[x])} (regeneration: equal)"
+            for x in out]
+
+
 def check(cells: list[str]) -> tuple[bool, list[str]]:
     sp = spec()
     tl = sp["tolerances"]
@@ -880,9 +1280,15 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             raise CheckError(f"{f} is missing")
     lines: list[str] = []
     probs: dict[str, list[str]] = {c: [] for c in cells}
+    entries: dict[tuple[str, str], Entry] = {}
 
     def add(who: str, msg: str) -> None:
         probs.setdefault(who, []).append(msg)
+
+    def entry(corner: str, who: str, name: str, kind: str) -> Entry:
+        if (corner, name) not in entries:
+            entries[(corner, name)] = Entry(corner, who, name, kind)
+        return entries[(corner, name)]
 
     libs = {}
     for c in corners:
@@ -892,17 +1298,29 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
         if f"drive {drive}" not in cm:
             add(LIBRARY, f"{committed(c).name}: the comment does not state the input drive '{drive}'")
     # 1. regeneration
-    regen = regenerate(logic_named)
+    regen = {c: liberty.read(p) for c, p in regenerate(logic_named).items()}
     drop = {full_name(n) for n in cell_names() if n not in cells}
-    lines.append(f"1. regeneration (tolerance {tl['regenerate_rel'] * 100:g} % or "
-                 f"{tl['regenerate_abs_ns'] * 1000:g} ps for times)"
+    digits: dict[str, set] = {}
+    for lib in libs.values():
+        for k, v in printed_digits(lib).items():
+            digits.setdefault(k, set()).update(v)
+    shown_digits = "; ".join(f"{k} {', '.join(f'{p} decimals (1e-{p:02d})' for p in sorted(v))}"
+                             for k, v in digits.items())
+    lines.append(f"1. regeneration (the same characterisation rerun): every measured figure within one unit of "
+                 f"its last printed digit (committed: {shown_digits}), never more than the specification's "
+                 f"{tl['regenerate_rel'] * 100:g} % or {tl['regenerate_abs_ns'] * 1000:g} ps; every other "
+                 f"number and string equal"
                  + (f"; entries of cells not named left out: {sorted(drop)}" if drop else "") + ":")
-    diffs = regen_compare(libs, {c: liberty.read(regen[c]) for c in corners}, tl, drop)
-    for c, d in diffs.items():
-        lines.append(f"  {c}: {'ok' if not d else f'{len(d)} differences'}")
-        lines += [f"    DIFF {x}" for x in d[:40]]
-        for x in d:
-            add(owner(x, cell_names()), f"{c} regeneration: {x}")
+    for c, es in regen_compare(libs, regen, tl, drop).items():
+        for e in es:
+            name, k = e.name, 2
+            while (c, name) in entries:
+                name, k = f"{e.name} #{k}", k + 1
+            e.name = name
+            entries[(c, name)] = e
+        bad = [e for e in es if not e.ok]
+        lines.append(f"  {c}: {len(es)} entries compared, "
+                     f"{'every one within its limit' if not bad else f'{len(bad)} outside their limit'}")
     # 2. timing groups against the logic
     lines.append("2. timing groups = drevslice.logic.arcs (related_pin, when, timing_sense, sdf_cond), "
                  "pins and functions = the rule-table row:")
@@ -934,20 +1352,24 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                 add(n, x)
     # 4. Verilog
     corner, i, j = stated_point()
-    lines.append(f"4. Verilog specify = Liberty {corner} at ({i},{j}):")
+    lines.append(f"4. Verilog specify = Liberty {corner} at ({i},{j}) (each table's delay: its entry in 7.):")
     for n in logic_named:
         try:
-            p = verilog_check(verilog_path(n).read_text(), libs[corner], n, i, j)
+            p, recs = verilog_records(verilog_path(n).read_text(), libs[corner], n, i, j)
         except CHECK_ERRORS as e:
-            p = [_err(e)]
-        lines.append(f"  {n}: {'ok' if not p else 'MISS'}")
+            p, recs = [_err(e)], {}
+        for (o, pin, when, kind), (ok, detail) in recs.items():
+            entry(corner, n, table_name(n, o, pin, when, kind), "table").add(f"Verilog ({i},{j})", ok, detail)
+        nbad = sum(1 for ok, _ in recs.values() if not ok)
+        lines.append(f"  {n}: {len(recs)} delays, {'ok' if not (p or nbad) else 'MISS'}")
         for x in p:
             add(n, f"Verilog: {x}")
     # 5. independent bench
     if logic_named:
         lines.append(f"5. independent bench at points {list(BENCH_POINTS)} (timing within "
                      f"{tl['independent_rel'] * 100:g} % or {tl['independent_abs_ns'] * 1000:g} ps, "
-                     f"capacitance and leakage within {tl['independent_rel'] * 100:g} %):")
+                     f"capacitance and leakage within {tl['independent_rel'] * 100:g} %; each figure's result "
+                     f"and the planted faults it would catch: its entry in 7.):")
         netlists = {}
         for n in logic_named:
             try:
@@ -972,7 +1394,7 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                 lines.append(f"  bench wall time {wall:.0f} s, one ngspice deck per cell and corner, two at "
                              f"a time: {'; '.join(decks)}")
         for n in netlists if bench is not None else []:
-            caught_all: dict = {}
+            tally: dict = {}
             for c in corners:
                 try:
                     res = bench["corners"][c]["cells"][full_name(n)]
@@ -980,31 +1402,76 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                     add(n, f"{c} bench: no result for {full_name(n)}")
                     continue
                 try:
-                    p1, l1, c1 = compare_timing(libs[c], n, res, tl["independent_rel"], tl["independent_abs_ns"])
-                    p2, l2, c2 = compare_static(libs[c], n, res, tl["independent_rel"])
+                    p1, recs, senses = compare_timing(libs[c], n, res, tl["independent_rel"], tl["independent_abs_ns"])
+                    p2, srecs = compare_static(libs[c], n, res, tl["independent_rel"])
+                    rt = regen_timing_faults(regen[c], n, tl) if c in regen else {}
+                    rs = regen_static_faults(regen[c], n, tl, srecs) if c in regen else {}
                 except CHECK_ERRORS as e:
                     add(n, f"{c} bench: {_err(e)}")
                     continue
-                detail = l1 + l2
+                detail = []
+                for r in recs:
+                    pt = (r["i"], r["j"])
+                    e = entry(c, n, table_name(n, r["output"], r["pin"], r["when"], r["kind"]), "table")
+                    d = f"table {r['table']:.7f} bench {r['bench']:.7f} ns, allowed {r['allowed']:.7f}"
+                    e.add(f"bench ({r['i']},{r['j']})", r["ok"], d)
+                    rk = (r["output"], r["pin"], r["when"], r["kind"], r["i"], r["j"])
+                    for f, caught in r["faults"].items():
+                        got = {"bench": caught, "regeneration": rt.get(rk, {}).get(f)}
+                        if any(v is not None for v in got.values()):     # else the fault has no value here
+                            e.faults[(f, pt)] = got
+                    detail.append(f"    {e.name} at {pt}: {d}  {'ok' if r['ok'] else 'MISS'}")
+                for (o, pin, when), s in senses.items():
+                    e = entry(c, n, timing_name(n, o, pin, when) + ".timing_sense", "attribute")
+                    ok = s["bench"] == [s["liberty"]]
+                    e.add("bench sense", ok, f"Liberty {s['liberty']}, the bench sees {' and '.join(s['bench'])}")
+                    has_regen = any(x == "regeneration" for x, _, _ in e.comps)
+                    e.faults[("swapped sense (by condition)", None)] = {"bench": len(s["bench"]) == 1,
+                                                                         "regeneration": has_regen}
+                    detail.append(f"    {e.name}: Liberty {s['liberty']}, bench {' and '.join(s['bench'])}  "
+                                  f"{'ok' if ok else 'MISS'}")
+                for r in srecs:
+                    e = entry(c, n, r["name"], "figure")
+                    d = f"table {r['table']:.7g} bench {r['bench']:.7g} {r['unit']}, allowed {r['allowed']:.3g}"
+                    e.add("bench", r["ok"], d)
+                    for f, caught in r["faults"].items():
+                        got = {"bench": caught, "regeneration": rs.get(r["name"], {}).get(f)}
+                        if any(v is not None for v in got.values()):     # else the fault has no value here
+                            e.faults[(f, None)] = got
+                    detail.append(f"    {e.name}: {d}  {'ok' if r['ok'] else 'MISS'}")
                 rd = run_dir("libcheck", "bench", full_name(n), c)
                 (rd / "compare.txt").write_text("\n".join(detail) + "\n")
                 n_ok = sum(1 for x in detail if x.endswith("ok"))
-                lines.append(f"  {n} {c}: {'ok' if not (p1 or p2) else 'MISS'} - {n_ok} of {len(detail)} "
-                             f"figures within tolerance (each figure: {shown(rd / 'compare.txt')})")
-                lines += [x for x in detail if not x.endswith("ok")]
+                lines.append(f"  {n} {c}: {'ok' if n_ok == len(detail) and not (p1 or p2) else 'MISS'} - {n_ok} of "
+                             f"{len(detail)} figures within tolerance (each figure: {shown(rd / 'compare.txt')})")
                 for x in p1 + p2:
                     add(n, f"{c} bench: {x}")
-                for typ, d in {**c1, **c2}.items():
-                    for f, v in d.items():
-                        caught_all.setdefault(typ, {})
-                        caught_all[typ][f] = caught_all[typ].get(f, False) or v
-            lines.append(f"  {n}: planted faults the comparison would catch (True) or cannot tell apart (False):")
-            for typ, d in caught_all.items():
-                lines.append(f"    {typ}: " + ", ".join(f"{f} {v}" for f, v in d.items()))
-            for typ, fs in REQUIRED_CAUGHT.items():
-                for f in fs:
-                    if not caught_all.get(typ, {}).get(f):
-                        add(n, f"the bench comparison could not catch '{f}' for {typ} at the points checked")
+                for e in entries.values():
+                    if e.corner != c or e.who != n or not e.faults:
+                        continue
+                    t = entry_type(e)
+                    for (f, _), got in e.faults.items():
+                        s = tally.setdefault((t, f), [0, 0, 0, 0])
+                        s[0] += 1
+                        s[1] += bool(got.get("bench"))
+                        s[2] += bool(got.get("regeneration")) and not got.get("bench")
+                        s[3] += not any(got.values())
+            lines.append(f"  {n}: planted faults, entry by entry and point by point over both corners - caught by the "
+                         "bench / by the regeneration compare only / by neither:")
+            for (t, f), (m, b, r, z) in tally.items():
+                lines.append(f"    {t} {f}: {b} / {r} / {z} of {m}")
+            # the specification asks each entry type to be compared with the bench tightly
+            # enough to catch these faults (a floor on the bench itself, beside each
+            # entry's own verdict in 7.); the sense of every group, as seen by the bench
+            floors = {("sense" if f == "swapped sense (by condition)" else t, f): t
+                      for t, fs in REQUIRED_CAUGHT.items() for f in fs}
+            for (typ, f), t in floors.items():
+                m, b, _, _ = tally.get((typ, f), (0, 0, 0, 0))
+                if typ == "sense" and (m == 0 or b < m):
+                    add(n, f"the bench sees the sense of {b} of {m} timing groups: a swapped sense "
+                           f"(by condition) would pass it elsewhere")
+                elif typ != "sense" and b == 0:
+                    add(n, f"the bench comparison catches '{f}' for {t} at none of {m} entry points")
     # 6. tap
     if taps:
         lines.append("6. tap entry (platform roles.tap):")
@@ -1017,6 +1484,30 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             lines.append(f"  {n} {c}: {'ok' if not p else 'MISS'}")
             for x in p:
                 add(n, f"{c} tap entry: {x}")
+    # 7. every entry on its own
+    lines.append("7. every entry, judged on its own comparisons: regeneration (1.), bench at its points (5.), "
+                 "Verilog (4.); planted faults per fault and bench point ((0,3)/(3,0)): the comparisons of "
+                 "this entry that would catch it (B bench, R regeneration, - neither); a required fault "
+                 f"({'; '.join(f'{t}: ' + ', '.join(SHORT[f] for f in fs) for t, fs in REQUIRED_CAUGHT.items())}) "
+                 "that no comparison of the entry catches fails the entry:")
+    for e in entries.values():
+        if not any(x == "regeneration" for x, _, _ in e.comps):
+            e.add("regeneration", False, "no such entry in the committed and the regenerated Liberty")
+    whos = list(cells) + [LIBRARY] + sorted({e.who for e in entries.values()} - set(cells) - {LIBRARY})
+    for c in corners:
+        for who in whos:
+            es = [e for (cc, _), e in entries.items() if cc == c and e.who == who]
+            if not es:
+                continue
+            nbad = sum(1 for e in es if not e.ok or uncaught(e))
+            lines.append(f"  {c} {who}: {len(es)} entries, {'every one ok' if not nbad else f'{nbad} FAIL'}")
+            lines += entry_lines(es)
+            for e in es:
+                for comp, ok, detail in e.comps:
+                    if not ok:
+                        add(e.who, f"{c} {e.name}: {comp}: {detail}")
+                for x in uncaught(e):
+                    add(e.who, f"{c} {e.name}: {x}")
     lines.append("verdict per cell:")
     for who in list(cells) + sorted(k for k in probs if k not in cells):
         ps = probs.get(who, [])
@@ -1028,10 +1519,10 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
 
 
 def main(argv: list[str]) -> int:
-    cells = argv or cell_names()
+    cells = gate_args(argv, "python -m drevslice.signoff.libcheck").cells
     date = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Gate 6: Liberty (drevslice.signoff.libcheck)",
-             f"# run: python -m drevslice.signoff.libcheck {' '.join(cells)}; {date}"]
+             f"# run: python -m drevslice.signoff.libcheck {' '.join(cells)}{given_text()}; {date}"]
     t0 = time.monotonic()
     try:
         ok, body = check(cells)
@@ -1044,4 +1535,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_main(main, sys.argv[1:], "drevslice.signoff.libcheck"))

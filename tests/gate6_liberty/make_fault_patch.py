@@ -11,6 +11,23 @@ in a scratch copy, never by editing the product; run this again whenever the Lib
 is regenerated with other numbers (a patch then no longer applies, and its test says
 so).  A logic cell the committed Liberty does not hold gets no patch, and the script
 exits 1 naming it.
+
+It also writes the planted cases of the regeneration compare's limit (one unit of the
+last printed digit, 1e-07 ns for a delay) and of the blind spots of the earlier
+tolerances, each on one entry of PLANT_CELL's tt Liberty (tests/gate6_liberty
+test_gate6_gate.py applies them):
+
+  liberty_regen_2units_up_<cell>, liberty_regen_2units_down_<cell>: the halved
+      patch's value raised / lowered by 2 units of its last digit (just past the
+      limit: must fail, on that entry, by the regeneration compare);
+  liberty_regen_1unit_up_<cell>, liberty_regen_1unit_down_<cell>: the same value
+      by 1 unit (just inside: must pass);
+  liberty_delay_doubled_below_2ps_<cell>: the smallest delay at a point the bench
+      re-simulates doubled (the bench allows 2 ps there; the earlier regeneration
+      tolerance allowed 0.5 ps);
+  liberty_delay_3ps_<cell>: the largest delay at a point neither the bench nor the
+      Verilog view reads (above 0.3 ns, so the earlier 1 % tolerance allowed more
+      than 3 ps there) raised by 3 ps.
 """
 from __future__ import annotations
 
@@ -19,6 +36,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,6 +48,8 @@ from drevslice.rules import cell, full_name, platform  # noqa: E402
 LIB = Path("lib/drevslice__tt_025C_1v80.lib")
 FAULTS = ROOT / "tests" / "cases" / "faults"
 KIND, I, J = "cell_rise", 0, 3
+PLANT_CELL = "feyn_1"                  # the cell the regeneration-limit cases are planted in
+BENCH_POINTS = ((0, 3), (3, 0))        # the points gate 6's independent bench re-simulates
 
 
 def out_path(cellname: str) -> Path:
@@ -50,41 +70,50 @@ def first_line(cellname: str, a: logic.Arc) -> str:
             "gate 6 must catch it\n")
 
 
-def halve(text: str, cellname: str, a: logic.Arc) -> tuple[str, float, float]:
+def edit_value(text: str, cellname: str, output: str, pin: str, when: str, kind: str, i: int, j: int,
+               fn) -> tuple[str, str, str]:
+    """The Liberty text with one printed value (cell, output, timing group of pin and
+    when, table kind, row i, column j) replaced by fn(old token); (text, old, new)."""
     lines = text.split("\n")
     state = 0
-    related = when = None
+    related = cond = None
     for k, ln in enumerate(lines):
         s = ln.strip()
         if state == 0 and s == f'cell ("{full_name(cellname)}") {{':
             state = 1
-        elif state == 1 and s == f'pin ("{a.output}") {{':
+        elif state == 1 and s == f'pin ("{output}") {{':
             state = 2
         elif state == 2 and s == "timing () {":
-            related = when = None
+            related = cond = None
             state = 3
         elif state == 3:
             if s.startswith("related_pin"):
                 related = s.split('"')[1]
             if s.startswith("when"):
-                when = s.split('"')[1]
-            if s.startswith(f"{KIND} (") and related == a.pin and when == a.when_text:
+                cond = s.split('"')[1]
+            if s.startswith(f"{kind} (") and related == pin and cond == when:
                 state = 4
             elif s.startswith("timing () {"):
-                related = when = None
+                related = cond = None
         elif state == 4 and s.startswith("values ("):
-            row = k + I
+            row = k + i
             m = re.match(r'^(\s*(?:values \()?")([^"]*)(".*)$', lines[row])
             vals = m.group(2).split(", ")
-            old = float(vals[J])
-            vals[J] = f"{old / 2:.7f}"
+            old = vals[j]
+            vals[j] = fn(old)
             lines[row] = m.group(1) + ", ".join(vals) + m.group(3)
-            return "\n".join(lines), old, old / 2
-    raise LookupError(f"{LIB}: {full_name(cellname)} {a.pin}->{a.output} {KIND} when {a.when_text} not found")
+            return "\n".join(lines), old, vals[j]
+    raise LookupError(f"{LIB}: {full_name(cellname)} {pin}->{output} {kind} when {when} not found")
 
 
-def write_patch(cellname: str) -> tuple[Path, float, float]:
-    a = chosen_arc(cellname)
+def halve(text: str, cellname: str, a: logic.Arc) -> tuple[str, float, float]:
+    text, old, new = edit_value(text, cellname, a.output, a.pin, a.when_text, KIND, I, J,
+                                lambda tok: f"{float(tok) / 2:.7f}")
+    return text, float(old), float(old) / 2
+
+
+def diff_of(edit) -> str:
+    """`git diff` of the committed tt Liberty after edit(text) -> text, in a scratch repository."""
     with tempfile.TemporaryDirectory() as d:
         d = Path(d)
         (d / LIB).parent.mkdir(parents=True)
@@ -93,12 +122,118 @@ def write_patch(cellname: str) -> tuple[Path, float, float]:
         subprocess.run(git + ["init", "-q"], cwd=d, check=True)
         subprocess.run(git + ["add", "."], cwd=d, check=True)
         subprocess.run(git + ["commit", "-qm", "base"], cwd=d, check=True)
-        text, old, new = halve((d / LIB).read_text(), cellname, a)
-        (d / LIB).write_text(text)
-        diff = subprocess.run(git + ["diff"], cwd=d, check=True, capture_output=True, text=True).stdout
+        (d / LIB).write_text(edit((d / LIB).read_text()))
+        return subprocess.run(git + ["diff"], cwd=d, check=True, capture_output=True, text=True).stdout
+
+
+def step(units: int):
+    """A token raised by `units` units of its last printed digit."""
+    def fn(tok: str) -> str:
+        places = len(tok.split(".")[1])
+        v = Decimal(tok) + units * Decimal(1).scaleb(-places)
+        return f"{v:.{places}f}"
+    return fn
+
+
+def smallest_bench_delay(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
+    """The smallest delay of the cell's committed tt tables at a point the bench
+    re-simulates (the first in arc order, kind and point order on a tie)."""
+    from drevslice.char import liberty
+    from drevslice.signoff.libcheck import timing_groups, canon
+    lib = liberty.read(ROOT / LIB)
+    groups = timing_groups(lib, cellname)
+    order = logic.pairs(cellname)
+    best = None
+    for a in logic.arcs(cellname):
+        tg = groups[(a.output, a.pin, canon(a.when_text, order))]
+        for kind in ("cell_rise", "cell_fall"):
+            vals = liberty.table(tg.one(kind))["values"]
+            for i, j in BENCH_POINTS:
+                if best is None or vals[i][j] < best[4]:
+                    best = (a, kind, i, j, vals[i][j])
+    return best
+
+
+def largest_delay_off_bench(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
+    """The largest delay of the cell's committed tt tables at a point neither the bench
+    nor the Verilog view reads (the first in arc order, kind and point order on a tie)."""
+    from drevslice.char import liberty
+    from drevslice.signoff.libcheck import timing_groups, canon
+    from drevslice.views.verilog import stated_point
+    _, vi, vj = stated_point()
+    lib = liberty.read(ROOT / LIB)
+    groups = timing_groups(lib, cellname)
+    order = logic.pairs(cellname)
+    best = None
+    for a in logic.arcs(cellname):
+        tg = groups[(a.output, a.pin, canon(a.when_text, order))]
+        for kind in ("cell_rise", "cell_fall"):
+            vals = liberty.table(tg.one(kind))["values"]
+            for i in range(len(vals)):
+                for j in range(len(vals[i])):
+                    if (i, j) in BENCH_POINTS or (i, j) == (vi, vj):
+                        continue
+                    if best is None or vals[i][j] > best[4]:
+                        best = (a, kind, i, j, vals[i][j])
+    return best
+
+
+def plants(cellname: str) -> list[tuple[str, str, object]]:
+    """(patch name, first line, edit) of the regeneration-limit cases of one cell."""
+    a = chosen_arc(cellname)
+    where = (f"{full_name(cellname)} {a.pin}->{a.output} {KIND} when {a.when_text}, index_1 position {I}, "
+             f"index_2 position {J}")
+    out = []
+    for units, tag, verdict in ((2, "2units_up", "just past the regeneration compare's limit of one unit: "
+                                 "gate 6 must catch it, by the regeneration compare on that entry"),
+                                (-2, "2units_down", "just past the regeneration compare's limit of one unit: "
+                                 "gate 6 must catch it, by the regeneration compare on that entry"),
+                                (1, "1unit_up", "just inside the regeneration compare's limit of one unit: "
+                                 "gate 6 must pass"),
+                                (-1, "1unit_down", "just inside the regeneration compare's limit of one unit: "
+                                 "gate 6 must pass")):
+        first = (f"# deliberate test bug: one delay of the committed tt Liberty "
+                 f"{'raised' if units > 0 else 'lowered'} by {abs(units)} unit{'s' if abs(units) > 1 else ''} of its "
+                 f"last printed digit, {abs(units)}e-07 ns ({where}), {verdict}\n")
+        out.append((f"liberty_regen_{tag}_{cellname}", first,
+                    lambda text, u=units: edit_value(text, cellname, a.output, a.pin, a.when_text, KIND, I, J,
+                                                     step(u))[0]))
+    s, kind, i, j, v = smallest_bench_delay(cellname)
+    if not v < 0.002:
+        raise SystemExit(f"{cellname}: the smallest delay at a bench point is {v} ns, not below 2 ps")
+    first = (f"# deliberate test bug: the smallest delay of the committed tt Liberty at a point the bench "
+             f"re-simulates doubled ({full_name(cellname)} {s.pin}->{s.output} {kind} when {s.when_text}, "
+             f"index_1 position {i}, index_2 position {j}: {v:.7f} -> {2 * v:.7f} ns), a change under the "
+             f"bench's 2 ps and the earlier regeneration tolerance's 0.5 ps; gate 6 must catch it, by the "
+             f"regeneration compare on that entry\n")
+    out.append((f"liberty_delay_doubled_below_2ps_{cellname}", first,
+                lambda text: edit_value(text, cellname, s.output, s.pin, s.when_text, kind, i, j,
+                                        lambda tok: f"{2 * Decimal(tok):.7f}")[0]))
+    b, kb, ib, jb, vb = largest_delay_off_bench(cellname)
+    if not vb * 0.01 > 0.003:
+        raise SystemExit(f"{cellname}: the largest delay off the bench's points is {vb} ns; 1 % of it is not above 3 ps")
+    first = (f"# deliberate test bug: one delay of the committed tt Liberty raised by 3 ps "
+             f"({full_name(cellname)} {b.pin}->{b.output} {kb} when {b.when_text}, index_1 position {ib}, "
+             f"index_2 position {jb}, {vb:.7f} -> {vb + 0.003:.7f} ns: under the earlier 1 % regeneration "
+             f"tolerance, at a point the bench does not simulate); gate 6 must catch it, by the regeneration "
+             f"compare on that entry\n")
+    out.append((f"liberty_delay_3ps_{cellname}", first,
+                lambda text: edit_value(text, cellname, b.output, b.pin, b.when_text, kb, ib, jb,
+                                        lambda tok: f"{Decimal(tok) + Decimal('0.003'):.7f}")[0]))
+    return out
+
+
+def write_patch(cellname: str) -> tuple[Path, float, float]:
+    a = chosen_arc(cellname)
+    got = {}
+
+    def edit(text):
+        text, got["old"], got["new"] = halve(text, cellname, a)
+        return text
+    diff = diff_of(edit)
     out = out_path(cellname)
     out.write_text(first_line(cellname, a) + diff)
-    return out, old, new
+    return out, got["old"], got["new"]
 
 
 def main() -> int:
@@ -110,6 +245,10 @@ def main() -> int:
             missing.append(f"{c}: {e}")
             continue
         print(f"{out}: {old} -> {new}")
+    for name, first, edit in plants(PLANT_CELL):
+        out = FAULTS / f"{name}.patch"
+        out.write_text(first + diff_of(edit))
+        print(out)
     for m in missing:
         print(f"no patch written for {m}", file=sys.stderr)
     return 1 if missing else 0

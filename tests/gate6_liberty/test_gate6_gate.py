@@ -1,9 +1,15 @@
 """Gate 6 (Liberty) as a whole: python -m drevslice.signoff.libcheck passes on the
-project; fails on a copy whose committed Liberty has one delay of one logic cell
-halved (one fault patch per logic cell, written by make_fault_patch.py): the
-regeneration compare and the independent bench must name that entry, every problem
-must be that cell's, and every other cell of the run must pass; fails when an input,
-a role or a tool is missing, or the Liberty is garbled."""
+project, every entry ok.  The fault runs apply a Liberty fault patch (written by
+make_fault_patch.py) to a copy and run the gate there with the regenerated tables,
+extracted netlists and bench results of that passing run (shared_regen.py: the
+sources are the same, only the committed Liberty differs), so the characteriser
+and the bench run once for the module.  A fault in one entry must fail that entry
+and no other, by the comparison named: one delay of one logic cell halved
+(regeneration and bench), a delay raised or lowered by 2 units of its last printed
+digit (regeneration only) while 1 unit passes, the smallest delay at a bench point
+doubled and a delay off the bench's points raised by 3 ps (regeneration only).
+The gate also fails when an input, a role or a tool is missing, or the Liberty is
+garbled."""
 from __future__ import annotations
 
 import os
@@ -19,9 +25,12 @@ from harness import FAULTS, MARK, ROOT, apply_patch, copy_project, env_for
 
 from drevslice import logic
 from drevslice.rules import full_name, platform
+from drevslice.signoff import libcheck as L
 
 LOGIC = ["feyn_1", "fred_1"]
 CELLS = LOGIC + ["tap_1"]
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+SHARED = ROOT / "tests" / "gate6_liberty" / "shared_regen.py"
 
 
 def project(tmp: Path) -> Path:
@@ -33,11 +42,15 @@ def project(tmp: Path) -> Path:
     return c
 
 
+def _report(c: Path, p: subprocess.CompletedProcess) -> str:
+    rep = c / "runs" / "reports" / "libcheck.txt"
+    return rep.read_text() if rep.is_file() else p.stdout + p.stderr
+
+
 def libcheck(c: Path, env: dict | None = None, cells=CELLS) -> tuple[int, str]:
     p = subprocess.run([sys.executable, "-m", "drevslice.signoff.libcheck", *cells], cwd=c,
                        env=env or env_for(c), capture_output=True, text=True)
-    rep = c / "reports" / "libcheck.txt"
-    return p.returncode, rep.read_text() if rep.is_file() else p.stdout + p.stderr
+    return p.returncode, _report(c, p)
 
 
 def verdicts(rep: str) -> dict[str, str]:
@@ -45,18 +58,82 @@ def verdicts(rep: str) -> dict[str, str]:
     return dict(re.findall(r"^  (\S+): (ok|FAIL)", body, re.M))
 
 
-def test_project_passes(tmp_path):
-    rc, rep = libcheck(project(tmp_path))
+def entry_results(rep: str) -> tuple[dict[tuple, str], dict[tuple, str]]:
+    """Section 7 of a report: (corner, cell, entry) -> 'ok' or 'FAIL' of every entry on
+    a line of its own, and the line; attributes named together on one ok line count
+    as ok entries of the group."""
+    body = rep.split("\n7. every entry", 1)[1].split("\nverdict per cell:", 1)[0]
+    res, text = {}, {}
+    corner = who = None
+    for ln in body.splitlines()[1:]:
+        m = re.match(r"^  (\S+) (\S+): \d+ entries", ln)
+        if m:
+            corner, who = m.groups()
+            continue
+        m = re.match(r"^    (ok  |FAIL) (.+?): (.*)$", ln)
+        assert m, ln
+        res[(corner, who, m.group(2))] = m.group(1).strip()
+        text[(corner, who, m.group(2))] = ln
+    return res, text
+
+
+@pytest.fixture(scope="module")
+def passing(tmp_path_factory):
+    """One full run of the gate on a copy of the project (the characteriser and the
+    bench run here); the fault runs of this module share its results."""
+    c = project(tmp_path_factory.mktemp("gate6_passing"))
+    rc, rep = libcheck(c)
+    return c, rc, rep
+
+
+def same_sources(tmp: Path, passing_copy: Path) -> Path:
+    """A copy of the passing run's copy without its runs/ and build/: the sources that
+    run judged, whatever changed in the project since."""
+    c = tmp / "proj"
+    shutil.copytree(passing_copy, c, ignore=lambda d, names: [n for n in names if n == "__pycache__" or (
+        Path(d) == Path(passing_copy) and n in ("runs", "build"))])
+    return c
+
+
+def fault_run(tmp: Path, passing_copy: Path, patch: Path, cells=CELLS) -> tuple[int, str]:
+    """The gate on a copy of the passing run's sources with the patch applied, sharing
+    that run's regeneration and bench results (shared_regen.py refuses unless only the
+    Liberty differs)."""
+    c = same_sources(tmp, passing_copy)
+    apply_patch(c, patch)
+    p = subprocess.run([sys.executable, str(SHARED), "--shared", str(passing_copy), *cells], cwd=c,
+                       env=env_for(c), capture_output=True, text=True)
+    assert "shared_regen: refused" not in p.stderr, p.stderr
+    return p.returncode, _report(c, p)
+
+
+def test_project_passes(passing):
+    _, rc, rep = passing
     assert rc == 0, rep
     assert rep.rstrip().endswith("RESULT: PASS")
     for part in ("1. regeneration", "2. timing groups", "3. OpenSTA", "4. Verilog specify",
-                 "5. independent bench", "6. tap entry"):
+                 "5. independent bench", "6. tap entry", "7. every entry"):
         assert part in rep
     assert verdicts(rep) == {c: "ok" for c in CELLS}, rep
     for c in LOGIC:
-        for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        for corner in CORNERS:
             assert f"  {c} {corner}: {len(logic.arcs(c))} arcs ok" in rep
             assert re.search(rf"^  {c} {corner}: ok - (\d+) of \1 figures within tolerance", rep, re.M), rep
+    res, _ = entry_results(rep)
+    assert res and set(res.values()) == {"ok"}, [k for k, v in res.items() if v != "ok"]
+    # every timing table of every logic cell is an entry of its own, judged by the
+    # regeneration compare and by the bench at both points, each with its planted faults
+    for c in LOGIC:
+        order = logic.pairs(c)
+        for corner in CORNERS:
+            for a in logic.arcs(c):
+                for kind in L.TIME_KINDS:
+                    k = (corner, c, L.table_name(c, a.output, a.pin, L.canon(a.when_text, order), kind))
+                    assert res.get(k) == "ok", k
+    _, text = entry_results(rep)
+    line = next(v for k, v in text.items() if k[2].endswith("/cell_rise") and k[1] == "feyn_1")
+    assert "regeneration ok" in line and "bench (0,3) ok" in line and "bench (3,0) ok" in line, line
+    assert "planted faults x2 " in line, line
 
 
 def test_a_patch_per_logic_cell():
@@ -74,30 +151,90 @@ def test_a_patch_per_logic_cell():
         assert (m.group(2), m.group(1), m.group(3)) in {(a.output, a.pin, a.when_text) for a in logic.arcs(c)}
 
 
-# The run of fred_1's patch holds every cell: feyn_1 and tap_1 must pass while fred_1
-# fails.  The run of feyn_1's patch holds feyn_1 and the tap only: regenerating
-# fred_1's figures takes about five of the run's seven minutes on two cores.
-@pytest.mark.parametrize("cellname,cells", [("feyn_1", ["feyn_1", "tap_1"]), ("fred_1", CELLS)])
-def test_liberty_delay_halved_is_caught_in_that_cell_only(tmp_path, cellname, cells):
-    patch = FAULTS / f"liberty_delay_halved_{cellname}.patch"
-    m = re.search(r" (\w+)->(\w+) cell_rise when (\S+), ", patch.read_text().splitlines()[0])
-    pin, out, when = m.groups()
-    c = project(tmp_path)
-    apply_patch(c, patch)
-    rc, rep = libcheck(c, cells=cells)
-    assert rc != 0 and "RESULT: FAIL" in rep, rep
+def planted_entry(patch: Path) -> tuple[str, str, int, int, str]:
+    """(cell, entry, i, j, first line) of a one-value Liberty patch, from its first line."""
+    first = patch.read_text().splitlines()[0]
+    m = re.search(r"\(drevslice__(\w+) (\w+)->(\w+) (\w+) when (\S+), index_1 position (\d), "
+                  r"index_2 position (\d)", first)
+    assert m, first
+    c, pin, out, kind, when, i, j = m.groups()
+    return c, L.table_name(c, out, pin, L.canon(when, logic.pairs(c)), kind), int(i), int(j), first
+
+
+def only_that_entry_fails(rep: str, cellname: str, name: str, cells) -> str:
+    """The report fails exactly one entry, the planted one, and every problem is that
+    entry's; returns its line."""
+    assert "RESULT: FAIL" in rep, rep
+    res, text = entry_results(rep)
+    fails = [k for k, v in res.items() if v == "FAIL"]
+    assert fails == [("tt_025C_1v80", cellname, name)], fails
     problems = [ln for ln in rep.splitlines() if ln.startswith("PROBLEM")]
-    mine = [p for p in problems if p.startswith(f"PROBLEM {cellname}: ")]
-    regen = [p for p in mine if "tt_025C_1v80 regeneration" in p]
-    bench = [p for p in mine if "tt_025C_1v80 bench" in p]
-    # the regeneration compare names the one halved number of the cell ...
-    assert len(regen) == 1 and f"cell({full_name(cellname)})" in regen[0], problems
-    assert "cell_rise" in regen[0] and "values[3]" in regen[0], problems
-    # ... and the independent bench the arc at (0, 3)
-    assert bench and all(f"{pin}->{out} when {when} cell_rise at (0,3)" in p for p in bench), problems
-    # nothing else is reported, and every other cell passes
-    assert len(problems) == len(regen) + len(bench), problems
+    assert problems and all(p.startswith(f"PROBLEM {cellname}: tt_025C_1v80 {name}: ") for p in problems), problems
     assert verdicts(rep) == {x: ("FAIL" if x == cellname else "ok") for x in cells}, rep
+    return text[fails[0]]
+
+
+# The run of feyn_1's patch holds feyn_1 and the tap only (fred_1's entries are left
+# out on both sides); the run of fred_1's patch holds every cell: feyn_1 and tap_1
+# must pass while fred_1 fails.
+@pytest.mark.parametrize("cellname,cells", [("feyn_1", ["feyn_1", "tap_1"]), ("fred_1", CELLS)])
+def test_liberty_delay_halved_is_caught_in_that_entry_only(tmp_path, passing, cellname, cells):
+    patch = FAULTS / f"liberty_delay_halved_{cellname}.patch"
+    c, name, i, j, _ = planted_entry(patch)
+    assert c == cellname
+    rc, rep = fault_run(tmp_path, passing[0], patch, cells)
+    assert rc != 0
+    line = only_that_entry_fails(rep, cellname, name, cells)
+    # the regeneration compare names the one halved number, the bench its point
+    assert f"regeneration MISS (values[{i}][{j}]: committed " in line, line
+    assert f"bench ({i},{j}) MISS" in line and "bench (3,0) ok" in line, line
+    problems = [ln for ln in rep.splitlines() if ln.startswith("PROBLEM")]
+    assert len(problems) == 2 and any(": regeneration: " in p for p in problems) \
+        and any(f": bench ({i},{j}): " in p for p in problems), problems
+
+
+# Just past the regeneration compare's limit (2 units of the last printed digit, each
+# side) fails that entry by the regeneration compare alone (the bench passes it);
+# just inside (1 unit, each side) passes.
+@pytest.mark.parametrize("tag,caught", [("2units_up", True), ("2units_down", True),
+                                        ("1unit_up", False), ("1unit_down", False)])
+def test_regeneration_limit_on_one_entry(tmp_path, passing, tag, caught):
+    patch = FAULTS / f"liberty_regen_{tag}_feyn_1.patch"
+    c, name, i, j, _ = planted_entry(patch)
+    rc, rep = fault_run(tmp_path, passing[0], patch)
+    if not caught:
+        assert rc == 0 and rep.rstrip().endswith("RESULT: PASS"), rep
+        res, text = entry_results(rep)
+        assert res[("tt_025C_1v80", c, name)] == "ok" and "bench (0,3) ok" in text[("tt_025C_1v80", c, name)]
+        return
+    assert rc != 0
+    line = only_that_entry_fails(rep, c, name, CELLS)
+    assert f"regeneration MISS (values[{i}][{j}]: committed " in line and "2 units of the last printed digit" in line
+    assert f"bench ({i},{j}) ok" in line, line
+
+
+# Changes the earlier tolerances (regeneration 1 % or 0.5 ps, bench 5 % or 2 ps) let
+# through: caught on their entry by the regeneration compare; the bench passes them.
+@pytest.mark.parametrize("name", ["liberty_delay_doubled_below_2ps_feyn_1", "liberty_delay_3ps_feyn_1"])
+def test_changes_under_the_earlier_tolerances(tmp_path, passing, name):
+    patch = FAULTS / f"{name}.patch"
+    c, entry, i, j, _ = planted_entry(patch)
+    rc, rep = fault_run(tmp_path, passing[0], patch)
+    assert rc != 0
+    line = only_that_entry_fails(rep, c, entry, CELLS)
+    assert f"regeneration MISS (values[{i}][{j}]: committed " in line, line
+    assert "bench (0,3) ok" in line and "bench (3,0) ok" in line, line
+
+
+def test_the_shared_run_refuses_other_sources(tmp_path, passing):
+    """The fault run takes the passing run's regeneration only where the sources are the
+    same: a copy with another generator is refused."""
+    c = same_sources(tmp_path, passing[0])
+    g = c / "cells" / "feyn_1" / "generator.py"
+    g.write_text(g.read_text() + "\n# another source\n")
+    p = subprocess.run([sys.executable, str(SHARED), "--shared", str(passing[0])], cwd=c,
+                       env=env_for(c), capture_output=True, text=True)
+    assert p.returncode == 2 and "shared_regen: refused" in p.stderr and "cells/feyn_1/generator.py" in p.stderr
 
 
 @pytest.mark.parametrize("tool", ["ngspice", "sta"])

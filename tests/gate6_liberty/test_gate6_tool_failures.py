@@ -17,9 +17,9 @@ test_gate6_gate.py::test_tool_absent_fails.
 - OpenSTA and the bench's ngspice hanging: a guard short enough for a test would stop
   the regeneration's real decks (about 40 s each), so these run the gate's own call
   (libcheck.sta_check, libcheck.run_bench) with the stand-in and a guard of
-  tests/toolcases.GUARD_S s.  The bench's ngspice hang is a listed miss (xfail): the
-  bench waits on ngspice for its own 1800 s (bench.py HANG_S) and libcheck waits on the
-  bench for BENCH_TIMEOUT_S (3600 s), neither the hang guard.
+  tests/toolcases.GUARD_S s.  The bench stops its ngspice (with everything it started)
+  at the hang guard and names it; libcheck runs the bench through drevslice.tools.run
+  with a guard that outlasts the bench's own.
 """
 from __future__ import annotations
 
@@ -45,10 +45,6 @@ CORNERS = list(spec()["corners"])
 EARLY = {("magic", "missing"): None, ("magic", "crash"): None, ("magic", "hang"): GUARD_S,
          ("ngspice", "crash"): None, ("ngspice", "hang"): 10}
 BENCH_DECK = '[ "$2" = bench.spice ]'
-BENCH_MISS = ("the bench's ngspice run waits its own 1800 s (tests/gate6_liberty/independent/bench.py "
-              "HANG_S) and libcheck waits on the bench for BENCH_TIMEOUT_S (3600 s, subprocess.run): "
-              "neither is the hang guard; needs changes in bench.py and libcheck.py")
-
 
 def gate6_copy(dest: Path) -> Path:
     """A built copy with the independent bench (which lives under tests/)."""
@@ -131,7 +127,6 @@ def test_opensta_hang_fails_the_check(tmp_path, monkeypatch):
     assert started(tmp_path / "bin", "sta") and not leftovers(tmp_path / "bin", "sta")
 
 
-@pytest.mark.xfail(strict=True, reason=BENCH_MISS)
 def test_bench_ngspice_hang_fails_the_check(tmp_path):
     """libcheck.run_bench, as the gate calls it, with a stand-in ngspice that hangs;
     the netlist handed to the bench is the committed CDL (the stand-in never reads it)."""

@@ -1,10 +1,14 @@
-"""Gate 6 (Liberty) judging functions on planted values: the 1 % / 0.5 ps regeneration
-tolerance and the 5 % / 2 ps bench tolerance just inside and just outside in each
-regime and in both orders, largest/smallest on unequal inputs in both orders, a
-swapped sense, a swapped edge, a halved or doubled figure, min for max, and garbled
-Liberty, Verilog, SDC and OpenSTA text; the timing groups against drevslice.logic's
-arcs (missing, doubled, extra, wrong sense, sdf_cond or function); the arc list
-handed to the independent bench, which imports nothing from drevslice/; roles."""
+"""Gate 6 (Liberty) judging functions on planted values: the regeneration compare's
+printed-resolution limit (one unit of the last printed digit) just inside and just
+past on each side for times, capacitances and leakage, in both orders, bounded by the
+specification's tolerance; the 5 % / 2 ps bench tolerance just inside and just
+outside in each regime and in both orders; largest/smallest on unequal inputs in
+both orders; a swapped sense, a swapped edge, a halved or doubled figure, min for
+max; planted faults judged entry by entry (a fault one entry's comparisons cannot see
+is not caught because another entry's would); garbled Liberty, Verilog, SDC and
+OpenSTA text; the timing groups against drevslice.logic's arcs (missing, doubled,
+extra, wrong sense, sdf_cond or function); the arc list handed to the independent
+bench, which imports nothing from drevslice/; roles."""
 from __future__ import annotations
 
 import ast
@@ -24,7 +28,6 @@ from drevslice.views import verilog as V
 
 LIB = ROOT / "lib" / "drevslice__tt_025C_1v80.lib"
 TOL = spec()["tolerances"]
-RR, RA = TOL["regenerate_rel"], TOL["regenerate_abs_ns"]
 IR, IA = TOL["independent_rel"], TOL["independent_abs_ns"]
 
 
@@ -78,8 +81,41 @@ def _tweak(text: str, old: str, new: str) -> str:
     return text.replace(old, new, 1)
 
 
+def _step(tok: str, units: int) -> str:
+    """A printed number moved by `units` units of its last printed digit."""
+    from decimal import Decimal
+    p = len(tok.split(".")[1])
+    return f"{Decimal(tok) + units * Decimal(1).scaleb(-p):.{p}f}"
+
+
+def _failing(a, b) -> list:
+    return [e for e in L.regen_entries("tt_025C_1v80", a, b, TOL) if not e.ok]
+
+
 def test_regeneration_identical_passes(lib, text):
-    assert L.compare_groups(lib, liberty.parse(text), RR, RA) == []
+    assert L.compare_groups(lib, liberty.parse(text), TOL) == []
+    es = L.regen_entries("tt_025C_1v80", lib, liberty.parse(text), TOL)
+    assert es and all(e.ok for e in es)
+    # one entry per timing table of every timing group of every logic cell
+    for c in ("feyn_1", "fred_1"):
+        order = logic.pairs(c)
+        names = {e.name for e in es if e.kind == "table"}
+        for a in logic.arcs(c):
+            for kind in L.TIME_KINDS:
+                assert L.table_name(c, a.output, a.pin, L.canon(a.when_text, order), kind) in names
+
+
+def test_printed_digits():
+    assert L.places("0.0512133") == 7 and L.places("0.072670370") == 9 and L.places("13.1376") == 4
+    assert L.places("2") == 0 and L.places("1e-3") is None and L.places("x") is None
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_resolution(corner):
+    """The regeneration compare's limit, one unit of the last printed digit: 1e-07 ns for
+    every timing value, 1e-07 pF for every pin capacitance, 1e-09 nW for leakage."""
+    lib = liberty.read(ROOT / "lib" / f"drevslice__{corner}.lib")
+    assert L.printed_digits(lib) == {"timing values (ns)": [7], "pin capacitances (pF)": [7], "leakage (nW)": [9]}
 
 
 def _first_value(text, kind):
@@ -88,45 +124,89 @@ def _first_value(text, kind):
 
 
 @pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
-def test_regeneration_time_tolerance(text, kind):
+@pytest.mark.parametrize("units,ok", [(1, True), (-1, True), (2, False), (-2, False)])
+def test_regeneration_limit_times(text, kind, units, ok):
+    """One unit of the last printed digit (1e-07 ns) passes, two fail, on each side and
+    in both orders; only that table's entry fails, naming the value."""
     v = _first_value(text, kind)
-    x = float(v)
+    assert L.places(v) == 7
     base = liberty.parse(text)
-    allow = max(RR * x, RA)
-    for delta, ok in ((0.98 * allow, True), (1.02 * allow, False), (-0.98 * allow, True), (-1.02 * allow, False)):
-        other = liberty.parse(_tweak(text, f'values ("{v},', f'values ("{x + delta:.9f},'))
-        d1 = L.compare_groups(base, other, RR, RA)
-        d2 = L.compare_groups(other, base, RR, RA)
-        assert (d1 == []) is ok and (d2 == []) is ok, (delta, d1)
+    other = liberty.parse(_tweak(text, f'values ("{v},', f'values ("{_step(v, units)},'))
+    for a, b in ((base, other), (other, base)):
+        bad = _failing(a, b)
+        if ok:
+            assert bad == []
+        else:
+            assert len(bad) == 1 and bad[0].kind == "table" and bad[0].name.endswith(f"/{kind}"), bad
+            assert bad[0].comps[0][2].startswith("values[0][0]: committed "), bad[0].comps
 
 
-def test_regeneration_capacitance_and_leakage_are_relative(text):
+@pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "cell_leakage_power", "value"])
+@pytest.mark.parametrize("units,ok", [(1, True), (-1, True), (2, False), (-2, False)])
+def test_regeneration_limit_capacitance_and_leakage(text, attr, units, ok):
+    m = re.search(rf"\n(\s+{attr} : )([\d.]+);", text)
+    tok = m.group(2)
+    assert L.places(tok) == (9 if attr in ("cell_leakage_power", "value") else 7)
     base = liberty.parse(text)
-    m = re.search(r"\n\s+capacitance : ([\d.]+);", text)
-    c = float(m.group(1))
-    for f, ok in ((1.009, True), (1.011, False)):
-        other = liberty.parse(_tweak(text, m.group(0), f"\n capacitance : {c * f:.9f};"))
-        assert (L.compare_groups(base, other, RR, RA) == []) is ok
-    m = re.search(r"\n\s+cell_leakage_power : ([\d.]+);", text)
-    v = float(m.group(1))
-    for f, ok in ((0.991, True), (0.989, False)):
-        other = liberty.parse(_tweak(text, m.group(0), f"cell_leakage_power : {v * f:.12f};"))
-        assert (L.compare_groups(base, other, RR, RA) == []) is ok
+    other = liberty.parse(_tweak(text, m.group(0), f"\n{m.group(1)}{_step(tok, units)};"))
+    for a, b in ((base, other), (other, base)):
+        bad = _failing(a, b)
+        assert (bad == []) is ok, bad
+        if not ok:
+            assert len(bad) == 1 and bad[0].name.endswith(f".{attr}") and bad[0].kind == "figure"
+
+
+def test_regeneration_limit_never_above_the_specification():
+    """The printed resolution is the limit only where the specification's tolerance is
+    not smaller: a capacitance regenerated as 0 allows nothing (1 % of 0), a time
+    regenerated as 0 still one unit (0.5 ps is larger)."""
+    assert L.figure_diff("0.0000001", "0.0000000", L.tol(0.0, TOL["regenerate_rel"])) is not None
+    assert L.figure_diff("0.0000001", "0.0000000", L.tol(0.0, TOL["regenerate_rel"], TOL["regenerate_abs_ns"])) is None
+    assert L.figure_diff("0.0000002", "0.0000000", L.tol(0.0, TOL["regenerate_rel"], TOL["regenerate_abs_ns"]))
+    # other digits printed, or no number, is a difference
+    assert L.figure_diff("0.051213", "0.0512130", 1.0) is not None
+    assert L.figure_diff("nan", "0.0512130", 1.0) is not None
+
+
+def test_changes_the_earlier_tolerances_let_through(text):
+    """3 ps on a delay of 0.48 ns (under 1 %) and a 0.27 ps delay doubled (under 0.5 ps):
+    both within the earlier 1 % or 0.5 ps, both caught now, on their table's entry."""
+    base = liberty.parse(text)
+    big = "0.4826834"
+    small = "0.0002678"
+    assert L.within(float(big) + 0.003, float(big), 0.01, 0.0005)
+    assert L.within(2 * float(small), float(small), 0.01, 0.0005)
+    for old, new in ((big, f"{float(big) + 0.003:.7f}"), (small, f"{2 * float(small):.7f}")):
+        bad = _failing(liberty.parse(_tweak(text, old, new)), base)
+        assert len(bad) == 1 and bad[0].kind == "table" and bad[0].who == "feyn_1", bad
+
+
+def test_regeneration_other_numbers_and_strings_exact(text):
+    base = liberty.parse(text)
+    for old, new, where in (("area : 13.1376;", "area : 13.1377;", "cell(feyn_1).area"),
+                            ('nom_voltage : 1.8;', 'nom_voltage : 1.8000001;', "library.nom_voltage"),
+                            ('"positive_unate"', '"negative_unate"', ".timing_sense"),
+                            ('function : "A ^ B";', 'function : "B ^ A";', "cell(feyn_1)/pin(Q).function")):
+        bad = _failing(liberty.parse(_tweak(text, old, new)), base)
+        assert len(bad) == 1 and bad[0].name.endswith(where) and bad[0].kind == "attribute", (old, bad)
+    # an index number of one table
+    start = text.index("cell_rise (")
+    i1 = text.index('index_1 ("0.0200000', start)
+    bad = _failing(liberty.parse(text[:i1] + text[i1:].replace('index_1 ("0.0200000', 'index_1 ("0.0200001', 1)), base)
+    assert len(bad) == 1 and bad[0].kind == "table" and "index_1" in bad[0].comps[0][2], bad
 
 
 def test_regeneration_structure_differences(text):
     base = liberty.parse(text)
-    # a table section missing
+    # a table section missing: that table's entry fails
     start = text.index("cell_fall (")
     end = text.index("}", start) + 1
-    d = L.compare_groups(base, liberty.parse(text[:start] + text[end:]), RR, RA)
-    assert d and any("cell_fall" in x for x in d)
-    # a string differs (sense), an attribute is added, the run's date is ignored
-    d = L.compare_groups(base, liberty.parse(_tweak(text, '"positive_unate"', '"negative_unate"')), RR, RA)
-    assert d
-    d = L.compare_groups(base, liberty.parse(_tweak(text, "area : 13.1376;", "area : 13.1376;\n dont_use : true;")), RR, RA)
-    assert d
-    d = L.compare_groups(base, liberty.parse(re.sub(r'date : "[^"]*"', 'date : "another day"', text)), RR, RA)
+    d = L.compare_groups(base, liberty.parse(text[:start] + text[end:]), TOL)
+    assert len(d) == 1 and "/cell_fall: 1 times committed, 0 regenerated" in d[0], d
+    # an attribute added; the run's date is ignored
+    d = L.compare_groups(base, liberty.parse(_tweak(text, "area : 13.1376;", "area : 13.1376;\n dont_use : true;")), TOL)
+    assert d == ["cell(feyn_1).dont_use: given 0 times committed, 1 regenerated"], d
+    d = L.compare_groups(base, liberty.parse(re.sub(r'date : "[^"]*"', 'date : "another day"', text)), TOL)
     assert d == []
 
 
@@ -139,10 +219,10 @@ def test_regeneration_one_corner_fails_the_other_passes(text, bad_corner):
     regen_text = dict(good)
     regen_text[bad_corner] = _tweak(good[bad_corner], f'values ("{v},', f'values ("{float(v) * 1.2:.7f},')
     d = L.regen_compare(committed, {c: liberty.parse(t) for c, t in regen_text.items()}, TOL)
-    assert d[bad_corner] and all(not x for c, x in d.items() if c != bad_corner)
+    assert [e.corner for es in d.values() for e in es if not e.ok] == [bad_corner]
     del regen_text[bad_corner]
     d = L.regen_compare(committed, {c: liberty.parse(t) for c, t in regen_text.items()}, TOL)
-    assert d[bad_corner] == [f"corner {bad_corner} only committed"]
+    assert [e.comps[0][2] for e in d[bad_corner]] == [f"corner {bad_corner} only committed"]
 
 
 # ------------------------------------------------------------------ garbled Liberty
@@ -391,19 +471,22 @@ def test_tap_entry_by_role(lib, text):
 
 
 # ------------------------------------------------------------------ regeneration per cell
-def test_regeneration_differences_are_named_by_cell(text):
+def test_regeneration_entries_are_named_by_cell(text):
     base = liberty.parse(text)
-    names = ["feyn_1", "fred_1", "tap_1"]
-    assert L.owner("/library(x)/cell(drevslice__feyn_1)/pin(Q)/timing()/cell_rise(t).values[3]: ...",
-                   names) == "feyn_1"
-    assert L.owner("/library(x).nom_voltage: committed 1.8, regenerated 1.9", names) == L.LIBRARY
-    assert L.owner("/library(x): group ('cell', 'drevslice__tap_1') 0 times", names) == "tap_1"
-    # a cell left out is left out on both sides, and nothing else
+    es = L.regen_entries("tt_025C_1v80", base, liberty.parse(text), TOL)
+    who = {e.name: e.who for e in es}
+    assert who["library.nom_voltage"] == L.LIBRARY
+    assert who["cell(feyn_1).area"] == "feyn_1" and who["cell(tap_1).area"] == "tap_1"
+    assert who[L.table_name("fred_1", "P", "C", "!A&B", "cell_rise")] == "fred_1"
+    # a cell in one file only is one failing entry of that cell
     other = liberty.parse(text.replace('cell ("drevslice__tap_1")', 'cell ("drevslice__tap_9")'))
-    assert L.compare_groups(L.without_cells(base, {"drevslice__tap_1"}),
-                            L.without_cells(other, {"drevslice__tap_1"}), RR, RA)
-    assert L.compare_groups(L.without_cells(base, {"drevslice__tap_1", "drevslice__tap_9"}),
-                            L.without_cells(other, {"drevslice__tap_1", "drevslice__tap_9"}), RR, RA) == []
+    bad = _failing(base, other)
+    assert sorted((e.who, e.name) for e in bad) == [("drevslice__tap_9", "cell(drevslice__tap_9)"),
+                                                     ("tap_1", "cell(tap_1)")], bad
+    # a cell left out is left out on both sides, and nothing else
+    assert _failing(L.without_cells(base, {"drevslice__tap_1"}), L.without_cells(other, {"drevslice__tap_1"}))
+    assert _failing(L.without_cells(base, {"drevslice__tap_1", "drevslice__tap_9"}),
+                    L.without_cells(other, {"drevslice__tap_1", "drevslice__tap_9"})) == []
 
 
 # ------------------------------------------------------------------ the bench's arc list
@@ -541,22 +624,91 @@ def bench_from(lib, cellname="feyn_1", points=L.BENCH_POINTS):
     return {"timing": timing, "cap": cap, "leak": leak, "failed": []}
 
 
-def test_bench_agreeing_passes_and_catches(lib):
+def _timing(lib, b, cellname="feyn_1"):
+    """compare_timing's measurement problems plus its misses (figures outside their
+    tolerance, senses the bench does not see)."""
+    p, recs, senses = L.compare_timing(lib, cellname, b, IR, IA)
+    return p + L.timing_misses(recs, senses), recs
+
+
+def _static(lib, b, cellname="feyn_1"):
+    p, recs = L.compare_static(lib, cellname, b, IR)
+    return p + L.static_misses(recs), recs
+
+
+def test_bench_agreeing_passes(lib):
     b = bench_from(lib)
-    p1, _, c1 = L.compare_timing(lib, "feyn_1", b, IR, IA)
-    p2, _, c2 = L.compare_static(lib, "feyn_1", b, IR)
+    p1, recs = _timing(lib, b)
+    p2, srecs = _static(lib, b)
     assert p1 == [] and p2 == []
-    for typ in ("delay", "transition"):
-        for f in L.REQUIRED_CAUGHT[typ]:
-            assert c1[typ][f], (typ, f)
-    for typ in ("pin capacitance", "leakage"):
-        assert c2[typ]["x2"] and c2[typ]["x0.5"]
+    groups = L.timing_groups(lib, "feyn_1")
+    assert len(recs) == len(groups) * 4 * len(L.BENCH_POINTS)       # every table at both points
+    assert len(srecs) == 4 * 3 + 4 + 1                              # 4 pins x 3, 4 states, the mean
+
+
+def test_planted_faults_are_judged_per_figure(lib):
+    """The bench's verdict on a planted fault is its figure's own: x2 of a 0.27 ps delay
+    lies within the bench's 2 ps, so that figure cannot tell it, while a 0.2 ns figure
+    of the same table can; nothing is pooled over figures."""
+    b = bench_from(lib)
+    _, recs = _timing(lib, b)
+    small = min(recs, key=lambda r: r["bench"])
+    assert small["bench"] < IA / 2
+    assert small["faults"]["x2"] is False and small["faults"]["x0.5"] is False
+    same_table = [r for r in recs if (r["output"], r["pin"], r["when"], r["kind"]) ==
+                  (small["output"], small["pin"], small["when"], small["kind"]) and r is not small]
+    assert len(same_table) == 1 and same_table[0]["faults"]["x2"] is True
 
 
 def _arc(b, **kw):
     for a in b["timing"]:
         if all(a.get(k) == v for k, v in kw.items()):
             yield a
+
+
+def _entry(faults):
+    e = L.Entry("tt_025C_1v80", "feyn_1", L.table_name("feyn_1", "Q", "A", "!B", "cell_fall"), "table")
+    e.add("regeneration", True)
+    e.faults = faults
+    return e
+
+
+def test_an_entry_is_judged_on_its_own_comparisons():
+    """A required fault that neither the bench nor the regeneration compare of this
+    entry catches fails the entry, whatever other entries catch."""
+    req = [f for f in L.REQUIRED_CAUGHT["delay"] if f != "swapped sense (by condition)"]
+    full = {(f, p): {"bench": True, "regeneration": True} for f in req for p in L.BENCH_POINTS}
+    assert L.uncaught(_entry(full)) == []
+    blind = dict(full)
+    blind[("x2", (3, 0))] = {"bench": False, "regeneration": True}       # the regeneration alone
+    assert L.uncaught(_entry(blind)) == [] and "x2 BR/R" in L.entry_line(_entry(blind))
+    blind[("x2", (3, 0))] = {"bench": False, "regeneration": False}      # neither: fails here ...
+    e = _entry(blind)
+    assert L.uncaught(e) == ["a planted 'x2' at (3, 0) would be caught by no comparison of this entry"]
+    assert L.entry_line(e).startswith("    FAIL ") and "x2 BR/-" in L.entry_line(e)
+    other = _entry(full)                                                 # ... and another entry catching
+    assert L.uncaught(other) == [] and L.uncaught(e)                     # it does not change that
+    # a sense group: swapped sense by condition
+    s = L.Entry("tt_025C_1v80", "feyn_1", L.timing_name("feyn_1", "Q", "A", "!B") + ".timing_sense", "attribute")
+    s.faults = {("swapped sense (by condition)", None): {"bench": False, "regeneration": False}}
+    assert L.uncaught(s)
+
+
+def test_regeneration_catches_the_faults_the_bench_cannot_tell_at_small_figures(lib):
+    rt = L.regen_timing_faults(lib, "feyn_1", TOL)
+    groups = L.timing_groups(lib, "feyn_1")
+    k, v = min(((key, liberty.table(groups[key[:3]].one(key[3]))["values"][key[4]][key[5]]) for key in rt),
+               key=lambda x: x[1])
+    assert v < 0.001 and rt[k]["x2"] is True and rt[k]["x0.5"] is True
+
+
+def test_regeneration_static_faults(lib):
+    b = bench_from(lib)
+    _, srecs = _static(lib, b)
+    rs = L.regen_static_faults(lib, "feyn_1", TOL, srecs)
+    assert set(rs) == {r["name"] for r in srecs}
+    for name, f in rs.items():
+        assert f["x2"] and f["x0.5"], name
 
 
 @pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False),
@@ -566,8 +718,11 @@ def test_bench_relative_regime(lib, factor, ok):
     a = next(_arc(b, pin="B", output="Q", when="!A", pin_edge="rise", i=0, j=3))
     assert a["delay_ns"] > 0.1                      # 5 % of it is more than 2 ps
     a["delay_ns"] *= factor                         # the bench `factor` times the table
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    probs, recs = _timing(lib, b)
     assert (probs == []) is ok, probs
+    # the one figure is outside, every other within
+    assert [(r["pin"], r["output"], r["kind"], r["i"], r["j"]) for r in recs if not r["ok"]] == \
+        ([] if ok else [("B", "Q", a["out_edge"] and f"cell_{a['out_edge']}", 0, 3)])
 
 
 @pytest.mark.parametrize("delta,ok", [(0.0019, True), (0.0021, False), (-0.0019, True), (-0.0021, False)])
@@ -576,7 +731,7 @@ def test_bench_absolute_regime(lib, delta, ok):
     a = next(_arc(b, pin="A", output="Q", when="!B", pin_edge="fall", i=3, j=0))
     assert abs(a["delay_ns"]) < 0.01                # 5 % of it is less than 2 ps
     a["delay_ns"] += delta
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    probs, _ = _timing(lib, b)
     assert (probs == []) is ok, probs
 
 
@@ -586,21 +741,21 @@ def test_bench_swapped_edge_and_sense_caught(lib, text):
     tg = L.timing_groups(lib, "feyn_1")[("Q", "B", "!A")]
     r, f = tg.one("cell_rise"), tg.one("cell_fall")
     r.kind, f.kind = "cell_fall", "cell_rise"
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
-    assert probs
+    probs, _ = _timing(lib, b)
+    assert probs and all("B->Q when !A cell_" in x for x in probs), probs
     # sense attribute swapped on one group
     lib2 = liberty.parse(text)
     tg = L.timing_groups(lib2, "feyn_1")[("Q", "A", "!B")]
     _set(tg, "timing_sense", "negative_unate")
-    probs, _, _ = L.compare_timing(lib2, "feyn_1", b, IR, IA)
-    assert any("the bench sees positive_unate" in x for x in probs)
+    probs, _ = _timing(lib2, b)
+    assert probs == ["A->Q when '!B': Liberty says negative_unate, the bench sees positive_unate"], probs
 
 
 def test_bench_result_problems_are_named(lib):
     # an arc the bench did not run
     b = bench_from(lib)
     b["timing"] = [a for a in b["timing"] if not (a["pin"] == "B_N" and a["output"] == "Q_N" and a["when"] == "A")]
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    probs, _ = _timing(lib, b)
     assert any("B_N->Q_N when 'A'" in x and "not in the bench's result" in x for x in probs), probs
     # an output that does not move, a figure not measured, a transition against the levels
     b = bench_from(lib)
@@ -610,7 +765,7 @@ def test_bench_result_problems_are_named(lib):
     a2["delay_ns"] = None
     a3 = next(_arc(b, pin="B", output="Q_N", when="!A", pin_edge="rise", i=3, j=0))
     a3["transition_sign"] = -a3["transition_sign"]
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    probs, _ = _timing(lib, b)
     assert any("A->Q when '!B' pin rise at (0,3): the output does not move" in x for x in probs), probs
     assert any("B->Q when '!A' pin rise at (0,3): the bench measured no delay" in x for x in probs), probs
     assert any("B->Q_N when '!A' pin rise at (3,0): the output crosses" in x for x in probs), probs
@@ -619,7 +774,7 @@ def test_bench_result_problems_are_named(lib):
     for a in _arc(b, pin="A", output="Q", when="!B"):
         a["out_edge"] = _flip(a["out_edge"])
         a["transition_sign"] = -a["transition_sign"]
-    probs, _, _ = L.compare_timing(lib, "feyn_1", b, IR, IA)
+    probs, _ = _timing(lib, b)
     assert any("Liberty says positive_unate, the bench sees negative_unate" in x for x in probs), probs
 
 
@@ -636,35 +791,39 @@ def test_capacitance_is_the_largest_min_for_max_caught(lib, order):
             c["cap_pf"] = vals[0 if c["from_code"].startswith("!A") else 1]
         caps.append(c)
     b = dict(base, cap=caps)
-    probs, _, caught = L.compare_static(lib, "feyn_1", b, IR)
+    probs, recs = _static(lib, b)
     assert probs == [], probs                                   # the table holds the largest: passes
-    assert caught["pin capacitance"]["min for max (over conditions)"]
-    # a table holding the smaller of the two fails
+    rec = next(r for r in recs if r["name"] == "cell(feyn_1)/pin(B).rise_capacitance")
+    assert rec["faults"]["min for max (over conditions)"]       # caught on this entry
+    # a table holding the smaller of the two fails, on that entry
     caps2 = [dict(c, cap_pf=c["cap_pf"] / 0.9) if c["pin"] == "B" and c["edge"] == "rise" else c for c in caps]
-    probs, _, _ = L.compare_static(lib, "feyn_1", dict(base, cap=caps2), IR)
-    assert any("B rise_capacitance" in x for x in probs)
+    probs, recs = _static(lib, dict(base, cap=caps2))
+    assert [r["name"] for r in recs if not r["ok"]] == ["cell(feyn_1)/pin(B).rise_capacitance",
+                                                        "cell(feyn_1)/pin(B).capacitance"], probs
 
 
 def test_static_sign_and_leakage_checks(lib):
     b = bench_from(lib)
     b["cap"][0]["charge_sign"] *= -1
-    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    probs, _ = _static(lib, b)
     assert any("wrong sign" in x for x in probs)
     b = bench_from(lib)
     b["cap"][0]["cap_pf"] = None
-    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    probs, _ = _static(lib, b)
     assert any("measured no charge" in x for x in probs)
     b = bench_from(lib)
     b["leak"][1]["power_nw"] *= 2
-    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
-    assert any("leakage" in x for x in probs)
+    probs, recs = _static(lib, b)
+    w = L.canon(b["leak"][1]["code"], logic.pairs("feyn_1"))
+    assert [r["name"] for r in recs if not r["ok"]] == [f"{L.leakage_name('feyn_1', w)}.value",
+                                                        "cell(feyn_1).cell_leakage_power"], probs
     b = bench_from(lib)
     b["leak"] = b["leak"][:3]
-    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    probs, _ = _static(lib, b)
     assert any("leakage states" in x for x in probs)
     b = bench_from(lib)
     b["leak"][2]["power_nw"] = None
-    probs, _, _ = L.compare_static(lib, "feyn_1", b, IR)
+    probs, _ = _static(lib, b)
     assert any("measured no current" in x for x in probs)
 
 
@@ -690,3 +849,70 @@ def test_missing_netlist_is_a_check_error(tmp_path, monkeypatch):
     monkeypatch.setattr(tools, "RUNS", tmp_path)
     with pytest.raises(L.CheckError, match="extracted netlist .* is missing"):
         L.netlist_of("fred_1")
+
+
+# ------------------------------------------------------------------ the whole check, without the simulators
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+@pytest.fixture()
+def quick(tmp_path, monkeypatch):
+    """check() on copies of the committed Liberty files, with those files standing in
+    for the regenerated ones and a bench result that agrees exactly with them (OpenSTA
+    and the Verilog check run as in the gate).  Returns a function that runs it on
+    the copies as they are then."""
+    import drevslice.tools as tools
+    monkeypatch.setattr(tools, "RUNS", tmp_path / "runs")
+    orig = {c: ROOT / "lib" / f"drevslice__{c}.lib" for c in CORNERS}
+    copies = {}
+    for c, p in orig.items():
+        copies[c] = tmp_path / p.name
+        copies[c].write_text(p.read_text())
+    libs = {c: liberty.read(p) for c, p in orig.items()}
+    bench = {"corners": {c: {"cells": {full_name(n): bench_from(libs[c], n) for n in ("feyn_1", "fred_1")}}
+                         for c in CORNERS}}
+    monkeypatch.setattr(L, "committed", lambda c: copies[c])
+    monkeypatch.setattr(L, "regenerate", lambda named: dict(orig))
+    monkeypatch.setattr(L, "netlist_of", lambda n: tmp_path / f"{n}.spice")
+    monkeypatch.setattr(L, "run_bench", lambda nets, corners, rd: bench)
+
+    def run(cells=("feyn_1", "fred_1", "tap_1")):
+        ok, lines = L.check(list(cells))
+        return ok, lines, [ln for ln in lines if ln.startswith("PROBLEM")]
+    return run, copies
+
+
+def test_check_passes_every_entry(quick):
+    run, _ = quick
+    ok, lines, probs = run()
+    assert ok and probs == [], probs
+    assert not [ln for ln in lines if ln.startswith("    FAIL")]
+
+
+def test_check_fails_the_planted_entry_only(quick):
+    """The smallest delay at a bench point doubled in the committed tt Liberty: its
+    table's entry fails by the regeneration compare (the bench's 2 ps let it pass);
+    no other entry fails."""
+    run, copies = quick
+    p = copies["tt_025C_1v80"]
+    p.write_text(_tweak(p.read_text(), "0.0002678", "0.0005356"))
+    ok, lines, probs = run()
+    fails = [ln for ln in lines if ln.startswith("    FAIL")]
+    assert not ok and len(fails) == 1, fails
+    assert "regeneration MISS (values[3][0]: committed 0.0005356, regenerated 0.0002678" in fails[0]
+    assert "bench (3,0) ok" in fails[0] and "x2 BR/R" in fails[0], fails[0]
+    assert len(probs) == 1 and probs[0].startswith("PROBLEM feyn_1: tt_025C_1v80 cell(feyn_1)/pin(Q_N)/"), probs
+
+
+def test_check_fails_a_bench_too_loose_for_an_entry_type(quick, monkeypatch):
+    """Every entry still caught by its regeneration compare, but a bench allowing 300 %
+    catches x2 nowhere: the specification's floor on the bench fails, per cell."""
+    run, _ = quick
+    sp = spec()
+    loose = dict(sp, tolerances=dict(sp["tolerances"], independent_rel=3.0))
+    monkeypatch.setattr(L, "spec", lambda: loose)
+    ok, lines, probs = run()
+    assert not ok
+    assert not [ln for ln in lines if ln.startswith("    FAIL")]          # each entry: caught by regeneration
+    for c in ("feyn_1", "fred_1"):
+        assert f"PROBLEM {c}: the bench comparison catches 'x2' for delay at none of" in "\n".join(probs)

@@ -48,6 +48,7 @@ import argparse
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -64,7 +65,9 @@ LEVEL_AHEAD = 1e-11   # output levels are read this long before an edge starts
 # (ngspice-45, tt_025C_1v80, 2026-12-17)
 TSTEP = 2e-12
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-HANG_S = 1800
+# each ngspice run is stopped (with every process of its session) after the hang guard
+# the gates use (DREVSLICE_HANG_GUARD, default 1800 s): a guard, not a limit on work
+HANG_S = int(os.environ.get("DREVSLICE_HANG_GUARD", "1800"))
 WORKERS = 2    # ngspice runs at a time
 
 
@@ -291,12 +294,23 @@ def run_ngspice(deck: str, wanted: list[str], rundir: Path) -> tuple[dict, list[
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t0 = time.monotonic()
     try:
-        p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=rundir, capture_output=True,
-                           text=True, timeout=HANG_S, env=env)
+        proc = subprocess.Popen(["ngspice", "-b", "bench.spice"], cwd=rundir, env=env, text=True,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, start_new_session=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
+    try:
+        so, se = proc.communicate(timeout=HANG_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice hung in {rundir}") from None
+        raise BenchError(f"ngspice hung in {rundir}: no end after the hang guard of {HANG_S} s") from None
+    finally:
+        if proc.returncode is None:
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)      # ngspice and all it started
+            except ProcessLookupError:
+                pass
+            proc.wait()
+    p = subprocess.CompletedProcess(proc.args, proc.returncode, so, se)
     secs = time.monotonic() - t0
     out = p.stdout + "\n" + p.stderr
     (rundir / "bench.log").write_text(out)
