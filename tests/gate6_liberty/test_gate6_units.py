@@ -524,7 +524,7 @@ def test_bench_imports_nothing_from_drevslice():
         elif isinstance(n, ast.Call) and getattr(n.func, "id", "") in ("__import__", "exec", "eval"):
             pytest.fail(f"the bench calls {n.func.id}")
     assert not [m for m in mods if m.split(".")[0] == "drevslice"], mods
-    assert set(m.split(".")[0] for m in mods) <= {"__future__", "argparse", "json", "os", "re", "subprocess",
+    assert set(m.split(".")[0] for m in mods) <= {"__future__", "argparse", "json", "os", "re", "signal", "subprocess",
                                                    "sys", "time", "concurrent", "pathlib", "yaml"}, mods
     assert "drevslice" not in BENCH_SRC.read_text().replace("drevslice/", "")
 
