@@ -31,8 +31,8 @@ MACRO drevslice__tap_1
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.085 -0.085 0.375 0.690 ;
-        RECT 0.085 3.390 0.375 4.165 ;
+        RECT 0.085 -0.085 0.375 0.890 ;
+        RECT 0.085 3.190 0.375 4.165 ;
   END
 END drevslice__tap_1
 

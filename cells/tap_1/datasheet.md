@@ -31,8 +31,8 @@ Its area is 1.500 of tapvpwrvgnd_1's.
 
 | tap | in | implant | size (um) | area (um2) | contact centres x, y (um) | tied to |
 |---|---|---|---|---|---|---|
-| p-tap | substrate | psdm | 0.17 x 0.42 | 0.0714 | 0.23, 0.525 | VGND |
-| n-tap | n-well | nsdm | 0.17 x 0.42 | 0.0714 | 0.23, 3.555 | VPWR |
+| p-tap | substrate | psdm | 0.17 x 0.42 | 0.0714 | 0.23, 0.725 | VGND |
+| n-tap | n-well | nsdm | 0.17 x 0.42 | 0.0714 | 0.23, 3.355 | VPWR |
 
 N-well: x -0.19 to 0.65, y 2.62 to 4.27 um (the outline is x 0 to 0.46, y 0 to 4.08 um).
 Every tap contact stands at x = 0.23 um, the middle of the cell: tap cells placed a pitch apart, mirrored or not, have their contacts that pitch apart.
