@@ -13,7 +13,9 @@ DEF and the cells' GDS are merged by Magic; the merged GDS must pass
 - OpenROAD's detailed router with 0 violations and check_placement,
 - the tap placement check below,
 - Magic's full DRC (which holds the latch-up rules LU.2 and LU.3) with 0 errors,
-- the kit's KLayout deck (front end, back end, off-grid) with 0 errors,
+- the kit's KLayout deck sky130A_mr.drc (front end, back end, off-grid), and the decks gate 2
+  runs beside it (the kit's sky130A.lydrc with its front end on, the kit's pin-over-drawing
+  check, tech/drc/licon15.drc), each with 0 errors,
 - netgen LVS of the Magic extraction against the block's netlist.
 
 The netlist is written from the cells' rule-table rows alone (inputs, outputs,
@@ -843,6 +845,16 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     kres = klayout_drc.drc(merged, top, rundir / "drc_klayout")
     res.add(f"KLayout DRC (kit deck, feol beol offgrid): {sum(n for _, n in kres)} errors "
             f"{kres if kres else ''}  [{time.monotonic() - ts:.1f} s]")
+    # the decks gate 2 runs beside it, on the merged block too
+    for label, fn, sub_dir in (
+            ("KLayout DRC (kit's sky130A.lydrc, front end on)", klayout_drc.drc_full, "drc_klayout_full"),
+            ("KLayout pin shapes over drawn shapes (kit's check)", klayout_drc.drc_pins, "drc_klayout_pins"),
+            ("KLayout licon.15 (tech/drc/licon15.drc)", klayout_drc.drc_licon15, "drc_licon15")):
+        ts = time.monotonic()
+        found = fn(merged, top, rundir / sub_dir)
+        res.add(f"{label}: {sum(n for _, n in found)} errors {found if found else ''}  "
+                f"[{time.monotonic() - ts:.1f} s]")
+        kres = kres + [(f"{sub_dir}: {r}", n) for r, n in found]
 
     # ---- LVS
     ts = time.monotonic()

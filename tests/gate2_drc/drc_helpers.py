@@ -6,6 +6,7 @@ import json
 import subprocess
 from pathlib import Path
 
+from harness import FAULTS, apply_patch, copy_project, run_module
 from harness import bin_without, built_copy, fake_tool  # noqa: F401 - re-exported for the tests
 from harness import run_gate as _run_gate
 
@@ -18,6 +19,10 @@ TAP = platform()["roles"]["tap"]
 LOGIC = tuple(c for c in CELLS if cell(c)["role"] == "logic")
 # the rules Magic reports on a logic cell alone (no taps by design)
 NO_TAP = {"nwell.4", "LU.2", "LU.3"}
+# every tool and deck the gate runs, by its key in drc_results.json: Magic,
+# sky130A_mr.drc, sky130A.lydrc with its front end on, the kit's pin-over-drawing
+# check, drevslice's licon.15 deck (tech/drc/licon15.drc)
+TOOLS = ("magic", "klayout", "klayout_full", "klayout_pins", "drevslice_licon15")
 
 
 def run_gate(copy: Path, env: dict | None = None, cells: tuple[str, ...] = CELLS) -> subprocess.CompletedProcess:
@@ -42,3 +47,35 @@ def layouts_for(cells: tuple[str, ...]) -> set[str]:
 def holds(res: dict, layout: str, c: str) -> bool:
     """Whether a checked layout holds cell c (the rows the gate recorded; '(MY)': mirrored)."""
     return any(e.split("(")[0] == c for row in res["layouts"][layout]["rows"] for e in row)
+
+
+_PRODUCT: dict = {}
+
+
+def product_run(tmp_path_factory) -> tuple[Path, subprocess.CompletedProcess]:
+    """The product built in a copy and the gate's run on every cell of the rule table,
+    once per test session (the tests of several modules read the same run)."""
+    if "run" not in _PRODUCT:
+        copy = built_copy(tmp_path_factory.mktemp("drc_product") / "p")
+        _PRODUCT["run"] = (copy, run_gate(copy))
+    return _PRODUCT["run"]
+
+
+def built_copy_with(dest: Path, patches: list[str]) -> Path:
+    """A copy of the project with several fault patches applied (each must apply to
+    the copy as the ones before left it), and its GDS rebuilt."""
+    copy = copy_project(dest)
+    for name in patches:
+        apply_patch(copy, FAULTS / f"{name}.patch")
+    p = run_module(copy, "drevslice.build")
+    assert p.returncode == 0, f"build failed in {copy}:\n{p.stdout}\n{p.stderr}"
+    return copy
+
+
+def pin_rule(layer: str) -> str:
+    """The pin deck's category for a pin shape of `layer` (a drawing layer of the
+    rule table) with no drawn shape under it, numbers from the kit's layer file."""
+    from drevslice.pdk import layers
+
+    (dl, dd), (pl, pd) = layers()[layer], layers()[f"{layer}_pin"]
+    return f"{pl}/{pd}: {layer}, pin/label not-over drawing:{dl}/{dd}"

@@ -1,16 +1,17 @@
 """Gate 2 (DRC), `python -m drevslice.signoff.drc`, run in scratch copies of the project.
 
 - the product passes with every cell of the rule table: zero errors from Magic and
-  from KLayout on the tap and on every array (abut_<cell>: each logic cell between
+  from each KLayout deck on the tap and on every array (abut_<cell>: each logic cell between
   taps and beside every cell on both sides, mirrored too, in rows of which every
   second is flipped; pitch_<cell>: rows at the tap pitch); a logic cell alone shows
   Magic's no-tap rules (nwell.4, LU.2, LU.3), which proves that the full Magic style
   ran, and nothing else;
 - the arrays hold what the issue asks for, read from the rows the gate recorded;
 - the li1 spacing in feyn_1 sits exactly at li.3 (0.17 um) and passes;
-- fault patches (tests/cases/faults), each run with the faulted cell and the tap:
-  feyn_1's li1 spacing 0.165 caught by Magic and by KLayout, each on its own; its
-  met1 rail gap 0.135 caught by both, 0.14 passes; a gate 0.005 um longer (caught
+- fault patches (tests/cases/faults), each run with the faulted cell (its arrays
+  hold the tap), every tool's and deck's list checked on its own: feyn_1's li1
+  spacing 0.165 caught by Magic, sky130A_mr.drc and sky130A.lydrc, each on its own;
+  its met1 rail gap 0.135 caught by the same three, 0.14 passes; a gate 0.005 um longer (caught
   by LVS, gate 3) leaves DRC clean; fred_1's li1 spacing cut to 0.165 um (its C
   lane grown towards the n-strip straps) caught by both tools, 0.17 passes; its
   gate 0.005 um longer and the specification's planted patch (C and A exchanged on
@@ -27,13 +28,13 @@ import pytest
 from drevslice.rules import R
 
 from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, fake_tool, holds,
-                         layouts_for, results, rules_of, run_gate)
+                         layouts_for, product_run, results, rules_of, run_gate)
+from drc_helpers import TOOLS
 
 
 @pytest.fixture(scope="module")
 def product(tmp_path_factory) -> Path:
-    copy = built_copy(tmp_path_factory.mktemp("drc_product") / "p")
-    p = run_gate(copy)
+    copy, p = product_run(tmp_path_factory)
     assert p.returncode == 0, p.stdout + p.stderr
     return copy
 
@@ -52,7 +53,7 @@ def test_product_passes(product):
 def test_lone_logic_cell_shows_the_no_tap_rules_and_they_are_reported(product, x):
     res = results(product)
     assert set(rules_of(res, x, "magic")) == NO_TAP
-    text = (product / "reports" / "drc.txt").read_text()
+    text = (product / "runs" / "reports" / "drc.txt").read_text()
     assert "RESULT: PASS" in text
     assert "not counted as a pass or a fail" in text
     line = next(ln for ln in text.splitlines() if ln.startswith(f"{x} "))
@@ -104,7 +105,7 @@ def test_pitch_array_stands_at_the_tap_pitch(product, x):
 
 
 def test_report_gives_the_wall_time(product):
-    text = (product / "reports" / "drc.txt").read_text()
+    text = (product / "runs" / "reports" / "drc.txt").read_text()
     assert "s wall for" in text
     assert results(product)["wall_s"] > 0
 
@@ -127,13 +128,14 @@ def test_li1_spacing_in_the_product_is_exactly_the_rule(product):
 
 
 # ------------------------------------------------------------------ faults
-LI3 = {"magic": {"li.3"}, "klayout": {"li.3"}}
-M12 = {"magic": {"met1.2"}, "klayout": {"m1.2"}}
+LI3 = {"magic": {"li.3"}, "klayout": {"li.3"}, "klayout_full": {"li.3"}}
+M12 = {"magic": {"met1.2"}, "klayout": {"m1.2"}, "klayout_full": {"m1.2"}}
 CLEAN: dict = {}
 FAULT_CASES = {
     # patch: (faulted cell, exit code, rules listed on the cell alone (besides Magic's
     # no-tap rules), rules listed on every array holding the cell); the gate runs
-    # with the faulted cell and the tap; other layouts are clean
+    # with the faulted cell (its arrays hold the tap); every tool and deck not named
+    # lists nothing
     "li1_space_0p165": ("feyn_1", 1, LI3, LI3),
     "m1_space_0p135": ("feyn_1", 1, CLEAN, M12),
     "m1_space_0p14_inside": ("feyn_1", 0, CLEAN, CLEAN),
@@ -143,10 +145,19 @@ FAULT_CASES = {
     "fred_1_li1_space_0p165": ("fred_1", 1, LI3, LI3),
     "fred_1_li1_space_0p17_inside": ("fred_1", 0, CLEAN, CLEAN),
     "fred_1_nfet_l_0p155": ("fred_1", 0, CLEAN, CLEAN),   # LVS alone catches it (tests/gate3_lvs)
-    # the specification's planted patch (C and A exchanged on the .subckt line of
-    # fred_1's CDL): LVS and the CDL simulation fail on it, DRC stays clean
-    "fred_1_cdl_c_a_swapped": ("fred_1", 0, CLEAN, CLEAN),
 }
+
+
+def test_planted_cdl_patch_leaves_every_layout_as_the_product(product, tmp_path):
+    """The specification's planted patch (C and A exchanged on the .subckt line of
+    fred_1's CDL): LVS and the CDL simulation fail on it (gates 3 and 4).  It changes
+    no source of any layout: every GDS rebuilt from the patched copy equals the
+    product's byte for byte, so gate 2's run on the product (clean, above) is its run."""
+    copy = built_copy(tmp_path / "c", "fred_1_cdl_c_a_swapped")
+    gds = sorted((copy / "build" / "gds").glob("*.gds"))
+    assert [g.name for g in gds] == sorted(g.name for g in (product / "build" / "gds").glob("*.gds"))
+    for g in gds:
+        assert g.read_bytes() == (product / "build" / "gds" / g.name).read_bytes(), g.name
 
 
 @pytest.mark.parametrize("patch", sorted(FAULT_CASES))
@@ -154,7 +165,7 @@ def test_fault(tmp_path, patch):
     """Each tool's own list is checked: a fault both tools must catch fails this
     test if either tool alone misses it."""
     x, rc, alone, arrays = FAULT_CASES[patch]
-    cells = (x, TAP)
+    cells = (x,)
     copy = built_copy(tmp_path / "c", patch)
     p = run_gate(copy, cells=cells)
     assert p.returncode == rc, p.stdout + p.stderr
@@ -162,14 +173,14 @@ def test_fault(tmp_path, patch):
     assert res["pass"] is (rc == 0)
     assert set(res["layouts"]) == layouts_for(cells)
     for layout in res["layouts"]:
-        for tool in ("magic", "klayout"):
+        for tool in TOOLS:
             expect = set(NO_TAP) if (layout in LOGIC and tool == "magic") else set()
             if layout == x:
                 expect |= alone.get(tool, set())
             elif layout != TAP and holds(res, layout, x):
                 expect |= arrays.get(tool, set())
             assert set(rules_of(res, layout, tool)) == expect, (layout, tool)
-    text = (copy / "reports" / "drc.txt").read_text()
+    text = (copy / "runs" / "reports" / "drc.txt").read_text()
     assert ("RESULT: PASS" if rc == 0 else "RESULT: FAIL") in text
 
 

@@ -1,6 +1,8 @@
 """The fixed fault list (tests/cases/faults/fault_list.yaml): every logic cell has a
-patch in every damage class, each patch exists and is marked as a deliberate test bug,
-and the gate named for the class has tests that name the patch."""
+patch in every damage class (every cell of the rule table, in a class marked
+`cells: all`, unless a reason stands under `not_applicable`), each patch and each
+just-inside twin (`inside`) exists and is marked as a deliberate test bug, and the
+gate named for the class has tests that name it."""
 from __future__ import annotations
 
 import re
@@ -10,12 +12,16 @@ import yaml
 
 from harness import FAULTS, MARK, ROOT
 
-from drevslice.rules import platform
+from drevslice.rules import cell_names, platform
 
 LIST = FAULTS / "fault_list.yaml"
 CLASSES = ["spacing_cut", "contact_removed", "inputs_swapped_lvs", "inputs_swapped_func",
            "inner_node_cut", "lef_pin_off_shape", "liberty_delay_halved", "w_past_lvs_tolerance",
-           "l_past_lvs_tolerance", "ports_swapped_subckt"]
+           "l_past_lvs_tolerance", "ports_swapped_subckt",
+           # issue 6: gate 2's blind spots, on every cell that has the feature
+           "licon_oversized", "licon_oversized_one_step", "npc_removed", "npc_short",
+           "rail_removed_under_pin", "rail_narrowed_under_pin"]
+KEYS = {"gate", "cells", "inside", "not_applicable"}
 
 
 def load() -> dict:
@@ -42,15 +48,38 @@ def test_the_list_holds_every_class_the_specification_names():
     assert sorted(load()) == sorted(CLASSES)
 
 
+def cells_of(row: dict) -> list[str]:
+    """The cells a class applies to: every cell of the rule table for `cells: all`,
+    else the logic cells."""
+    if row.get("cells", "logic") == "all":
+        return cell_names()
+    assert row.get("cells", "logic") == "logic", f"{LIST}: cells: {row['cells']!r} (expected all or logic)"
+    return list(platform()["roles"]["logic"])
+
+
+def _patch_ok(row: dict, name: str, cell: str) -> None:
+    p = FAULTS / f"{name}.patch"
+    assert p.is_file(), f"{p} is missing"
+    assert p.read_text().startswith(MARK), f"{p}: first line does not start with '{MARK}'"
+    assert named_in(row["gate"], name, cell), f"no test in tests/{row['gate']} names {name}"
+
+
 @pytest.mark.parametrize("cls", CLASSES)
 def test_every_logic_cell_has_a_patch_in_the_class(cls):
     row = load()[cls]
-    for cell in platform()["roles"]["logic"]:
+    na = row.get("not_applicable", {})
+    for cell in cells_of(row):
+        if cell in na:
+            assert cell not in row, f"{LIST}: {cls} gives {cell} a patch and a reason for none"
+            assert isinstance(na[cell], str) and na[cell].strip(), f"{LIST}: {cls}: no reason for {cell}"
+            continue
         assert cell in row, f"{LIST}: {cls} has no patch for {cell}"
-        p = FAULTS / f"{row[cell]}.patch"
-        assert p.is_file(), f"{p} is missing"
-        assert p.read_text().startswith(MARK), f"{p}: first line does not start with '{MARK}'"
-        assert named_in(row["gate"], row[cell], cell), f"no test in tests/{row['gate']} names {row[cell]}"
+        _patch_ok(row, row[cell], cell)
+    for cell, name in row.get("inside", {}).items():
+        assert cell in cells_of(row) and cell not in na, f"{LIST}: {cls}: twin for {cell}, which has no patch"
+        _patch_ok(row, name, cell)
+    extra = set(row) - KEYS - set(cell_names())
+    assert not extra, f"{LIST}: {cls}: unknown keys {sorted(extra)}"
 
 
 def test_a_cell_without_its_patch_is_found(tmp_path, monkeypatch):
@@ -61,3 +90,23 @@ def test_a_cell_without_its_patch_is_found(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "LIST", f)
     with pytest.raises(AssertionError, match="spacing_cut has no patch for fred_1"):
         test_every_logic_cell_has_a_patch_in_the_class("spacing_cut")
+
+
+def test_a_cell_of_an_all_cells_class_without_patch_or_reason_is_found(tmp_path, monkeypatch):
+    bad = load()
+    del bad["npc_removed"]["not_applicable"]
+    f = tmp_path / "fault_list.yaml"
+    f.write_text(yaml.safe_dump({"classes": bad}))
+    monkeypatch.setattr(__import__(__name__), "LIST", f)
+    with pytest.raises(AssertionError, match="npc_removed has no patch for tap_1"):
+        test_every_logic_cell_has_a_patch_in_the_class("npc_removed")
+
+
+def test_a_missing_twin_is_found(tmp_path, monkeypatch):
+    bad = load()
+    bad["npc_short"]["inside"]["feyn_1"] = "no_such_twin"
+    f = tmp_path / "fault_list.yaml"
+    f.write_text(yaml.safe_dump({"classes": bad}))
+    monkeypatch.setattr(__import__(__name__), "LIST", f)
+    with pytest.raises(AssertionError, match="no_such_twin.patch is missing"):
+        test_every_logic_cell_has_a_patch_in_the_class("npc_short")

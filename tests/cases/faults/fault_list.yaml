@@ -4,6 +4,11 @@
 # checks that every logic cell of platform/config.yaml has a patch in every class, that
 # each patch exists and starts with the deliberate-test-bug line, and that the named
 # gate's test folder names the patch (or builds its name from the cell).
+#
+# A class with `cells: all` applies to every cell of the rule table (tap included):
+# each cell has a patch, or a reason under `not_applicable` (a cell without the
+# feature).  `inside` names, per cell, the class's just-inside twin, which the same
+# gate's tests apply and which must pass; it is checked as the patches are.
 classes:
   spacing_cut:            {gate: gate2_drc,     feyn_1: li1_space_0p165,          fred_1: fred_1_li1_space_0p165}
   contact_removed:        {gate: gate3_lvs,     feyn_1: contact_removed,          fred_1: fred_1_contact_removed}
@@ -15,3 +20,16 @@ classes:
   w_past_lvs_tolerance:   {gate: gate3_lvs,     feyn_1: nfet_w_cdl_1p273,         fred_1: fred_1_nfet_w_cdl_1p273}
   l_past_lvs_tolerance:   {gate: gate3_lvs,     feyn_1: nfet_l_0p155,             fred_1: fred_1_nfet_l_0p155}
   ports_swapped_subckt:   {gate: gate3_lvs,     feyn_1: cdl_ports_swapped,        fred_1: fred_1_cdl_ports_swapped}
+  # issue 6 (sign-off blind spots): the four mutations that gate 2 passed before it ran the
+  # kit's full deck, its pin-over-drawing check and tech/drc/licon15.drc
+  licon_oversized:          {gate: gate2_drc, cells: all, feyn_1: licon_oversized_0p285, fred_1: fred_1_licon_oversized_0p285, tap_1: tap_1_licon_oversized_0p285}
+  licon_oversized_one_step: {gate: gate2_drc, cells: all, feyn_1: licon_oversized_0p175, fred_1: fred_1_licon_oversized_0p175, tap_1: tap_1_licon_oversized_0p175,
+                             inside: {feyn_1: licon_duplicate_inside, fred_1: fred_1_licon_duplicate_inside, tap_1: tap_1_licon_duplicate_inside}}
+  npc_removed:              {gate: gate2_drc, cells: all, feyn_1: npc_removed, fred_1: fred_1_npc_removed,
+                             not_applicable: {tap_1: "tap_1 has no poly contact (it holds no poly at all)"}}
+  npc_short:                {gate: gate2_drc, cells: all, feyn_1: npc_encl_0p095, fred_1: fred_1_npc_encl_0p095,
+                             inside: {feyn_1: npc_encl_0p100_inside, fred_1: fred_1_npc_encl_0p100_inside},
+                             not_applicable: {tap_1: "tap_1 has no poly contact (it holds no poly at all)"}}
+  rail_removed_under_pin:   {gate: gate2_drc, cells: all, feyn_1: rail_removed_pin_left, fred_1: fred_1_rail_removed_pin_left, tap_1: tap_1_rail_removed_pin_left}
+  rail_narrowed_under_pin:  {gate: gate2_drc, cells: all, feyn_1: rail_pin_out_0p005, fred_1: fred_1_rail_pin_out_0p005, tap_1: tap_1_rail_pin_out_0p005,
+                             inside: {feyn_1: rail_narrowed_with_pin_inside, fred_1: fred_1_rail_narrowed_with_pin_inside, tap_1: tap_1_rail_narrowed_with_pin_inside}}

@@ -65,12 +65,12 @@ session in which pytest collects no test fails.
 | gate | what | make target | tests |
 |---|---|---|---|
 | 1 | rebuild every cell from source; GDS template checks; committed CDL, LEF, Verilog equal the regenerated ones | `gds`, `views` | `tests/gate1_rebuild` |
-| 2 | DRC: Magic `drc(full)` and the kit's KLayout deck on each cell and, per logic cell, abutment arrays with every cell on both sides (flipped rows, mirrored neighbours) and rows at the tap pitch | `drc` | `tests/gate2_drc` |
+| 2 | DRC: Magic `drc(full)`, the kit's KLayout decks `sky130A_mr.drc` and `sky130A.lydrc` (front end on, in a copy written into the run folder), the kit's pin-over-drawing check and drevslice's licon.15 deck (`tech/drc/licon15.drc`: npc around every poly contact, a missing npc included), on each cell alone and, per logic cell, abutment arrays with every cell on both sides (flipped rows, mirrored neighbours) and rows at the tap pitch; any error of any tool or deck fails it | `drc` | `tests/gate2_drc` |
 | 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_lvs` |
 | 4 | function after extraction, and of each CDL before layout (instantiated by position in the rule table's port order; `--cdl-only` runs that part alone): ngspice at both corners on every single-pair change of every dual-rail code, against the Verilog model in Icarus, with the stated swing | `func` | `tests/gate4_func` |
 | 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
-| 6 | Liberty: regenerated figures, OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
-| 7 | routed block (tech/specification.yaml `block`: feyn_1 and fred_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, KLayout DRC, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
+| 6 | Liberty: each entry judged on its own comparisons: regenerated figures (to the Liberty's printed resolution), OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
+| 7 | routed block (tech/specification.yaml `block`: feyn_1 and fred_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, the four KLayout decks of gate 2, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
 
