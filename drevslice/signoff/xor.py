@@ -30,6 +30,7 @@ from pathlib import Path
 
 from ..build import layout
 from ..cli import gate_args, given_text, run_main
+from ..gdsread import read_layout as _read_layout
 from ..report import finish, report_path
 from ..pdk import kit_file, layers
 from ..rules import ROOT, cell, cell_names, full_name, platform, rules
@@ -64,15 +65,8 @@ def xor_layers() -> list[tuple[str, tuple[int, int]]]:
 
 
 def read_layout(gds: Path):
-    db = _db()
     gds = Path(gds)
-    if not gds.is_file():
-        raise XorError(f"{gds} is missing")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise XorError(f"{gds}: cannot read: {e}") from e
+    ly = _read_layout(gds, XorError)
     if ly.dbu != 0.001:
         raise XorError(f"{gds}: database unit {ly.dbu}, expected 0.001 um")
     return ly

@@ -36,6 +36,7 @@ from pathlib import Path
 
 from .. import logic
 from ..char import liberty
+from ..gdsread import klayout_db, read_layout
 from ..pdk import KitError, kit_dir, layers
 from ..rules import ROOT, R, T, TableError, cell, cell_names, full_name, platform, rules, spec, tap_cell
 
@@ -172,12 +173,18 @@ def cdl_terminals(text: str, subckt: str) -> list[list[str]]:
     return out
 
 
-def _twins(row: dict, lef_text: str, cdl_text: str) -> list[tuple]:
-    """(name, count, width, height, transistors, site, site width) per distinct kit cell
-    of the row's kit_twin, in the row's order."""
+def _twin_names(row: dict) -> list[str]:
+    """The row's kit_twin: a list of the kit library's cell names (may be empty)."""
     names = row.get("kit_twin", [])
     if not isinstance(names, list) or not all(isinstance(k, str) and k for k in names):
         raise DatasheetError(f"kit_twin {names!r} is not a list of {KIT_LIB} cell names")
+    return names
+
+
+def _twins(row: dict, lef_text: str, cdl_text: str) -> list[tuple]:
+    """(name, count, width, height, transistors, site, site width) per distinct kit cell
+    of the row's kit_twin, in the row's order."""
+    names = _twin_names(row)
     out = []
     for k in dict.fromkeys(names):
         full = f"{KIT_LIB}__{k}"
@@ -367,18 +374,9 @@ def tap_geometry(gds: Path, c: str) -> dict:
     """From a cell's GDS: its n-well boxes, and per tap shape (bottom first) whether it
     lies in the n-well, its implant, size, area, contact centres and the met1 pin
     labels its contacts reach through li1, mcon and met1."""
-    try:
-        import klayout.db as db
-    except ImportError as e:  # pragma: no cover - depends on the installation
-        raise DatasheetError("the klayout Python module is not installed") from e
+    db = klayout_db(DatasheetError)
     gds = Path(gds)
-    if not gds.is_file():
-        raise DatasheetError(f"{gds} is missing (python -m drevslice.build {c})")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise DatasheetError(f"{gds}: cannot read: {e}") from None
+    ly = read_layout(gds, DatasheetError, f" (python -m drevslice.build {c})")
     top = ly.cell(full_name(c))
     if top is None:
         raise DatasheetError(f"{gds}: no cell {full_name(c)}")
@@ -530,9 +528,7 @@ def lvs_lines(text: str, c: str, path: Path = LVS_REPORT) -> list[str]:
 
 def _kit_taps(row: dict, lef_text: str) -> list[tuple]:
     """(name, sites, site, width, height) per kit cell of the row's kit_twin."""
-    names = row.get("kit_twin", [])
-    if not isinstance(names, list) or not all(isinstance(k, str) and k for k in names):
-        raise DatasheetError(f"kit_twin {names!r} is not a list of {KIT_LIB} cell names")
+    names = _twin_names(row)
     out = []
     for k in dict.fromkeys(names):
         full = f"{KIT_LIB}__{k}"

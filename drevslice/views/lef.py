@@ -28,6 +28,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..gdsread import klayout_db, read_layout
 from ..pdk import layers
 from ..rules import ROOT, T, cell, cell_names, full_name, platform, ports, rules
 
@@ -83,11 +84,7 @@ def site_lef() -> Path:
 
 
 def _db():
-    try:
-        import klayout.db as db
-    except ImportError as e:  # pragma: no cover - depends on the installation
-        raise LefError("the klayout Python module is not installed") from e
-    return db
+    return klayout_db(LefError)
 
 
 def _rects(region) -> list[Rect]:
@@ -107,13 +104,7 @@ def read_cell(gds: Path, cellname: str) -> CellShapes:
     """Read one cell's GDS (its top cell must be the cell's full name)."""
     db = _db()
     gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds} is missing (run `python -m drevslice.build {cellname}`)")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise LefError(f"{gds}: cannot read: {e}") from e
+    ly = read_layout(gds, LefError, f" (run `python -m drevslice.build {cellname}`)")
     name = full_name(cellname)
     top = ly.cell(name)
     if top is None:
