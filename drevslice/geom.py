@@ -34,7 +34,13 @@ def activate() -> gf.Pdk:
 
 
 def component(name: str) -> gf.Component:
+    """A new cell of this name; a cell of the same name left by an earlier build in
+    this process (gdsfactory keeps every cell in one layout) is deleted first, so that a
+    cell can be rebuilt in the same process."""
     activate()
+    old = gf.kcl.layout_cell(name)
+    if old is not None:
+        gf.kcl.delete_cell(old.cell_index())
     return gf.Component(name)
 
 

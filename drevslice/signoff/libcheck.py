@@ -68,7 +68,8 @@ check 6; a cell of any other role fails (gate 6 has no check for it).
 
 Problems are named with their cell; the report ends with a verdict per cell.  Exit
 non-zero on any miss, on a missing file, tool or section, or on an unreadable result.
-Report: runs/reports/libcheck.txt.
+Report: runs/reports/libcheck.txt (section 7 there gives each cell's count of entries and
+every entry that fails; every entry's line is in runs/libcheck/entries.txt).
 """
 from __future__ import annotations
 
@@ -1151,6 +1152,7 @@ def committed(corner: str) -> Path:
     return ROOT / platform()["views"]["liberty"].format(corner=corner)
 
 
+ENTRIES = "entries.txt"      # section 7 in full, in the run folder (runs/libcheck/)
 REQUIRED_CAUGHT = {"delay": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
                              "swapped sense (by condition)"),
                    "transition": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
@@ -1484,12 +1486,17 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             lines.append(f"  {n} {c}: {'ok' if not p else 'MISS'}")
             for x in p:
                 add(n, f"{c} tap entry: {x}")
-    # 7. every entry on its own
-    lines.append("7. every entry, judged on its own comparisons: regeneration (1.), bench at its points (5.), "
-                 "Verilog (4.); planted faults per fault and bench point ((0,3)/(3,0)): the comparisons of "
-                 "this entry that would catch it (B bench, R regeneration, - neither); a required fault "
-                 f"({'; '.join(f'{t}: ' + ', '.join(SHORT[f] for f in fs) for t, fs in REQUIRED_CAUGHT.items())}) "
-                 "that no comparison of the entry catches fails the entry:")
+    # 7. every entry on its own: every entry's line goes to the run folder (ENTRIES);
+    # the report keeps each cell's count and the line of every entry that fails
+    head7 = ("7. every entry, judged on its own comparisons: regeneration (1.), bench at its points (5.), "
+             "Verilog (4.); planted faults per fault and bench point ((0,3)/(3,0)): the comparisons of "
+             "this entry that would catch it (B bench, R regeneration, - neither); a required fault "
+             f"({'; '.join(f'{t}: ' + ', '.join(SHORT[f] for f in fs) for t, fs in REQUIRED_CAUGHT.items())}) "
+             "that no comparison of the entry catches fails the entry:")
+    entries_file = run_dir("libcheck") / ENTRIES
+    lines.append(head7.rstrip(":") + f"; every entry's line: {shown(entries_file)}; below, each cell's "
+                 "count and every entry that fails:")
+    all7 = [head7]
     for e in entries.values():
         if not any(x == "regeneration" for x, _, _ in e.comps):
             e.add("regeneration", False, "no such entry in the committed and the regenerated Liberty")
@@ -1500,14 +1507,19 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             if not es:
                 continue
             nbad = sum(1 for e in es if not e.ok or uncaught(e))
-            lines.append(f"  {c} {who}: {len(es)} entries, {'every one ok' if not nbad else f'{nbad} FAIL'}")
-            lines += entry_lines(es)
+            summary = f"  {c} {who}: {len(es)} entries, {'every one ok' if not nbad else f'{nbad} FAIL'}"
+            lines.append(summary)
+            all7.append(summary)
+            el = entry_lines(es)
+            all7 += el
+            lines += [x for x in el if x.startswith("    FAIL ")]
             for e in es:
                 for comp, ok, detail in e.comps:
                     if not ok:
                         add(e.who, f"{c} {e.name}: {comp}: {detail}")
                 for x in uncaught(e):
                     add(e.who, f"{c} {e.name}: {x}")
+    entries_file.write_text("\n".join(all7) + "\n")
     lines.append("verdict per cell:")
     for who in list(cells) + sorted(k for k in probs if k not in cells):
         ps = probs.get(who, [])

@@ -29,8 +29,22 @@ MODES = ("crash", "hang")
 SAYS = {"crash": "was killed by signal 11 (SIGSEGV)", "hang": "did not finish"}
 
 
+@pytest.fixture(scope="module")
+def given(tmp_path_factory) -> dict:
+    """Every cell built afresh into a scratch folder, to be given to the regeneration
+    as --gds would (build.GIVEN): the stand-in is then met reading the first layout."""
+    from drevslice.build import build_cell
+    from drevslice.rules import cell_names
+
+    d = tmp_path_factory.mktemp("lef_given")
+    return {c: build_cell(c, d) for c in cell_names()}
+
+
 @pytest.mark.parametrize("mode", MODES)
-def test_regeneration_names_the_klayout_module(tmp_path, monkeypatch, mode):
+def test_regeneration_names_the_klayout_module(tmp_path, monkeypatch, mode, given):
+    from drevslice import build
+
+    monkeypatch.setattr(build, "GIVEN", dict(given))
     fake = module_standin(tmp_path / "py", "klayout", mode)
     monkeypatch.setenv("PYTHONPATH", f"{fake}{os.pathsep}{os.environ.get('PYTHONPATH', '')}")
     monkeypatch.setenv("DREVSLICE_HANG_GUARD", str(GUARD_S))

@@ -42,9 +42,18 @@ def project(tmp: Path) -> Path:
     return c
 
 
+ENTRIES_MARK, REPORT_MARK = "=== runs/libcheck/entries.txt ===", "=== report ==="
+
+
 def _report(c: Path, p: subprocess.CompletedProcess) -> str:
+    """The gate's report, after the full list of entries (section 7) that the gate
+    writes into its run folder, each under its mark."""
     rep = c / "runs" / "reports" / "libcheck.txt"
-    return rep.read_text() if rep.is_file() else p.stdout + p.stderr
+    ent = c / "runs" / "libcheck" / L.ENTRIES
+    text = rep.read_text() if rep.is_file() else p.stdout + p.stderr
+    if ent.is_file():
+        return f"{ENTRIES_MARK}\n{ent.read_text()}{REPORT_MARK}\n{text}"
+    return text
 
 
 def libcheck(c: Path, env: dict | None = None, cells=CELLS) -> tuple[int, str]:
@@ -59,10 +68,11 @@ def verdicts(rep: str) -> dict[str, str]:
 
 
 def entry_results(rep: str) -> tuple[dict[tuple, str], dict[tuple, str]]:
-    """Section 7 of a report: (corner, cell, entry) -> 'ok' or 'FAIL' of every entry on
-    a line of its own, and the line; attributes named together on one ok line count
-    as ok entries of the group."""
-    body = rep.split("\n7. every entry", 1)[1].split("\nverdict per cell:", 1)[0]
+    """Section 7 in full (the run folder's entries.txt, as _report gives it):
+    (corner, cell, entry) -> 'ok' or 'FAIL' of every entry on a line of its own, and
+    the line; attributes named together on one ok line count as ok entries of the group."""
+    body = rep.split(ENTRIES_MARK + "\n", 1)[1].split("\n" + REPORT_MARK, 1)[0]
+    assert body.startswith("7. every entry"), body[:200]
     res, text = {}, {}
     corner = who = None
     for ln in body.splitlines()[1:]:
