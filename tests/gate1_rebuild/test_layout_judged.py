@@ -34,13 +34,13 @@ def product(tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="module")
 def faulted(tmp_path_factory):
-    """The GDS of feyn_1 built from a fault patch, in a copy of its own: patch -> path."""
+    """The GDS of a cell built from a fault patch, in a copy of its own: (patch, cell) -> path."""
     cache: dict[str, Path] = {}
 
-    def get(patch: str) -> Path:
+    def get(patch: str, cellname: str = "feyn_1") -> Path:
         if patch not in cache:
             c = built_copy(tmp_path_factory.mktemp("judged_fault") / "p", patch)
-            cache[patch] = c / "build" / "gds" / f"{full_name('feyn_1')}.gds"
+            cache[patch] = c / "build" / "gds" / f"{full_name(cellname)}.gds"
         return cache[patch]
     return get
 
@@ -102,17 +102,17 @@ def test_stamp_names_every_source(product):
     assert set(st["sources"]) == {"cells/feyn_1/generator.py", "tech/rules.yaml", *B.SOURCES}
 
 
-@pytest.mark.parametrize("module,args,patch,rep,seen", [
-    ("drevslice.signoff.drc", ["feyn_1"], "li1_space_0p165", "drc", "li.3"),
-    ("drevslice.signoff.lvs", ["feyn_1"], "nfet_l_0p155", "lvs", "FAIL"),
-    ("drevslice.signoff.lefcheck", ["feyn_1"], "inputs_swapped", "lef", "FAIL"),
+@pytest.mark.parametrize("module,cellname,patch,rep,seen", [
+    ("drevslice.signoff.drc", "tap_1", "tap_1_licon_oversized_0p175", "drc", "licon.1"),
+    ("drevslice.signoff.lvs", "feyn_1", "nfet_l_0p155", "lvs", "FAIL"),
+    ("drevslice.signoff.lefcheck", "feyn_1", "inputs_swapped", "lef", "FAIL"),
 ])
-def test_given_faulted_layout_fails_the_gate(product, faulted, module, args, patch, rep, seen):
-    g = faulted(patch)
-    p = run_module(product, module, *args, "--gds", f"feyn_1={g}")
+def test_given_faulted_layout_fails_the_gate(product, faulted, module, cellname, patch, rep, seen):
+    g = faulted(patch, cellname)
+    p = run_module(product, module, cellname, "--gds", f"{cellname}={g}")
     text = report(product, rep)
     assert p.returncode == 1, p.stdout + p.stderr
-    assert f"--gds feyn_1={g}" in text and "RESULT: FAIL" in text and seen in text, text
+    assert f"--gds {cellname}={g}" in text and "RESULT: FAIL" in text and seen in text, text
 
 
 def test_given_kit_equal_layout_fails_the_xor(product, tmp_path):
