@@ -191,26 +191,23 @@ def gate_env(copy: Path, runs: Path, path: str | None = None, guard: int | None 
 def run_gate(copy: Path, gate: str, args: tuple[str, ...], env: dict, bound_s: float = 900) -> tuple:
     """python -m drevslice.signoff.<gate> <args> in the copy, in a session of its own;
     stopped (its whole process group) after bound_s.  (rc or None, stdout, stderr, s, end)."""
-    t0 = time.monotonic()
-    p = subprocess.Popen([sys.executable, "-m", f"drevslice.signoff.{gate}", *args], cwd=copy, env=env,
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
-    try:
-        out, err = p.communicate(timeout=bound_s)
-        rc = p.returncode
-    except subprocess.TimeoutExpired:
-        os.killpg(p.pid, 9)
-        out, err = p.communicate()
-        rc = None
-    return rc, out, err, time.monotonic() - t0, time.time()
+    rc, out, err, secs = _bounded([sys.executable, "-m", f"drevslice.signoff.{gate}", *args], env, copy, bound_s)
+    return rc, out, err, secs, time.time()
 
 
 def bounded_python(code: str, env: dict, cwd: Path, bound_s: float) -> tuple:
     """`python -c code` in a session of its own, stopped (its whole process group)
     after bound_s: for a check whose own time-out is not the hang guard.
     (rc or None, stdout, stderr, seconds)."""
+    return _bounded([sys.executable, "-c", code], env, cwd, bound_s)
+
+
+def _bounded(cmd: list[str], env: dict, cwd: Path, bound_s: float) -> tuple:
+    """cmd in a session of its own, stopped (its whole process group) after bound_s:
+    (rc or None, stdout, stderr, seconds)."""
     t0 = time.monotonic()
-    p = subprocess.Popen([sys.executable, "-c", code], cwd=cwd, env=env, stdout=subprocess.PIPE,
-                         stderr=subprocess.PIPE, text=True, start_new_session=True)
+    p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                         start_new_session=True)
     try:
         out, err = p.communicate(timeout=bound_s)
         rc = p.returncode
