@@ -46,4 +46,4 @@ model, gate, release. Remove a row only in the change that meets it.
 | fred_1 DRC row at exactly the tap pitch | comparison | gate 2's tap-pitch rows put taps as close to the rule table's 64 sites as whole cells allow: feyn_1's row is exact (9 x 7 sites), but no mix of fred_1 (11 sites) and feyn_1 (7) fills the 63 sites between two taps, so pitch_fred_1 has its taps 63 sites apart. A 1-site fill cell would close the gap and fill_1 is not built; the routed block fills its gaps with taps, so it does not show the 64-site pitch under Magic's latch-up rules either |
 | tap_1 implant edge at the stated height | row | the specification puts the nsdm/psdm edge at one stated height for every cell (tech/rules.yaml template implant_edge_y, 2.62 um); the logic cells meet it, tap_1 does not: it holds the opposite implants (psdm over its p-tap below the edge, nsdm over its n-tap above it) and, as its generator's comment says, stops them one implant spacing (0.38 um) from the edge so that no implant corner of its meets a neighbour's (psdm up to 2.24 um, nsdm from 3.00 um in its GDS). No tap with its implant edges at 2.62 um is drawn or run through gate 2 |
 | tap_1 in the fixed fault list | fault | tests/cases/faults/fault_list.yaml holds tap_1 only in the classes of issue 6 that every cell has (the oversized contact, the rail deleted under its pin, the rail narrowed under its pin, with their just-inside twins); besides those, tap_1 has one planted patch (tap_ntap_contact_removed: the n-tap's licon left out, caught by gate 3 in every row) and gate 5's test moves its VPWR pin in the LEF. No spacing cut and no ports swapped on its .subckt line (VGND against VPWR) is planted for it; the list's other classes need devices or signal pins, which tap_1 has none of |
-| Python libraries a gate runs in its own process | gate | each gate names its tool when the tool is missing, crashes or does not finish (tests/gate*/test_gate*_tool_failures.py), and the klayout Python module runs in a guarded child process in gates 5 and 8; but gdstk (the DRC and LVS arrays, the block's instance count, gate 5's pin shapes, the --gds check) and gdsfactory (the rebuilds of gates 4 and 6) run inside the gate's own process: a crash there ends the gate with a signal and no report, and a hang there has no guard. Gate 8's main also imports klayout in its own process to read its version; a module that crashes on import would end that gate without a report. Neither is planted |
+| Python libraries a gate runs in its own process | gate | each gate names its tool when the tool is missing, crashes or does not finish (tests/gate*/test_gate*_tool_failures.py), and the klayout Python module runs in a guarded child process in gates 5 and 8; but gdstk (the DRC and LVS arrays, the block's instance count, gate 5's pin shapes), the klayout module where a gate reads a --gds layout, and gdsfactory (the rebuilds of gates 4 and 6) run inside the gate's own process: a crash there ends the gate with a signal and no report, and a hang there has no guard. Gate 8's main also imports klayout in its own process to read its version; a module that crashes on import would end that gate without a report. Neither is planted |

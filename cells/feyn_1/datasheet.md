@@ -51,7 +51,7 @@ Stated: each output (Q, Q_N) reaches >= 0.95 VDD high and <= 0.05 VDD low once s
 | tt_025C_1v80 | 0.99965 | 0.00000 | PASS |
 | ss_100C_1v60 | 0.99661 | 0.00000 | PASS |
 
-Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 tap_1; 2026-12-17 21:24 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
+Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 tap_1; 2026-12-18 02:38 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
 
 ## Delays
 

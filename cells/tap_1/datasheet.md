@@ -55,23 +55,38 @@ Tap cells in a row stand at most 64 sites (29.44 um) apart.  The rule table (tec
 
 ## Sign-off runs on the cell
 
-Gate 2 (DRC), reports/drc.txt: `python -m drevslice.signoff.drc feyn_1 fred_1 tap_1`; run 2026-12-17 21:25; Magic 8.3.629; KLayout 0.30.8; kit sky130A; RESULT: PASS.  From the report, its layout table's lines for tap_1 alone and for every array and row that holds it:
+Gate 2 (DRC), reports/drc.txt: `python -m drevslice.signoff.drc feyn_1 fred_1 tap_1`; run 2026-12-18 02:38; Magic 8.3.629; KLayout 0.30.8; kit sky130A; RESULT: PASS.  From the report, its layout table's lines for tap_1 alone and for every array and row that holds it:
 
 ```text
-layout                 Magic                                    KLayout
+layout                 Magic                                    KLayout sky130A_mr.drc
 tap_1                  0 errors                                 0 errors
                        (alone)
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (0 poly licons checked)
 abut_feyn_1            0 errors                                 0 errors
                        (6 rows, odd rows flipped (MX); feyn_1 beside tap_1, feyn_1, fred_1 on both sides, each also mirrored (MY))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (32 poly licons checked)
 pitch_feyn_1           0 errors                                 0 errors
                        (2 rows tap_1 | 9 x feyn_1 | tap_1, second flipped; taps 64 sites = 29.44 um apart (table: 64 sites))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (36 poly licons checked)
 abut_fred_1            0 errors                                 0 errors
                        (6 rows, odd rows flipped (MX); fred_1 beside tap_1, fred_1, feyn_1 on both sides, each also mirrored (MY))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (38 poly licons checked)
 pitch_fred_1           0 errors                                 0 errors
                        (2 rows tap_1 | 5 x fred_1 (1 x feyn_1 on the right) | tap_1, second flipped; taps 63 sites = 28.98 um apart (table: 64 sites))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (34 poly licons checked)
 ```
 
-Gate 3 (LVS), reports/lvs.txt: `python -m drevslice.signoff.lvs (no cell named: every cell of the rule table, feyn_1 fred_1 tap_1)`; run 2026-12-17 21:16; Magic 8.3.629; Netgen 1.5.321; kit sky130A; RESULT: PASS.  From the report, its sections that name tap_1:
+Gate 3 (LVS), reports/lvs.txt: `python -m drevslice.signoff.lvs (no cell named: every cell of the rule table, feyn_1 fred_1 tap_1)`; run 2026-12-18 02:38; Magic 8.3.629; Netgen 1.5.321; kit sky130A; RESULT: PASS.  From the report, its sections that name tap_1:
 
 ```text
 [tap_1] pass
