@@ -32,10 +32,13 @@ class _Parser(argparse.ArgumentParser):
         raise UsageError(f"{self.prog}: {message} (usage: {self.format_usage().strip()[7:]})")
 
 
-def parser(prog: str) -> argparse.ArgumentParser:
+def parser(prog: str, cells: bool = True) -> argparse.ArgumentParser:
+    """A gate's command line; `cells` False for a gate whose cells come from elsewhere
+    (the routed block's, from the specification): --gds only."""
     ap = _Parser(prog=prog)
-    ap.add_argument("cells", nargs="*", metavar="CELL",
-                    help="cells of the rule table (none: every cell)")
+    if cells:
+        ap.add_argument("cells", nargs="*", metavar="CELL",
+                        help="cells of the rule table (none: every cell)")
     ap.add_argument("--gds", action="append", default=[], metavar="CELL=FILE",
                     help="judge FILE as CELL's layout instead of build/gds")
     return ap
@@ -71,9 +74,10 @@ def gate_args(argv: list[str], prog: str, ap: argparse.ArgumentParser | None = N
     for item in a.gds:
         n, p = given_layout(item)
         build.GIVEN[n] = p
-    for c in a.cells:
-        cell(c)
-    a.cells = list(dict.fromkeys(a.cells)) or cell_names()
+    if hasattr(a, "cells"):
+        for c in a.cells:
+            cell(c)
+        a.cells = list(dict.fromkeys(a.cells)) or cell_names()
     return a
 
 

@@ -1,6 +1,6 @@
 # drevslice block constraints (OpenROAD and OpenSTA).
 # Written by `python -m drevslice.views.sdc` from tech/specification.yaml (sdc, derates);
-# do not edit by hand: tests/gate9_spec compares this file with the specification.
+# tests/gate9_spec compares this file with the specification; rewrite it with the command above.
 # Units: ns and pF (the Liberty's time_unit and capacitive_load_unit).
 create_clock -name vclk -period 10
 set_input_delay 1 -clock vclk [all_inputs]

@@ -89,9 +89,8 @@ import yaml
 
 from ..logic import LogicError, codes, evaluate, pairs
 from ..magic import drc as magic_drc
-from ..build import GIVEN, LayoutError, layout
-from ..cli import _Parser as _BlockParser
-from ..cli import given_layout, given_text, run_main
+from ..build import LayoutError, layout
+from ..cli import gate_args, given_text, parser, run_main
 from ..magic import extract_lvs, magicrc
 from ..rules import (PLATFORM_FILE, RULES_FILE, SPEC_FILE, ROOT, T, TableError, cell, full_name,
                      platform, ports, rules, spec)
@@ -637,11 +636,6 @@ def tap_note(tap: str) -> str:
             "taps; the taps' well and substrate ties show as each logic cell's VPB on VPWR and VNB on VGND.")
 
 
-def gds_path(c: str) -> Path:
-    """The layout judged (drevslice.build.layout: --gds given, or a fresh build/gds)."""
-    return layout(c)
-
-
 def merge(gds: list[Path], tlef: Path, def_path: Path, top: str, rundir: Path) -> Path:
     """Magic: the cells' GDS, the tech LEF and the routed DEF into one GDS."""
     rundir = Path(rundir).resolve()
@@ -754,7 +748,7 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     gds = []
     for c in used:
         try:
-            g = gds_path(c)
+            g = layout(c)           # --gds given, or a fresh build/gds
         except LayoutError as e:
             raise BlockError(str(e)) from None
         gds.append(g.resolve())
@@ -940,13 +934,8 @@ def sta_section(nl: Netlist, verilog: Path, rundir: Path) -> tuple[list[str], li
 def main(argv: list[str]) -> int:
     """python -m drevslice.signoff.block [--gds CELL=FILE ...]: the block's cells come
     from the specification; --gds gives the layout of one of them."""
-    ap = _BlockParser(prog="python -m drevslice.signoff.block")
-    ap.add_argument("--gds", action="append", default=[], metavar="CELL=FILE")
-    a = ap.parse_args(argv)
-    GIVEN.clear()
-    for item in a.gds:
-        n, p = given_layout(item)
-        GIVEN[n] = p
+    prog = "python -m drevslice.signoff.block"
+    gate_args(argv, prog, parser(prog, cells=False))
     rep = report_path("block")
     rep.parent.mkdir(parents=True, exist_ok=True)
     res = Result()

@@ -57,14 +57,6 @@ def _res(r: netgen.LVSResult) -> dict:
             "wrapper_match": r.wrapper_match, "ok": r.ok}
 
 
-def _gds(c: str) -> Path:
-    """The layout judged (drevslice.build.layout: --gds given, or a fresh build/gds)."""
-    try:
-        return layout(c)
-    except LayoutError as e:
-        raise ToolError(str(e)) from None
-
-
 def _cdl(c: str) -> Path:
     p = cdl.cdl_path(c)
     if not p.is_file():
@@ -78,7 +70,7 @@ def row_name(row: list[str]) -> str:
 
 def cell_lvs(c: str, rows: list[str]) -> Item:
     top = full_name(c)
-    gds = _gds(c)
+    gds = layout(c)
     sch = cdl.spice_copy(c, run_dir("lvs", c, "netgen"))
     lay = magic.extract_lvs(gds, top, run_dir("lvs", c, "extract"))
     if cdl.load(c):
@@ -167,7 +159,7 @@ def tap_ties(tap: str) -> dict[str, str]:
 def row_lvs(tap: str, x: str) -> Item:
     row = [tap, x, tap]
     name = row_name(row)
-    paths = {c: _gds(c) for c in (tap, x)}
+    paths = {c: layout(c) for c in (tap, x)}
     for c in paths:
         _cdl(c)
     ties = tap_ties(tap)
@@ -224,7 +216,7 @@ def main(argv: list[str]) -> int:
         items = [cell_lvs(c, [row_name([t, x, t]) for t, x in rows if t == c]) for c in alone]
         items += [row_lvs(t, x) for t, x in rows]
         ver = versions()
-    except (ToolError, TableError, OSError, ValueError, cdl.SchematicError, UsageError) as e:
+    except (ToolError, TableError, OSError, ValueError, cdl.SchematicError, UsageError, LayoutError) as e:
         print(f"LVS gate could not run: {e}", file=sys.stderr)
         return 2
     passed = all(i.ok for i in items)

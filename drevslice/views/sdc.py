@@ -36,7 +36,7 @@ def render(sp: dict | None = None) -> str:
     lines = [
         "# drevslice block constraints (OpenROAD and OpenSTA).",
         "# Written by `python -m drevslice.views.sdc` from tech/specification.yaml (sdc, derates);",
-        "# do not edit by hand: tests/gate9_spec compares this file with the specification.",
+        "# tests/gate9_spec compares this file with the specification; rewrite it with the command above.",
         "# Units: ns and pF (the Liberty's time_unit and capacitive_load_unit).",
         f"create_clock -name {clk['name']} -period {_num(clk['period'])}",
         f"set_input_delay {_num(s['input_delay'])} -clock {clk['name']} [all_inputs]",

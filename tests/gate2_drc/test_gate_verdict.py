@@ -1,5 +1,5 @@
 """Gate 2's verdict and results over every tool and deck (drevslice.signoff.drc
-failures, results, report), on checks filled by hand, without running a tool: an
+failures, results, report), on checks whose results the test sets itself, without running a tool: an
 error from any one tool or deck on a gated layout fails the gate; on a logic cell
 alone Magic's no-tap rules alone are not counted, every KLayout deck's rule is."""
 from __future__ import annotations

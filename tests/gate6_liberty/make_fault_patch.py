@@ -135,46 +135,44 @@ def step(units: int):
     return fn
 
 
-def smallest_bench_delay(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
-    """The smallest delay of the cell's committed tt tables at a point the bench
-    re-simulates (the first in arc order, kind and point order on a tie)."""
+def delay_points(cellname: str):
+    """(arc, kind, i, j, delay) of every point of the cell's committed tt delay tables,
+    in arc order, then kind (cell_rise, cell_fall), then point order."""
     from drevslice.char import liberty
     from drevslice.signoff.libcheck import timing_groups, canon
     lib = liberty.read(ROOT / LIB)
     groups = timing_groups(lib, cellname)
     order = logic.pairs(cellname)
-    best = None
-    for a in logic.arcs(cellname):
-        tg = groups[(a.output, a.pin, canon(a.when_text, order))]
-        for kind in ("cell_rise", "cell_fall"):
-            vals = liberty.table(tg.one(kind))["values"]
-            for i, j in BENCH_POINTS:
-                if best is None or vals[i][j] < best[4]:
-                    best = (a, kind, i, j, vals[i][j])
-    return best
-
-
-def largest_delay_off_bench(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
-    """The largest delay of the cell's committed tt tables at a point neither the bench
-    nor the Verilog view reads (the first in arc order, kind and point order on a tie)."""
-    from drevslice.char import liberty
-    from drevslice.signoff.libcheck import timing_groups, canon
-    from drevslice.views.verilog import stated_point
-    _, vi, vj = stated_point()
-    lib = liberty.read(ROOT / LIB)
-    groups = timing_groups(lib, cellname)
-    order = logic.pairs(cellname)
-    best = None
     for a in logic.arcs(cellname):
         tg = groups[(a.output, a.pin, canon(a.when_text, order))]
         for kind in ("cell_rise", "cell_fall"):
             vals = liberty.table(tg.one(kind))["values"]
             for i in range(len(vals)):
                 for j in range(len(vals[i])):
-                    if (i, j) in BENCH_POINTS or (i, j) == (vi, vj):
-                        continue
-                    if best is None or vals[i][j] > best[4]:
-                        best = (a, kind, i, j, vals[i][j])
+                    yield a, kind, i, j, vals[i][j]
+
+
+def smallest_bench_delay(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
+    """The smallest delay of the cell's committed tt tables at a point the bench
+    re-simulates (the first in arc order, kind and point order on a tie)."""
+    best = None
+    for p in delay_points(cellname):
+        if (p[2], p[3]) in BENCH_POINTS and (best is None or p[4] < best[4]):
+            best = p
+    return best
+
+
+def largest_delay_off_bench(cellname: str) -> tuple[logic.Arc, str, int, int, float]:
+    """The largest delay of the cell's committed tt tables at a point neither the bench
+    nor the Verilog view reads (the first in arc order, kind and point order on a tie)."""
+    from drevslice.views.verilog import stated_point
+    _, vi, vj = stated_point()
+    best = None
+    for p in delay_points(cellname):
+        if (p[2], p[3]) in BENCH_POINTS or (p[2], p[3]) == (vi, vj):
+            continue
+        if best is None or p[4] > best[4]:
+            best = p
     return best
 
 
