@@ -163,6 +163,9 @@ def check_rules(data: dict, path: Path, roles: tuple[str, ...] = ("logic", "tap"
             for x in c.strs(row, k, w):
                 if x not in ins:
                     c.fail(f"{w}.{k}", f"names among {w}.inputs {ins}", x)
+        for x in c.strs(row, "through_inputs", w):
+            if x not in row["gate_inputs"]:
+                c.fail(f"{w}.through_inputs", f"names among {w}.gate_inputs {row['gate_inputs']}", x)
         lg = c.map_(row, "logic", w)
         if sorted(lg) != sorted(outs):
             c.fail(f"{w}.logic", f"one expression for each output {outs}", sorted(lg))

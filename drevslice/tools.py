@@ -19,7 +19,7 @@ from pathlib import Path
 
 from .rules import ROOT
 
-RUNS = Path(os.environ.get("DREVSLICE_RUNS", ROOT / "runs"))
+RUNS = Path(os.environ.get("DREVSLICE_RUNS", ROOT / "runs")).resolve()   # the tools run in other folders
 
 
 class ToolError(RuntimeError):

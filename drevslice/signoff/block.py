@@ -19,7 +19,7 @@ DEF and the cells' GDS are merged by Magic; the merged GDS must pass
 - netgen LVS of the Magic extraction against the block's netlist.
 
 The netlist is written from the cells' rule-table rows alone (inputs, outputs,
-dual_rail, gate_inputs, pass_inputs), by one rule for any dual-rail cell
+dual_rail, gate_inputs, pass_inputs, through_inputs), by one rule for any dual-rail cell
 (`block_netlist`):
 
 - the instances g1..gN: the block's cells spread evenly over the chain (cell c
@@ -30,9 +30,10 @@ dual_rail, gate_inputs, pass_inputs), by one rule for any dual-rail cell
   newest signal of the pool (a new primary input while the pool is empty) and its
   other input pairs as new primary inputs x0, x1, ...; its output pairs enter the
   pool as new signals y1, y2, ... in output order;
-- a pair of gate inputs (the row's gate_inputs: it drives transistor gates only and
-  passes straight through as the nets themselves) stays in the pool; a pair of
-  pass inputs leaves it (its value lives on in the outputs);
+- a pair of gate inputs that passes straight through the cell as the nets themselves
+  (the row's through_inputs) stays in the pool; a pair of pass inputs, or of gate
+  inputs that do not pass through (a restorer's: X, X_N = A, A_N), leaves it (its
+  value lives on in the outputs);
 - the block's inputs are the primary inputs; its outputs are the instances' signals
   left in the pool at the end.
 
@@ -191,11 +192,15 @@ def cell_pairs(c: str) -> CellPairs:
     dr = row["dual_rail"]
     gate = set(row.get("gate_inputs") or [])
     pas = set(row.get("pass_inputs") or [])
+    through = set(row.get("through_inputs") or [])
     ins = []
     for p in prs:
         rl = {p, dr[p]}
+        if rl & through and not rl <= through:
+            raise BlockError(f"{where}.through_inputs: both rails of the input pair {p}/{dr[p]} or "
+                             "neither must pass through")
         if rl <= gate and not rl & pas:
-            ins.append((p, dr[p], True))
+            ins.append((p, dr[p], rl <= through))
         elif rl <= pas and not rl & gate:
             ins.append((p, dr[p], False))
         else:
@@ -213,7 +218,7 @@ def cell_pairs(c: str) -> CellPairs:
 
 def one_to_one(c: str) -> bool:
     """True where the cell maps the codes of its input pairs one to one onto the values
-    of (its gate pairs, its output pairs), from the rule-table logic."""
+    of (its pairs that pass through, its output pairs), from the rule-table logic."""
     cp = cell_pairs(c)
     gate_idx = [k for k, (_, _, g) in enumerate(cp.inputs) if g]
     if len(gate_idx) + len(cp.outputs) != len(cp.inputs):

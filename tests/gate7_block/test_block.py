@@ -111,7 +111,8 @@ def test_block_passes(routed):
 
 
 def test_block_holds_every_logic_cell_of_the_platform():
-    """Issue 5: the routed block uses feyn_1, fred_1 and tap_1 in one netlist."""
+    """Issues 5 and 7: the routed block uses every logic cell of the platform (feyn_1,
+    fred_1, toff_1, drrest_1) in one netlist; tap_1 comes in by tapcell."""
     assert set(BLOCK_CELLS) == set(platform()["roles"]["logic"]), BLOCK_CELLS
 
 
@@ -330,12 +331,14 @@ def test_feyn_only_netlist_is_the_parity_cascade():
             assert v[f"y{k}"] == sum(x[f"x{j}"] for j in range(k + 1)) % 2
 
 
-@pytest.mark.parametrize("cells", [{"feyn_1": 3, "fred_1": 2}, {"fred_1": 2, "feyn_1": 1}, {"fred_1": 3}])
+@pytest.mark.parametrize("cells", [{"feyn_1": 3, "fred_1": 2}, {"fred_1": 2, "feyn_1": 1}, {"fred_1": 3},
+                                   {"toff_1": 2, "drrest_1": 1}, {"drrest_1": 2, "toff_1": 1, "feyn_1": 1},
+                                   dict(BLOCK_CELLS)])
 def test_netlist_connections_and_one_to_one(cells):
     nl = B.block_netlist("t", cells)
     drivers: dict[str, list[str]] = {}
     loads: dict[str, int] = {}
-    pass_nets = set()
+    through_nets = set()
     for inst, m, conns in nl.instances:
         row = cell(B.short_of(m))
         assert list(conns) == list(row["inputs"]) + list(row["outputs"]), inst
@@ -343,7 +346,7 @@ def test_netlist_connections_and_one_to_one(cells):
             drivers.setdefault(conns[p], []).append(f"{inst}.{p}")
         for p in row["inputs"]:
             loads[conns[p]] = loads.get(conns[p], 0) + 1
-        pass_nets |= {conns[p] for p in row["pass_inputs"]}
+        through_nets |= {conns[p] for p in row["through_inputs"]}
     assert all(len(d) == 1 for d in drivers.values()), drivers
     assert not set(drivers) & set(nl.inputs)
     assert set(nl.outputs) <= set(drivers)
@@ -353,7 +356,7 @@ def test_netlist_connections_and_one_to_one(cells):
         assert any(conns[p] in drivers for p in cell(B.short_of(m))["inputs"]), inst
     # the block's map: (outputs, inputs that pass straight through) from the inputs
     trues = [n for n in nl.inputs if not n.endswith(B.COMPLEMENT)]
-    through = [n for n in trues if n not in pass_nets]
+    through = [n for n in trues if n in through_nets]
     outs = [n for n in nl.outputs if not n.endswith(B.COMPLEMENT)]
     assert len(outs) + len(through) == len(trues)
     seen = set()
@@ -375,6 +378,11 @@ def test_schematic_ports_and_globals():
     nl = B.parse_verilog(B.block_verilog(TOP, {"feyn_1": 1, "fred_1": 1}))
     sch = B.schematic_spice(nl)
     assert "Xg2 y1 y1_n x2 x2_n x3 x3_n VGND VGND VPWR VPWR y2 y2_n y3 y3_n drevslice__fred_1" in sch
+    nl = B.parse_verilog(B.block_verilog(TOP, {"toff_1": 1, "drrest_1": 1}))
+    sch = B.schematic_spice(nl)
+    # the restorer takes the Toffoli gate's output and ends it; its supply pins on the rails
+    assert "Xg2 y1 y1_n VGND VGND VPWR VPWR y2 y2_n drevslice__drrest_1" in sch
+    assert nl.outputs == ["y2", "y2_n"]
     nl.instances[0][2].pop("B_N")
     with pytest.raises(B.BlockError, match="not connected"):
         B.schematic_spice(nl)
@@ -405,6 +413,7 @@ def _row_changed(monkeypatch, c: str, **changes):
     ({"outputs": ["Q", "Q_N", "Z"]}, r"outputs \['Z'\] belong to no dual_rail pair"),
     ({"outputs": []}, "needs outputs"),
     ({"inputs": ["A", "A_N", "B", "B_N", "E"]}, "belong to no dual_rail pair"),
+    ({"through_inputs": ["A"]}, "both rails of the input pair A/A_N or neither"),
 ])
 def test_rows_the_rule_cannot_take(monkeypatch, changes, msg):
     _row_changed(monkeypatch, "feyn_1", **changes)
