@@ -79,16 +79,18 @@ MACRO drevslice__drrest_1
   END X_N
   OBS
       LAYER li1 ;
-        RECT 0.835 -0.085 1.005 1.190 ;
+        RECT 0.085 -0.085 1.755 0.085 ;
+        RECT 0.835 0.085 1.005 1.190 ;
         RECT 0.375 0.520 0.545 1.020 ;
         RECT 1.295 0.520 1.465 1.020 ;
         RECT 0.315 1.020 0.545 1.190 ;
         RECT 1.295 1.020 1.525 1.190 ;
         RECT 0.315 2.795 0.545 2.965 ;
-        RECT 0.835 2.795 1.005 4.165 ;
+        RECT 0.835 2.795 1.005 3.995 ;
         RECT 1.295 2.795 1.525 2.965 ;
         RECT 0.375 2.965 0.545 3.805 ;
         RECT 1.295 2.965 1.465 3.805 ;
+        RECT 0.085 3.995 1.755 4.165 ;
   END
 END drevslice__drrest_1
 
