@@ -111,12 +111,7 @@ def func_swing(text: str, name: str | None = None) -> dict:
     res = re.findall(r"^RESULT: (PASS|FAIL)$", text, re.M)
     if len(run) != 1 or len(tools) != 1 or len(res) != 1:
         raise DatasheetError(f"{FUNC_REPORT}: run, tools or RESULT line missing")
-    body = text
-    if name is not None:
-        m = re.search(rf"^{re.escape(name)}: (.*?)(?=^\S|\Z)", text, re.M | re.S)
-        if not m:
-            raise DatasheetError(f"{FUNC_REPORT}: no section for {name}")
-        body = m.group(0)
+    body = text if name is None else func_section(text, name)
     out = {"run": run[0], "tools": tools[0], "result": res[0], "corners": {}}
     for m in re.finditer(r"^  (\S+): (PASS|FAIL)  worst high ([\d.]+) VDD .*?worst low ([-\d.e]+) VDD", body, re.M):
         if m.group(1) in out["corners"]:
@@ -126,11 +121,15 @@ def func_swing(text: str, name: str | None = None) -> dict:
 
 
 def delays(lib: liberty.Group, c: str, i: int, j: int) -> dict:
-    """Worst (largest) cell_rise and cell_fall per input pair at point (i, j) and over
-    the whole table, with where they occur."""
+    """Worst (largest) cell_rise and cell_fall per input pair at point (i, j) of the
+    specification's index (each table read at its entry nearest that point's values)
+    and over the whole table, with where they occur."""
     g = lib.one("cell", full_name(c))
     row = cell(c)
     pairs = {a: (a, row["dual_rail"][a]) for a in logic.pairs(c)}
+    from .verilog import nearest
+    ch = spec()["characterisation"]
+    x1, x2 = float(ch["input_transition"][i]), float(ch["output_load"][j])
     out = {}
     for a, pins in pairs.items():
         for kind in ("cell_rise", "cell_fall"):
@@ -140,11 +139,12 @@ def delays(lib: liberty.Group, c: str, i: int, j: int) -> dict:
                     if tg.attr("related_pin") not in pins:
                         continue
                     tab = liberty.table(tg.one(kind))
-                    at.append((tab["values"][i][j], f"{tg.attr('related_pin')}->{o} when {tg.attr('when')}"))
+                    arc = f"{tg.attr('related_pin')}->{o}" + (f" when {tg.attr('when')}" if tg.attr("when", None) else "")
+                    # the entry at the stated point in the table's own index (a powered cell's runs further)
+                    at.append((tab["values"][nearest(tab["index_1"], x1)][nearest(tab["index_2"], x2)], arc))
                     for ii, r in enumerate(tab["values"]):
                         for jj, v in enumerate(r):
-                            anywhere.append((v, f"{tg.attr('related_pin')}->{o} when {tg.attr('when')} "
-                                                f"at {tab['index_1'][ii]:g} ns, {tab['index_2'][jj]:g} pF"))
+                            anywhere.append((v, f"{arc} at {tab['index_1'][ii]:g} ns, {tab['index_2'][jj]:g} pF"))
             if not at:
                 raise DatasheetError(f"{full_name(c)}: no arcs from {pins}")
             out[(a, kind)] = (max(at), max(anywhere))
@@ -228,10 +228,13 @@ def render_logic(c: str) -> str:
              + " (tech/rules.yaml `logic`; Liberty operators: ! not, & and, | or, ^ xor).")
     L.append("Dual-rail pairs: " + ", ".join(f"{p}/{dr[p]}" for p in pairs + [o for o in row["outputs"] if o in dr])
              + "; the two rails of a pair are complementary.")
-    if gate_in:
+    if gate_in and pass_only:
         L.append(f"Gate inputs {', '.join(gate_in)} drive transistor gates only; the cell has no output pins "
                  "of their own for them (where the reversible function passes them on unchanged, the input "
                  "nets themselves carry them on).")
+    elif gate_in:
+        L.append(f"Inputs {', '.join(gate_in)} drive transistor gates only; the outputs are driven from "
+                 f"{' and '.join(rails)} (Level restoring, below).")
     if pass_in:
         L.append(f"Pass inputs {', '.join(pass_in)} reach the outputs through transmission gates "
                  "(R-CPL: Thomsen, \"Design of Reversible Logic Circuits using Standard Cells\", section 2.3).")
@@ -298,7 +301,9 @@ def render_logic(c: str) -> str:
           f"{sp['sdc']['input_transition']} ns input ramps, every dual-rail input code."]
     L += ["", "## Delays", "",
           f"Input drive: {ch['pass_input_drive']} - ideal voltage ramps on every input, both rails of a pair "
-          "together; a real driver's resistance adds to the pass path.  Worst (largest) cell delay per",
+          + ("together; a real driver's resistance adds to the pass path.  Worst (largest) cell delay per" if pass_only
+             else "together; a slow driving edge is a point of the input-transition index.  Worst (largest) cell "
+                  "delay per"),
           f"input pair, at the table point {ch['input_transition'][i]} ns input transition / "
           f"{ch['output_load'][j]} pF load, and over the whole table:", "",
           "| corner | pair | edge | at the point (ns) | largest in the table (ns) |", "|---|---|---|---|---|"]
@@ -317,8 +322,290 @@ def render_logic(c: str) -> str:
     L += runs
     if pass_only:
         L += ["", "Not characterised: internal power (the cell draws no supply current; see the Liberty header)."]
+    else:
+        L += render_powered(c, FUNC_REPORT.read_text(), list(libs), libs)
     L.append("")
     return "\n".join(L)
+
+
+# ------------------------------------------------------------------ a powered cell
+def func_section(text: str, name: str) -> str:
+    """A cell's section of gate 4's report (from its line '<name>: ...' to the next cell's)."""
+    m = re.search(rf"^{re.escape(name)}: (.*?)(?=^\S|\Z)", text, re.M | re.S)
+    if not m:
+        raise DatasheetError(f"{FUNC_REPORT}: no section for {name}")
+    return m.group(0)
+
+
+_NUM = r"[-+\d.e]+"
+
+
+def _one_line(body: str, key: str, corner: str) -> str:
+    v = re.findall(rf"^  {re.escape(key)} {re.escape(corner)}: (.*)$", body, re.M)
+    if len(v) != 1:
+        raise DatasheetError(f"{FUNC_REPORT}: {len(v)} '{key} {corner}' lines, expected one")
+    return v[0]
+
+
+def func_powered(text: str, name: str, corners: list[str], outputs: list[str]) -> dict:
+    """A powered cell's lines of gate 4's report: the input shortfall, the short-input
+    run after extraction per corner, and the bench figures per corner."""
+    body = func_section(text, name)
+    m = re.search(rf"inputs short of the rails by ({_NUM}) V \((\S+) restorer\.input_shortfall\)", body)
+    lab = re.findall(r"^  figures of the (\S+) netlist", body, re.M)
+    if not m or len(lab) != 1:
+        raise DatasheetError(f"{FUNC_REPORT}: {name} has no powered-cell lines (the shortfall and the "
+                             "figures' netlist): run gate 4 on it")
+    out = {"d": float(m.group(1)), "spec": m.group(2), "label": lab[0], "corners": {}}
+    for corner in corners:
+        r: dict = {}
+        s = re.findall(rf"^  short {re.escape(corner)}: (PASS|FAIL)  worst high ({_NUM}) VDD .*?worst low "
+                       rf"({_NUM}) VDD", body, re.M)
+        if len(s) != 1:
+            raise DatasheetError(f"{FUNC_REPORT}: {len(s)} lines 'short {corner}' after extraction for {name}, "
+                                 "expected one")
+        r["short"] = (float(s[0][1]), float(s[0][2]), s[0][0])
+        ln = _one_line(body, "rest", corner)
+        parts = re.fullmatch(rf"supply current per valid code, inputs at the rails: (.*?); inputs short by "
+                             rf"{_NUM} V: (.*?); largest input current ({_NUM}) A", ln)
+        if not parts:
+            raise DatasheetError(f"{FUNC_REPORT}: unreadable line 'rest {corner}' for {name}")
+        r["rest"] = {kind: [(c, float(v)) for c, v in re.findall(rf"code (\d+) ({_NUM}) A", parts.group(k))]
+                     for k, kind in ((1, "full"), (2, "short"))}
+        r["input_current"] = float(parts.group(3))
+        ln = _one_line(body, "shortfall", corner)
+        t = re.match(rf"every output within the stated swing for inputs short of the rails by "
+                     rf"(?:up to ({_NUM}) V|at no swept value) \(DC sweep in ({_NUM}) V steps to VDD/2; (.*)\)$", ln)
+        if not t:
+            raise DatasheetError(f"{FUNC_REPORT}: unreadable line 'shortfall {corner}' for {name}")
+        r["take"] = float(t.group(1)) if t.group(1) else None
+        r["step"] = float(t.group(2))
+        r["miss"] = t.group(3)
+        ln = _one_line(body, "equal", corner)
+        levels = []
+        for lv, rest in re.findall(rf"at ({_NUM}) V: ((?:\w+ {_NUM} VDD, )+supply {_NUM} A)", ln):
+            vals = dict(re.findall(rf"(\w+) ({_NUM}) VDD", rest))
+            if set(vals) != set(outputs):
+                raise DatasheetError(f"{FUNC_REPORT}: line 'equal {corner}' for {name} names outputs "
+                                     f"{sorted(vals)}, the cell's are {sorted(outputs)}")
+            levels.append((float(lv), {o: float(x) for o, x in vals.items()},
+                           float(re.search(rf"supply ({_NUM}) A", rest).group(1))))
+        pk = re.search(rf"largest supply current ({_NUM}) A at ({_NUM}) V$", ln)
+        if len(levels) != 3 or not pk:
+            raise DatasheetError(f"{FUNC_REPORT}: unreadable line 'equal {corner}' for {name}")
+        r["equal"], r["peak"] = levels, (float(pk.group(1)), float(pk.group(2)))
+        ln = _one_line(body, "energy", corner)
+        e = re.match(rf"supply energy per input change, ({_NUM}) pF on each output, ({_NUM}) ns ramps: (.*)$", ln)
+        ev = re.findall(rf"(\w+ (?:rises|falls)) ({_NUM}) J \(load ({_NUM}) J\)", e.group(3)) if e else []
+        if not ev:
+            raise DatasheetError(f"{FUNC_REPORT}: unreadable line 'energy {corner}' for {name}")
+        r["energy"] = {"load_pf": float(e.group(1)), "ramp_ns": float(e.group(2)),
+                       "changes": [(w, float(a), float(b)) for w, a, b in ev]}
+        out["corners"][corner] = r
+    return out
+
+
+def topology(c: str) -> list[str]:
+    """Each output's drivers, read from the schematic: 'a static inverter of <input>'
+    where one pfet from a supply pin and one nfet from a ground pin share the output
+    and their gate; else the devices on the output, listed."""
+    from ..char.deck import POWER_NETS
+    from ..views.cdl import SchematicError, load
+
+    try:
+        devs = load(c)
+    except SchematicError as e:
+        raise DatasheetError(str(e)) from None
+    out = []
+    for o in cell(c)["outputs"]:
+        on = [d for d in devs if o in (d["d"], d["s"])]
+        other = [(d, d["s"] if d["d"] == o else d["d"]) for d in on]
+        up = [d for d, n in other if POWER_NETS.get(n) == "supply" and "pfet" in d["model"]]
+        down = [d for d, n in other if POWER_NETS.get(n) == "ground" and "nfet" in d["model"]]
+        if len(on) == 2 and len(up) == 1 and len(down) == 1 and up[0]["g"] == down[0]["g"]:
+            g = up[0]["g"]
+            out.append(f"{o} = not {g}: a static inverter of {g} (pfet {up[0]['name']} from "
+                       f"{up[0]['s'] if up[0]['d'] == o else up[0]['d']}, nfet {down[0]['name']} from "
+                       f"{down[0]['s'] if down[0]['d'] == o else down[0]['d']}, both gates on {g})")
+        else:
+            out.append(f"{o}: " + ", ".join(f"{d['name']} ({d['model']}, d {d['d']} g {d['g']} s {d['s']})"
+                                            for d in on))
+    return out
+
+
+def _fj(x: float) -> str:
+    return f"{x * 1e15:.2f} fJ"
+
+
+def _amp(x: float) -> str:
+    for unit, f in (("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12)):
+        if abs(x) >= f:
+            return f"{x / f:.3g} {unit}"
+    return f"{x / 1e-12:.3g} pA"
+
+
+def _level_words(v: dict[str, float], hi: float, lo: float) -> str:
+    """'both high' / 'both low' / the values, for the outputs at one input level."""
+    if all(x >= hi for x in v.values()):
+        return "all high" if len(v) > 2 else "both high"
+    if all(x <= lo for x in v.values()):
+        return "all low" if len(v) > 2 else "both low"
+    return ", ".join(f"{o} at {x:.3f} VDD" for o, x in v.items())
+
+
+def liberty_energy(lb: liberty.Group, c: str, slew: float, load: float) -> list[tuple[str, float, list[str]]] | None:
+    """Per input change of the walk (drevslice.logic.events): the Liberty's internal
+    power summed over the outputs that switch (rise_power where an output rises,
+    fall_power where it falls, the group of the pair's true rail and the change's
+    condition), each table read at its entry nearest (slew ns, load pF); in joules,
+    with the terms.  None when the cell's Liberty entry holds no internal_power."""
+    from .verilog import nearest
+
+    g = lb.one("cell", full_name(c))
+    row = cell(c)
+    if not any(g.one("pin", o).sub("internal_power") for o in row["outputs"]):
+        return None
+    unit = (lb.attr("capacitive_load_unit", None), lb.attr("voltage_unit", None))
+    if unit != (["1", "pf"], "1V"):
+        raise DatasheetError(f"{full_name(c)}: internal power in units of {unit}; this writer reads "
+                             "capacitive_load_unit (1, pf) and voltage_unit 1V (pJ)")
+    out = []
+    for ev in logic.events(c):
+        before, after = logic.evaluate(c, ev.before), logic.evaluate(c, ev.after)
+        total, terms = 0.0, []
+        for arc, _, rises in logic.event_arcs(c, ev):
+            if arc.pin != ev.pair:
+                continue
+            found = [pw for pw in g.one("pin", arc.output).sub("internal_power")
+                     if pw.attr("related_pin", None) == arc.pin and (pw.attr("when", None) or "") == arc.when_text]
+            if len(found) != 1:
+                raise DatasheetError(f"{full_name(c)}/{arc.output}: {len(found)} internal_power groups for related_pin "
+                                     f"{arc.pin} when '{arc.when_text}', expected one")
+            kind = "rise_power" if rises else "fall_power"
+            tab = liberty.table(found[0].one(kind))
+            v = tab["values"][nearest(tab["index_1"], slew)][nearest(tab["index_2"], load)] * 1e-12
+            total += v
+            terms.append(f"{arc.output} {kind} {_fj(v)}")
+        if before == after or not terms:
+            continue
+        out.append((f"{ev.pair} {'rises' if ev.rise else 'falls'}", total, terms))
+    return out
+
+
+def render_powered(c: str, report: str, corners: list[str], libs: dict) -> list[str]:
+    """The powered cell's section: topology from the schematic, the figures of gate 4's
+    report (inputs short of the rails, the inputs mid-transition, current at rest,
+    energy per transition) and what they say about the choice."""
+    row = cell(c)
+    name = full_name(c)
+    sp = spec()
+    sw = sp["swing"]
+    hi, lo = float(sw["high_min"]), float(sw["low_max"])
+    outs = list(row["outputs"])
+    f = func_powered(report, name, corners, outs)
+    fs = func_swing(report, name)
+    run = f"`{fs['run']}` ({fs['tools']})"
+    from ..views.cdl import load
+    devs = load(c)
+    gate_only = [p for p in row["inputs"] if all(p == d["g"] or p not in (d["d"], d["s"], d["b"]) for d in devs)]
+    L = ["", "## Level restoring", "",
+         "Topology (read from the schematic, cells/" + c + "/schematic.yaml):", ""]
+    L += [f"- {t}" for t in topology(c)]
+    L += ["", (f"Inputs {', '.join(gate_only)} drive transistor gates only" if gate_only == list(row["inputs"])
+               else f"Inputs driving transistor gates only: {', '.join(gate_only) or 'none'}")
+          + "; the outputs are driven from the rails.  Every figure below but the Liberty's internal power is "
+          f"gate 4's (drevslice.signoff.func) on the {f['label']} netlist: {run}.", ""]
+    d = f["d"]
+    L += ["### Inputs short of the rails", "",
+          f"Allowed: inputs that stop short of the rails by up to {d:g} V (high inputs at VDD - {d:g} V, low "
+          f"inputs at {d:g} V; {f['spec']} `restorer.input_shortfall`).  Gate 4 simulates the extracted cell with "
+          f"every input so, on every dual-rail code, {sp['liberty_limits']['max_capacitance']} pF on each output, "
+          f"and judges its outputs against the stated swing (>= {sw['high_min']} VDD high, <= {sw['low_max']} VDD "
+          "low).  The DC sweep gives the shortfall the cell takes before an output leaves that swing:", "",
+          "| corner | worst high (VDD) | worst low (VDD) | gate 4 | shortfall taken (DC sweep) | margin over the allowed |",
+          "|---|---|---|---|---|---|"]
+    for corner in corners:
+        r = f["corners"][corner]
+        h, l_, v = r["short"]
+        take = f"{r['take']:g} V" if r["take"] is not None else "none"
+        margin = f"{r['take'] - d:.2f} V" if r["take"] is not None else "-"
+        L.append(f"| {corner} | {h:.5f} | {l_:.5f} | {v} | {take} ({r['step']:g} V steps; {r['miss']}) | {margin} |")
+    L += ["", "### Both inputs at one level (mid-transition)", "",
+          "Every input of the cell tied to one node and swept from 0 to VDD (DC): the outputs, as fractions of "
+          "VDD, and the supply current.", "",
+          "| corner | inputs | " + " | ".join(f"{o} (VDD)" for o in outs) + " | supply current |",
+          "|---|---|" + "---|" * len(outs) + "---|"]
+    for corner in corners:
+        r = f["corners"][corner]
+        for k, (lv, v, i) in enumerate(r["equal"]):
+            what = ("", "VDD/2 = ", "VDD = ")[k]
+            L.append(f"| {corner} | {what}{lv:g} V | " + " | ".join(f"{v[o]:.5f}" for o in outs)
+                     + f" | {_amp(i)} |")
+    words = []
+    for corner in corners:
+        r = f["corners"][corner]
+        (l0, v0, _), (lm, vm, im), (l1, v1, _) = r["equal"]
+        words.append(f"at {corner}, {_level_words(v0, hi, lo)} while the inputs are both at 0 V and "
+                     f"{_level_words(v1, hi, lo)} while they are both at VDD; with both at VDD/2 "
+                     f"{_level_words(vm, hi, lo)}, and the cell draws {_amp(im)} (the largest, {_amp(r['peak'][0])}, "
+                     f"with the inputs at {r['peak'][1]:g} V)")
+    L += ["", "While both inputs of the pair sit at the same level the outputs are no valid dual-rail code: "
+          + "; ".join(words) + ".  The Verilog model gives X for such an input (an invalid code).", "",
+          "### Current at rest", "",
+          "Supply current (VPWR and VPB of the cell's own instance, DC operating point) in each valid input code:",
+          "", "| corner | inputs | " + " | ".join(f"code {code}" for code, _ in f["corners"][corners[0]]["rest"]["full"])
+          + " |", "|---|---|" + "---|" * len(f["corners"][corners[0]]["rest"]["full"])]
+    for corner in corners:
+        r = f["corners"][corner]
+        for kind, what in (("full", "at the rails"), ("short", f"short by {d:g} V")):
+            L.append(f"| {corner} | {what} | " + " | ".join(_amp(v) for _, v in r["rest"][kind]) + " |")
+    icur = max(r["input_current"] for r in f["corners"].values())
+    inverters = all("a static inverter of" in t for t in topology(c))
+    L += ["", ("Each output is driven by a static inverter, so in either valid code one of its two devices is off "
+               "and the current at the rails is leakage.  " if inverters else "")
+          + f"The largest current into an input at rest is {_amp(icur) if icur else '0 A'}.", "",
+          "### Energy per transition", ""]
+    for corner in corners:
+        e = f["corners"][corner]["energy"]
+        ch = "; ".join(f"{w}: {_fj(a)} from the supply, of which {_fj(b)} charges the load of the rising output "
+                       f"and {_fj(a - b)} is the cell's own" for w, a, b in e["changes"])
+        L.append(f"- {corner}: {e['load_pf']:g} pF on each output, {e['ramp_ns']:g} ns input ramps; {ch}.")
+    L += ["", "Measured by gate 4's bench: the energy its instance's supply source delivers over each input "
+          "change of its walk."]
+    from .verilog import stated_point
+    _, i, j = stated_point()
+    ch = sp["characterisation"]
+    slew, load = float(ch["input_transition"][i]), float(ch["output_load"][j])
+    lib_lines = []
+    for corner, (p, lb) in libs.items():
+        le = liberty_energy(lb, c, slew, load)
+        if le is None:
+            lib_lines.append(f"- {corner}: {p.relative_to(ROOT)} holds no internal_power for {name}.")
+            continue
+        lib_lines.append(f"- {corner}: " + "; ".join(f"{w}: {_fj(e)} ({', '.join(t)})" for w, e, t in le) + ".")
+    L += ["", f"The Liberty's internal power (the cell's own energy, without the load's C x VDD^2) at the table "
+          f"point {slew:g} ns / {load:g} pF, summed over the outputs that switch:", ""] + lib_lines + [""]
+    worst = min(f["corners"], key=lambda k: (f["corners"][k]["take"] if f["corners"][k]["take"] is not None else -1))
+    wt = f["corners"][worst]["take"]
+    L += ["### Why this topology, by the figures", "",
+          f"- It restores: from inputs {d:g} V short of the rails its outputs reach the stated swing at every "
+          "corner (gate 4, after extraction: "
+          + ", ".join(f"{k} {f['corners'][k]['short'][2]}" for k in corners) + "), and the DC sweep shows it takes "
+          + (f"{wt:g} V at {worst}, {wt - d:.2f} V more than allowed" if wt is not None else "no shortfall at " + worst)
+          + ".  So no feedback onto the inputs is built (a cross-coupled pMOS pair that pulls the high input to "
+          "VDD drives the input nets, which the pass chain then has to overpower on every change; it was neither "
+          "drawn nor simulated here).",
+          f"- Its inputs drive gates only: {_amp(icur) if icur else '0 A'} into an input at rest (ngspice with the "
+          "kit's models), so the pass chain that drives it carries no current at rest.",
+          "- Its current at rest in either valid code, with the inputs at the rails (leakage): "
+          + ", ".join(f"{k} at most {_amp(max(v for _, v in f['corners'][k]['rest']['full']))}" for k in corners)
+          + f"; with the inputs short by {d:g} V (the device meant to be off conducts a little): "
+          + ", ".join(f"{k} at most {_amp(max(v for _, v in f['corners'][k]['rest']['short']))}" for k in corners)
+          + ".",
+          "- Energy per transition: " + ", ".join(
+              f"{k} {_fj(max(a - b for _, a, b in f['corners'][k]['energy']['changes']))} of its own at most"
+              for k in corners) + " (above)."]
+    return L
 
 
 # ------------------------------------------------------------------ the tap cell

@@ -3,8 +3,9 @@
     python -m drevslice.views.verilog [cell ...] [--out DIR] [--check]
 
 A cell with outputs gets a functional model (the rule table's `logic` row; both
-rails of each input pair must be complementary, else the outputs are X - the
-transmission gates would fight) and a specify block with one state-dependent path
+rails of each input pair must be complementary, else the outputs are X - in a pass
+cell the transmission gates would fight, and a cell driven from the rails gives no
+valid dual-rail code there) and a specify block with one state-dependent path
 per timing arc of drevslice.logic.arcs(cell), in that order:
     if (<arc.sdf_cond>) (<arc.pin> => <arc.output>) = (<cell_rise>, <cell_fall>);
 The delays are READ FROM the Liberty file of the first corner of
@@ -25,6 +26,7 @@ from pathlib import Path
 from .. import logic
 from ..char import liberty
 from ..rules import ROOT, cell, cell_names, full_name, platform, ports, rules, spec
+from .cdl import SchematicError
 
 TIMESCALE = "`timescale 1ns / 1ps"
 
@@ -63,6 +65,15 @@ def stated_point() -> tuple[str, int, int]:
     return corner, i, j
 
 
+def powered(c: str) -> bool:
+    """Whether a device of the cell's schematic has its drain or source on one of the
+    cell's power pins (a cell driven from the rails, such as a level restorer)."""
+    from .cdl import load
+
+    pw = set(cell(c).get("power_pins", rules()["power_pins"]))
+    return any(d["d"] in pw or d["s"] in pw for d in load(c))
+
+
 def _vexpr(expr: str) -> str:
     if not re.match(r"^[A-Za-z_0-9!^&|() ]+$", expr):
         raise VerilogError(f"cannot translate '{expr}'")
@@ -91,7 +102,7 @@ def specify_paths(c: str, lib: liberty.Group, i: int, j: int) -> list[tuple]:
     groups: dict[tuple[str, str, str], list] = {}
     for o in cell(c)["outputs"]:
         for tg in g.one("pin", o).sub("timing"):
-            key = (o, tg.attr("related_pin", None), tg.attr("when", None))
+            key = (o, tg.attr("related_pin", None), tg.attr("when", None) or "")   # no when: no other pair
             groups.setdefault(key, []).append(tg)
     out, used = [], set()
     for arc in logic.arcs(c):
@@ -157,7 +168,11 @@ def render(c: str, lib: liberty.Group | None = None, point: tuple | None = None)
     L.append("`endif")
     if row["outputs"]:
         dr = row["dual_rail"]
-        L.append("    // both rails of each input pair complementary, else the pass gates fight: X")
+        if powered(c):
+            L.append("    // both rails of each input pair complementary, else no valid dual-rail code: X")
+            L.append("    // (the outputs' levels there are in the cell's datasheet)")
+        else:
+            L.append("    // both rails of each input pair complementary, else the pass gates fight: X")
         L.append("    wire valid = " + " & ".join(f"({a} ^ {dr[a]})" for a in logic.pairs(c)) + ";")
         for o in row["outputs"]:
             L.append(f"    assign {o} = valid ? ({_vexpr(row['logic'][o])}) : 1'bx;")
@@ -184,7 +199,7 @@ def main(argv: list[str]) -> int:
     for c in a.cells or cell_names():
         try:
             text = render(c)
-        except (VerilogError, liberty.LibertyError, logic.LogicError) as e:
+        except (VerilogError, liberty.LibertyError, logic.LogicError, SchematicError) as e:
             print(f"verilog {c}: {e}", file=sys.stderr)
             return 1
         p = verilog_path(c, a.out)

@@ -48,12 +48,14 @@ def test_one_path_per_arc_in_arc_order_with_the_matching_delays(c):
     assert [a for a, _, _ in paths] == arcs
     for arc, r, f in paths:
         tg = next(tg for o, tg in _timing(lib, c)
-                  if o == arc.output and tg.attr("related_pin") == arc.pin and tg.attr("when") == arc.when_text)
+                  if o == arc.output and tg.attr("related_pin") == arc.pin and tg.attr("when", "") == (arc.when_text or ""))
         assert float(r) == liberty.table(tg.one("cell_rise"))["values"][i][j]
         assert float(f) == liberty.table(tg.one("cell_fall"))["values"][i][j]
     text = V.render(c, lib)
-    lines = [ln.strip() for ln in text.splitlines() if ln.strip().startswith("if (")]
-    assert lines == [f"if ({a.sdf_cond}) ({a.pin} => {a.output}) = ({r}, {f});" for a, r, f in paths]
+    lines = [ln.strip() for ln in text.splitlines() if "=>" in ln]
+    # an arc under no condition (a one-pair cell) is a plain path
+    assert lines == [(f"if ({a.sdf_cond}) " if a.sdf_cond else "") + f"({a.pin} => {a.output}) = ({r}, {f});"
+                     for a, r, f in paths]
 
 
 def _drop(lib, c, k):
@@ -89,7 +91,8 @@ def test_a_doubled_extra_or_wrong_group_is_an_error(c):
         V.specify_paths(c, twice, i, j)
     extra = _copy.deepcopy(lib)
     g = _copy.deepcopy(tg)
-    g.attrs = [(n, "NOPE" if n == "when" else v) for n, v in g.attrs]
+    # a `when` that no arc has (a one-pair cell's groups hold no `when`: one is added)
+    g.attrs = [(n, v) for n, v in g.attrs if n != "when"] + [("when", "NOPE")]
     extra.one("cell", full_name(c)).one("pin", o).groups.append(g)
     with pytest.raises(V.VerilogError, match="no arc"):
         V.specify_paths(c, extra, i, j)

@@ -4,7 +4,12 @@ end, per output and per corner, worst values on unequal inputs in both orders), 
 Verilog model against the rule table's logic, the deck's connection by position and
 by name, garbled and missing inputs, an absent tool, and the whole gate on copies
 with fault patches: inputs swapped in a layout (caught after extraction), ports
-exchanged on a CDL's .subckt line (caught by the CDL simulation by position)."""
+exchanged on a CDL's .subckt line (caught by the CDL simulation by position).
+
+A powered cell (a level restorer): which cells are powered, the specification's
+restorer values checked, the short-input sources' levels, the bench figures read
+from planted sweep files, and the whole gate with the input shortfall one sweep step
+past what the cell takes at the slow corner (fails) and at that value (passes)."""
 from __future__ import annotations
 
 import os
@@ -18,7 +23,7 @@ import pytest
 from harness import FAULTS, apply_patch, copy_project, env_for
 
 from drevslice import logic
-from drevslice.rules import ports
+from drevslice.rules import TableError, ports
 from drevslice.signoff import func as F
 
 SWING = {"high_min": 0.95, "low_max": 0.05}
@@ -151,7 +156,10 @@ def _x_line(text: str, k: int) -> list[str]:
     return x[0].split()[1:-1]
 
 
-@pytest.mark.parametrize("c", ["feyn_1", "fred_1"])
+LOGIC_CELLS = ["feyn_1", "fred_1", "toff_1", "drrest_1"]
+
+
+@pytest.mark.parametrize("c", LOGIC_CELLS)
 def test_deck_by_position_ignores_the_subckt_names(tmp_path, c):
     """A netlist whose .subckt line lists the ports in another order: by position the
     rule table's order is kept (the stimulus lands on the wrong nets); by name the
@@ -226,6 +234,221 @@ def test_renamed_copy(tmp_path):
     assert out.read_text() == "* x\n.subckt cellx__1 A B\nX1 A B m\n.ends\n"
     with pytest.raises(F.FuncError):
         F.renamed_copy(src, "celly", "celly__1", tmp_path / "c.spice")
+
+
+# ------------------------------------------------------------------ a powered cell
+POWERED = "drrest_1"
+
+
+@pytest.mark.parametrize("c", LOGIC_CELLS)
+def test_powered_cells_are_read_from_the_schematic(c):
+    """Only a cell with a device's drain or source on a power pin gets the short-input run."""
+    assert F.powered(c) == (c == POWERED)
+
+
+def _spec_with(monkeypatch, restorer):
+    from drevslice.rules import Node, spec
+    data = {k: v for k, v in spec().items() if k != "restorer"}
+    if restorer is not None:
+        data["restorer"] = restorer
+    monkeypatch.setattr(F, "spec", lambda: Node(data, "tech/specification.yaml"))
+
+
+@pytest.mark.parametrize("key", ["input_shortfall", "sweep_step"])
+@pytest.mark.parametrize("value,ok", [(0.3, True), (0.0, False), (-0.1, False), (0.7999, True), (0.8, False),
+                                      ("0.3", False), (True, False)])
+def test_restorer_values_checked(monkeypatch, key, value, ok):
+    """Each value above 0 and below half the lowest corner VDD (1.6 V at ss): 0.7999 V
+    passes, 0.8 V fails; a missing key or section fails naming it."""
+    good = {"input_shortfall": 0.3, "sweep_step": 0.01}
+    _spec_with(monkeypatch, {**good, key: value})
+    if ok:
+        assert F.restorer()[key] == value
+    else:
+        with pytest.raises(F.FuncError, match=rf"^tech/specification.yaml: restorer.{key} is "):
+            F.restorer()
+    _spec_with(monkeypatch, {k: v for k, v in good.items() if k != key})
+    with pytest.raises(TableError, match=rf"restorer.{key}"):
+        F.restorer()
+    _spec_with(monkeypatch, None)
+    with pytest.raises(TableError, match="restorer"):
+        F.restorer()
+
+
+SHORT = {"input_shortfall": 0.3, "sweep_step": 0.01}
+
+
+def _short_deck(tmp_path, nets_by_position=(True,)):
+    c = POWERED
+    nets = []
+    for k, pos in enumerate(nets_by_position):
+        n = tmp_path / f"n{k}.spice"
+        n.write_text(f".subckt {F.full_name(c)}{'' if k == 0 else f'__{k}'} {' '.join(ports(c))}\n.ends\n")
+        nets.append(F.Netlist(f"net{k}", n, pos))
+    codes = logic.walk_codes(c)
+    return c, codes, *F.deck(c, nets, "ss_100C_1v60", codes, SHORT)
+
+
+def _levels(line: str, codes) -> list[float]:
+    nums = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    return [[v for t, v in pts if t <= F.T0 + k * F.PERIOD][-1] for k in range(len(codes))]
+
+
+def test_deck_short_input_levels(tmp_path):
+    """The short-input sources sit at VDD - d and d at the end of every code; the
+    full-swing sources are unchanged; every netlist has a short-input instance."""
+    c, codes, text, info = _short_deck(tmp_path, (True, False))
+    vdd, d = info["vdd"], SHORT["input_shortfall"]
+    lines = text.splitlines()
+    for pin in F.cell(c)["inputs"]:
+        sh = next(ln for ln in lines if ln.startswith(f"Vsh_{pin.lower()} "))
+        full = next(ln for ln in lines if ln.startswith(f"Vin_{pin.lower()} "))
+        want = [logic.pin_values(c, code)[pin] for code in codes]
+        assert _levels(sh, codes) == pytest.approx([d + v * (vdd - 2 * d) for v in want])
+        assert _levels(full, codes) == pytest.approx([v * vdd for v in want])
+    assert set(info["short_outs"]) == {"net0", "net1"}
+    for k in (0, 1):
+        assert sum(1 for ln in lines if ln.startswith(f"XS{k} ")) == 1
+    assert any(ln.startswith("op") for ln in lines) and sum(1 for ln in lines if ln.startswith("dc ")) == 2
+    assert f"tran {F.TSTEP:.3e}" in text and f"0 {F.TMAX:.3e}" in text
+
+
+def test_deck_bench_instances_connected_like_the_cell(tmp_path):
+    """Every bench instance of the first netlist takes its ports in the same order as
+    the cell's own instance (by position here), each on its own supply source."""
+    c, codes, text, info = _short_deck(tmp_path)
+    order = ports(c)
+    own = dict(zip(order, _x_line(text, 0)))
+    bench = [ln.split() for ln in text.splitlines()
+             if ln.startswith("X") and not ln.startswith(("X0 ", "XS0 "))]
+    assert len(bench) == 1 + 2 * 2 + 1 + 2          # energy, rest (2 codes x 2 levels), equal, shortfall (2 codes)
+    for f in bench:
+        conn = dict(zip(order, f[1:-1]))
+        assert f[-1] == F.full_name(c)
+        assert conn["VGND"] == own["VGND"] == "0"
+        if conn["VPWR"] != "vdd":                    # the shortfall instances share the main supply
+            assert conn["VPWR"].startswith("sup_") and conn["VPB"] == conn["VPWR"]
+    assert len(info["bench"]["rest"]) == 4 and set(info["bench"]["shortfall"]) == {"0", "1"}
+
+
+def _write(path, names, rows):
+    path.write_text(" " + " ".join(names) + "\n" + "".join(" " + " ".join(f"{x:.12e}" for x in r) + "\n" for r in rows))
+
+
+def _planted_bench(tmp_path, miss_at=None, sweep_to=None):
+    """Sweep files for the bench of a stub netlist: outputs ideal, except the first
+    output of code 0 leaving the swing from miss_at on."""
+    import numpy as np
+    c, codes, text, info = _short_deck(tmp_path)
+    b, vdd = info["bench"], info["vdd"]
+    run = tmp_path / "run"
+    run.mkdir()
+    names = [r["supply"] for r in b["rest"].values()] + [v for r in b["rest"].values() for v in r["inputs"].values()]
+    _write(run / "rest.txt", ["vdd"] + names, [[vdd] + [-1e-9] * len(b["rest"]) + [0.0] * (len(names) - len(b["rest"]))])
+    dd = np.round(np.arange(0, (sweep_to or vdd / 2) + 1e-9, 0.01), 6)
+    cols, heads = [dd], ["v-sweep"]
+    for bits, outs in b["shortfall"].items():
+        want = logic.evaluate(c, (int(bits),))
+        for k, (o, v) in enumerate(outs.items()):
+            col = np.full(len(dd), vdd * want[o])
+            if miss_at is not None and bits == "0" and k == 0:
+                col = np.where(dd >= miss_at - 1e-9, (0.06 if not want[o] else 0.94) * vdd, col)
+            cols.append(col)
+            heads.append(v)
+    _write(run / "shortfall.txt", heads, np.array(cols).T)
+    lv = np.round(np.arange(0, vdd + 1e-9, 0.01), 6)
+    eq = [lv] + [np.where(lv < vdd / 2, vdd, 0.0) for _ in b["equal"]["outs"]] + [-1e-5 * np.exp(-((lv - 0.85) / 0.1) ** 2)]
+    _write(run / "equal.txt", ["v-sweep"] + list(b["equal"]["outs"].values()) + [b["equal"]["i"]], np.array(eq).T)
+    t = np.linspace(0, F.T0 + (len(codes) - 1) * F.PERIOD, 2001)
+    tran = {"time": t, b["energy"]["i"]: np.full(len(t), -1e-6)}
+    return c, codes, info, tran, run
+
+
+@pytest.mark.parametrize("miss_at,take", [(None, 0.8), (0.5, 0.49), (0.01, 0.0), (0.0, None)])
+def test_bench_shortfall_read(tmp_path, miss_at, take):
+    c, codes, info, tran, run = _planted_bench(tmp_path, miss_at)
+    b = F.read_bench(c, "ss_100C_1v60", info, tran, run)
+    assert (b.take is None) if take is None else b.take == pytest.approx(take)
+    assert (b.first_miss is None) == (miss_at is None)
+    if miss_at is not None:
+        assert b.first_miss[0] == pytest.approx(miss_at) and "at code 0" in b.first_miss[1]
+    assert all(v == pytest.approx(1e-9) for v in b.rest.values()) and b.input_current == 0.0
+    assert [lv for lv, _, _ in b.equal] == pytest.approx([0.0, 0.8, 1.6])
+    assert b.peak == pytest.approx((1e-5, 0.85))
+    # a constant 1 uA over each 10 ns change: 1.6 V x 1 uA x 10 ns; one output rises per change
+    assert [e for _, e, _ in b.energy] == pytest.approx([1.6 * 1e-6 * F.PERIOD] * 2, rel=1e-6)
+    assert [ld for _, _, ld in b.energy] == pytest.approx([float(F.spec()["sdc"]["output_load"]) * 1e-12 * 1.6 ** 2] * 2)
+    lines = F.bench_lines(c, b)
+    assert [ln.split()[0] for ln in lines] == ["rest", "shortfall", "equal", "energy"]
+
+
+def test_bench_sweep_short_or_missing_fails(tmp_path):
+    c, codes, info, tran, run = _planted_bench(tmp_path, sweep_to=0.5)
+    with pytest.raises(F.FuncError, match="does not run from 0 to VDD/2"):
+        F.read_bench(c, "ss_100C_1v60", info, tran, run)
+    (run / "rest.txt").unlink()
+    with pytest.raises(F.FuncError, match="missing"):
+        F.read_bench(c, "ss_100C_1v60", info, tran, run)
+
+
+def test_report_lines_read_back_by_the_datasheet():
+    """The powered cell's report lines, as gate 4 writes them, are what the datasheet
+    writer reads (drevslice.views.datasheet.func_powered): every figure comes back."""
+    from drevslice.views import datasheet as DS
+    c = POWERED
+    outs = F.cell(c)["outputs"]
+    codes = logic.walk_codes(c)
+    ok = F.CornerResult("x", True, (0.999, "X"), (0.001, "X"), [])
+
+    def corner(k, name, vdd, take):
+        r = F.CornerResult(name, True, (0.99 - k / 100, "X at code 1 (step 1)"), (0.01 + k / 100, "X"), [])
+        b = F.Bench(name, vdd, "extracted", 0.3, 0.01,
+                    {("0", "full"): 2.8e-10 * (k + 1), ("1", "full"): 2.9e-10 * (k + 1),
+                     ("0", "short"): 2.6e-8 * (k + 1), ("1", "short"): 2.7e-8 * (k + 1)},
+                    0.0, take, (take + 0.01, "X at code 0 0.0537 VDD"),
+                    [(0.0, {o: vdd for o in outs}, 4e-12), (vdd / 2, {o: 0.4 * vdd for o in outs}, 3.1e-5),
+                     (vdd, {o: 0.0 for o in outs}, 5e-10)],
+                    (3.2e-5, 0.92), [("A rises", 2.2e-14, 1.6e-14), ("A falls", 2.3e-14, 1.6e-14)])
+        return r, b
+    (r1, b1), (r2, b2) = corner(0, "tt_025C_1v80", 1.8, 0.75), corner(1, "ss_100C_1v60", 1.6, 0.7)
+    res = F.CellResult(codes, [], [ok, ok], [ok, ok], F.restorer(), [r1, r2], [ok, ok], [b1, b2])
+    text = "\n".join(["# run: r", "# tools: t"] + F.report_lines(c, res) + ["", "RESULT: PASS", ""])
+    got = DS.func_powered(text, F.full_name(c), ["tt_025C_1v80", "ss_100C_1v60"], outs)
+    assert got["d"] == 0.3 and got["label"] == "extracted"
+    for (r, b) in ((r1, b1), (r2, b2)):
+        g = got["corners"][b.corner]
+        assert g["short"] == (round(r.worst_high[0], 5), round(r.worst_low[0], 5), "PASS")
+        assert g["rest"]["full"] == [(bits, pytest.approx(b.rest[(bits, "full")], rel=1e-3)) for bits in "01"]
+        assert g["rest"]["short"] == [(bits, pytest.approx(b.rest[(bits, "short")], rel=1e-3)) for bits in "01"]
+        assert g["take"] == b.take and g["step"] == 0.01 and g["miss"].startswith(f"first miss at {b.take + 0.01:.3g} V")
+        assert [lv for lv, _, _ in g["equal"]] == pytest.approx([lv for lv, _, _ in b.equal], rel=1e-3)
+        assert g["equal"][1][1] == {o: pytest.approx(0.4) for o in outs}
+        assert g["equal"][1][2] == pytest.approx(3.1e-5, rel=1e-3) and g["peak"] == pytest.approx(b.peak, rel=1e-3)
+        assert g["energy"]["changes"] == [(w, pytest.approx(e, rel=1e-4), pytest.approx(ld, rel=1e-4))
+                                          for w, e, ld in b.energy]
+    with pytest.raises(DS.DatasheetError, match="powered-cell lines"):
+        DS.func_powered(text.replace("restorer.input_shortfall", "x"), F.full_name(c),
+                        ["tt_025C_1v80", "ss_100C_1v60"], outs)
+    with pytest.raises(DS.DatasheetError, match="'energy ss_100C_1v60'"):
+        DS.func_powered("\n".join(ln for ln in text.splitlines() if not ln.startswith("  energy ss")),
+                        F.full_name(c), ["tt_025C_1v80", "ss_100C_1v60"], outs)
+
+
+@pytest.mark.parametrize("c", LOGIC_CELLS)
+def test_datasheet_topology_read_from_the_schematic(c):
+    """The powered cell's page names each output's driver from the schematic: a static
+    inverter where one pfet from the supply and one nfet from ground share output and
+    gate; a pass cell's outputs are not inverters."""
+    from drevslice.views import datasheet as DS
+    lines = DS.topology(c)
+    assert len(lines) == len(F.cell(c)["outputs"])
+    inv = [ln for ln in lines if "a static inverter of" in ln]
+    if c == POWERED:
+        assert lines == ["X = not A_N: a static inverter of A_N (pfet P0 from VPWR, nfet N0 from VGND, both gates on A_N)",
+                         "X_N = not A: a static inverter of A (pfet P1 from VPWR, nfet N1 from VGND, both gates on A)"]
+    else:
+        assert not inv
 
 
 # ------------------------------------------------------------------ garbled input
@@ -310,7 +533,9 @@ def _section(rep: str, c: str) -> str:
 
 
 # (patch, cell): two inputs swapped where the cell is asymmetric, in the layout's pin labels
-LAYOUT_FAULTS = [("func_inputs_a_b_swapped", "feyn_1"), ("fred_1_func_inputs_c_a_swapped", "fred_1")]
+# (toff_1: a control against the target; the powered cell has one pair: its two rails swapped)
+LAYOUT_FAULTS = [("func_inputs_a_b_swapped", "feyn_1"), ("fred_1_func_inputs_c_a_swapped", "fred_1"),
+                 ("toff_1_func_inputs_a_c_swapped", "toff_1"), ("drrest_1_func_inputs_a_a_n_swapped", "drrest_1")]
 
 
 @pytest.mark.parametrize("patch,c", LAYOUT_FAULTS)
@@ -345,15 +570,38 @@ def test_cdl_ports_exchanged_fail_the_cdl_simulation(tmp_path, patch, c):
     assert "MISS" in sec and "after extraction: not run (--cdl-only)" in sec
 
 
+# (patch, passes): the powered cell's input shortfall one sweep step past what it takes
+# at the slow corner (0.71 V), and at that value (0.70 V); the patches change only
+# tech/specification.yaml restorer.input_shortfall
+CASES = Path(__file__).resolve().parent / "cases"
+SHORTFALL_CASES = [("drrest_1_shortfall_0p71", False), ("drrest_1_shortfall_0p70_inside", True)]
+
+
+@pytest.mark.parametrize("patch,passes", SHORTFALL_CASES)
+def test_input_shortfall_just_past_fails_and_just_inside_passes(tmp_path, patch, passes):
+    copy = copy_project(tmp_path / "proj")
+    apply_patch(copy, CASES / f"{patch}.patch")
+    p, rep = _gate(copy, "--cdl-only", POWERED)
+    assert (p.returncode == 0) == passes, rep
+    assert "ERROR" not in rep and rep.rstrip().endswith("RESULT: " + ("PASS" if passes else "FAIL"))
+    sec = _section(rep, POWERED)
+    for corner in CORNERS:
+        assert f"\n  CDL {corner}: PASS" in sec, sec                # the full-swing run is untouched
+    assert "\n  CDL short tt_025C_1v80: PASS" in sec, sec
+    assert f"\n  CDL short ss_100C_1v60: {'PASS' if passes else 'FAIL'}" in sec, sec
+    assert ("MISS" in sec) != passes
+
+
 def test_project_passes(tmp_path):
-    """Every cell of the rule table (no cell named), both netlists, both corners."""
+    """Every cell of the rule table (no cell named), both netlists, both corners; a
+    powered cell also with its inputs short of the rails, and its bench figures."""
     from drevslice.rules import cell_names, cell
     copy = copy_project(tmp_path / "proj")
     p, rep = _gate(copy)
     assert p.returncode == 0, rep
     assert rep.rstrip().endswith("RESULT: PASS")
     logic_cells = [c for c in cell_names() if cell(c)["outputs"]]
-    assert {"feyn_1", "fred_1"} <= set(logic_cells)
+    assert set(LOGIC_CELLS) <= set(logic_cells)
     for c in logic_cells:
         sec = _section(rep, c)
         assert "Verilog model (Icarus) against the rule table's logic at every code: PASS" in sec
@@ -361,3 +609,7 @@ def test_project_passes(tmp_path):
         assert f"over all {n} dual-rail input codes" in sec
         for corner in CORNERS:
             assert f"\n  {corner}: PASS" in sec and f"\n  CDL {corner}: PASS" in sec, sec
+            shorts = [f"\n  short {corner}: PASS", f"\n  CDL short {corner}: PASS"]
+            bench = [f"\n  {k} {corner}: " for k in ("rest", "shortfall", "equal", "energy")]
+            for line in shorts + bench:
+                assert (line in sec) == F.powered(c), (line, sec)

@@ -7,7 +7,7 @@ Every layout is drawn by our own gdsfactory generators from one rule table; ever
 view (CDL, LEF, Liberty, Verilog, datasheet) is written from source by one command,
 and every cell is signed off by gates that fail on a miss.
 
-The library now holds three cells:
+The library now holds five cells:
 
 - `feyn_1`: the Feynman (controlled-NOT) gate. Inputs A, A_N (control, passed straight
   through: P is the net A itself), B, B_N; outputs Q = A xor B and Q_N its complement.
@@ -16,6 +16,16 @@ The library now holds three cells:
   through as the nets themselves), A, A_N, B, B_N; outputs P = (C ? B : A), Q = (C ? A : B)
   and their complements P_N, Q_N. Eight transmission gates, sixteen transistors, in two
   disjoint rings (true rails and complement rails), no connection to VPWR or VGND. 11 sites.
+- `toff_1`: the Toffoli (controlled-controlled-NOT) gate. Inputs A, A_N, B, B_N (controls,
+  passed straight through as the nets themselves), C, C_N (target); outputs R = C xor
+  (A and B) and R_N its complement. Eight transmission gates, sixteen transistors, in one
+  ring C - R - C_N - R_N - C: the arms that conduct when not (A and B) are two gates in
+  parallel, the arms that conduct when A and B two in series with an inner node (I1, I2).
+  No connection to VPWR or VGND. 11 sites (0.9706 of the kit's nand2_1 + xor2_1 + xnor2_1).
+- `drrest_1`: the dual-rail level restorer that stands after a chain of pass cells:
+  inputs A, A_N, outputs X = not A_N and X_N = not A (in a valid code X, X_N = A, A_N),
+  two static inverters driven from VPWR and VGND; the inputs drive gates only. The
+  library's first powered cell. 4 sites.
 - `tap_1`: the well and substrate tap (pins VPWR, VGND), 1 site; logic cells hold no
   taps, and tap cells stand at most 64 sites apart (its datasheet gives the derivation).
 
@@ -70,7 +80,7 @@ session in which pytest collects no test fails.
 | 4 | function after extraction, and of each CDL before layout (instantiated by position in the rule table's port order; `--cdl-only` runs that part alone): ngspice at both corners on every single-pair change of every dual-rail code, against the Verilog model in Icarus, with the stated swing | `func` | `tests/gate4_func` |
 | 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
 | 6 | Liberty: each entry judged on its own comparisons: regenerated figures (to the Liberty's printed resolution), OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
-| 7 | routed block (tech/specification.yaml `block`: feyn_1 and fred_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, the four KLayout decks of gate 2, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
+| 7 | routed block (tech/specification.yaml `block`: feyn_1, fred_1, toff_1 and drrest_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, the four KLayout decks of gate 2, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
 

@@ -25,7 +25,7 @@ model, gate, release. Remove a row only in the change that meets it.
 | fill_1 | cell | not built: no generator, rule-table row or views (platform/config.yaml roles.fill is empty) |
 | fill_2 | cell | not built: no generator, rule-table row or views (platform/config.yaml roles.fill is empty) |
 | sizing comparison | comparison | not run. Thomsen's report contradicts itself: section 3.1 says the p-transistors must be about three times wider than the n-transistors, section 3.2.1 says the nMOS are three times wider than the minimum-width pMOS. tech/rules.yaml sizes feyn_1 and fred_1 by section 3.2.1 (nfet W 1.26, pfet W 0.42, L 0.15), the sizing issues 2 and 5 name; no cell with the section-3.1 sizing (pMOS about three times the nMOS) has been drawn, characterised or compared |
-| 4-slice ALU macro | macro | not built: no netlist, layout or views of the macro. Its upward slice rup holds a Toffoli gate (Thomsen, section 5.2, equation (2)) and toff_1 is not built; nor are the other cells above (drrest_*, inv_*, buf_4, conb_1, fill_*) |
+| 4-slice ALU macro | macro | not built: no netlist, layout or views of the macro (Thomsen, section 5.2: slices rdn and rup of Feynman, Fredkin and Toffoli gates, equations (1) and (2)); the cells it needs, feyn_1, fred_1 and toff_1, are built (issues 2, 5 and 7), but no slice netlist, macro layout or macro view is written |
 | ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist) |
 | rup wires 4 and 5 exchanged | fault | the planted patch exchanging wires 4 and 5 in rup's permutation (Thomsen, section 5.2: in equation (5) the upward ripple applies the permutation {1, 2, 3, 5, 4, 6} with rup) is not written: the 4-slice ALU macro, its netlist and its reference model do not exist, so there is no rup to patch and nothing to catch the patch |
 | slice bijection check in both directions | gate | not built: no check runs each slice of the 4-slice ALU macro (rdn and rup, Thomsen, section 5.2, equations (1) and (2)) over every code of its six wires forward and backward to show it is a bijection; no slice netlist exists (the macro is not built) |
@@ -43,7 +43,6 @@ model, gate, release. Remove a row only in the change that meets it.
 | layout W fault that only LVS catches | fault | one device's W just past the tolerance cannot be drawn DRC-clean in either logic cell: feyn_1's four nfets (and each of fred_1's rings) share one diffusion strip with gates 0.31 um apart, so any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge and Magic flags it too. The one-device case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes, for both cells). In the layout, fred_1 has a DRC-clean case that LVS alone catches (fred_1_nfet_w_layout_1p275: one ring's whole n-strip, four nfets, at W 1.275); feyn_1's layout case (nfet_w_layout_1p275, one device) is caught by LVS and by Magic, and feyn_1 has no whole-strip layout case yet |
 | layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side of both logic cells (0.1514 passes, 0.1516 fails); just outside is also planted in each cell's layout (0.155 fails LVS, DRC stays clean) |
 | driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is |
-| fred_1 DRC row at exactly the tap pitch | comparison | gate 2's tap-pitch rows put taps as close to the rule table's 64 sites as whole cells allow: feyn_1's row is exact (9 x 7 sites), but no mix of fred_1 (11 sites) and feyn_1 (7) fills the 63 sites between two taps, so pitch_fred_1 has its taps 63 sites apart. A 1-site fill cell would close the gap and fill_1 is not built; the routed block fills its gaps with taps, so it does not show the 64-site pitch under Magic's latch-up rules either |
 | tap_1 implant edge at the stated height | row | the specification puts the nsdm/psdm edge at one stated height for every cell (tech/rules.yaml template implant_edge_y, 2.62 um); the logic cells meet it, tap_1 does not: it holds the opposite implants (psdm over its p-tap below the edge, nsdm over its n-tap above it) and, as its generator's comment says, stops them one implant spacing (0.38 um) from the edge so that no implant corner of its meets a neighbour's (psdm up to 2.24 um, nsdm from 3.00 um in its GDS). No tap with its implant edges at 2.62 um is drawn or run through gate 2 |
 | tap_1 in the fixed fault list | fault | tests/cases/faults/fault_list.yaml holds tap_1 only in the classes of issue 6 that every cell has (the oversized contact, the rail deleted under its pin, the rail narrowed under its pin, with their just-inside twins); besides those, tap_1 has one planted patch (tap_ntap_contact_removed: the n-tap's licon left out, caught by gate 3 in every row) and gate 5's test moves its VPWR pin in the LEF. No spacing cut and no ports swapped on its .subckt line (VGND against VPWR) is planted for it; the list's other classes need devices or signal pins, which tap_1 has none of |
 | Python libraries a gate runs in its own process | gate | each gate names its tool when the tool is missing, crashes or does not finish (tests/gate*/test_gate*_tool_failures.py), and the klayout Python module runs in a guarded child process in gates 5 and 8; but gdstk (the DRC and LVS arrays, the block's instance count, gate 5's pin shapes), the klayout module where a gate reads a --gds layout, and gdsfactory (the rebuilds of gates 4 and 6) run inside the gate's own process: a crash there ends the gate with a signal and no report, and a hang there has no guard. Gate 8's main also imports klayout in its own process to read its version; a module that crashes on import would end that gate without a report. Neither is planted |
