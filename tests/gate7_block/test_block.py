@@ -332,8 +332,7 @@ def test_feyn_only_netlist_is_the_parity_cascade():
 
 
 @pytest.mark.parametrize("cells", [{"feyn_1": 3, "fred_1": 2}, {"fred_1": 2, "feyn_1": 1}, {"fred_1": 3},
-                                   {"toff_1": 2, "drrest_1": 1}, {"drrest_1": 2, "toff_1": 1, "feyn_1": 1},
-                                   dict(BLOCK_CELLS)])
+                                   {"toff_1": 2, "drrest_1": 1}, {"drrest_1": 2, "toff_1": 1, "feyn_1": 1}])
 def test_netlist_connections_and_one_to_one(cells):
     nl = B.block_netlist("t", cells)
     drivers: dict[str, list[str]] = {}

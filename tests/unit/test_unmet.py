@@ -14,7 +14,8 @@ from harness import env_for
 
 # What issue 2 says the list must hold (each must be a row's item), less what issue 5
 # built (fred_1 and its planted patch).
-REQUIRED = ["toff_1", "drrest_1", "drrest_2", "inv_1", "inv_2", "buf_4", "conb_1",
+# toff_1 and drrest_1 left the list with issue 7 (built and through every gate).
+REQUIRED = ["drrest_2", "inv_1", "inv_2", "buf_4", "conb_1",
             "fill_1", "fill_2", "sizing comparison", "4-slice ALU macro",
             "ALU reference model", "routed block using every cell", "hd twin comparison",
             "3-transistor XOR Feynman variant", "8-bit stack", "remaining corners"]

@@ -1,8 +1,8 @@
 # Unmet list
 
 Everything of the drevslice specification (issues 2, 5, 6 and 7) that is not yet built
-or met, each with its reason. feyn_1, fred_1 and tap_1 are built (issues 2 and 5); what
-else the specification names and the repository does not hold or meet is listed here.
+or met, each with its reason. feyn_1, fred_1 and tap_1 are built (issues 2 and 5),
+toff_1 and drrest_1 (issue 7); what else the specification names and the repository does not hold or meet is listed here.
 `python -m drevslice.unmet` prints this table (CI prints it before the tests);
 `make release` (`python -m drevslice.unmet --release`) refuses while the table holds a
 row.
@@ -14,9 +14,6 @@ model, gate, release. Remove a row only in the change that meets it.
 
 | item | kind | reason |
 |---|---|---|
-| toff_1 | cell | not built: no generator, schematic, rule-table row or views (issue 7: the dual-rail R-CPL Toffoli gate, R, R_N = C xor (A and B)). Its width against the goal of at most 11 sites, 0.97 of sky130_fd_sc_hd nand2_1 + xor2_1 + xnor2_1 (21.27 um2), is not measured, and its fault-list patches (an inner-node cut on a series node, a control swapped with the target) are not written |
-| drrest_1 | cell | not built: no generator, schematic, rule-table row or views (issue 7: the dual-rail level restorer, X, X_N = A, A_N at full swing from VPWR and VGND). No topology is chosen, so none of what issue 7 asks of it exists: no static current in either valid input code, a statement of what its outputs do while both inputs sit at the same level mid-transition, a Liberty with timing, internal power and leakage at both corners whose input-transition index reaches the slowest edge a pass chain delivers, and its swing after extraction from inputs short of the rails |
-| drrest_1 energy per transition | figure | not measured: drrest_1 is not built (issue 7 asks for the figure, with the run that made it) |
 | drrest_2 | cell | not built: no generator, schematic, rule-table row or views |
 | inv_1 | cell | not built: no generator, schematic, rule-table row or views |
 | inv_2 | cell | not built: no generator, schematic, rule-table row or views |
@@ -29,7 +26,7 @@ model, gate, release. Remove a row only in the change that meets it.
 | ALU reference model | model | the reference model of the 4-slice ALU macro is not written (the macro does not exist) |
 | rup wires 4 and 5 exchanged | fault | the planted patch exchanging wires 4 and 5 in rup's permutation (Thomsen, section 5.2: in equation (5) the upward ripple applies the permutation {1, 2, 3, 5, 4, 6} with rup) is not written: the 4-slice ALU macro, its netlist and its reference model do not exist, so there is no rup to patch and nothing to catch the patch |
 | slice bijection check in both directions | gate | not built: no check runs each slice of the 4-slice ALU macro (rdn and rup, Thomsen, section 5.2, equations (1) and (2)) over every code of its six wires forward and backward to show it is a bijection; no slice netlist exists (the macro is not built) |
-| routed block using every cell | block | gate 7 routes a block of feyn_1, fred_1 and tap_1 (tech/specification.yaml block); the block of issue 7 (feyn_1, fred_1, toff_1, drrest_1 and tap_1) and a block using every cell need the cells above, which are not built |
+| routed block using every cell | block | gate 7 routes a block of every built cell (tech/specification.yaml block: feyn_1, fred_1, toff_1, drrest_1, with tap_1 by tapcell and in the gaps); the cells of the specification that are not built (drrest_2, inv_1, inv_2, buf_4, conb_1, fill_1, fill_2, rows above) are not in it |
 | hd twin comparison | comparison | not run: the ALU macro through OpenROAD-flow-scripts on sky130hd beside the drevslice macro needs the macro first |
 | 3-transistor XOR Feynman variant | release | next release: not designed |
 | 8-bit stack | release | next release: not designed |

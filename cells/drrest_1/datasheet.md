@@ -45,7 +45,7 @@ Stated: each output (X, X_N) reaches >= 0.95 VDD high and <= 0.05 VDD low once s
 | tt_025C_1v80 | 1.00000 | 0.00000 | PASS |
 | ss_100C_1v60 | 1.00000 | 0.00000 | PASS |
 
-Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 07:12 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
+Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 08:23 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
 
 ## Delays
 
@@ -63,8 +63,8 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 - ss_100C_1v60: worst delay at the point 0.0994 ns (A_N->X).
 
 Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
 
 ## Level restoring
 
@@ -73,7 +73,7 @@ Topology (read from the schematic, cells/drrest_1/schematic.yaml):
 - X = not A_N: a static inverter of A_N (pfet P0 from VPWR, nfet N0 from VGND, both gates on A_N)
 - X_N = not A: a static inverter of A (pfet P1 from VPWR, nfet N1 from VGND, both gates on A)
 
-Inputs A, A_N drive transistor gates only; the outputs are driven from the rails.  Every figure below but the Liberty's internal power is gate 4's (drevslice.signoff.func) on the extracted netlist: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 07:12 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice).
+Inputs A, A_N drive transistor gates only; the outputs are driven from the rails.  Every figure below but the Liberty's internal power is gate 4's (drevslice.signoff.func) on the extracted netlist: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 08:23 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice).
 
 ### Inputs short of the rails
 

@@ -51,7 +51,7 @@ Stated: each output (Q, Q_N) reaches >= 0.95 VDD high and <= 0.05 VDD low once s
 | tt_025C_1v80 | 1.00000 | 0.00000 | PASS |
 | ss_100C_1v60 | 1.00000 | 0.00000 | PASS |
 
-Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 07:12 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
+Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 08:23 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
 
 ## Delays
 
@@ -73,7 +73,7 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 - ss_100C_1v60: worst delay at the point 0.1017 ns (A_N->Q when B).
 
 Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
 
 Not characterised: internal power (the cell draws no supply current; see the Liberty header).

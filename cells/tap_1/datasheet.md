@@ -50,12 +50,12 @@ Tap cells in a row stand at most 64 sites (29.44 um) apart.  The rule table (tec
 
 ## Liberty
 
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
 
 ## Sign-off runs on the cell
 
-Gate 2 (DRC), reports/drc.txt: `python -m drevslice.signoff.drc feyn_1 fred_1 tap_1`; run 2026-12-18 02:38; Magic 8.3.629; KLayout 0.30.8; kit sky130A; RESULT: PASS.  From the report, its layout table's lines for tap_1 alone and for every array and row that holds it:
+Gate 2 (DRC), reports/drc.txt: `python -m drevslice.signoff.drc feyn_1 fred_1 toff_1 drrest_1 tap_1`; run 2026-12-18 08:26; Magic 8.3.629; KLayout 0.30.8; kit sky130A; RESULT: PASS.  From the report, its layout table's lines for tap_1 alone and for every array and row that holds it:
 
 ```text
 layout                 Magic                                    KLayout sky130A_mr.drc
@@ -65,34 +65,54 @@ tap_1                  0 errors                                 0 errors
                        KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
                        KLayout tech/drc/licon15.drc: 0 errors (0 poly licons checked)
 abut_feyn_1            0 errors                                 0 errors
-                       (6 rows, odd rows flipped (MX); feyn_1 beside tap_1, feyn_1, fred_1 on both sides, each also mirrored (MY))
+                       (10 rows, odd rows flipped (MX); feyn_1 beside tap_1, feyn_1, fred_1, toff_1, drrest_1 on both sides, each also mirrored (MY))
                        KLayout sky130A.lydrc: 0 errors
                        KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
-                       KLayout tech/drc/licon15.drc: 0 errors (32 poly licons checked)
+                       KLayout tech/drc/licon15.drc: 0 errors (64 poly licons checked)
 pitch_feyn_1           0 errors                                 0 errors
                        (2 rows tap_1 | 9 x feyn_1 | tap_1, second flipped; taps 64 sites = 29.44 um apart (table: 64 sites))
                        KLayout sky130A.lydrc: 0 errors
                        KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
                        KLayout tech/drc/licon15.drc: 0 errors (36 poly licons checked)
 abut_fred_1            0 errors                                 0 errors
-                       (6 rows, odd rows flipped (MX); fred_1 beside tap_1, fred_1, feyn_1 on both sides, each also mirrored (MY))
+                       (10 rows, odd rows flipped (MX); fred_1 beside tap_1, fred_1, feyn_1, toff_1, drrest_1 on both sides, each also mirrored (MY))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (74 poly licons checked)
+pitch_fred_1           0 errors                                 0 errors
+                       (2 rows tap_1 | 5 x fred_1 (1 x drrest_1 on the left; 1 x drrest_1 on the right) | tap_1, second flipped; taps 64 sites = 29.44 um apart (table: 64 sites))
                        KLayout sky130A.lydrc: 0 errors
                        KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
                        KLayout tech/drc/licon15.drc: 0 errors (38 poly licons checked)
-pitch_fred_1           0 errors                                 0 errors
-                       (2 rows tap_1 | 5 x fred_1 (1 x feyn_1 on the right) | tap_1, second flipped; taps 63 sites = 28.98 um apart (table: 64 sites))
+abut_toff_1            0 errors                                 0 errors
+                       (10 rows, odd rows flipped (MX); toff_1 beside tap_1, toff_1, feyn_1, fred_1, drrest_1 on both sides, each also mirrored (MY))
                        KLayout sky130A.lydrc: 0 errors
                        KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
-                       KLayout tech/drc/licon15.drc: 0 errors (34 poly licons checked)
+                       KLayout tech/drc/licon15.drc: 0 errors (84 poly licons checked)
+pitch_toff_1           0 errors                                 0 errors
+                       (2 rows tap_1 | 5 x toff_1 (1 x drrest_1 on the left; 1 x drrest_1 on the right) | tap_1, second flipped; taps 64 sites = 29.44 um apart (table: 64 sites))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (48 poly licons checked)
+abut_drrest_1          0 errors                                 0 errors
+                       (10 rows, odd rows flipped (MX); drrest_1 beside tap_1, drrest_1, feyn_1, fred_1, toff_1 on both sides, each also mirrored (MY))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (64 poly licons checked)
+pitch_drrest_1         0 errors                                 0 errors
+                       (2 rows tap_1 | 14 x drrest_1 (1 x feyn_1 on the right) | tap_1, second flipped; taps 64 sites = 29.44 um apart (table: 64 sites))
+                       KLayout sky130A.lydrc: 0 errors
+                       KLayout pin_label_purposes_overlapping_drawing.rb.drc: 0 errors
+                       KLayout tech/drc/licon15.drc: 0 errors (60 poly licons checked)
 ```
 
-Gate 3 (LVS), reports/lvs.txt: `python -m drevslice.signoff.lvs (no cell named: every cell of the rule table, feyn_1 fred_1 tap_1)`; run 2026-12-18 02:38; Magic 8.3.629; Netgen 1.5.321; kit sky130A; RESULT: PASS.  From the report, its sections that name tap_1:
+Gate 3 (LVS), reports/lvs.txt: `python -m drevslice.signoff.lvs (no cell named: every cell of the rule table, feyn_1 fred_1 toff_1 drrest_1 tap_1)`; run 2026-12-18 08:26; Magic 8.3.629; Netgen 1.5.321; kit sky130A; RESULT: PASS.  From the report, its sections that name tap_1:
 
 ```text
 [tap_1] pass
 drevslice__tap_1: no devices; netgen does not compare a cell without devices (not run alone)
   extracted ports VGND VPWR; CDL .subckt VGND VPWR; reference VGND VPWR: equal
-  its connections are checked in the rows row_tap_1_feyn_1_tap_1, row_tap_1_fred_1_tap_1 below
+  its connections are checked in the rows row_tap_1_feyn_1_tap_1, row_tap_1_fred_1_tap_1, row_tap_1_toff_1_tap_1, row_tap_1_drrest_1_tap_1 below
 [row_tap_1_feyn_1_tap_1] pass
 drevslice_row_tap_1_feyn_1_tap_1 vs drevslice_row_tap_1_feyn_1_tap_1: netgen 'Circuits match uniquely.', match=True, property errors=0, no ports
   row tap_1 | feyn_1 | tap_1; schematic: feyn_1 from its CDL with VPB on VPWR, VNB on VGND (what tap_1 must do), its ports in the extraction's order
@@ -100,5 +120,13 @@ drevslice_row_tap_1_feyn_1_tap_1 vs drevslice_row_tap_1_feyn_1_tap_1: netgen 'Ci
 [row_tap_1_fred_1_tap_1] pass
 drevslice_row_tap_1_fred_1_tap_1 vs drevslice_row_tap_1_fred_1_tap_1: netgen 'Circuits match uniquely.', match=True, property errors=0, no ports
   row tap_1 | fred_1 | tap_1; schematic: fred_1 from its CDL with VPB on VPWR, VNB on VGND (what tap_1 must do), its ports in the extraction's order
+  property errors: 0
+[row_tap_1_toff_1_tap_1] pass
+drevslice_row_tap_1_toff_1_tap_1 vs drevslice_row_tap_1_toff_1_tap_1: netgen 'Circuits match uniquely.', match=True, property errors=0, no ports
+  row tap_1 | toff_1 | tap_1; schematic: toff_1 from its CDL with VPB on VPWR, VNB on VGND (what tap_1 must do), its ports in the extraction's order
+  property errors: 0
+[row_tap_1_drrest_1_tap_1] pass
+drevslice_row_tap_1_drrest_1_tap_1 vs drevslice_row_tap_1_drrest_1_tap_1: netgen 'Circuits match uniquely.', match=True, property errors=0, no ports
+  row tap_1 | drrest_1 | tap_1; schematic: drrest_1 from its CDL with VPB on VPWR, VNB on VGND (what tap_1 must do), its ports in the extraction's order
   property errors: 0
 ```

@@ -25,12 +25,12 @@ Pass inputs C, C_N reach the outputs through transmission gates (R-CPL: Thomsen,
 
 | pin | direction | role | capacitance tt_025C_1v80 (pF) | ss_100C_1v60 (pF) |
 |---|---|---|---|---|
-| A | input | gate input | 0.00477 | 0.00478 |
+| A | input | gate input | 0.00478 | 0.00478 |
 | A_N | input | gate input | 0.00443 | 0.00433 |
-| B | input | gate input | 0.00462 | 0.00452 |
+| B | input | gate input | 0.00475 | 0.00476 |
 | B_N | input | gate input | 0.00414 | 0.00404 |
 | C | input | pass input | 0.01289 | 0.01355 |
-| C_N | input | pass input | 0.01254 | 0.01320 |
+| C_N | input | pass input | 0.01255 | 0.01321 |
 | R | output | pass output | - | - |
 | R_N | output | pass output | - | - |
 | VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | - | - |
@@ -58,7 +58,7 @@ Stated: each output (R, R_N) reaches >= 0.95 VDD high and <= 0.05 VDD low once s
 | tt_025C_1v80 | 0.99994 | 0.00000 | PASS |
 | ss_100C_1v60 | 0.99896 | 0.00000 | PASS |
 
-Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 07:12 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
+Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drrest_1 tap_1; 2026-12-18 08:23 UTC` (ngspice-45, Icarus Verilog version 13.0, Magic 8.3.629; Magic extraction with parasitics (extract_rc), models libs.tech/combined/sky130.lib.spice); Magic-extracted netlist with parasitics, 0.05 pF on each output, 0.1 ns input ramps, every dual-rail input code.
 
 ## Delays
 
@@ -84,7 +84,7 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 - ss_100C_1v60: worst delay at the point 0.2576 ns (B_N->R_N when A&C).
 
 Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 06:53 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
 
 Not characterised: internal power (the cell draws no supply current; see the Liberty header).
