@@ -17,7 +17,11 @@ fault_list.yaml), each beside its just-inside twin:
 The gate runs on the faulted cell only (its arrays included).  To keep the test
 time small the patches of one cell are applied together, one of each kind, in three
 copies per cell: A (0.285 contact, npc deleted, rail deleted), B (0.175 contact, npc
-at 0.095, pin shape out by 0.005) and the twins.  The three kinds sit apart in the
+at 0.095, pin shape out by 0.005) and the twins.  The li1 spacing cut of
+fault_list.yaml's class spacing_cut (li.3 from Magic, sky130A_mr.drc and
+sky130A.lydrc, on the cell alone and on its arrays) runs in A on feyn_1 and fred_1,
+fred_1's 0.17 um twin and its gate 0.005 um longer (which LVS alone catches; every
+tool here lists nothing for it) with the twins.  The kinds sit apart in the
 cell and each flags rules of its own (below), so each fault's rules are told apart
 in each tool's and deck's list, layout by layout; every listed rule on these
 layouts counts in the verdict, so each fault alone fails the gate.  Each test
@@ -57,6 +61,53 @@ front end on catches the oversized contact (1) and the short npc (2, moved), not
 missing npc and no pin shape (it reads pin shapes as metal); the pin deck catches
 the deleted rail and the narrowed rail (3); drevslice's licon.15 deck catches the
 missing and the short npc (2).
+
+issue 7's cells (toff_1, drrest_1) run each of their failing cases in one copy per
+cell ("fail": both oversized contacts, on two contacts, the npc deleted over one poly
+contact and moved over another, VPWR's drawn met1 deleted and VGND's cut back under
+its pin shape, and the class spacing_cut of fault_list.yaml, an li1 spacing cut to
+0.165 um) and the twins in another ("inside": the contact doubled in place, npc at
+0.100, VGND's met1 and pin cut back together, li1 exactly 0.17 um apart, and the
+layout L fault of class l_past_lvs_tolerance, which LVS alone must catch, so that
+it is shown clean in every tool here).  These patches change the cell's generator
+only (the shapes are erased and redrawn there), so that they apply together.  Some
+of their faults share a rule (licon.1 from both contacts, licon.15 from both npc
+cases, the pin deck's met1 category from both rails), so their lists are checked
+by count as well: each tool's count of each rule on each layout is the sum of the
+counts each patch gives alone (COUNTS, measured with each patch alone through the
+gate, python -m drevslice.signoff.drc <cell>, 2026-12-18; the merged runs gave the
+sums).  drrest_1:
+
+  patch (drrest_1_...)       Magic       mr.drc         sky130A.lydrc              pins (met1)   licon15
+  licon_oversized_0p285      -           -              licon.1 x2, licon.4 x1     -             -
+  licon_oversized_0p175      -           -              licon.1 x2                 -             -
+  npc_removed                -           -              -                          -             licon.15 x1
+  npc_encl_0p095             -           -              licon.15 x1                -             licon.15 x1
+  li1_space_0p165            li.3 x8     li.3 x1        li.3 x1                    -             -
+  rail_removed_pin_left      -           m1.4 x4        -                          x1            -
+                                         (its 4 mcons)
+  rail_pin_out_0p005 (VGND)  -           -              -                          x1 (abut: x11) -
+  (each on the cell alone and on both arrays; Magic's li.3 x64 on abut_drrest_1 and
+  x240 on pitch_drrest_1; the twins: nothing from any tool)
+
+toff_1 (the oversized contacts on the lowest n contacts of its end columns c0, R,
+and c9, R_N; the npc of A_N's contact deleted, B_N's moved; A_N's li1 pad grown
+towards B_N's):
+
+  patch (toff_1_...)         Magic          mr.drc         sky130A.lydrc              pins (met1)   licon15
+  licon_oversized_0p285      licon.5a x1    licon.2 x1     licon.1 x2, licon.4 x1     -             -
+                             (abut x8,      (abut only)    (+licon.2 x1 abut only)
+                             pitch x10)
+  licon_oversized_0p175      licon.5a x1    -              licon.1 x2, licon.5 x1     -             -
+                             (abut x8, pitch x10)
+  npc_removed                -              -              -                          -             licon.15 x1
+  npc_encl_0p095             -              -              licon.15 x1                -             licon.15 x1
+  li1_space_0p165            li.3 x6        li.3 x1        li.3 x2                    -             -
+                             (abut x48, pitch x60)
+  rail_removed_pin_left      -              -              -                          x1            -
+  rail_pin_out_0p005 (VGND)  -              -              -                          x1 (abut: x11) -
+  (the twins, with the A_N gate 0.005 um longer over the n-strip: nothing from any
+  tool)
 
 tap_1 alone: the implant bands that tap_1 continues under its rails are drawn tall
 enough to meet nsd.10a / psd.10a (minimum nsdm / psdm area, 0.265 um2, the rule
@@ -106,6 +157,8 @@ EXPECT = {
     "rail_removed_pin_left": _on(ALL, klayout_pins={MET1_PIN}),
     "rail_pin_out_0p005": _on(("alone",), klayout_pins={MET1_PIN}),
     "rail_narrowed_with_pin_inside": {},
+    # class spacing_cut of fault_list.yaml (the B lane 0.165 um from the straps below it)
+    "li1_space_0p165": _on(ALL, magic={"li.3"}, klayout={"li.3"}, klayout_full={"li.3"}),
     # fred_1
     "fred_1_licon_oversized_0p285": _merge(_on(ALL, magic={"licon.5a"}, klayout_full={"licon.1", "licon.4"}),
                                            _on(("abut",), klayout={"licon.2"}, klayout_full={"licon.2"})),
@@ -117,6 +170,11 @@ EXPECT = {
     "fred_1_rail_removed_pin_left": _on(ALL, klayout_pins={MET1_PIN}),
     "fred_1_rail_pin_out_0p005": _on(("alone",), klayout_pins={MET1_PIN}),
     "fred_1_rail_narrowed_with_pin_inside": {},
+    # class spacing_cut (the C lane grown to 0.165 um from the n-strip straps; twin: 0.17
+    # um), and one gate 0.005 um longer, which LVS alone catches (tests/gate3_lvs)
+    "fred_1_li1_space_0p165": _on(ALL, magic={"li.3"}, klayout={"li.3"}, klayout_full={"li.3"}),
+    "fred_1_li1_space_0p17_inside": {},
+    "fred_1_nfet_l_0p155": {},
     # tap_1 (no arrays of its own: it is not a logic cell)
     "tap_1_licon_oversized_0p285": _on(("alone",), klayout_full={"licon.1", "licon.4"}),
     "tap_1_licon_oversized_0p175": _on(("alone",), klayout_full={"licon.1"}),
@@ -126,19 +184,76 @@ EXPECT = {
     "tap_1_rail_narrowed_with_pin_inside": {},
 }
 
+# issue 7's cells: patch -> {layout kind: {tool: {rule: count}}}, measured with each
+# patch alone; each merged run must give the sums (test_merged_runs_count_every_patch)
+COUNTS: dict = {
+    "drrest_1_licon_oversized_0p285": {k: {"klayout_full": {"licon.1": 2, "licon.4": 1}} for k in ALL},
+    "drrest_1_licon_oversized_0p175": {k: {"klayout_full": {"licon.1": 2}} for k in ALL},
+    "drrest_1_npc_removed": {k: {"drevslice_licon15": {"licon.15": 1}} for k in ALL},
+    "drrest_1_npc_encl_0p095": {k: {"klayout_full": {"licon.15": 1}, "drevslice_licon15": {"licon.15": 1}}
+                                for k in ALL},
+    "drrest_1_li1_space_0p165": {k: {"magic": {"li.3": n}, "klayout": {"li.3": 1}, "klayout_full": {"li.3": 1}}
+                                 for k, n in (("alone", 8), ("abut", 64), ("pitch", 240))},
+    "drrest_1_rail_removed_pin_left": {k: {"klayout": {"m1.4": 4}, "klayout_pins": {MET1_PIN: 1}} for k in ALL},
+    "drrest_1_rail_pin_out_0p005": {k: {"klayout_pins": {MET1_PIN: n}}
+                                    for k, n in (("alone", 1), ("abut", 11), ("pitch", 1))},
+    "drrest_1_licon_duplicate_inside": {},
+    "drrest_1_npc_encl_0p100_inside": {},
+    "drrest_1_li1_space_0p17_inside": {},
+    "drrest_1_rail_narrowed_with_pin_inside": {},
+    "drrest_1_nfet_l_0p155": {},          # LVS alone catches it (tests/gate3_lvs)
+    "toff_1_licon_oversized_0p285": {
+        "alone": {"magic": {"licon.5a": 1}, "klayout_full": {"licon.1": 2, "licon.4": 1}},
+        "abut": {"magic": {"licon.5a": 8}, "klayout": {"licon.2": 1},
+                 "klayout_full": {"licon.1": 2, "licon.2": 1, "licon.4": 1}},
+        "pitch": {"magic": {"licon.5a": 10}, "klayout_full": {"licon.1": 2, "licon.4": 1}}},
+    "toff_1_licon_oversized_0p175": {k: {"magic": {"licon.5a": n}, "klayout_full": {"licon.1": 2, "licon.5": 1}}
+                                     for k, n in (("alone", 1), ("abut", 8), ("pitch", 10))},
+    "toff_1_npc_removed": {k: {"drevslice_licon15": {"licon.15": 1}} for k in ALL},
+    "toff_1_npc_encl_0p095": {k: {"klayout_full": {"licon.15": 1}, "drevslice_licon15": {"licon.15": 1}}
+                              for k in ALL},
+    "toff_1_li1_space_0p165": {k: {"magic": {"li.3": n}, "klayout": {"li.3": 1}, "klayout_full": {"li.3": 2}}
+                               for k, n in (("alone", 6), ("abut", 48), ("pitch", 60))},
+    "toff_1_rail_removed_pin_left": {k: {"klayout_pins": {MET1_PIN: 1}} for k in ALL},
+    "toff_1_rail_pin_out_0p005": {k: {"klayout_pins": {MET1_PIN: n}}
+                                  for k, n in (("alone", 1), ("abut", 11), ("pitch", 1))},
+    "toff_1_licon_duplicate_inside": {},
+    "toff_1_npc_encl_0p100_inside": {},
+    "toff_1_li1_space_0p17_inside": {},
+    "toff_1_rail_narrowed_with_pin_inside": {},
+    "toff_1_nfet_l_0p155": {},            # LVS alone catches it (tests/gate3_lvs)
+}
+EXPECT.update({p: {k: {t: set(r) for t, r in tools.items()} for k, tools in c.items()} for p, c in COUNTS.items()})
+
 # cell -> group -> its patches (one of each kind the cell has); "inside": the twins
 GROUPS = {
-    "feyn_1": {"A": ["licon_oversized_0p285", "npc_removed", "rail_removed_pin_left"],
+    "feyn_1": {"A": ["licon_oversized_0p285", "npc_removed", "rail_removed_pin_left", "li1_space_0p165"],
                "B": ["licon_oversized_0p175", "npc_encl_0p095", "rail_pin_out_0p005"],
                "inside": ["licon_duplicate_inside", "npc_encl_0p100_inside", "rail_narrowed_with_pin_inside"]},
-    "fred_1": {"A": ["fred_1_licon_oversized_0p285", "fred_1_npc_removed", "fred_1_rail_removed_pin_left"],
+    "fred_1": {"A": ["fred_1_licon_oversized_0p285", "fred_1_npc_removed", "fred_1_rail_removed_pin_left",
+                     "fred_1_li1_space_0p165"],
                "B": ["fred_1_licon_oversized_0p175", "fred_1_npc_encl_0p095", "fred_1_rail_pin_out_0p005"],
                "inside": ["fred_1_licon_duplicate_inside", "fred_1_npc_encl_0p100_inside",
-                          "fred_1_rail_narrowed_with_pin_inside"]},
+                          "fred_1_rail_narrowed_with_pin_inside", "fred_1_li1_space_0p17_inside",
+                          "fred_1_nfet_l_0p155"]},
     # no npc patches: tap_1 has no poly contact
     "tap_1": {"A": ["tap_1_licon_oversized_0p285", "tap_1_rail_removed_pin_left"],
               "B": ["tap_1_licon_oversized_0p175", "tap_1_rail_pin_out_0p005"],
               "inside": ["tap_1_licon_duplicate_inside", "tap_1_rail_narrowed_with_pin_inside"]},
+    # issue 7's cells: every failing case in one copy, the twins (and the layout L fault
+    # that LVS alone catches) in another; told apart by COUNTS
+    "toff_1": {"fail": ["toff_1_licon_oversized_0p285", "toff_1_licon_oversized_0p175",
+                        "toff_1_npc_removed", "toff_1_npc_encl_0p095", "toff_1_li1_space_0p165",
+                        "toff_1_rail_removed_pin_left", "toff_1_rail_pin_out_0p005"],
+               "inside": ["toff_1_licon_duplicate_inside", "toff_1_npc_encl_0p100_inside",
+                          "toff_1_li1_space_0p17_inside", "toff_1_rail_narrowed_with_pin_inside",
+                          "toff_1_nfet_l_0p155"]},
+    "drrest_1": {"fail": ["drrest_1_licon_oversized_0p285", "drrest_1_licon_oversized_0p175",
+                          "drrest_1_npc_removed", "drrest_1_npc_encl_0p095", "drrest_1_li1_space_0p165",
+                          "drrest_1_rail_removed_pin_left", "drrest_1_rail_pin_out_0p005"],
+                 "inside": ["drrest_1_licon_duplicate_inside", "drrest_1_npc_encl_0p100_inside",
+                            "drrest_1_li1_space_0p17_inside", "drrest_1_rail_narrowed_with_pin_inside",
+                            "drrest_1_nfet_l_0p155"]},
 }
 CASES = [(c, g) for c in GROUPS for g in GROUPS[c]]
 
@@ -217,7 +332,26 @@ def test_faults_fail_the_gate(gate_run, cell, group):
                     assert hit, (patch, layout, t, r, lines)
 
 
-@pytest.mark.parametrize("cell", ["feyn_1", "fred_1", "tap_1"])
+@pytest.mark.parametrize("cell,group", [(c, g) for c, g in CASES if all(p in COUNTS for p in GROUPS[c][g])])
+def test_merged_runs_count_every_patch(gate_run, cell, group):
+    """Where patches that share a rule run in one copy, each tool's count of each rule on
+    each layout is the sum of what each patch gives alone (Magic's no-tap rules on the
+    cell alone aside): a patch that planted nothing would leave its share out."""
+    copy, p = gate_run(cell, group)
+    assert p.returncode in (0, 1), p.stdout + p.stderr
+    res = results(copy)
+    for layout in res["layouts"]:
+        for tool in TOOLS:
+            want: dict = {}
+            for patch in GROUPS[cell][group]:
+                for r, n in COUNTS[patch].get(kind(layout, cell), {}).get(tool, {}).items():
+                    want[r] = want.get(r, 0) + n
+            got = {r: n for r, n in rules_of(res, layout, tool).items()
+                   if not (tool == "magic" and layout == cell and r in NO_TAP)}
+            assert got == want, (layout, tool)
+
+
+@pytest.mark.parametrize("cell", list(GROUPS))
 def test_just_inside_twins_pass_every_tool(gate_run, cell):
     copy, p = gate_run(cell, "inside")
     assert p.returncode == 0, p.stdout + p.stderr
@@ -270,8 +404,9 @@ def test_tap_has_no_poly_contact(product):
 
 def test_product_npc_encloses_each_poly_contact_by_exactly_the_rule(product):
     """The just-inside case of licon.15 in the product itself: the npc around every
-    poly contact of every logic cell stands exactly rules.npc_encl_licon (0.10 um)
-    from the licon on every side."""
+    poly contact of every logic cell stands no closer than rules.npc_encl_licon
+    (0.10 um) to the licon on any side, and exactly that far on at least one (on
+    every side, but where one npc covers two contacts, as toff_1's A and B)."""
     import klayout.db as kdb
 
     from drevslice.pdk import layers
@@ -289,7 +424,11 @@ def test_product_npc_encloses_each_poly_contact_by_exactly_the_rule(product):
         for lic in pl.each():
             b = lic.bbox()
             (n,) = [q.bbox() for q in reg["npc"].each() if q.bbox().contains(b.center())]
-            assert (b.left - n.left, b.bottom - n.bottom, n.right - b.right, n.top - b.top) == (e, e, e, e), cell
+            sides = (b.left - n.left, b.bottom - n.bottom, n.right - b.right, n.top - b.top)
+            assert min(sides) == e, (cell, sides)
+            shared = [q for q in pl.each() if q.bbox() != b and n.contains(q.bbox().center())]
+            if not shared:
+                assert sides == (e, e, e, e), (cell, sides)
 
 
 def test_the_kits_own_tap_shows_the_same_implant_area_rules(tmp_path):
@@ -319,4 +458,4 @@ def test_patches_say_what_they_break_in_their_first_line():
     for name in (p for g in GROUPS.values() for ps in g.values() for p in ps):
         first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith(MARK), name
-        assert re.search(r"licon|npc|VPWR", first), name
+        assert re.search(r"licon|npc|VPWR|VGND|li1|poly gate", first), name

@@ -9,13 +9,16 @@
 - the arrays hold what the issue asks for, read from the rows the gate recorded;
 - the li1 spacing in feyn_1 sits exactly at li.3 (0.17 um) and passes;
 - fault patches (tests/cases/faults), each run with the faulted cell (its arrays
-  hold the tap), every tool's and deck's list checked on its own: feyn_1's li1
-  spacing 0.165 caught by Magic, sky130A_mr.drc and sky130A.lydrc, each on its own;
-  its met1 rail gap 0.135 caught by the same three, 0.14 passes; a gate 0.005 um longer (caught
-  by LVS, gate 3) leaves DRC clean; fred_1's li1 spacing cut to 0.165 um (its C
-  lane grown towards the n-strip straps) caught by both tools, 0.17 passes; its
-  gate 0.005 um longer and the specification's planted patch (C and A exchanged on
-  the .subckt line of its CDL) leave DRC clean;
+  hold the tap), every tool's and deck's list checked on its own: feyn_1's met1
+  rail gap 0.135 caught by Magic, sky130A_mr.drc and sky130A.lydrc, each on its own;
+  its rail gap 0.14 and a gate 0.005 um longer (caught by LVS, gate 3), run in one
+  copy, leave DRC clean; the specification's planted patch (C and A exchanged on
+  the .subckt line of fred_1's CDL) leaves every layout as it was.  The li1 spacing
+  cuts (fault_list.yaml class spacing_cut: feyn_1's B lane 0.165 um from the straps
+  below it, fred_1's C lane grown to 0.165 um from the n-strip straps, and its
+  0.17 um twin) and fred_1's gate 0.005 um longer run with the patches of
+  tests/gate2_drc/test_blind_spots.py, in the copies of their cell there (their
+  rules differ from the others' there), as do issue 7's cells' cases;
 - a missing GDS, a tool absent from PATH, a Magic that prints nothing and a KLayout
   that writes no report each make the gate fail (exit 2), never pass.
 """
@@ -27,8 +30,8 @@ import pytest
 
 from drevslice.rules import R
 
-from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, fake_tool, holds,
-                         layouts_for, product_run, results, rules_of, run_gate)
+from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, built_copy_with, fake_tool,
+                         holds, layouts_for, product_run, results, rules_of, run_gate)
 from drc_helpers import TOOLS
 
 
@@ -128,23 +131,17 @@ def test_li1_spacing_in_the_product_is_exactly_the_rule(product):
 
 
 # ------------------------------------------------------------------ faults
-LI3 = {"magic": {"li.3"}, "klayout": {"li.3"}, "klayout_full": {"li.3"}}
 M12 = {"magic": {"met1.2"}, "klayout": {"m1.2"}, "klayout_full": {"m1.2"}}
 CLEAN: dict = {}
 FAULT_CASES = {
-    # patch: (faulted cell, exit code, rules listed on the cell alone (besides Magic's
-    # no-tap rules), rules listed on every array holding the cell); the gate runs
-    # with the faulted cell (its arrays hold the tap); every tool and deck not named
-    # lists nothing
-    "li1_space_0p165": ("feyn_1", 1, LI3, LI3),
-    "m1_space_0p135": ("feyn_1", 1, CLEAN, M12),
-    "m1_space_0p14_inside": ("feyn_1", 0, CLEAN, CLEAN),
-    "nfet_l_0p155": ("feyn_1", 0, CLEAN, CLEAN),       # LVS alone catches it (tests/gate3_lvs)
-    # fred_1's C lane (li1) grown up to 0.165 um from the n-strip straps: caught by
-    # both tools; grown to exactly 0.17 um: passes
-    "fred_1_li1_space_0p165": ("fred_1", 1, LI3, LI3),
-    "fred_1_li1_space_0p17_inside": ("fred_1", 0, CLEAN, CLEAN),
-    "fred_1_nfet_l_0p155": ("fred_1", 0, CLEAN, CLEAN),   # LVS alone catches it (tests/gate3_lvs)
+    # case: (patches applied in one copy, faulted cell, exit code, rules listed on the
+    # cell alone (besides Magic's no-tap rules), rules listed on every array holding
+    # the cell); the gate runs with the faulted cell (its arrays hold the tap); every
+    # tool and deck not named lists nothing
+    "m1_space_0p135": (("m1_space_0p135",), "feyn_1", 1, CLEAN, M12),
+    # two cases that must pass, in one copy: the rail gap at exactly m1.2, and a gate
+    # 0.005 um longer, which LVS alone catches (tests/gate3_lvs)
+    "m1_space_0p14_inside+nfet_l_0p155": (("m1_space_0p14_inside", "nfet_l_0p155"), "feyn_1", 0, CLEAN, CLEAN),
 }
 
 
@@ -160,13 +157,13 @@ def test_planted_cdl_patch_leaves_every_layout_as_the_product(product, tmp_path)
         assert g.read_bytes() == (product / "build" / "gds" / g.name).read_bytes(), g.name
 
 
-@pytest.mark.parametrize("patch", sorted(FAULT_CASES))
-def test_fault(tmp_path, patch):
+@pytest.mark.parametrize("case", sorted(FAULT_CASES))
+def test_fault(tmp_path, case):
     """Each tool's own list is checked: a fault both tools must catch fails this
     test if either tool alone misses it."""
-    x, rc, alone, arrays = FAULT_CASES[patch]
+    patches, x, rc, alone, arrays = FAULT_CASES[case]
     cells = (x,)
-    copy = built_copy(tmp_path / "c", patch)
+    copy = built_copy_with(tmp_path / "c", list(patches))
     p = run_gate(copy, cells=cells)
     assert p.returncode == rc, p.stdout + p.stderr
     res = results(copy)

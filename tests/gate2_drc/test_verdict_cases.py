@@ -193,10 +193,11 @@ def test_patch_is_marked_and_applies_alone(tmp_path, patch):
 
 
 def test_spacing_pair_is_the_one_of_test_drc_gate():
-    """Spacing is not planted again here: test_drc_gate.py runs li1 0.165 (fails),
-    met1 0.135 (fails) and met1 0.14 (passes), and measures the product's li1 at
-    exactly 0.17."""
-    text = (Path(__file__).parent / "test_drc_gate.py").read_text()
+    """Spacing is not planted again here: test_drc_gate.py runs met1 0.135 (fails)
+    and met1 0.14 (passes) and measures the product's li1 at exactly 0.17;
+    test_blind_spots.py runs li1 0.165 (fails) with feyn_1's other patches there."""
+    here = Path(__file__).parent
+    text = (here / "test_drc_gate.py").read_text() + (here / "test_blind_spots.py").read_text()
     for name in SPACING:
         assert (FAULTS / f"{name}.patch").is_file()
         assert f'"{name}"' in text, name

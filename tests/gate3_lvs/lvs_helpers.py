@@ -25,20 +25,22 @@ def run_gate(copy: Path, env: dict | None = None, cells: tuple[str, ...] = CELLS
     return _run_gate(copy, GATE, cells, env)
 
 
-def lvs_copy(dest: Path, patch: str | None = None, cells: tuple[str, ...] = CELLS,
+def lvs_copy(dest: Path, patch: str | list[str] | None = None, cells: tuple[str, ...] = CELLS,
              gds_from: Path | None = None) -> Path:
-    """A copy of the project, with a fault patch applied if named, and the GDS of the
-    named cells rebuilt from the copy's sources (the gate reads no other).
+    """A copy of the project, with a fault patch (or several, in order) applied if
+    named, and the GDS of the named cells rebuilt from the copy's sources (the gate
+    reads no other).
 
     With `gds_from` (a copy built from unpatched sources) the GDS files are copied
-    from there instead of rebuilt; allowed only where the patch changes no file but
+    from there instead of rebuilt; allowed only where the patches change no file but
     CDLs, which no layout is built from (test_lvs_gate shows the rebuilt GDS equal
     byte for byte on the planted patch)."""
     copy = copy_project(dest)
-    if patch:
-        apply_patch(copy, FAULTS / f"{patch}.patch")
+    patches = [patch] if isinstance(patch, str) else list(patch or [])
+    for name in patches:
+        apply_patch(copy, FAULTS / f"{name}.patch")
     if gds_from is not None:
-        assert patch is None or all(f.endswith(".cdl") for f in patched_files(patch)), patch
+        assert all(f.endswith(".cdl") for name in patches for f in patched_files(name)), patches
         out = copy / "build" / "gds"
         out.mkdir(parents=True, exist_ok=True)
         for c in cells:

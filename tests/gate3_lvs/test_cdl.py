@@ -6,9 +6,12 @@
 - the sizes come from the rule table: a copy with another nfet W writes it;
 - the schematic of feyn_1 computes Q = A xor B and Q_N = !(A xor B) at switch
   level for all four input codes, every pass gate being an n/p pair with
-  complementary gates; the schematic of every logic cell (feyn_1, fred_1) computes
-  its rule-table row's `logic` (drevslice.logic.evaluate) at switch level on every
-  dual-rail input code, with every pass gate such a pair;
+  complementary gates; the schematic of every logic cell (feyn_1, fred_1, toff_1,
+  drrest_1) computes its rule-table row's `logic` (drevslice.logic.evaluate) at
+  switch level on every dual-rail input code (VPWR at 1 and VGND at 0 for a cell
+  driven from the supplies), with every pass gate such a pair, and every device
+  with a drain or source on a supply in a static pair (an nfet to VGND and a pfet
+  to VPWR with the same gate and the same output: drrest_1's two inverters);
 - a damaged schematic (a typed size, an unknown reference, a missing key, a bad
   net, a repeated name, a missing file) stops the writer.
 """
@@ -140,12 +143,15 @@ def test_both_logic_cells_are_checked():
     assert {"feyn_1", "fred_1"} <= set(LOGIC)
 
 
+SUPPLY = {"VPWR": 1, "VGND": 0}
+
+
 @pytest.mark.parametrize("c", LOGIC)
 def test_schematic_computes_the_table_logic(c):
     devs = cdl.load(c)
     outs = cell(c)["outputs"]
     for code in logic.codes(c):
-        v = logic.pin_values(c, code)
+        v = {**logic.pin_values(c, code), **SUPPLY}
         want = logic.evaluate(c, code)
         for o in outs:
             assert _drive(devs, v, o) == {want[o]}, (c, code, o)
@@ -153,8 +159,9 @@ def test_schematic_computes_the_table_logic(c):
 
 @pytest.mark.parametrize("c", LOGIC)
 def test_pass_gates_are_complementary_pairs(c):
-    """Every nfet has a pfet across the same two nets whose gate is the other rail."""
-    devs = cdl.load(c)
+    """Every nfet between two signal nets has a pfet across the same two nets whose
+    gate is the other rail (a cell driven from the supplies has none such)."""
+    devs = [d for d in cdl.load(c) if not set(SUPPLY) & {d["d"], d["s"]}]
     comp = {}
     for p, (pair, inv) in logic.rails(c).items():
         comp[p] = cell(c)["dual_rail"][pair] if not inv else pair
@@ -163,6 +170,20 @@ def test_pass_gates_are_complementary_pairs(c):
     pairs = sorted((tuple(sorted((d["d"], d["s"]))), comp[d["g"]]) for d in n)
     assert pairs == sorted((tuple(sorted((d["d"], d["s"]))), d["g"]) for d in p)
     assert len(n) == len(p) == len(set(pairs))
+
+
+@pytest.mark.parametrize("c", LOGIC)
+def test_supply_devices_are_static_pairs(c):
+    """Every device with a drain or source on a supply is an nfet with its source on
+    VGND or a pfet with its source on VPWR, and they come in pairs with the same gate
+    and the same drain; the pass cells have none, drrest_1 two such pairs."""
+    devs = [d for d in cdl.load(c) if set(SUPPLY) & {d["d"], d["s"]}]
+    n = sorted((d["g"], d["d"]) for d in devs if "nfet" in d["model"])
+    p = sorted((d["g"], d["d"]) for d in devs if "pfet" in d["model"])
+    for d in devs:
+        assert d["s"] == ("VGND" if "nfet" in d["model"] else "VPWR") and d["d"] not in SUPPLY, (c, d)
+    assert n == p and len(set(n)) == len(n), c
+    assert len(n) == (2 if c == "drrest_1" else 0), c
 
 
 def test_fred_swap_of_c_and_a_is_seen_at_switch_level():

@@ -12,15 +12,33 @@ of the project.
   1 % and W and L just inside, two ports swapped on the CDL's .subckt line (caught
   by the port-order check alone), one layout W past the tolerance (feyn_1: a step
   under one gate, not DRC-clean; fred_1: one ring's n-strip, four nfets, DRC-clean);
-  tap_1's n-tap contact removed (caught by every row); fred_1's layout W and L
-  faults are shown DRC-clean (Magic full and the kit's KLayout deck on the row), so
-  LVS alone catches them;
+  tap_1's n-tap contact removed (caught by every row); fred_1's layout W fault is
+  shown DRC-clean here (Magic full and the kit's KLayout deck on the row), its L
+  fault in gate 2's run of every tool and deck (tests/gate2_drc/test_blind_spots.py,
+  with fred_1's twins), so LVS alone catches them;
 - the specification's planted patch, fred_1's CDL with control C and data A
   exchanged on the .subckt line, fails LVS by the port-order check alone;
 - the CDL faults change no file but CDLs (the copies they run in take the product's
   GDS instead of a rebuild); for the planted patch the GDS built from the patched
   copy is shown equal to the product's byte for byte, so DRC (gate 2, run on the
   product) sees the same layout;
+- issue 7's cells, toff_1 and drrest_1, each with a patch in every class of the
+  fixed fault list that gate 3 catches, and the just-inside twins: the only contact
+  of a node removed (toff_1: the licon of its p column c0, on R; drrest_1: the licon
+  of A's poly contact, so that its row, where A is an inner net, still matches), two
+  inputs swapped where the cell is asymmetric (toff_1: control A against target C;
+  drrest_1: A against A_N), an inner node cut (toff_1: the lane joining the n and p
+  sides of the series node I1; drrest_1, which has no series node: X's strap between
+  its n and p drains), one nfet's W in the CDL just past netgen's 1 % and just inside
+  (toff_1 at W 1.26: 1.273 and 1.2725; drrest_1 at W 0.65: 0.6566 and 0.6565, as
+  |a-b| / mean(a, b) puts the limit at 0.65653), its L in the CDL (0.1516, 0.1514),
+  one gate drawn 0.005 um longer (L 0.155; DRC-clean in every tool of gate 2:
+  tests/gate2_drc/test_blind_spots.py runs it with the twins), two ports swapped
+  on the .subckt line.  The gate judges each cell on its own (its item and its
+  row), so each copy holds one patch of each of the two cells and the gate runs
+  on both with the tap (PAIRED).  On toff_1, which maps onto itself with R and R_N,
+  C and C_N, I1 and I2 exchanged, a W or L past the tolerance ends as "Top level
+  cell failed pin matching" with the property error listed, as on fred_1 (below);
 - a missing GDS, a missing CDL, netgen or Magic absent, a netgen that prints
   garbage, a tap named without a cell with devices and an unknown cell make the
   gate fail (exit 2), never pass.
@@ -119,10 +137,66 @@ FAULT_CASES = {
 }
 # layout faults that LVS alone must catch: the test also runs Magic (drc(full)) and
 # the kit's KLayout deck on tap_1 | fred_1 | tap_1 of the faulty layout and wants
-# both clean (feyn_1's L fault runs through gate 2 in tests/gate2_drc; feyn_1's W
-# step is not DRC-clean, see its patch)
-DRC_CLEAN = {"fred_1_nfet_l_0p155": "fred_1", "fred_1_nfet_w_layout_1p275": "fred_1"}
+# both clean (the L faults of feyn_1, fred_1 and issue 7's cells run through gate 2
+# in tests/gate2_drc, every tool and deck; feyn_1's W step is not DRC-clean, see its
+# patch)
+DRC_CLEAN = {"fred_1_nfet_w_layout_1p275": "fred_1"}
 CDL_FAULTS = sorted(p for p in FAULT_CASES if all(f.endswith(".cdl") for f in patched_files(p)))
+
+
+# issue 7's cells: class -> {cell: (patch, {item: check of its result})}; one copy per
+# class holds both cells' patches (the gate judges each cell and its row on its own)
+PAIRED = {
+    "contact_removed": {"toff_1": ("toff_1_contact_removed", {"toff_1": _mismatch, row("toff_1"): _mismatch}),
+                        "drrest_1": ("drrest_1_contact_removed", {"drrest_1": _mismatch})},
+    "inputs_swapped": {"toff_1": ("toff_1_inputs_swapped", {"toff_1": _mismatch, row("toff_1"): _mismatch}),
+                       "drrest_1": ("drrest_1_inputs_swapped", {"drrest_1": _mismatch})},
+    "inner_node_cut": {"toff_1": ("toff_1_inner_node_cut", {"toff_1": _mismatch, row("toff_1"): _mismatch}),
+                       "drrest_1": ("drrest_1_inner_node_cut",
+                                    {"drrest_1": _mismatch, row("drrest_1"): _mismatch})},
+    "nfet_w_cdl": {"toff_1": ("toff_1_nfet_w_cdl_1p273", {"toff_1": _prop("w"), row("toff_1"): _prop("w")}),
+                   "drrest_1": ("drrest_1_nfet_w_cdl_0p6566",
+                                {"drrest_1": _prop("w"), row("drrest_1"): _prop("w")})},
+    "nfet_w_cdl_inside": {"toff_1": ("toff_1_nfet_w_cdl_1p2725_inside", {}),
+                          "drrest_1": ("drrest_1_nfet_w_cdl_0p6565_inside", {})},
+    "nfet_l_cdl": {"toff_1": ("toff_1_nfet_l_cdl_0p1516", {"toff_1": _prop("l"), row("toff_1"): _prop("l")}),
+                   "drrest_1": ("drrest_1_nfet_l_cdl_0p1516",
+                                {"drrest_1": _prop("l"), row("drrest_1"): _prop("l")})},
+    "nfet_l_cdl_inside": {"toff_1": ("toff_1_nfet_l_cdl_0p1514_inside", {}),
+                          "drrest_1": ("drrest_1_nfet_l_cdl_0p1514_inside", {})},
+    "nfet_l_layout": {"toff_1": ("toff_1_nfet_l_0p155", {"toff_1": _prop("l"), row("toff_1"): _prop("l")}),
+                      "drrest_1": ("drrest_1_nfet_l_0p155",
+                                   {"drrest_1": _prop("l"), row("drrest_1"): _prop("l")})},
+    "cdl_ports_swapped": {"toff_1": ("toff_1_cdl_ports_swapped", {"toff_1": _port_order_only}),
+                          "drrest_1": ("drrest_1_cdl_ports_swapped", {"drrest_1": _port_order_only})},
+}
+PAIRED_CELLS = ("toff_1", "drrest_1")
+
+
+def test_paired_classes_name_a_patch_for_each_cell():
+    for cls, by_cell in PAIRED.items():
+        assert sorted(by_cell) == sorted(PAIRED_CELLS), cls
+
+
+@pytest.mark.parametrize("cls", sorted(PAIRED))
+def test_paired_fault(product, tmp_path, cls):
+    patches = [PAIRED[cls][c][0] for c in PAIRED_CELLS]
+    want = {item: check for c in PAIRED_CELLS for item, check in PAIRED[cls][c][1].items()}
+    cells = (*PAIRED_CELLS, TAP)
+    cdl_only = all(f.endswith(".cdl") for p in patches for f in patched_files(p))
+    copy = lvs_copy(tmp_path / "c", patches, cells, gds_from=product if cdl_only else None)
+    p = run_gate(copy, cells=cells)
+    assert p.returncode == (1 if want else 0), p.stdout + p.stderr
+    res = results(copy)
+    assert set(res["items"]) == set(cells) | {row(c) for c in PAIRED_CELLS}
+    for item, r in res["items"].items():
+        if item in want:
+            assert not r["ok"], item
+            assert want[item](r), (item, r)
+        else:
+            assert r["ok"], (item, r)
+    text = (copy / "runs" / "reports" / "lvs.txt").read_text()
+    assert ("RESULT: FAIL" if want else "RESULT: PASS") in text
 
 
 @pytest.mark.parametrize("patch", sorted(FAULT_CASES))
