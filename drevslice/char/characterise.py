@@ -19,9 +19,11 @@ same for every cell:
    combined models (`.lib $PDK_ROOT/<kit>/<models> <section>`), the corner's
    temperature and VDD: one cell instance per table point, every input pin driven by
    an ideal voltage ramp (the specification's `pass_input_drive: ideal_ramp`: no
-   source resistance) along the walk of drevslice.logic.events, the output load on
-   every output; one unloaded instance for the pin capacitance; one instance per
-   input code for the leakage, in a deck of its own.  ngspice runs `op` once and
+   source resistance) along the walk of drevslice.logic.events, one change per period
+   (PERIOD per transmission gate in series on the cell's longest pass path,
+   series_depth; the settle check judges it), the output load on every output; one
+   unloaded instance for the pin capacitance; one instance per input code for the
+   leakage, in a deck of its own.  ngspice runs `op` once and
    `tran` once per cell and corner, at most two runs at a time (WORKERS), each cell
    and corner in its own run folder runs/char/<cell>/<corner>.
 3. drevslice.char.measure reads the waveforms: per timing arc of drevslice.logic.arcs,
@@ -30,17 +32,35 @@ same for every cell:
    as input charge / VDD, the largest over the events in which the pin switches;
    leakage as the power all sources deliver at rest, per code.
 
-Internal power is not written: a cell is characterised only when no device of its
-schematic has a drain, gate or source on a power pin (otherwise CharError names it).
+A pass cell (no device of its schematic with a drain, gate or source on a power pin;
+its extraction is checked too) gets no internal power: its switching energy comes
+from the input drivers.  A powered cell (such a device in its schematic and its
+extraction) gets, beside the above:
+
+4. internal power: in its timing instances the supply (drevslice.char.deck.SUPPLY)
+   reaches each output stage through a source of its own (deck.split_supply), and
+   per event, table point and output the energy VDD x charge its stage's source
+   delivers over the event window, less C_load x VDD^2 where the output rises, plus an
+   equal share of what the supply delivers through capacitance to nets of no stage,
+   goes into the rise_power or fall_power table of every arc the event exercises
+   (measure.internal_energy; pJ);
+5. its own input-transition index (specification characterisation.
+   powered_input_transition: the common index and points beyond it) and a period long
+   enough for its slowest ramp; the index's last point must reach the specification's
+   max_transition and the slowest edge a chain of pass cells delivers to the cell,
+   measured at each corner by drevslice.char.chain (characterisation.pass_chain):
+   otherwise CharError.
 """
 from __future__ import annotations
 
 import argparse
 import datetime as _dt
+import math
 import os
 import re
 import shlex
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -54,14 +74,18 @@ from ..rules import tap_cell as role_tap
 from ..tools import ToolError, need, run, run_dir
 from ..views.cdl import SchematicError
 from ..views.cdl import load as load_schematic
+from . import chain as pass_chain
 from . import liberty
-from .deck import DeckError, Plan, write_deck
-from .measure import MeasureError, capacitance, leakage, mean, read_wrdata, settled, timing
+from .deck import SUPPLY, DeckError, Plan, write_deck
+from .measure import (MeasureError, capacitance, internal_energy, leakage, mean, read_wrdata, settled,
+                      timing)
 
 TEMPLATE = "drevslice_delay_4x4"
 TSTEP = 2e-12          # fixed largest time step of the transient (s)
-PERIOD = 4e-9          # one input code per period (s)
+PERIOD = 4e-9          # one input code per period (s), per transmission gate in series (series_depth)
 WORKERS = 2            # ngspice runs at once
+SPEC_FILE = "tech/specification.yaml"
+CHAIN = "(pass chain)"  # the job key of a corner's pass-chain run
 
 
 class CharError(RuntimeError):
@@ -169,14 +193,50 @@ def netlist_supply_devices(netlist: Path, subckt: str) -> list[str]:
     return bad
 
 
+def powered(cellname: str) -> bool:
+    """A cell whose schematic has a device with a drain, gate or source on a power pin."""
+    return bool(supply_devices(cellname))
+
+
+def powered_index() -> list[float]:
+    """The input-transition index of powered cells (ns), from the specification:
+    increasing positive numbers that begin with the common index (so that a table
+    point's position names the same transition in every cell: the Verilog view's
+    stated point and the datasheets read by position) and go on beyond it."""
+    ch = spec()["characterisation"]
+    key = f"{SPEC_FILE}: characterisation.powered_input_transition"
+    raw = ch.get("powered_input_transition")
+    common = [float(x) for x in ch["input_transition"]]
+    if not isinstance(raw, list) or not raw or not all(
+            isinstance(x, (int, float)) and not isinstance(x, bool) for x in raw):
+        raise CharError(f"{key}: expected a list of numbers (ns), got {raw!r}")
+    idx = [float(x) for x in raw]
+    if any(x <= 0 for x in idx) or any(b <= a for a, b in zip(idx, idx[1:])):
+        raise CharError(f"{key}: expected increasing positive numbers, got {raw}")
+    if idx[:len(common)] != common or len(idx) <= len(common):
+        raise CharError(f"{key}: expected the common index {common} followed by larger points, got {raw}")
+    return idx
+
+
+def chain_stages() -> int:
+    ch = spec()["characterisation"]
+    pc = ch.get("pass_chain")
+    st = pc.get("stages") if isinstance(pc, dict) else None
+    if not isinstance(st, int) or isinstance(st, bool) or st < 1:
+        raise CharError(f"{SPEC_FILE}: characterisation.pass_chain.stages: expected a whole number "
+                        f"of at least 1, got {st!r}")
+    return st
+
+
 def check_no_internal_power(cellname: str) -> list[dict]:
-    """The schematic's devices; CharError when one touches a power pin (the Liberty
-    would then need internal power, which this characteriser does not measure)."""
+    """The schematic's devices of a cell to be written as a pass cell; CharError when one
+    touches a power pin (the cell draws supply current: its Liberty entry needs the
+    internal power a pass cell's entry does not hold)."""
     bad = supply_devices(cellname)
     if bad:
         raise CharError(f"cell '{cellname}': schematic devices on a power pin ({', '.join(bad)}): "
-                        "it draws supply current and needs internal power, which the "
-                        "characteriser does not write")
+                        "it draws supply current and needs internal power, which a pass cell's "
+                        "entry does not hold")
     return load_schematic(cellname)
 
 
@@ -199,35 +259,131 @@ def corner_plan(name: str, netlist: Path, cellname: str) -> Plan:
     models = kit_dir(rules()["kit"]) / c["models"]
     if not models.is_file():
         raise CharError(f"model file {models} is missing")
-    slews = [float(x) * 1e-9 for x in ch["input_transition"]]
+    pw = powered(cellname)
+    slews = [float(x) * 1e-9 for x in (powered_index() if pw else ch["input_transition"])]
+    lo, hi = th["slew_lower"] / 100.0, th["slew_upper"] / 100.0
     return Plan(vdd=float(c["vdd"]), temp=float(c["temp"]), models=models,
                 section=str(c["models_section"]), netlist=Path(netlist),
                 cell=full_name(cellname), logic_cell=cellname,
                 slews=slews, loads=[float(x) * 1e-12 for x in ch["output_load"]],
-                cap_slew=slews[0], period=PERIOD, tstep=TSTEP,
-                slew_lo=th["slew_lower"] / 100.0, slew_hi=th["slew_upper"] / 100.0)
+                cap_slew=slews[0], period=period_for(slews[-1], lo, hi) if pw else PERIOD * series_depth(cellname),
+                tstep=TSTEP,
+                slew_lo=lo, slew_hi=hi, powered=pw, cold_caps=bool(inner_nets(cellname)))
+
+
+def inner_nets(cellname: str) -> list[str]:
+    """Nets of the cell's schematic that are none of its pins (nodes that may float
+    between two transmission gates), in schematic order."""
+    try:
+        devs = load_schematic(cellname)
+    except SchematicError as e:
+        raise CharError(str(e)) from None
+    row = cell(cellname)
+    pins = set(row["inputs"]) | set(row["outputs"]) | set(rules()["power_pins"])
+    return list(dict.fromkeys(d[t] for d in devs for t in ("d", "g", "s") if d[t] not in pins))
+
+
+def series_depth(cellname: str) -> int:
+    """The transmission gates in series on the cell's longest pass path: over every
+    output and every pass input, the fewest channel hops (net to net through a device's
+    drain and source, devices in parallel one hop, power pins not passed) from the one
+    to the other, the largest of these; 1 for a cell without pass inputs."""
+    try:
+        devs = load_schematic(cellname)
+    except SchematicError as e:
+        raise CharError(str(e)) from None
+    power = set(rules()["power_pins"])
+    nbr: dict[str, set] = {}
+    for d in devs:
+        a, b = d["d"], d["s"]
+        if a in power or b in power or a == b:
+            continue
+        nbr.setdefault(a, set()).add(b)
+        nbr.setdefault(b, set()).add(a)
+    row = cell(cellname)
+    depth = 1
+    for o in row["outputs"]:
+        dist, front = {o: 0}, [o]
+        while front:
+            nxt = []
+            for n in front:
+                for m in sorted(nbr.get(n, ())):
+                    if m not in dist:
+                        dist[m] = dist[n] + 1
+                        if m not in row.get("pass_inputs", []):
+                            nxt.append(m)
+            front = nxt
+        depth = max([depth] + [dist[p] for p in row.get("pass_inputs", []) if p in dist])
+    return depth
+
+
+def period_for(slew: float, lo: float, hi: float) -> float:
+    """A powered cell's period (s): PERIOD plus its slowest full ramp, rounded up to
+    whole nanoseconds (the settle check judges it)."""
+    return PERIOD + math.ceil(round(slew / (hi - lo) * 1e9, 6)) * 1e-9
+
+
+def ngspice(deck: str, rundir: Path) -> None:
+    """Run one deck of a run folder; CharError unless its control block ends cleanly."""
+    log = Path(deck).stem + ".log"
+    p = run(["ngspice", "-b", deck], rundir, log)
+    if "DREVSLICE_CHAR_DONE" not in p.stdout:
+        raise CharError(f"ngspice did not reach the end of the control block of {deck}; "
+                        f"log {rundir / log}")
+    if re.search(r"^\s*(Error|ERROR)\b", p.stdout + p.stderr, re.M):
+        raise CharError(f"ngspice reported an error on {deck}; log {rundir / log}")
+
+
+def chain_run(corner: str, netlists: dict[str, Path], ends: list[str], passing: list[str],
+              rundir: Path) -> dict:
+    """The slowest edge a chain of pass cells delivers to the powered cells `ends` at one
+    corner (drevslice.char.chain): every pass arc of the pass cells in one stage (rank
+    deck), the slowest of them chained pass_chain.stages times (chain deck), both driven
+    by ideal ramps at the specification's max_transition."""
+    start = time.monotonic()
+    sp = spec()
+    c = sp["corners"][corner]
+    th = sp["characterisation"]["thresholds"]
+    models = kit_dir(rules()["kit"]) / c["models"]
+    if not models.is_file():
+        raise CharError(f"model file {models} is missing")
+    plan = pass_chain.ChainPlan(vdd=float(c["vdd"]), temp=float(c["temp"]), models=models,
+                                section=str(c["models_section"]), stages=chain_stages(),
+                                slew=float(sp["liberty_limits"]["max_transition"]) * 1e-9,
+                                netlists={x: netlists[x] for x in passing + ends}, powered=ends,
+                                pass_cells=passing, slew_lo=th["slew_lower"] / 100.0,
+                                slew_hi=th["slew_upper"] / 100.0)
+    cands = pass_chain.candidates(passing)
+    out = {"candidates": len(cands), "stages": plan.stages, "drive_ns": plan.slew * 1e9}
+    for name, chosen, stages in (("rank", cands, 1), ("chain", None, plan.stages)):
+        if chosen is None:
+            chosen = [out["rank"]["candidate"]]
+        vm = pass_chain.write_deck(plan, rundir, chosen, stages, name)
+        (rundir / vm["data"]).unlink(missing_ok=True)
+        ngspice(vm["deck"], rundir)
+        edges = pass_chain.measure(read_wrdata(rundir / vm["data"]), plan, vm)
+        out[name] = pass_chain.slowest(edges)
+    out["seconds"] = time.monotonic() - start
+    return out
 
 
 def simulate(plan: Plan, rundir: Path) -> dict:
     """Run one deck (one cell, one corner); return the measured figures."""
     start = time.monotonic()
     vmap = write_deck(plan, rundir)
-    for f in ("tran.txt", "leak.txt"):
+    for f in ("tran.txt", "leak.txt", "cap.txt"):
         (rundir / f).unlink(missing_ok=True)
     for deck in vmap["decks"]:
-        log = Path(deck).stem + ".log"
-        p = run(["ngspice", "-b", deck], rundir, log)
-        if "DREVSLICE_CHAR_DONE" not in p.stdout:
-            raise CharError(f"ngspice did not reach the end of the control block of {deck}; "
-                            f"log {rundir / log}")
-        if re.search(r"^\s*(Error|ERROR)\b", p.stdout + p.stderr, re.M):
-            raise CharError(f"ngspice reported an error on {deck}; log {rundir / log}")
+        ngspice(deck, rundir)
     t_sim = time.monotonic() - start
     tran = read_wrdata(rundir / "tran.txt")
     leak = read_wrdata(rundir / "leak.txt")
     settle = settled(tran, plan, vmap)
-    res = {"timing": timing(tran, plan, vmap), "cap": capacitance(tran, plan, vmap),
+    cold = read_wrdata(rundir / "cap.txt") if plan.cold_caps else None
+    res = {"timing": timing(tran, plan, vmap), "cap": capacitance(tran, plan, vmap, cold),
            "leak": leakage(leak, vmap), "settle_V": settle}
+    if plan.powered:
+        res["power"], res["energy_notes"] = internal_energy(tran, plan, vmap)
     res["seconds"] = {"ngspice": t_sim, "total": time.monotonic() - start}
     return res
 
@@ -273,6 +429,18 @@ def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict]) -> dict
         pins.append({"name": o, "direction": "output", "function": row["logic"][o],
                      "max_transition": lim["max_transition"],
                      "max_capacitance": lim["max_capacitance"], "timing": groups})
+    pw = "power" in res
+    if pw:
+        for p in pins:
+            if p["direction"] != "output":
+                continue
+            p["internal_power"] = []
+            for a in (a for a in arcs if a.output == p["name"]):
+                if a not in res["power"]:
+                    raise CharError(f"{cellname}: no internal energy measured for arc {a.pin} -> {a.output} "
+                                    f"when {a.when_text}")
+                p["internal_power"].append({"related_pin": a.pin, "related_pg_pin": SUPPLY,
+                                            "when": a.when_text, **res["power"][a]})
     codes = logic.codes(cellname)
     for c in codes:
         if c not in res["leak"]:
@@ -280,17 +448,30 @@ def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict]) -> dict
     nfet = sum(1 for d in devices if "nfet" in d["model"])
     pfet = sum(1 for d in devices if "pfet" in d["model"])
     pass_in, gate_in = row.get("pass_inputs", []), row.get("gate_inputs", [])
-    comment = [f"{row['function']}: {len(devices)} transistors ({nfet} nfet, {pfet} pfet), "
-               f"none with a drain, gate or source on {_or(rules()['power_pins'])}."]
+    power = set(rules()["power_pins"])
+    on_power = [d for d in devices if any(d[t] in power for t in ("d", "g", "s"))]
+    if pw:
+        nets = [p for p in rules()["power_pins"] if any(p in (d["d"], d["g"], d["s"]) for d in on_power)]
+        comment = [f"{row['function']}: {len(devices)} transistors ({nfet} nfet, {pfet} pfet), "
+                   f"{len(on_power)} with a drain, gate or source on {_or(nets)}."]
+    else:
+        comment = [f"{row['function']}: {len(devices)} transistors ({nfet} nfet, {pfet} pfet), "
+                   f"none with a drain, gate or source on {_or(rules()['power_pins'])}."]
     if pass_in:
         comment.append(f"Pass inputs {', '.join(pass_in)} reach the outputs through "
                        "transmission gates" + (f"; {', '.join(gate_in)} drive gates only."
                                                if gate_in else "."))
+    elif gate_in and pw:
+        comment.append(f"Inputs {', '.join(gate_in)} drive transistor gates only.")
     comment += [f"{len(arcs)} timing groups: one per output, related pin and condition (when)",
                 "on the other pairs under which the output follows that pin.",
                 "Arcs from a complement rail are the same dual-rail events as those from its",
                 "true rail, measured from the complement rail's own 50 % crossing."]
-    return {
+    if pw:
+        comment += [f"{len(arcs)} internal_power groups, one per timing group: the {SUPPLY} energy of the",
+                    "output's stage per event (see the library header); tables over the powered",
+                    "input-transition index."]
+    out = {
         "name": full_name(cellname),
         "comment": comment,
         "area": _area(cellname),
@@ -299,6 +480,16 @@ def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict]) -> dict
         "pg_pins": _pg_pins(),
         "pins": pins,
     }
+    if pw:
+        idx = powered_index()
+        out.update({"index_1": idx, "template": template_name("delay", idx),
+                    "power_template": template_name("power", idx)})
+    return out
+
+
+def template_name(kind: str, index_1: list[float]) -> str:
+    """A powered cell's table template: drevslice_<delay|power>_<n>x<m>."""
+    return f"drevslice_{kind}_{len(index_1)}x{len(spec()['characterisation']['output_load'])}"
 
 
 def tap_cell(name: str) -> dict:
@@ -329,10 +520,12 @@ def _pairs_text(c: str) -> str:
 
 
 def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: str,
-           results: dict[str, dict], tap: str) -> list[str]:
+           results: dict[str, dict], tap: str, chain: dict | None = None) -> list[str]:
     ch = spec()["characterisation"]
     cells = list(plans)
-    any_plan = plans[cells[0]]
+    pw = [c for c in cells if plans[c].powered]
+    passing = [c for c in cells if not plans[c].powered]
+    any_plan = plans[(passing or cells)[0]]
     rel_models = os.path.relpath(any_plan.models, kit_dir(rules()["kit"]).parent)
     written = ", ".join(cells + [tap])
     L = [
@@ -360,9 +553,10 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
     L += [
         "Stimulus: a walk through the input codes that makes every change of one pair, in",
         "both directions, under every code of the other pairs, exactly once, from and back to",
-        "the all-zero code, one change every "
-        f"{any_plan.period * 1e9:g} ns (" + ", ".join(
-            f"{c} {len(plans[c].events)} changes" for c in cells) + ").",
+        f"the all-zero code, one change per period: {PERIOD * 1e9:g} ns per transmission gate in series on",
+        "the cell's longest pass path" + (" (a powered cell's: below)" if pw else "") + ".",
+        *textwrap.wrap("Changes and period: " + ", ".join(
+            f"{c} {len(plans[c].events)} changes, {plans[c].period * 1e9:g} ns" for c in cells) + ".", 88),
         "Load: the tabulated capacitance on every output of the cell at once.",
         "Delay: 50 % of the related pin to 50 % of the output; transition 20-80 %.",
         "Timing: per output, one group per related pin and condition (when) on the other",
@@ -374,18 +568,65 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
         "the pair switching; rise/fall_capacitance the largest over every code of the other",
         "pairs; capacitance the larger of rise and fall.  A pass input also charges, through",
         "its on transmission gate, whatever load sits on the output: not in this figure.",
+        *([f"Cells with nets of their own ({', '.join(c for c in cells if plans[c].cold_caps)}), which may "
+           "float between",
+           "transmission gates so that an input's charge depends on what came before: each edge",
+           "also from rest (the operating point) at every code, in a deck of its own; the largest",
+           "of all."] if any(plans[c].cold_caps for c in cells) else []),
         "Leakage: power delivered by all sources (every input, VPWR, VPB) at rest, per input",
         "code (ngspice op); cell_leakage_power is the mean over the cell's codes.",
-        "Not written: internal power.  No device of these cells has a drain, gate or source on",
-        f"{_or(rules()['power_pins'])} (each cell's schematic and extracted netlist are checked",
-        "when this file is written):",
-        "the switching energy comes from the input drivers (the wells carry only junction",
-        "currents), and Liberty's internal_power does not describe that without an unstated",
-        "split.",
-        f"Transient: fixed largest step {any_plan.tstep * 1e12:g} ps.  Before each change every",
-        "output was within " + ", ".join(
-            f"{results[c]['settle_V'] * 1e3:.3g} mV ({c})" for c in cells) + " of its level.",
     ]
+    if passing:
+        L += [
+            ("Not written: internal power.  No device of these cells has a drain, gate or source on"
+             if not pw else f"Pass cells ({', '.join(passing)}): no internal power.  No device of these "
+             "cells has a drain, gate or source on"),
+            f"{_or(rules()['power_pins'])} (each cell's schematic and extracted netlist are checked",
+            "when this file is written):",
+            "the switching energy comes from the input drivers (the wells carry only junction",
+            "currents), and Liberty's internal_power does not describe that without an unstated",
+            "split.",
+        ]
+    if pw:
+        idx = powered_index()
+        L += [
+            f"Powered cells ({', '.join(pw)}): a device with a drain, gate or source on a power pin",
+            "(schematic and extraction).  Their timing and internal-power tables run over the",
+            f"powered input-transition index ({', '.join(f'{x:g}' for x in idx)} ns, specification",
+            "characterisation.powered_input_transition: the common index and points beyond it), one",
+            "change every " + ", ".join(f"{plans[c].period * 1e9:g} ns ({c})" for c in pw) + ".",
+            f"Internal power (related_pg_pin {SUPPLY}): energy per event, in pJ (capacitive_load_unit x",
+            f"voltage_unit^2).  In the timing instances {SUPPLY} reaches each output stage through a",
+            "source of its own (the transistors with a drain or source on it, and the extracted",
+            "capacitance between it and the stage's nets); an output's energy in an event is VDD x",
+            "the charge its stage's source delivers over the event's period, less C_load x VDD^2",
+            "where the output rises (the load's switching energy, which a tool adds as 1/2 C VDD^2",
+            f"per edge), plus an equal share, among the outputs that switch, of what {SUPPLY} delivers",
+            "through capacitance to the inputs.  It goes into rise_power where the output rises and",
+            "fall_power where it falls, under every related pin and condition of the event; a tool",
+            "that adds the internal power of every output that switches gets the event's energy.",
+            f"Not in it: VPB (the n-well's junction charge, returned over each rise and fall).  Largest",
+            "share of the inputs' capacitance per output and event: " + ", ".join(
+                f"{results[c]['energy_notes']['shared_pj'] * 1e3:.3g} fJ ({c})" for c in pw) + "; largest",
+            "energy of a stage whose output does not switch in an event (in no table): " + ", ".join(
+                f"{results[c]['energy_notes']['idle_stage_pj'] * 1e3:.3g} fJ ({c})" for c in pw) + ".",
+        ]
+        if chain:
+            r, e = chain["rank"], chain["chain"]
+            L += [
+                f"Pass chain (characterisation.pass_chain, {chain['stages']} stages): each of the "
+                f"{chain['candidates']} pass arcs of the pass",
+                "cells (per pair and condition) in one stage, driven by ideal ramps at max_transition",
+                f"({chain['drive_ns']:g} ns) into the powered cell's input pair; the slowest, "
+                f"{r['candidate'].text}",
+                f"({r['transition'] * 1e9:.4f} ns), chained {chain['stages']} times: the slowest edge it "
+                f"delivers to {e['end']} is {e['transition'] * 1e9:.4f} ns",
+                f"(20-80 %, {e['rail']} rail {e['edge']}, {e['delay'] * 1e9:.4f} ns after the drive).  "
+                f"The powered index ends at {idx[-1]:g} ns.",
+            ]
+    L += [f"Transient: fixed largest step {any_plan.tstep * 1e12:g} ps.  Before each change every"]
+    L += textwrap.wrap("output was within " + ", ".join(
+        f"{results[c]['settle_V'] * 1e3:.3g} mV ({c})" for c in cells) + " of its level.", 88)
     return L
 
 
@@ -404,30 +645,47 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
             raise CharError(f"corner '{n}' is not in the specification")
     chosen = logic_cells(cells)
     tap = tap_name()
-    devices = {c: check_no_internal_power(c) for c in chosen}
+    ends = [c for c in chosen if powered(c)]
+    devices = {c: (load_schematic(c) if c in ends else check_no_internal_power(c)) for c in chosen}
+    passing = pass_chain.pass_cells() if ends else []
+    if ends:
+        chain_stages()                    # read before the long runs: a bad key stops here
+        idx = powered_index()
+        if not passing:
+            raise CharError("powered cells to characterise but no pass cell in tech/rules.yaml to chain "
+                            "in front of them")
     for n in ("ngspice", "magic"):
         need(n)
     cmd = cmd or "python -m drevslice.char.characterise"
     date = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     versions = tool_versions()
     netlists = {}
-    for c in chosen:
+    for c in chosen + [x for x in passing if x not in chosen]:
         try:
             gds = layout(c, rebuild=True)
         except FileNotFoundError as e:
             raise CharError(str(e)) from None
         netlists[c] = extract_rc(gds, full_name(c), run_dir(*runs, c, "extract"))
         bad = netlist_supply_devices(netlists[c], full_name(c))
-        if bad:
+        if bad and c not in ends:
             raise CharError(f"cell '{c}': extracted transistors on a power pin ({', '.join(bad)}) "
-                            f"in {netlists[c]}: it draws supply current and needs internal "
-                            "power, which the characteriser does not write")
+                            f"in {netlists[c]}, none in its schematic: the characteriser would "
+                            "give it no internal power")
+        if c in ends and not bad:
+            raise CharError(f"cell '{c}': its schematic has devices on a power pin "
+                            f"({', '.join(supply_devices(c))}), its extraction {netlists[c]} none")
     plans = {(c, n): corner_plan(n, netlists[c], c) for c in chosen for n in names}
-    # the longest decks first, so that the two workers finish together
-    order = sorted(plans, key=lambda k: -len(plans[k].events) * len(cell(k[0])["inputs"]))
+    # the longest decks first, so that the two workers finish together; the pass chains last
+    order = sorted(plans, key=lambda k: -len(plans[k].events) * len(cell(k[0])["inputs"]) * plans[k].period)
+    order += [(CHAIN, n) for n in names] if ends else []
 
     def job(key):
         c, n = key
+        if c == CHAIN:
+            r = chain_run(n, netlists, ends, passing, run_dir(*runs, "pass_chain", n))
+            if log:
+                log(f"pass chain {n}: ngspice and measurement {r['seconds']:.1f} s")
+            return r
         r = simulate(plans[key], run_dir(*runs, c, n))
         if log:
             s = r["seconds"]
@@ -439,17 +697,31 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
         results = {k: f.result() for k, f in futs.items()}
     lim = sp["liberty_limits"]
     ch = sp["characterisation"]
+    for n in names if ends else []:
+        slow = results[(CHAIN, n)]["chain"]["transition"] * 1e9
+        probs = pass_chain.index_problems(idx, lim["max_transition"], slow)
+        if probs:
+            raise CharError(f"{SPEC_FILE}: characterisation.powered_input_transition at {n}: {probs[0]}")
     table = list(rules()["cells"])
     written = {}
     for n in names:
         c = sp["corners"][n]
         entries = {x: logic_cell(x, results[(x, n)], lim, devices[x]) for x in chosen}
         entries[tap] = tap_cell(tap)
+        extra = []
+        if ends:
+            for kind, group, var1 in (("delay", "lu_table_template", "input_net_transition"),
+                                      ("power", "power_lut_template", "input_transition_time")):
+                extra.append({"group": group, "name": template_name(kind, idx), "variable_1": var1,
+                              "variable_2": "total_output_net_capacitance", "index_1": idx,
+                              "index_2": [float(x) for x in ch["output_load"]]})
         lib = {
             "name": f"{rules()['library']}__{n}",
             "corner_name": n,
+            "extra_templates": extra,
             "header": header(n, {x: plans[(x, n)] for x in chosen}, versions, cmd, date,
-                             {x: results[(x, n)] for x in chosen}, tap),
+                             {x: results[(x, n)] for x in chosen}, tap,
+                             results.get((CHAIN, n))),
             "attrs": [("date", date),
                       ("comment", f"{cmd}; {versions['ngspice']}; {versions['magic']}; "
                                   f"drive {ch['pass_input_drive']}")],
@@ -485,7 +757,7 @@ def main(argv: list[str]) -> int:
                                  log=lambda s: print(s, file=sys.stderr, flush=True)).items():
             print(f"{n}: {p}")
     except (CharError, DeckError, MeasureError, ToolError, TableError, logic.LogicError,
-            liberty.LibertyError) as e:
+            liberty.LibertyError, pass_chain.ChainError) as e:
         print(f"characterise: could not run: {' '.join(str(e).split())}", file=sys.stderr)
         return 2
     return 0

@@ -208,7 +208,11 @@ def _tab(kind: str, template: str, i1, i2, vals, ind: str) -> list[str]:
 def write(path: Path, lib: dict) -> None:
     """Write one corner's library.  `lib` holds: name, header (comment lines), corner
     {process, temp, vdd}, index_1 (ns), index_2 (pF), template, thresholds, limits,
-    attrs (extra library attributes), cells: list of cell dicts (see characterise)."""
+    attrs (extra library attributes), extra_templates (group, name, variable_1,
+    variable_2, index_1, index_2: written after the default template), cells: list of
+    cell dicts (see characterise; a cell's own template and index_1 replace the
+    library's in its timing tables, its power_template names its internal_power
+    tables' template)."""
     L: list[str] = ["/*"]
     L += [f" * {h}".rstrip() for h in lib["header"]]
     L += [" */", f'library ("{lib["name"]}") {{']
@@ -258,6 +262,13 @@ def write(path: Path, lib: dict) -> None:
           f'{I}    index_1 ("{", ".join(fnum(x) for x in lib["index_1"])}");',
           f'{I}    index_2 ("{", ".join(fnum(x) for x in lib["index_2"])}");',
           f"{I}}}"]
+    for t in lib.get("extra_templates", []):
+        L += [f'{I}{t["group"]} ("{t["name"]}") {{',
+              f'{I}    variable_1 : "{t["variable_1"]}";',
+              f'{I}    variable_2 : "{t["variable_2"]}";',
+              f'{I}    index_1 ("{", ".join(fnum(x) for x in t["index_1"])}");',
+              f'{I}    index_2 ("{", ".join(fnum(x) for x in t["index_2"])}");',
+              f"{I}}}"]
     for cell in lib["cells"]:
         L.append("")
         L += _cell(cell, lib, I)
@@ -312,7 +323,19 @@ def _cell(cell: dict, lib: dict, I: str) -> list[str]:
                 L.append(f'{M}when : "{tg["when"]}";')
                 L.append(f'{M}sdf_cond : "{tg["sdf_cond"]}";')
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _tab(kind, lib["template"], lib["index_1"], lib["index_2"], tg[kind], M)
+                L += _tab(kind, cell.get("template", lib["template"]), cell.get("index_1", lib["index_1"]),
+                          lib["index_2"], tg[kind], M)
+            L.append(f"{K}}}")
+        for pw in pin.get("internal_power", []):
+            L.append(f"{K}internal_power () {{")
+            M = K + I
+            L.append(f'{M}related_pin : "{pw["related_pin"]}";')
+            L.append(f'{M}related_pg_pin : "{pw["related_pg_pin"]}";')
+            if pw.get("when"):
+                L.append(f'{M}when : "{pw["when"]}";')
+            for kind in ("rise_power", "fall_power"):
+                L += _tab(kind, cell["power_template"], cell.get("index_1", lib["index_1"]), lib["index_2"],
+                          pw[kind], M)
             L.append(f"{K}}}")
         L.append(f"{J}}}")
     L.append(f"{I}}}")

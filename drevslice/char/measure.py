@@ -223,12 +223,13 @@ def worst(values: list[float]) -> float:
     return max(values)
 
 
-def capacitance(data, plan: Plan, vmap: dict) -> dict:
+def capacitance(data, plan: Plan, vmap: dict, cold: dict | None = None) -> dict:
     """Pin capacitance (pF) of every input pin from the unloaded instance: the charge
     the ideal source delivers over a whole event window divided by VDD.  rise: the
     pin rises; each is the largest over every event in which the pin switches in
     that direction (one per code of the other pairs); capacitance the larger of the
-    two."""
+    two.  `cold` (the data of cap.spice, with vmap["cold"]): each edge from rest at
+    every code counts among them too."""
     t = vec(data, "time")
     rl = logic.rails(plan.logic_cell)
     n_other = 2 ** (len(logic.pairs(plan.logic_cell)) - 1)
@@ -257,6 +258,16 @@ def capacitance(data, plan: Plan, vmap: dict) -> dict:
         if len(rise) != n_other or len(fall) != n_other:
             raise MeasureError(f"pin {pin}: {len(rise)} rising and {len(fall)} falling events, "
                                f"expected {n_other} and {n_other}")
+        if cold is not None:
+            tc = vec(cold, "time")
+            edges = vmap.get("cold", {}).get(pin, [])
+            if len(edges) != 2 * n_other:
+                raise MeasureError(f"pin {pin}: {len(edges)} edges from rest, expected {2 * n_other}")
+            for prise, (w0, w1), name in edges:
+                q = charge(tc, vec(cold, name), w0, w1)
+                if (q <= 0) if prise else (q >= 0):
+                    raise MeasureError(f"pin {pin}: charge {q:.3e} C against the edge from rest in [{w0:.4g}, {w1:.4g}]")
+                (rise if prise else fall).append(abs(q) / plan.vdd * 1e12)
         r, f = worst(rise), worst(fall)
         out[pin] = {"rise_capacitance": r, "fall_capacitance": f, "capacitance": worst([r, f])}
     return out
@@ -275,6 +286,76 @@ def leakage(data, vmap: dict) -> dict:
             p += -v * float(x[0])
         out[code] = p * 1e9
     return out
+
+
+POWER_KINDS = ("rise_power", "fall_power")
+
+
+def internal_energy(data, plan: Plan, vmap: dict) -> tuple[dict[Arc, dict], dict]:
+    """Internal energy tables of a powered cell (pJ): result[Arc] = {rise_power,
+    fall_power: 2-D list over (input transition index, load index)}, and notes.
+
+    Per event and timing point: the energy each source on the supply delivers over the
+    event window, VDD x the charge into the cell (the supply's port of each output
+    stage, and the supply itself for what flows through capacitance to nets of no
+    stage).  An output's energy in an event is its stage's, less the load's C x VDD^2
+    where the output rises (Liberty's convention: the tool adds the load's switching
+    energy, 1/2 C VDD^2 per edge), plus an equal share of the supply's own among the
+    outputs that switch.  Each arc the event exercises (logic.event_arcs) gets its
+    output's energy, rise_power where the output rises, fall_power where it falls;
+    every arc must get exactly one of each.  notes: the largest energy of a stage whose
+    output does not switch in an event (in no table), and the largest share of the
+    supply's own energy given to an output (pJ)."""
+    t = vec(data, "time")
+    ni, nj = len(plan.slews), len(plan.loads)
+    res: dict[Arc, dict] = {}
+    notes = {"idle_stage_pj": 0.0, "shared_pj": 0.0}
+    outs = row_of(plan.logic_cell)["outputs"]
+    for ev in plan.events:
+        w0, w1 = event_window(plan, ev)
+        before, after = logic.evaluate(plan.logic_cell, ev.before), logic.evaluate(plan.logic_cell, ev.after)
+        moving = [o for o in outs if before[o] != after[o]]
+        arcs = logic.event_arcs(plan.logic_cell, ev)
+        for arc, _, orise in arcs:
+            kind = "rise_power" if orise else "fall_power"
+            tabs = res.setdefault(arc, {})
+            if kind in tabs:
+                raise MeasureError(f"arc {arc_name(arc)}: {kind} measured twice (again on event {ev.index})")
+            tabs[kind] = [[None] * nj for _ in range(ni)]
+        for (i, j), names in vmap["points"].items():
+            sup = names.get("supply")
+            if not sup:
+                raise MeasureError(f"point ({i},{j}): no supply currents in the deck (not a powered cell's deck)")
+            e = {k: plan.vdd * charge(t, vec(data, v), w0, w1) for k, v in sup.items()}
+            share = e["main"] / len(moving) if moving else 0.0
+            if moving:
+                notes["shared_pj"] = max(notes["shared_pj"], abs(share) * 1e12)
+            per_out = {}
+            for o in outs:
+                if o not in e:
+                    raise MeasureError(f"output {o}: no supply port of its stage in the deck")
+                if o not in moving:
+                    notes["idle_stage_pj"] = max(notes["idle_stage_pj"], abs(e[o]) * 1e12)
+                    continue
+                load = names["load"] * plan.vdd ** 2 if after[o] > before[o] else 0.0
+                per_out[o] = (e[o] - load + share) * 1e12
+            for arc, _, orise in arcs:
+                kind = "rise_power" if orise else "fall_power"
+                res[arc][kind][i][j] = per_out[arc.output]
+    arcs = logic.arcs(plan.logic_cell)
+    extra = [a for a in res if a not in arcs]
+    if extra:
+        raise MeasureError(f"energy of arc {arc_name(extra[0])}, which is not an arc of the cell")
+    for a in arcs:
+        tabs = res.get(a, {})
+        missing = [k for k in POWER_KINDS if k not in tabs]
+        if missing:
+            raise MeasureError(f"arc {arc_name(a)}: no {' and no '.join(missing)} measured "
+                               "(each arc needs one rising and one falling output edge)")
+        for k in POWER_KINDS:
+            if any(v is None for row in tabs[k] for v in row):
+                raise MeasureError(f"arc {arc_name(a)}: {k} has an unmeasured table point")
+    return res, notes
 
 
 def mean(values: list[float]) -> float:

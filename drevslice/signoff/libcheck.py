@@ -22,8 +22,11 @@ check 6; a cell of any other role fails (gate 6 has no check for it).
 2. Timing groups = logic: per logic cell and corner, the output pins' timing groups
    are exactly drevslice.logic.arcs(cell): one group per arc (output, related_pin,
    when), with the arc's timing_sense and sdf_cond; a missing, doubled or extra group
-   fails with its when and sense.  The input and output pins are the row's, each
-   output's `function` gives the row's logic on every code.
+   fails with its when and sense.  A powered cell (a device with a drain, gate or
+   source on a power pin in its schematic) has one internal_power group per arc too,
+   related_pg_pin VPWR, with rise_power and fall_power tables; a pass cell has none.
+   The input and output pins are the row's, each output's `function` gives the row's
+   logic on every code.
 3. OpenSTA reads each committed Liberty and, per logic cell, links a one-instance
    netlist built from the row's pins and, under platform/drevslice.sdc, reports
    every path of every related pin -> output pair that has an arc (in_<pin> ->
@@ -40,13 +43,18 @@ check 6; a cell of any other role fails (gate 6 has no check for it).
    ports, input pairs, codes (pin values) and arcs (drevslice.logic.arcs: pin,
    output, when, the pair that switches and the pin values held) - no timing sense
    and no output edge - and the characteriser's extracted netlist of the cell.  The
-   bench runs one ngspice deck per cell and corner (at most two at a time) at table
-   points (0,3) and (3,0).  Every timing figure it measures must lie within
-   tolerances.independent_rel or independent_abs_ns (whichever larger) of the table,
-   the pin capacitance and the leakage within independent_rel; every arc must be
-   measured on both edges at both points; the timing sense of every group must be
+   bench runs one ngspice deck per cell and corner (at most two at a time) at each
+   table's opposite corners (0, last) and (last, 0): (0,3) and (3,0) of a pass cell's
+   4 x 4 tables, the same corners of a powered cell's tables over its own index.
+   Every timing figure it measures must lie within tolerances.independent_rel or
+   independent_abs_ns (whichever larger) of the table, the pin capacitance, the
+   leakage and a powered cell's internal power within independent_rel; every arc must
+   be measured on both edges at both points; the timing sense of every group must be
    the one the bench sees (from the output levels it measures) under the group's
-   `when`.
+   `when`.  Internal power: the bench measures the energy the supply and each output
+   stage's share of it deliver per edge (its own split of the extracted netlist), and
+   this gate turns them into each output's figure by the convention the Liberty
+   header states (bench_power).
 6. Tap entry (roles.tap): area from the row's sites, dont_touch and dont_use, pg_pins
    the row's power pins, no signal pin.
 7. Every entry on its own: each Liberty entry - each timing table of each timing
@@ -86,6 +94,7 @@ from .. import logic
 from ..char import liberty
 from ..char.liberty import Group, LibertyError
 from ..logic import LogicError
+from ..char.deck import SUPPLY
 from ..pdk import kit_dir
 from ..cli import gate_args, given_text, run_main
 from ..report import finish, report_path
@@ -96,8 +105,11 @@ REPORT = report_path("libcheck")
 BENCH = ROOT / "tests" / "gate6_liberty" / "independent" / "bench.py"
 SDC = ROOT / "platform" / "drevslice.sdc"
 TIME_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")      # internal_power tables of a powered cell (pJ)
+TABLE_KINDS = TIME_KINDS + POWER_KINDS
 RUN_ATTRS = ("date", "comment")     # differ from run to run by nature
-BENCH_POINTS = ((0, 3), (3, 0))     # opposite corners of the table
+BENCH_POINTS = ((0, 3), (3, 0))     # opposite corners of a 4 x 4 table (a pass cell's)
+BENCH_SPOTS = ((0, -1), (-1, 0))    # the same corners of any table: a negative position counts from the end
 # the kit's power and bias pin names and the level (fraction of VDD) the bench puts on them
 SUPPLY_LEVEL = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 LIBRARY = "library"                 # problems of no one cell
@@ -162,6 +174,15 @@ def timing_label(pin: str | None, when: str | None) -> str:
 def table_name(cellname: str, output: str, pin: str, when: str, kind: str) -> str:
     """The entry name of a timing table (when in pair order)."""
     return f"cell({cellname})/pin({output})/{timing_label(pin, when)}/{kind}"
+
+
+def power_label(pin: str | None, when: str | None) -> str:
+    return f"internal_power({pin}" + (f" when {when}" if when else "") + ")"
+
+
+def power_name(cellname: str, output: str, pin: str, when: str, kind: str) -> str:
+    """The entry name of an internal power table (when in pair order)."""
+    return f"cell({cellname})/pin({output})/{power_label(pin, when)}/{kind}"
 
 
 def timing_name(cellname: str, output: str, pin: str, when: str) -> str:
@@ -261,7 +282,9 @@ def grid(g: Group) -> list[list[str]]:
 
 def table_diffs(a: Group, b: Group, tl: dict) -> list[str]:
     """What differs between a committed and a regenerated table group: index_1 and
-    index_2 exactly, every value within its printed resolution."""
+    index_2 exactly, every value within its printed resolution (never more than the
+    specification's regenerate_rel, or regenerate_abs_ns for a time)."""
+    abs_ = tl["regenerate_abs_ns"] if a.kind in TIME_KINDS else 0.0
     out = []
     if a.args != b.args:
         out.append(f"template {a.args}, regenerated {b.args}")
@@ -282,8 +305,7 @@ def table_diffs(a: Group, b: Group, tl: dict) -> list[str]:
     for i, (ra, rb) in enumerate(zip(ga, gb)):
         for j, (x, y) in enumerate(zip(ra, rb)):
             ref = _dec(y)
-            d = figure_diff(x, y, tol(float(ref) if ref is not None else 0.0,
-                                      tl["regenerate_rel"], tl["regenerate_abs_ns"]))
+            d = figure_diff(x, y, tol(float(ref) if ref is not None else 0.0, tl["regenerate_rel"], abs_))
             if d:
                 out.append(f"values[{i}][{j}]: {d}")
     return out
@@ -315,10 +337,12 @@ def label(g: Group, who: str) -> str:
     """A group's name in an entry path; timing and leakage groups by pin and condition."""
     if g.kind == "cell":
         return f"cell({_short(g.args[0]) if g.args else ''})"
-    if g.kind in TIME_KINDS:
+    if g.kind in TABLE_KINDS:
         return g.kind                # its template is compared with the table
     if g.kind == "timing":
         return timing_label(_first(g, "related_pin"), _when(g, who))
+    if g.kind == "internal_power":
+        return power_label(_first(g, "related_pin"), _when(g, who))
     if g.kind == "leakage_power":
         w = _when(g, who)
         return f"leakage_power(when {w})" if w else "leakage_power()"
@@ -338,7 +362,7 @@ def regen_entries(corner: str, a: Group, b: Group, tl: dict) -> list[Entry]:
     out: list[Entry] = []
 
     def walk(ga: Group, gb: Group, path: str, who: str) -> None:
-        if ga.kind in TIME_KINDS:
+        if ga.kind in TABLE_KINDS:
             d = table_diffs(ga, gb, tl)
             n = sum(len(r) for r in grid(ga)) if "values" in [x for x, _ in ga.attrs] else 0
             e = Entry(corner, who, path, "table")
@@ -399,7 +423,8 @@ def printed_digits(lib: Group) -> dict[str, list[int]]:
         for name, v in g.attrs:
             if name not in MEASURED:
                 continue
-            what = ("timing values (ns)" if name == "values" else "pin capacitances (pF)"
+            what = ("internal power (pJ)" if name == "values" and g.kind in POWER_KINDS
+                    else "timing values (ns)" if name == "values" else "pin capacitances (pF)"
                     if name.endswith("capacitance") else "leakage (nW)")
             for x in _items(v):
                 p = places(x)
@@ -597,7 +622,70 @@ def arcs_check(lib: Group, cellname: str) -> list[str]:
     for k in sorted(set(groups) - set(arcs), key=str):
         for tg in groups[k]:
             probs.append(f"timing group {_d(k)} ({tg.attr('timing_sense', None)}) is no arc of the logic")
+    # internal power: one group per arc in a powered cell, none in a pass cell
+    pgroups: dict[tuple, list] = {}
+    for p in g.sub("pin"):
+        for ig in p.sub("internal_power"):
+            k = (p.args[0] if p.args else "?", ig.attr("related_pin", None), canon(ig.attr("when", None), order))
+            pgroups.setdefault(k, []).append(ig)
+    if not is_powered(cellname):
+        for k in sorted(pgroups, key=str):
+            probs.append(f"internal_power group {_d(k)}: no device of the cell has a drain, gate or source "
+                         "on a power pin (a pass cell has no internal power)")
+        return probs
+    for k, a in arcs.items():
+        n = len(pgroups.get(k, []))
+        if n != 1:
+            probs.append(f"{n} internal_power groups for arc {_d(k)} ({a.sense}), expected one")
+            continue
+        ig = pgroups[k][0]
+        if ig.attr("related_pg_pin", None) != SUPPLY:
+            probs.append(f"internal_power group {_d(k)}: related_pg_pin {ig.attr('related_pg_pin', None)}, "
+                         f"expected {SUPPLY}")
+        for kind in POWER_KINDS:
+            try:
+                liberty.table(ig.one(kind))
+            except LibertyError as e:
+                probs.append(f"internal_power group {_d(k)}: {e}")
+    for k in sorted(set(pgroups) - set(arcs), key=str):
+        probs.append(f"internal_power group {_d(k)} is no arc of the logic")
     return probs
+
+
+def is_powered(cellname: str) -> bool:
+    """A cell with a device on a power pin (its schematic): internal power in its Liberty."""
+    from ..char.characterise import CharError, powered
+    try:
+        return powered(cellname)
+    except CharError as e:
+        raise CheckError(str(e)) from None
+
+
+def bench_points(cellname: str) -> tuple[tuple[int, int], ...]:
+    """The table points the bench re-simulates for a cell: (0, last) and (last, 0) of its
+    tables (a powered cell's index is the specification's powered_input_transition)."""
+    from ..char.characterise import CharError, powered_index
+    ch = spec()["characterisation"]
+    try:
+        ni = len(powered_index()) if is_powered(cellname) else len(ch["input_transition"])
+    except CharError as e:
+        raise CheckError(str(e)) from None
+    nj = len(ch["output_load"])
+    return tuple((i % ni, j % nj) for i, j in BENCH_SPOTS)
+
+
+def power_groups(lib: Group, cellname: str) -> dict[tuple, Group]:
+    """(output, related pin, when in pair order) -> internal_power group."""
+    g = lib.one("cell", full_name(cellname))
+    order = logic.pairs(cellname)
+    out = {}
+    for o in cell(cellname)["outputs"]:
+        for ig in g.one("pin", o).sub("internal_power"):
+            k = (o, ig.attr("related_pin"), canon(ig.attr("when", None), order))
+            if k in out:
+                raise CheckError(f"{full_name(cellname)}: two internal_power groups {k[1]}->{k[0]} when '{k[2]}'")
+            out[k] = ig
+    return out
 
 
 def interp(tab: dict, x: float, y: float) -> float:
@@ -849,8 +937,8 @@ def run_bench(cells: dict[str, Path], corners: list[str], rundir: Path) -> dict:
            "--kit", str(kit_dir(rules()["kit"])), "--rundir", str(rundir), "--out", str(out)]
     for c in corners:
         cmd += ["--corner", c]
-    for i, j in BENCH_POINTS:
-        cmd += ["--point", f"{i},{j}"]
+    for i, j in BENCH_SPOTS:
+        cmd.append(f"--point={i},{j}")
     # the bench runs each ngspice deck under the hang guard itself (and names ngspice when
     # one hangs); this run's own guard outlasts that, and kills the bench with its children
     p = run(cmd, rundir, "bench_run.log", check=False, name="independent bench",
@@ -894,8 +982,10 @@ def bench_entries(cellname: str, res: dict) -> tuple[list[dict], list[str]]:
                 "i": m["i"], "j": m["j"], "out_edge": m["out_edge"]}
         out.append(dict(base, kind=f"cell_{m['out_edge']}", value=m["delay_ns"]))
         out.append(dict(base, kind=f"{m['out_edge']}_transition", value=m["transition_ns"]))
+    if [tuple(p) for p in res.get("points", [list(p) for p in bench_points(cellname)])] != list(bench_points(cellname)):
+        probs.append(f"the bench ran points {res.get('points')}, the table's corners are {list(bench_points(cellname))}")
     for a in logic.arcs(cellname):
-        for i, j in BENCH_POINTS:
+        for i, j in bench_points(cellname):
             for e in ("rise", "fall"):
                 if (a.output, a.pin, canon(a.when_text, order), e, i, j) not in seen:
                     probs.append(f"{a.pin}->{a.output} when '{a.when_text}' pin {e} at ({i},{j}): "
@@ -1045,6 +1135,101 @@ def compare_static(lib: Group, cellname: str, res: dict, rel: float) -> tuple[li
     return probs, records
 
 
+def bench_power(cellname: str, res: dict) -> tuple[list[dict], list[str]]:
+    """The bench's energy figures of one powered cell at one corner as internal power
+    figures keyed like the Liberty (output, related pin, when, kind, i, j; pJ), by the
+    convention the Liberty header states: per edge, an output's figure is what its
+    stage's supply port delivered, less C_load x VDD^2 where the output rises, plus an
+    equal share, among the outputs that switch, of what the supply port itself
+    delivered; both rails of the pair that switches are related pins of the same
+    figure.  And the problems of the figures themselves."""
+    order = logic.pairs(cellname)
+    out, probs = [], []
+    edges: dict[tuple, dict] = {}
+    for m in res.get("energy", []):
+        if m.get("supply") != SUPPLY:
+            continue
+        k = (tuple(m["switch"]), canon(m["when"], order), m["true_edge"], m["i"], m["j"])
+        edges.setdefault(k, {})[m.get("stage")] = m
+    for (sw, when, te, i, j), figs in edges.items():
+        where = f"{'/'.join(sw)} when '{when}' true rail {te} at ({i},{j})"
+        if None not in figs:
+            probs.append(f"{where}: the bench measured no energy of {SUPPLY} itself")
+            continue
+        bad = [o or SUPPLY for o, m in figs.items() if m.get("energy_fj") is None]
+        if bad:
+            probs.append(f"{where}: the bench measured no energy of {', '.join(bad)}")
+            continue
+        main = figs[None]
+        moving = {o: e for o, e in main["outputs"].items() if e is not None}
+        if not moving:
+            probs.append(f"{where}: no output moves")
+            continue
+        share = main["energy_fj"] * 1e-3 / len(moving)
+        for o, e in sorted(moving.items()):
+            if o not in figs:
+                probs.append(f"{where}: no energy of the stage of {o}")
+                continue
+            m = figs[o]
+            v = m["energy_fj"] * 1e-3 - (m["load_pf"] * m["vdd"] ** 2 if e == "rise" else 0.0) + share
+            for pin in sw:
+                out.append({"output": o, "pin": pin, "when": when, "kind": f"{e}_power", "i": i, "j": j,
+                            "value": v})
+    return out, probs
+
+
+def power_faults(e: dict, figs: list[dict]) -> dict[str, float | None]:
+    """What a planted fault would put in an internal power table in place of entry e,
+    from the same figures: doubled, halved, the other edge's figure at the same point
+    (rise_power and fall_power swapped), the same table's figure at the other bench
+    point (min for max)."""
+    def find(**kw):
+        hits = [x for x in figs if all(x[k] == v for k, v in kw.items())]
+        return hits[0]["value"] if hits else None
+    other = "fall_power" if e["kind"] == "rise_power" else "rise_power"
+    opp = [x["value"] for x in figs if (x["output"], x["pin"], x["when"], x["kind"]) ==
+           (e["output"], e["pin"], e["when"], e["kind"]) and (x["i"], x["j"]) != (e["i"], e["j"])]
+    return {"x2": 2 * e["value"], "x0.5": 0.5 * e["value"],
+            "swapped edge": find(output=e["output"], pin=e["pin"], when=e["when"], kind=other, i=e["i"], j=e["j"]),
+            "min for max (opposite table corner)": opp[0] if opp else None}
+
+
+def compare_power(lib: Group, cellname: str, res: dict, rel: float) -> tuple[list[str], list[dict]]:
+    """(problems of the bench's energy figures, one record per internal power figure)
+    of one cell at one corner: each table entry at each bench point against the bench's
+    own figure for it (bench_power), within `rel` of the table, and per planted fault
+    whether this figure's comparison would catch it."""
+    groups = power_groups(lib, cellname)
+    if not groups:
+        return [], []
+    figs, probs = bench_power(cellname, res)
+    records = []
+    seen = set()
+    for e in figs:
+        k = (e["output"], e["pin"], e["when"])
+        if k not in groups:
+            probs.append(f"bench energy {_d(k)}: no internal_power group")
+            continue
+        seen.add((*k, e["kind"], e["i"], e["j"]))
+        t = liberty.table(groups[k].one(e["kind"]))["values"][e["i"]][e["j"]]
+        records.append({**{x: e[x] for x in ("output", "pin", "when", "kind", "i", "j")},
+                        "table": t, "bench": e["value"], "allowed": tol(t, rel), "ok": within(e["value"], t, rel),
+                        "faults": {f: (None if a is None else not within(e["value"], a, rel))
+                                   for f, a in power_faults(e, figs).items()}})
+    for (o, pin, when) in groups:
+        for kind in POWER_KINDS:
+            for i, j in bench_points(cellname):
+                if (o, pin, when, kind, i, j) not in seen:
+                    probs.append(f"internal power {pin}->{o} when '{when}' {kind} at ({i},{j}): "
+                                 "not in the bench's result")
+    return probs, records
+
+
+def power_misses(records: list[dict]) -> list[str]:
+    return [f"internal power {r['pin']}->{r['output']} when {r['when']} {r['kind']} at ({r['i']},{r['j']}): "
+            f"table {r['table']:.7f} pJ, bench {r['bench']:.7f} pJ" for r in records if not r["ok"]]
+
+
 def static_misses(records: list[dict]) -> list[str]:
     return [f"{r['name']}: table {r['table']:.7g} {r['unit']}, bench {r['bench']:.7g} {r['unit']}"
             for r in records if not r["ok"]]
@@ -1075,7 +1260,7 @@ def regen_timing_faults(regen: Group, cellname: str, tl: dict) -> dict[tuple, di
         for kind in TIME_KINDS:
             gr = grid(tg.one(kind))
             edge = "rise" if "rise" in kind else "fall"
-            for i, j in BENCH_POINTS:
+            for i, j in bench_points(cellname):
                 toks[(o, p, w, kind, i, j)] = gr[i][j]
                 figs.append({"output": o, "pin": p, "when": w, "sense": sense, "kind": kind, "out_edge": edge,
                              "i": i, "j": j, "value": float(gr[i][j])})
@@ -1084,6 +1269,25 @@ def regen_timing_faults(regen: Group, cellname: str, tl: dict) -> dict[tuple, di
         k = (e["output"], e["pin"], e["when"], e["kind"], e["i"], e["j"])
         st = tol(e["value"], tl["regenerate_rel"], tl["regenerate_abs_ns"])
         out[k] = {f: _caught_in_print(a, toks[k], st) for f, a in faults_for(e, figs).items()}
+    return out
+
+
+def regen_power_faults(regen: Group, cellname: str, tl: dict) -> dict[tuple, dict]:
+    """Per internal power table entry and bench point ((output, pin, when, kind, i, j)),
+    per planted fault: would the regeneration compare catch it, the fault's value taken
+    from the regenerated tables themselves (as power_faults does from the bench's)."""
+    figs, toks = [], {}
+    for (o, p, w), g in power_groups(regen, cellname).items():
+        for kind in POWER_KINDS:
+            gr = grid(g.one(kind))
+            for i, j in bench_points(cellname):
+                toks[(o, p, w, kind, i, j)] = gr[i][j]
+                figs.append({"output": o, "pin": p, "when": w, "kind": kind, "i": i, "j": j, "value": float(gr[i][j])})
+    out = {}
+    for e in figs:
+        k = (e["output"], e["pin"], e["when"], e["kind"], e["i"], e["j"])
+        out[k] = {f: _caught_in_print(a, toks[k], tol(e["value"], tl["regenerate_rel"]))
+                  for f, a in power_faults(e, figs).items()}
     return out
 
 
@@ -1158,7 +1362,8 @@ REQUIRED_CAUGHT = {"delay": ("x2", "x0.5", "swapped edge", "min for max (opposit
                    "transition": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)",
                                   "swapped sense (by condition)"),
                    "pin capacitance": ("x2", "x0.5"),
-                   "leakage": ("x2", "x0.5")}
+                   "leakage": ("x2", "x0.5"),
+                   "internal power": ("x2", "x0.5", "swapped edge", "min for max (opposite table corner)")}
 CHECK_ERRORS = (CheckError, LibertyError, LogicError, ToolError, TableError, KeyError, ValueError)
 
 
@@ -1182,7 +1387,8 @@ def entry_type(e: Entry) -> str | None:
     """The entry type whose planted faults REQUIRED_CAUGHT names, or None."""
     last = e.name.rsplit("/", 1)[-1]
     if e.kind == "table":
-        return "delay" if last.startswith("cell_") else "transition"
+        return ("internal power" if last in POWER_KINDS else "delay" if last.startswith("cell_")
+                else "transition")
     if e.name.endswith("capacitance") and "/pin(" in e.name:
         return "pin capacitance"
     if e.name.endswith(".cell_leakage_power") or ("/leakage_power(" in e.name and e.name.endswith(".value")):
@@ -1196,7 +1402,7 @@ def required_faults(e: Entry) -> list[str]:
     t = entry_type(e)
     if t == "sense":
         return ["swapped sense (by condition)"]
-    if t in ("delay", "transition"):
+    if t in ("delay", "transition", "internal power"):
         return [f for f in REQUIRED_CAUGHT[t] if f != "swapped sense (by condition)"]
     return list(REQUIRED_CAUGHT.get(t, ()))
 
@@ -1221,7 +1427,7 @@ def uncaught(e: Entry) -> list[str]:
 def _fault_text(e: Entry) -> str:
     if not e.faults:
         return ""
-    points = sorted({p for _, p in e.faults}, key=lambda p: BENCH_POINTS.index(p) if p in BENCH_POINTS else -1)
+    points = sorted({p for _, p in e.faults}, key=lambda p: (p[0], -p[1]) if p is not None else (-1, 0))
     parts = []
     for f in dict.fromkeys(f for f, _ in e.faults):
         codes = []
@@ -1325,7 +1531,8 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                      f"{'every one within its limit' if not bad else f'{len(bad)} outside their limit'}")
     # 2. timing groups against the logic
     lines.append("2. timing groups = drevslice.logic.arcs (related_pin, when, timing_sense, sdf_cond), "
-                 "pins and functions = the rule-table row:")
+                 "internal_power groups = the same arcs in a powered cell (related_pg_pin, both tables) and none "
+                 "in a pass cell, pins and functions = the rule-table row:")
     for n in logic_named:
         for c in corners:
             try:
@@ -1368,9 +1575,11 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             add(n, f"Verilog: {x}")
     # 5. independent bench
     if logic_named:
-        lines.append(f"5. independent bench at points {list(BENCH_POINTS)} (timing within "
-                     f"{tl['independent_rel'] * 100:g} % or {tl['independent_abs_ns'] * 1000:g} ps, "
-                     f"capacitance and leakage within {tl['independent_rel'] * 100:g} %; each figure's result "
+        lines.append(f"5. independent bench at points {list(BENCH_POINTS)} of the pass cells' tables and the "
+                     f"same corners of the powered cells' ({', '.join(f'{n} {list(bench_points(n))}' for n in logic_named if is_powered(n)) or 'none'}) "
+                     f"(timing within {tl['independent_rel'] * 100:g} % or {tl['independent_abs_ns'] * 1000:g} ps, "
+                     f"capacitance, leakage and internal power (each output's share of an edge's {SUPPLY} energy, "
+                     f"by the Liberty header's convention) within {tl['independent_rel'] * 100:g} %; each figure's result "
                      f"and the planted faults it would catch: its entry in 7.):")
         netlists = {}
         for n in logic_named:
@@ -1406,8 +1615,12 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                 try:
                     p1, recs, senses = compare_timing(libs[c], n, res, tl["independent_rel"], tl["independent_abs_ns"])
                     p2, srecs = compare_static(libs[c], n, res, tl["independent_rel"])
+                    p3, precs = compare_power(libs[c], n, res, tl["independent_rel"])
+                    if is_powered(n) and not precs:
+                        p3.append("no internal power figure compared (the cell is powered)")
                     rt = regen_timing_faults(regen[c], n, tl) if c in regen else {}
                     rs = regen_static_faults(regen[c], n, tl, srecs) if c in regen else {}
+                    rp = regen_power_faults(regen[c], n, tl) if c in regen else {}
                 except CHECK_ERRORS as e:
                     add(n, f"{c} bench: {_err(e)}")
                     continue
@@ -1432,6 +1645,17 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                                                                          "regeneration": has_regen}
                     detail.append(f"    {e.name}: Liberty {s['liberty']}, bench {' and '.join(s['bench'])}  "
                                   f"{'ok' if ok else 'MISS'}")
+                for r in precs:
+                    pt = (r["i"], r["j"])
+                    e = entry(c, n, power_name(n, r["output"], r["pin"], r["when"], r["kind"]), "table")
+                    d = f"table {r['table']:.7f} bench {r['bench']:.7f} pJ, allowed {r['allowed']:.7f}"
+                    e.add(f"bench ({r['i']},{r['j']})", r["ok"], d)
+                    rk = (r["output"], r["pin"], r["when"], r["kind"], r["i"], r["j"])
+                    for f, caught in r["faults"].items():
+                        got = {"bench": caught, "regeneration": rp.get(rk, {}).get(f)}
+                        if any(v is not None for v in got.values()):     # else the fault has no value here
+                            e.faults[(f, pt)] = got
+                    detail.append(f"    {e.name} at {pt}: {d}  {'ok' if r['ok'] else 'MISS'}")
                 for r in srecs:
                     e = entry(c, n, r["name"], "figure")
                     d = f"table {r['table']:.7g} bench {r['bench']:.7g} {r['unit']}, allowed {r['allowed']:.3g}"
@@ -1444,9 +1668,10 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                 rd = run_dir("libcheck", "bench", full_name(n), c)
                 (rd / "compare.txt").write_text("\n".join(detail) + "\n")
                 n_ok = sum(1 for x in detail if x.endswith("ok"))
-                lines.append(f"  {n} {c}: {'ok' if n_ok == len(detail) and not (p1 or p2) else 'MISS'} - {n_ok} of "
-                             f"{len(detail)} figures within tolerance (each figure: {shown(rd / 'compare.txt')})")
-                for x in p1 + p2:
+                lines.append(f"  {n} {c}: {'ok' if n_ok == len(detail) and not (p1 or p2 or p3) else 'MISS'} - "
+                             f"{n_ok} of {len(detail)} figures within tolerance (each figure: "
+                             f"{shown(rd / 'compare.txt')})")
+                for x in p1 + p2 + p3:
                     add(n, f"{c} bench: {x}")
                 for e in entries.values():
                     if e.corner != c or e.who != n or not e.faults:
@@ -1472,7 +1697,7 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
                 if typ == "sense" and (m == 0 or b < m):
                     add(n, f"the bench sees the sense of {b} of {m} timing groups: a swapped sense "
                            f"(by condition) would pass it elsewhere")
-                elif typ != "sense" and b == 0:
+                elif typ != "sense" and b == 0 and (m > 0 or typ != "internal power" or is_powered(n)):
                     add(n, f"the bench comparison catches '{f}' for {t} at none of {m} entry points")
     # 6. tap
     if taps:
@@ -1489,7 +1714,7 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
     # 7. every entry on its own: every entry's line goes to the run folder (ENTRIES);
     # the report keeps each cell's count and the line of every entry that fails
     head7 = ("7. every entry, judged on its own comparisons: regeneration (1.), bench at its points (5.), "
-             "Verilog (4.); planted faults per fault and bench point ((0,3)/(3,0)): the comparisons of "
+             "Verilog (4.); planted faults per fault and bench point ((0, last)/(last, 0)): the comparisons of "
              "this entry that would catch it (B bench, R regeneration, - neither); a required fault "
              f"({'; '.join(f'{t}: ' + ', '.join(SHORT[f] for f in fs) for t, fs in REQUIRED_CAUGHT.items())}) "
              "that no comparison of the entry catches fails the entry:")

@@ -5,8 +5,10 @@
 
 Each patch halves one delay of the committed lib/drevslice__tt_025C_1v80.lib: the
 cell's first timing arc (drevslice.logic.arcs order) whose related pin is a pass input
-and whose sense is positive_unate, its cell_rise at index_1 position 0, index_2
-position 3 (a point the independent bench re-simulates).  It is made with `git diff`
+and whose sense is positive_unate (for a cell without pass inputs, the first
+positive_unate arc), its cell_rise at index_1 position 0, index_2 position 3 (a point
+the independent bench re-simulates).  A `when` that is empty (a cell of one pair) is
+written "(always)" in the patch's first line.  It is made with `git diff`
 in a scratch copy, never by editing the product; run this again whenever the Liberty
 is regenerated with other numbers (a patch then no longer applies, and its test says
 so).  A logic cell the committed Liberty does not hold gets no patch, and the script
@@ -28,6 +30,15 @@ test_gate6_gate.py applies them):
   liberty_delay_3ps_<cell>: the largest delay at a point neither the bench nor the
       Verilog view reads (above 0.3 ns, so the earlier 1 % tolerance allowed more
       than 3 ps there) raised by 3 ps.
+
+and the internal-power cases of every powered logic cell (a device on a power pin in
+its schematic: its Liberty holds internal_power groups), on its first
+positive_unate arc's internal_power group in the tt Liberty:
+
+  liberty_power_halved_<cell>: its rise_power at index_1 position 0, index_2
+      position 3 (a bench point) halved;
+  liberty_power_rise_fall_swapped_<cell>: the group's rise_power and fall_power
+      tables exchanged (every value of both).
 """
 from __future__ import annotations
 
@@ -56,25 +67,35 @@ def out_path(cellname: str) -> Path:
     return FAULTS / f"liberty_delay_halved_{cellname}.patch"
 
 
+ALWAYS = "(always)"                    # an empty `when` in a patch's first line
+
+
 def chosen_arc(cellname: str) -> logic.Arc:
     passing = set(cell(cellname).get("pass_inputs", []))
     for a in logic.arcs(cellname):
         if a.pin in passing and a.sense == logic.POS:
             return a
+    if not passing:
+        for a in logic.arcs(cellname):
+            if a.sense == logic.POS:
+                return a
     raise SystemExit(f"{cellname}: no positive_unate arc from a pass input")
+
+
+def when_text(a: logic.Arc) -> str:
+    return a.when_text or ALWAYS
 
 
 def first_line(cellname: str, a: logic.Arc) -> str:
     return (f"# deliberate test bug: one delay of the committed tt Liberty halved ({full_name(cellname)} "
-            f"{a.pin}->{a.output} {KIND} when {a.when_text}, index_1 position {I}, index_2 position {J}); "
+            f"{a.pin}->{a.output} {KIND} when {when_text(a)}, index_1 position {I}, index_2 position {J}); "
             "gate 6 must catch it\n")
 
 
-def edit_value(text: str, cellname: str, output: str, pin: str, when: str, kind: str, i: int, j: int,
-               fn) -> tuple[str, str, str]:
-    """The Liberty text with one printed value (cell, output, timing group of pin and
-    when, table kind, row i, column j) replaced by fn(old token); (text, old, new)."""
-    lines = text.split("\n")
+def table_lines(lines: list[str], cellname: str, output: str, pin: str, when: str, kind: str,
+                group: str = "timing") -> int:
+    """The index of the `values (` line of one table (cell, output, `group` of pin and
+    when, table kind) in the Liberty's lines."""
     state = 0
     related = cond = None
     for k, ln in enumerate(lines):
@@ -83,7 +104,7 @@ def edit_value(text: str, cellname: str, output: str, pin: str, when: str, kind:
             state = 1
         elif state == 1 and s == f'pin ("{output}") {{':
             state = 2
-        elif state == 2 and s == "timing () {":
+        elif state in (2, 3) and s == f"{group} () {{":
             related = cond = None
             state = 3
         elif state == 3:
@@ -91,19 +112,48 @@ def edit_value(text: str, cellname: str, output: str, pin: str, when: str, kind:
                 related = s.split('"')[1]
             if s.startswith("when"):
                 cond = s.split('"')[1]
-            if s.startswith(f"{kind} (") and related == pin and cond == when:
+            if s.startswith(f"{kind} (") and related == pin and (cond or "") == when:
                 state = 4
-            elif s.startswith("timing () {"):
-                related = cond = None
         elif state == 4 and s.startswith("values ("):
-            row = k + i
-            m = re.match(r'^(\s*(?:values \()?")([^"]*)(".*)$', lines[row])
-            vals = m.group(2).split(", ")
-            old = vals[j]
-            vals[j] = fn(old)
-            lines[row] = m.group(1) + ", ".join(vals) + m.group(3)
-            return "\n".join(lines), old, vals[j]
-    raise LookupError(f"{LIB}: {full_name(cellname)} {pin}->{output} {kind} when {when} not found")
+            return k
+    raise LookupError(f"{LIB}: {full_name(cellname)} {pin}->{output} {group} {kind} when {when} not found")
+
+
+def edit_value(text: str, cellname: str, output: str, pin: str, when: str, kind: str, i: int, j: int,
+               fn, group: str = "timing") -> tuple[str, str, str]:
+    """The Liberty text with one printed value (cell, output, `group` of pin and when,
+    table kind, row i, column j) replaced by fn(old token); (text, old, new)."""
+    lines = text.split("\n")
+    row = table_lines(lines, cellname, output, pin, when, kind, group) + i
+    m = re.match(r'^(\s*(?:values \()?")([^"]*)(".*)$', lines[row])
+    vals = m.group(2).split(", ")
+    old = vals[j]
+    vals[j] = fn(old)
+    lines[row] = m.group(1) + ", ".join(vals) + m.group(3)
+    return "\n".join(lines), old, vals[j]
+
+
+def swap_tables(text: str, cellname: str, output: str, pin: str, when: str, kind_a: str, kind_b: str,
+                group: str = "internal_power") -> str:
+    """The Liberty text with the values of two tables of one group exchanged."""
+    lines = text.split("\n")
+    a = table_lines(lines, cellname, output, pin, when, kind_a, group)
+    b = table_lines(lines, cellname, output, pin, when, kind_b, group)
+
+    def rows(k):
+        out = [k]
+        while not lines[out[-1]].rstrip().endswith(");"):
+            out.append(out[-1] + 1)
+        return out
+    ra, rb = rows(a), rows(b)
+    if len(ra) != len(rb):
+        raise LookupError(f"{LIB}: {kind_a} and {kind_b} of {full_name(cellname)} {pin}->{output} differ in shape")
+    va = [re.match(r'^\s*(?:values \()?"([^"]*)"', lines[k]).group(1) for k in ra]
+    vb = [re.match(r'^\s*(?:values \()?"([^"]*)"', lines[k]).group(1) for k in rb]
+    for ks, old, new in ((ra, va, vb), (rb, vb, va)):
+        for k, o, n in zip(ks, old, new):
+            lines[k] = lines[k].replace(f'"{o}"', f'"{n}"', 1)
+    return "\n".join(lines)
 
 
 def halve(text: str, cellname: str, a: logic.Arc) -> tuple[str, float, float]:
@@ -221,6 +271,30 @@ def plants(cellname: str) -> list[tuple[str, str, object]]:
     return out
 
 
+def power_plants(cellname: str) -> list[tuple[str, str, object]]:
+    """(patch name, first line, edit) of the internal-power cases of one powered cell."""
+    a = chosen_arc(cellname)
+    where = f"{full_name(cellname)} {a.pin}->{a.output} internal_power when {when_text(a)}"
+    return [
+        (f"liberty_power_halved_{cellname}",
+         f"# deliberate test bug: one internal power value of the committed tt Liberty halved ({where} "
+         f"rise_power, index_1 position {I}, index_2 position {J}); gate 6 must catch it on that entry, by the "
+         "regeneration compare and the bench\n",
+         lambda text: edit_value(text, cellname, a.output, a.pin, a.when_text, "rise_power", I, J,
+                                 lambda tok: f"{Decimal(tok) / 2:.7f}", "internal_power")[0]),
+        (f"liberty_power_rise_fall_swapped_{cellname}",
+         f"# deliberate test bug: rise_power and fall_power of one internal_power group of the committed tt "
+         f"Liberty exchanged ({where}); gate 6 must catch it on those two entries\n",
+         lambda text: swap_tables(text, cellname, a.output, a.pin, a.when_text, "rise_power", "fall_power")),
+    ]
+
+
+def powered_cells() -> list[str]:
+    """The logic cells whose schematic has a device on a power pin."""
+    from drevslice.char.characterise import powered
+    return [c for c in platform()["roles"]["logic"] if powered(c)]
+
+
 def write_patch(cellname: str) -> tuple[Path, float, float]:
     a = chosen_arc(cellname)
     got = {}
@@ -243,9 +317,13 @@ def main() -> int:
             missing.append(f"{c}: {e}")
             continue
         print(f"{out}: {old} -> {new}")
-    for name, first, edit in plants(PLANT_CELL):
+    for name, first, edit in plants(PLANT_CELL) + [x for c in powered_cells() for x in power_plants(c)]:
         out = FAULTS / f"{name}.patch"
-        out.write_text(first + diff_of(edit))
+        try:
+            out.write_text(first + diff_of(edit))
+        except LookupError as e:
+            missing.append(f"{name}: {e}")
+            continue
         print(out)
     for m in missing:
         print(f"no patch written for {m}", file=sys.stderr)

@@ -484,3 +484,467 @@ def test_committed_views_are_current():
     for c in ("feyn_1", "tap_1"):
         assert V.verilog_path(c).read_text() == V.render(c), c
     assert DS.datasheet_path("feyn_1").read_text() == DS.render("feyn_1")
+
+
+# ------------------------------------------------------------------ powered cells (issue 7)
+def test_powered_cells_from_the_schematic():
+    """A cell is powered when its schematic has a device terminal d, g or s on a power pin."""
+    assert C.powered("drrest_1")
+    assert not any(C.powered(c) for c in ("feyn_1", "fred_1", "toff_1"))
+    assert C.supply_devices("drrest_1") == ["N0.s=VGND", "P0.s=VPWR", "N1.s=VGND", "P1.s=VPWR"]
+
+
+def _spec_with(monkeypatch, **ch):
+    sp = spec()
+    changed = dict(sp, characterisation=dict(sp["characterisation"], **ch))
+    monkeypatch.setattr(C, "spec", lambda: changed)
+
+
+def test_powered_index_begins_with_the_common_one_and_goes_beyond():
+    idx = C.powered_index()
+    common = [float(x) for x in spec()["characterisation"]["input_transition"]]
+    assert idx[:len(common)] == common and len(idx) > len(common)
+    assert idx[-1] >= spec()["liberty_limits"]["max_transition"]
+
+
+@pytest.mark.parametrize("value,words", [
+    (None, "expected a list of numbers"), ("fast", "expected a list of numbers"), ([], "expected a list"),
+    ([0.02, 0.06, 0.2, 0.6, 0.6], "increasing"), ([0.02, 0.06, 0.2, 0.6, -1.0], "increasing"),
+    ([0.02, 0.06, 0.2, 0.6], "followed by larger points"), ([0.02, 0.2, 0.6, 1.5, 3.0], "followed by larger"),
+    ([0.02, 0.06, 0.2, 0.6, True], "expected a list of numbers")])
+def test_powered_index_refused_in_one_line(monkeypatch, value, words):
+    _spec_with(monkeypatch, powered_input_transition=value)
+    with pytest.raises(C.CharError, match="characterisation.powered_input_transition") as e:
+        C.powered_index()
+    assert words in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("value", [None, {}, {"stages": 0}, {"stages": 2.5}, {"stages": True}, {"stage": 8}])
+def test_chain_stages_refused(monkeypatch, value):
+    _spec_with(monkeypatch, pass_chain=value)
+    with pytest.raises(C.CharError, match="characterisation.pass_chain.stages"):
+        C.chain_stages()
+
+
+def test_chain_stages_read():
+    assert C.chain_stages() == spec()["characterisation"]["pass_chain"]["stages"] >= 1
+
+
+@pytest.mark.parametrize("slew,period", [(0.6e-9, 5e-9), (1.5e-9, 7e-9), (16e-9, 31e-9), (0.3e-9, 5e-9)])
+def test_period_of_a_powered_cell(slew, period):
+    """PERIOD plus the slowest full ramp (20-80 % slew / 0.6), rounded up to whole ns."""
+    assert C.period_for(slew, 0.2, 0.8) == pytest.approx(period)
+
+
+def test_powered_plan_uses_its_own_index_and_period(tmp_path, monkeypatch):
+    models = tmp_path / "m.spice"
+    models.write_text("* models\n")
+    from drevslice import pdk
+    monkeypatch.setattr(C, "kit_dir", lambda kit: tmp_path)
+    sp = spec()
+    corner = next(iter(sp["corners"]))
+    changed = dict(sp, corners={corner: dict(sp["corners"][corner], models="m.spice")})
+    monkeypatch.setattr(C, "spec", lambda: changed)
+    p = C.corner_plan(corner, tmp_path / "n.spice", "drrest_1")
+    assert p.powered and [x * 1e9 for x in p.slews] == pytest.approx(C.powered_index())
+    assert p.period == pytest.approx(C.period_for(p.slews[-1], p.slew_lo, p.slew_hi))
+    q = C.corner_plan(corner, tmp_path / "n.spice", "feyn_1")
+    assert not q.powered and q.period == C.PERIOD and len(q.slews) == len(sp["characterisation"]["input_transition"])
+    del pdk
+
+
+RESTORER = """* an extracted two-inverter restorer
+.subckt r A A_N VGND VNB VPB VPWR X X_N
+X0 VPWR A_N X VPB sky130_fd_pr__pfet_01v8 w=1
++ l=0.15
+X1 X_N A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X2 VGND A_N X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 VPWR X 0.07f
+C1 X_N VPWR 0.08f
+C2 VPWR A 0.02f
+C3 VPWR VGND 0.03f
+C4 X X_N 0.01f
+.ends
+"""
+
+
+def test_split_supply_gives_each_output_stage_its_port(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(RESTORER)
+    out = tmp_path / "s.spice"
+    assert D.split_supply(net, "r", ["X", "X_N"], out) == {"X": "VPWR_X", "X_N": "VPWR_X_N"}
+    text = out.read_text()
+    assert ".subckt r__split A A_N VGND VNB VPB VPWR X X_N VPWR_X VPWR_X_N" in text
+    assert "X0 VPWR_X A_N X VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15" in text          # continuation joined
+    assert "X1 X_N A VPWR_X_N VPB" in text and "X2 VGND A_N X VNB" in text
+    assert "C0 VPWR_X X 0.07f" in text and "C1 X_N VPWR_X_N 0.08f" in text
+    # capacitance to an input, to ground and between the stages stays where it was
+    assert "C2 VPWR A 0.02f" in text and "C3 VPWR VGND 0.03f" in text and "C4 X X_N 0.01f" in text
+
+
+@pytest.mark.parametrize("edit,words", [
+    (lambda t: t.replace("C0 VPWR", "X9 X A X_N VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 VPWR"),
+     "expected exactly one"),                                                    # a stage with two outputs
+    (lambda t: t.replace("X1 X_N A VPWR VPB", "X1 n1 A VPWR VPB").replace("X3 X_N A VGND", "X3 n1 A VGND"),
+     "expected exactly one"),                                                    # an internal stage
+    (lambda t: t.replace("VPWR A_N X VPB", "VDDX A_N X VPB").replace("X_N A VPWR VPB", "X_N A VDDX VPB"),
+     "no transistor"),                                                           # nothing on the supply
+    (lambda t: t.replace(".subckt r ", ".subckt q "), "0 subcircuits r")])
+def test_split_supply_refuses(tmp_path, edit, words):
+    net = tmp_path / "n.spice"
+    net.write_text(edit(RESTORER))
+    with pytest.raises(D.DeckError, match=words):
+        D.split_supply(net, "r", ["X", "X_N"], tmp_path / "s.spice")
+
+
+def test_deck_of_a_powered_cell(tmp_path):
+    """Every timing instance is the split copy with its own sources on the supply and
+    on each stage's port; the unloaded and leakage instances are the cell itself."""
+    net = tmp_path / "n.spice"
+    net.write_text(RESTORER.replace(".subckt r ", ".subckt x "))
+    plan = _plan("drrest_1", netlist=net, cell="x", slews=[2e-11, 6e-11], loads=[1e-15, 4e-15], powered=True)
+    vmap = D.write_deck(plan, tmp_path)
+    text = (tmp_path / "deck.spice").read_text()
+    assert f".include {plan.split}" in text and plan.split.is_file()
+    assert len(re.findall(r"^Xp\S+ .* x__split$", text, re.M)) == 4
+    assert len(re.findall(r"^Xcap .* x$", text, re.M)) == 1
+    for (i, j), names in vmap["points"].items():
+        assert set(names["supply"]) == {"main", "X", "X_N"} and names["load"] == plan.loads[j]
+        for v in names["supply"].values():
+            assert v in vmap["tran_vecs"] and re.search(rf"^V{v[3:-1]} \S+ 0 {VDD}$", text, re.M), v
+    assert len(set(v for n in vmap["points"].values() for v in n["supply"].values())) == 4 * 3
+
+
+def _energy_data(plan, vmap, stage, main, leak=0.0):
+    """Supply currents of a powered plan's points: per event, each stage port delivers
+    stage[(output, output rises)] joules, the supply itself `main` J, spread over the
+    first nanosecond of the event window."""
+    t = np.linspace(0, plan.tstop, 40001)
+    data = {"time": t}
+    outs = cell(plan.logic_cell)["outputs"]
+    for names in vmap["points"].values():
+        cur = {k: np.full_like(t, -leak) for k in names["supply"]}
+        for ev in plan.events:
+            w0 = plan.t0 + ev.index * plan.period
+            m = (t >= w0) & (t < w0 + 1e-9)
+            b, a = logic.evaluate(plan.logic_cell, ev.before), logic.evaluate(plan.logic_cell, ev.after)
+            for o in outs:
+                cur[o][m] -= stage[(o, a[o] > b[o])] / VDD / 1e-9
+            cur["main"][m] -= main / VDD / 1e-9
+        for k, name in names["supply"].items():
+            data[name] = cur[k]
+    return data
+
+
+def test_internal_energy_per_output_and_edge():
+    """Rise: the stage's energy less C_load VDD^2; fall: the stage's; plus half of the
+    supply's own each (two outputs switch); every arc gets one rise and one fall table."""
+    c = "drrest_1"
+    plan = _plan(c, slews=[2e-11, 6e-11], loads=[1e-15, 4e-15], period=8e-9, powered=True)
+    points = {(i, j): {"supply": {"main": f"i(m{i}{j})", "X": f"i(x{i}{j})", "X_N": f"i(xn{i}{j})"},
+                       "load": plan.loads[j]} for i in range(2) for j in range(2)}
+    vmap = {"points": points}
+    stage = {("X", True): 10e-15, ("X", False): 2e-15, ("X_N", True): 12e-15, ("X_N", False): 3e-15}
+    data = _energy_data(plan, vmap, stage, main=1e-15)
+    res, notes = M.internal_energy(data, plan, vmap)
+    assert set(res) == set(logic.arcs(c))
+    for a, tabs in res.items():
+        assert set(tabs) == set(M.POWER_KINDS)
+        for i in range(2):
+            for j in range(2):
+                cl = plan.loads[j] * VDD ** 2
+                # within 0.01 fJ (the planted currents' sampling)
+                assert tabs["rise_power"][i][j] == pytest.approx((stage[(a.output, True)] - cl + 0.5e-15) * 1e12,
+                                                                 abs=1e-5), (a, i, j)
+                assert tabs["fall_power"][i][j] == pytest.approx((stage[(a.output, False)] + 0.5e-15) * 1e12,
+                                                                 abs=1e-5), (a, i, j)
+    assert notes["shared_pj"] == pytest.approx(0.5e-3, rel=1e-3) and notes["idle_stage_pj"] == 0.0
+    # a deck without supply currents (a pass cell's) is refused
+    with pytest.raises(M.MeasureError, match="no supply currents"):
+        M.internal_energy(data, plan, {"points": {(0, 0): {"load": 1e-15}}})
+
+
+def test_internal_energy_needs_both_edges_of_every_arc():
+    c = "drrest_1"
+    plan = _plan(c, slews=[2e-11], loads=[1e-15], period=8e-9, powered=True)
+    vmap = {"points": {(0, 0): {"supply": {"main": "i(m)", "X": "i(x)", "X_N": "i(xn)"}, "load": 1e-15}}}
+    data = _energy_data(plan, vmap, {(o, r): 1e-15 for o in ("X", "X_N") for r in (True, False)}, 0.0)
+
+    class P(D.Plan):
+        @property
+        def events(self):
+            return logic.events(self.logic_cell)[:1]
+    p = P(**{k: getattr(plan, k) for k in plan.__dataclass_fields__})
+    with pytest.raises(M.MeasureError, match="no fall_power|no rise_power"):
+        M.internal_energy(data, p, vmap)
+
+
+# ------------------------------------------------------------------ the pass chain
+from drevslice.char import chain as CH  # noqa: E402
+
+
+def test_chain_candidates_are_the_pass_arcs_per_pair():
+    got = CH.candidates(["feyn_1", "fred_1", "toff_1"])
+    per = {c: [k for k in got if k.cell == c] for c in ("feyn_1", "fred_1", "toff_1")}
+    assert len(per["feyn_1"]) == 2 and len(per["toff_1"]) == 4 and len(per["fred_1"]) == 8
+    assert {(k.pin, k.output) for k in per["fred_1"]} == {("A", "P"), ("B", "P"), ("A", "Q"), ("B", "Q")}
+    assert {k.when for k in per["toff_1"]} == {(("A", a), ("B", b)) for a in (0, 1) for b in (0, 1)}
+    assert per["toff_1"][-1].text == "toff_1 C/C_N -> R/R_N when A&B"
+    assert CH.pass_cells() == [c for c in cell_names() if c in ("feyn_1", "fred_1", "toff_1")]
+    with pytest.raises(CH.ChainError):
+        CH.candidates(["drrest_1"])
+
+
+def test_chain_deck_connects_each_stage_to_the_next(tmp_path):
+    ports = {"feyn_1": "A A_N B B_N VGND VNB VPB VPWR Q Q_N", "drrest_1": "A A_N VGND VNB VPB VPWR X X_N"}
+    nets = {}
+    for c, p in ports.items():
+        nets[c] = tmp_path / f"{c}.spice"
+        nets[c].write_text(f".subckt drevslice__{c} {p}\n.ends\n")
+    plan = CH.ChainPlan(vdd=VDD, temp=25, models=Path("m"), section="tt", stages=3, slew=1.5e-9, netlists=nets,
+                        powered=["drrest_1"], pass_cells=["feyn_1"])
+    cands = CH.candidates(["feyn_1"])
+    vm = CH.write_deck(plan, tmp_path, cands[:1], 3, "chain")
+    text = (tmp_path / "chain.spice").read_text()
+    inst = re.findall(r"^Xc0_s(\d) (.*) drevslice__feyn_1$", text, re.M)
+    assert [k for k, _ in inst] == ["0", "1", "2"]
+    for k, conn in inst:
+        n = dict(zip(ports["feyn_1"].split(), conn.split()))
+        assert (n["B"], n["B_N"], n["Q"], n["Q_N"]) == (f"c0_n{k}_t", f"c0_n{k}_c", f"c0_n{int(k) + 1}_t",
+                                                       f"c0_n{int(k) + 1}_c")
+        assert n["A"] == "c0_h_a" and n["VPWR"] == "vdd" and n["VGND"] == "0"
+    end = re.findall(r"^Xc0_end (.*) drevslice__drrest_1$", text, re.M)
+    e = dict(zip(ports["drrest_1"].split(), end[0].split()))
+    assert (e["A"], e["A_N"]) == ("c0_n3_t", "c0_n3_c")
+    assert re.search(r"^Vc0_h_a c0_h_a 0 0(\.0)?$", text, re.M)       # the arc's condition: A = 0
+    assert vm["chains"][0]["true"] == "v(c0_n3_t)" and text.count("\ntran ") == 1
+    assert vm["period"] == pytest.approx(plan.ramp + 3 * CH.STAGE_TIME)
+
+
+def _chain_waves(plan, vm, tr_true, tr_comp, invert=False, stop=1.0):
+    t = np.linspace(0, vm["tstop"], 40001)
+    T = vm["period"]
+    data = {"time": t}
+    ch = vm["chains"][0]
+    d0, d1 = CH.T0, CH.T0 + T
+    data[ch["drive"]] = np.interp(t, [0, d0, d0 + plan.ramp, d1, d1 + plan.ramp], [0, 0, VDD, VDD, 0])
+    for rail, tr in (("true", tr_true), ("complement", tr_comp)):
+        up = (rail == "true") != invert
+        r = tr / 0.6
+        a, b = (0.0, VDD * stop) if up else (VDD, VDD * (1 - stop))
+        data[ch[rail]] = np.interp(t, [0, d0 + 1e-9, d0 + 1e-9 + r, d1 + 1e-9, d1 + 1e-9 + r], [a, a, b, b, a])
+    return data
+
+
+@pytest.mark.parametrize("invert", [False, True])
+def test_chain_measure_and_slowest_both_orders(tmp_path, invert):
+    nets = {c: tmp_path / f"{c}.spice" for c in ("feyn_1", "drrest_1")}
+    nets["feyn_1"].write_text(".subckt drevslice__feyn_1 A A_N B B_N VGND VNB VPB VPWR Q Q_N\n.ends\n")
+    nets["drrest_1"].write_text(".subckt drevslice__drrest_1 A A_N VGND VNB VPB VPWR X X_N\n.ends\n")
+    plan = CH.ChainPlan(vdd=VDD, temp=25, models=Path("m"), section="tt", stages=2, slew=1.5e-9, netlists=nets,
+                        powered=["drrest_1"], pass_cells=["feyn_1"])
+    vm = CH.write_deck(plan, tmp_path, CH.candidates(["feyn_1"])[:1], 2, "chain")
+    for slow_rail in ("true", "complement"):
+        trs = {"true": 3e-9, "complement": 2e-9} if slow_rail == "true" else {"true": 2e-9, "complement": 3e-9}
+        edges = CH.measure(_chain_waves(plan, vm, trs["true"], trs["complement"], invert), plan, vm)
+        assert len(edges) == 4
+        s = CH.slowest(edges)
+        assert s["rail"] == slow_rail and s["transition"] == pytest.approx(3e-9 * 0.6 / 0.6, rel=1e-3)
+        assert {e["edge"] for e in edges if e["rail"] == "true"} == {"rise", "fall"}
+    # an end that does not settle before the next edge is refused
+    with pytest.raises(M.MeasureError, match="period is too short"):
+        CH.measure(_chain_waves(plan, vm, 3e-9, 2e-9, invert, stop=0.95), plan, vm)
+
+
+@pytest.mark.parametrize("vals", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (2.0, 1.0, 3.0)])
+def test_chain_slowest_is_the_largest(vals):
+    edges = [{"transition": v, "k": k} for k, v in enumerate(vals)]
+    assert CH.slowest(edges)["transition"] == 3.0
+    with pytest.raises(CH.ChainError):
+        CH.slowest([])
+
+
+@pytest.mark.parametrize("last,slow,ok", [(8.0, 8.0, True), (8.0, 7.9999, True), (8.0, 8.0001, False),
+                                          (1.5, 1.0, True), (1.4999, 1.0, False)])
+def test_powered_index_against_the_chain_and_max_transition(last, slow, ok):
+    """The index's last point at the slowest chain edge passes, just below it fails; at
+    max_transition (1.5 ns) passes, just below fails."""
+    probs = CH.index_problems([0.02, 0.06, 0.2, 0.6, last], 1.5, slow)
+    assert (probs == []) is ok, probs
+    if not ok:
+        assert "last point" in probs[0]
+
+
+# ------------------------------------------------------------------ Liberty of a powered cell
+def _fake_powered_result(c):
+    res = _fake_result(c)
+    n = len(C.powered_index())
+    nj = len(spec()["characterisation"]["output_load"])
+    tab = [[0.1] * nj for _ in range(n)]
+    res["timing"] = {a: {k: tab for k in M.KINDS} for a in logic.arcs(c)}
+    res["power"] = {a: {"rise_power": [[0.004] * nj for _ in range(n)], "fall_power": [[-0.001] * nj for _ in range(n)]}
+                    for a in logic.arcs(c)}
+    res["energy_notes"] = {"shared_pj": 0.0, "idle_stage_pj": 0.0}
+    return res
+
+
+def test_liberty_entry_of_a_powered_cell(tmp_path):
+    c = "drrest_1"
+    e = C.logic_cell(c, _fake_powered_result(c), spec()["liberty_limits"], C.load_schematic(c))
+    assert e["index_1"] == C.powered_index()
+    assert e["template"] == f"drevslice_delay_{len(C.powered_index())}x4" and e["power_template"].startswith(
+        "drevslice_power_")
+    assert e["comment"][0].endswith("4 with a drain, gate or source on VGND or VPWR.")
+    pins = {p["name"]: p for p in e["pins"]}
+    for o in cell(c)["outputs"]:
+        pw = pins[o]["internal_power"]
+        want = [a for a in logic.arcs(c) if a.output == o]
+        assert [(g["related_pin"], g["when"], g["related_pg_pin"]) for g in pw] == [(a.pin, a.when_text, "VPWR")
+                                                                                   for a in want]
+    assert "internal_power" not in pins["A"]
+    res = _fake_powered_result(c)
+    del res["power"][logic.arcs(c)[1]]
+    with pytest.raises(C.CharError, match="no internal energy"):
+        C.logic_cell(c, res, spec()["liberty_limits"], C.load_schematic(c))
+    # a pass cell's entry has no internal power and the library's template
+    f = C.logic_cell("feyn_1", _fake_result("feyn_1"), spec()["liberty_limits"], C.check_no_internal_power("feyn_1"))
+    assert "index_1" not in f and not any("internal_power" in p for p in f["pins"])
+
+
+def test_liberty_round_trip_with_internal_power(tmp_path):
+    tab = [[0.1, 0.2], [0.3, 0.4], [0.5, 0.6]]
+    pw = [[0.004, 0.005], [0.006, 0.007], [-0.001, 0.008]]
+    lib = {"name": "x", "corner_name": "c", "header": ["h"], "attrs": [],
+           "corner": {"temp": 25.0, "vdd": 1.8},
+           "thresholds": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
+           "limits": {"max_transition": 1.5, "max_capacitance": 0.05}, "template": "t",
+           "index_1": [0.02, 0.06], "index_2": [0.001, 0.002],
+           "extra_templates": [{"group": "lu_table_template", "name": "t3", "variable_1": "input_net_transition",
+                                "variable_2": "total_output_net_capacitance", "index_1": [0.02, 0.06, 1.5],
+                                "index_2": [0.001, 0.002]},
+                               {"group": "power_lut_template", "name": "p3", "variable_1": "input_transition_time",
+                                "variable_2": "total_output_net_capacitance", "index_1": [0.02, 0.06, 1.5],
+                                "index_2": [0.001, 0.002]}],
+           "cells": [{"name": "c1", "area": 1.0, "template": "t3", "power_template": "p3",
+                      "index_1": [0.02, 0.06, 1.5], "pg_pins": [("VPWR", "primary_power", [])],
+                      "pins": [{"name": "A", "direction": "input", "capacitance": 0.001},
+                               {"name": "X", "direction": "output", "function": "A",
+                                "timing": [{"related_pin": "A", "timing_sense": "positive_unate", "when": "",
+                                            "sdf_cond": "", "cell_rise": tab, "cell_fall": tab,
+                                            "rise_transition": tab, "fall_transition": tab}],
+                                "internal_power": [{"related_pin": "A", "related_pg_pin": "VPWR", "when": "",
+                                                    "rise_power": pw, "fall_power": pw}]}]}]}
+    p = tmp_path / "x.lib"
+    liberty.write(p, lib)
+    g = liberty.read(p)
+    assert g.one("power_lut_template", "p3").attr("variable_1") == "input_transition_time"
+    x = g.one("cell", "c1").one("pin", "X")
+    ig = x.one("internal_power")
+    assert ig.attr("related_pg_pin") == "VPWR" and ig.attr("when", None) is None
+    assert liberty.table(ig.one("rise_power"))["values"] == pw and ig.one("rise_power").args == ["p3"]
+    tg = x.one("timing")
+    assert tg.one("cell_rise").args == ["t3"] and liberty.table(tg.one("cell_rise"))["index_1"] == [0.02, 0.06, 1.5]
+
+
+# ------------------------------------------------------------------ a pass cell's period
+def test_series_depth_from_the_schematics():
+    """Transmission gates in series on the longest pass path: one in feyn_1 and fred_1,
+    two in toff_1's arms that conduct when A and B (inner node between them)."""
+    assert {c: C.series_depth(c) for c in ("feyn_1", "fred_1", "toff_1", "drrest_1")} == \
+        {"feyn_1": 1, "fred_1": 1, "toff_1": 2, "drrest_1": 1}
+
+
+def _dev(name, d, s_, g="G"):
+    return {"name": name, "model": "sky130_fd_pr__nfet_01v8", "d": d, "g": g, "s": s_, "b": "VNB"}
+
+
+@pytest.mark.parametrize("devs,depth", [
+    # B - n1 - n2 - Q: three in series
+    ([_dev("N0", "Q", "n2"), _dev("N1", "n2", "n1"), _dev("N2", "n1", "B")], 3),
+    # the same with a direct gate beside it: the fewest hops count (one)
+    ([_dev("N0", "Q", "n2"), _dev("N1", "n2", "n1"), _dev("N2", "n1", "B"), _dev("N3", "Q", "B")], 1),
+    # two in parallel between the same nets: one hop
+    ([_dev("N0", "Q", "B"), _dev("N1", "B", "Q", g="H")], 1),
+    # a path through a supply pin is not a pass path
+    ([_dev("N0", "Q", "VGND"), _dev("N1", "VGND", "B")], 1),
+    # and not through another pass input: Q reaches B only through B_N
+    ([_dev("N0", "Q", "B_N"), _dev("N1", "B_N", "n1"), _dev("N2", "n1", "B")], 1)])
+def test_series_depth_of_planted_schematics(monkeypatch, devs, depth):
+    monkeypatch.setattr(C, "load_schematic", lambda c: devs)
+    assert C.series_depth("feyn_1") == depth
+
+
+def test_pass_cell_period_per_series_gate(tmp_path, monkeypatch):
+    monkeypatch.setattr(C, "kit_dir", lambda kit: tmp_path)
+    (tmp_path / "m.spice").write_text("* models\n")
+    sp = spec()
+    corner = next(iter(sp["corners"]))
+    changed = dict(sp, corners={corner: dict(sp["corners"][corner], models="m.spice")})
+    monkeypatch.setattr(C, "spec", lambda: changed)
+    assert C.corner_plan(corner, tmp_path / "n", "feyn_1").period == pytest.approx(C.PERIOD)
+    assert C.corner_plan(corner, tmp_path / "n", "toff_1").period == pytest.approx(2 * C.PERIOD)
+
+
+# ------------------------------------------------------------------ pin charge from rest (inner nets)
+def test_cells_with_inner_nets():
+    assert {c: C.inner_nets(c) for c in ("feyn_1", "fred_1", "toff_1", "drrest_1")} == \
+        {"feyn_1": [], "fred_1": [], "toff_1": ["I1", "I2"], "drrest_1": []}
+
+
+def _toff_deck(tmp_path, cold):
+    ports = ["A", "A_N", "B", "B_N", "C", "C_N", "VGND", "VNB", "VPB", "VPWR", "R", "R_N"]
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt x " + " ".join(ports) + "\n.ends\n")
+    plan = _plan("toff_1", netlist=net, cell="x", slews=[2e-11], loads=[1e-15], cold_caps=cold, period=8e-9)
+    return plan, D.write_deck(plan, tmp_path)
+
+
+def test_cold_deck_of_a_cell_with_inner_nets(tmp_path):
+    """One unloaded instance per pair and per code with the pair at 0 (3 x 4), each
+    starting at rest; each rail's charge over each of its two edges."""
+    plan, vmap = _toff_deck(tmp_path, True)
+    text = (tmp_path / "cap.spice").read_text()
+    assert vmap["decks"] == ["leak.spice", "deck.spice", "cap.spice"]
+    assert len(re.findall(r"^Xck", text, re.M)) == 12 and text.count("\ntran ") == 1 and "uic" not in text
+    assert sorted(vmap["cold"]) == sorted(cell("toff_1")["inputs"])
+    for pin, edges in vmap["cold"].items():
+        assert len(edges) == 8 and sum(1 for r, _, _ in edges if r) == 4, pin
+    (tmp_path / "x").mkdir()
+    _, vmap = _toff_deck(tmp_path / "x", False)
+    assert "cold" not in vmap and not (tmp_path / "x" / "cap.spice").exists()
+
+
+@pytest.mark.parametrize("walk,rest", [(1.0, 2.0), (2.0, 1.0)])
+def test_capacitance_is_the_largest_of_the_walk_and_the_rest_starts(tmp_path, walk, rest):
+    plan, vmap = _toff_deck(tmp_path, True)
+    # the walk: `walk` fF on every change of every pin
+    t = np.linspace(0, plan.tstop, 40001)
+    data = {"time": t}
+    rl = logic.rails("toff_1")
+    for pin, names in vmap["cap"].items():
+        pair, inv = rl[pin]
+        cur = np.zeros_like(t)
+        for ev in plan.events:
+            if ev.pair == pair:
+                w0 = plan.t0 + ev.index * plan.period
+                m = (t >= w0) & (t < w0 + 1e-9)
+                cur[m] = (-1 if ev.rise != inv else 1) * VDD * walk * 1e-15 / 1e-9
+        data[names["i"]] = cur
+    # from rest: `rest` fF on every edge
+    tc = np.linspace(0, plan.t0 + 2 * plan.period, 20001)
+    cold = {"time": tc}
+    for pin, edges in vmap["cold"].items():
+        for r, (w0, w1), name in edges:
+            cur = cold.setdefault(name, np.zeros_like(tc))
+            m = (tc >= w0) & (tc < w0 + 1e-9)
+            cur[m] = (-1 if r else 1) * VDD * rest * 1e-15 / 1e-9
+    res = M.capacitance(data, plan, vmap, cold)
+    for pin, c in res.items():
+        assert c["rise_capacitance"] == pytest.approx(max(walk, rest) * 1e-3, rel=0.02), pin
+        assert c["fall_capacitance"] == pytest.approx(max(walk, rest) * 1e-3, rel=0.02), pin
+    # an edge from rest whose charge runs against it is refused
+    name = vmap["cold"]["B"][0][2]
+    cold[name] = -cold[name]
+    with pytest.raises(M.MeasureError, match="against the edge from rest"):
+        M.capacitance(data, plan, vmap, cold)

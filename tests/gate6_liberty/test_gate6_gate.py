@@ -7,7 +7,9 @@ and the bench run once for the module.  A fault in one entry must fail that entr
 and no other, by the comparison named: one delay of one logic cell halved
 (regeneration and bench), a delay raised or lowered by 2 units of its last printed
 digit (regeneration only) while 1 unit passes, the smallest delay at a bench point
-doubled and a delay off the bench's points raised by 3 ps (regeneration only).
+doubled and a delay off the bench's points raised by 3 ps (regeneration only); in the
+powered cell, one internal power value halved (regeneration and bench) and one
+group's rise_power and fall_power exchanged (those two entries).
 The gate also fails when an input, a role or a tool is missing, or the Liberty is
 garbled."""
 from __future__ import annotations
@@ -27,7 +29,8 @@ from drevslice import logic
 from drevslice.rules import full_name, platform
 from drevslice.signoff import libcheck as L
 
-LOGIC = ["feyn_1", "fred_1"]
+LOGIC = ["feyn_1", "fred_1", "toff_1", "drrest_1"]
+POWERED = ["drrest_1"]
 CELLS = LOGIC + ["tap_1"]
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SHARED = ROOT / "tests" / "gate6_liberty" / "shared_regen.py"
@@ -131,6 +134,20 @@ def test_project_passes(passing):
             assert re.search(rf"^  {c} {corner}: ok - (\d+) of \1 figures within tolerance", rep, re.M), rep
     res, _ = entry_results(rep)
     assert res and set(res.values()) == {"ok"}, [k for k, v in res.items() if v != "ok"]
+    # every internal power table of a powered cell is an entry of its own too
+    for c in POWERED:
+        order = logic.pairs(c)
+        for corner in CORNERS:
+            for a in logic.arcs(c):
+                for kind in L.POWER_KINDS:
+                    k = (corner, c, L.power_name(c, a.output, a.pin, L.canon(a.when_text, order), kind))
+                    assert res.get(k) == "ok", k
+    _, text = entry_results(rep)
+    for c in POWERED:
+        line = next(v for k, v in text.items() if k[2].endswith("/rise_power") and k[1] == c)
+        pts = L.bench_points(c)
+        assert "regeneration ok" in line and all(f"bench ({i},{j}) ok" in line for i, j in pts), line
+        assert "planted faults x2 " in line and " edge " in line and "min-for-max" in line, line
     # every timing table of every logic cell is an entry of its own, judged by the
     # regeneration compare and by the bench at both points, each with its planted faults
     for c in LOGIC:
@@ -158,17 +175,25 @@ def test_a_patch_per_logic_cell():
         m = re.search(rf"\({full_name(c)} (\w+)->(\w+) cell_rise when (\S+), index_1 position 0, "
                       r"index_2 position 3\)", first)
         assert m, first
-        assert (m.group(2), m.group(1), m.group(3)) in {(a.output, a.pin, a.when_text) for a in logic.arcs(c)}
+        when = "" if m.group(3) == ALWAYS else m.group(3)
+        assert (m.group(2), m.group(1), when) in {(a.output, a.pin, a.when_text) for a in logic.arcs(c)}
+
+
+ALWAYS = "(always)"        # an empty `when` in a patch's first line (make_fault_patch.py)
 
 
 def planted_entry(patch: Path) -> tuple[str, str, int, int, str]:
     """(cell, entry, i, j, first line) of a one-value Liberty patch, from its first line."""
     first = patch.read_text().splitlines()[0]
-    m = re.search(r"\(drevslice__(\w+) (\w+)->(\w+) (\w+) when (\S+), index_1 position (\d), "
-                  r"index_2 position (\d)", first)
+    m = re.search(r"\(drevslice__(\w+) (\w+)->(\w+) (internal_power when \S+ )?(\w+)(?: when (\S+))?, "
+                  r"index_1 position (\d), index_2 position (\d)", first)
     assert m, first
-    c, pin, out, kind, when, i, j = m.groups()
-    return c, L.table_name(c, out, pin, L.canon(when, logic.pairs(c)), kind), int(i), int(j), first
+    c, pin, out, power, kind, when, i, j = m.groups()
+    if power:
+        when = power.split()[2]
+    when = L.canon("" if when == ALWAYS else when, logic.pairs(c))
+    name = L.power_name(c, out, pin, when, kind) if power else L.table_name(c, out, pin, when, kind)
+    return c, name, int(i), int(j), first
 
 
 def only_that_entry_fails(rep: str, cellname: str, name: str, cells) -> str:
@@ -184,10 +209,11 @@ def only_that_entry_fails(rep: str, cellname: str, name: str, cells) -> str:
     return text[fails[0]]
 
 
-# The run of feyn_1's patch holds feyn_1 and the tap only (fred_1's entries are left
-# out on both sides); the run of fred_1's patch holds every cell: feyn_1 and tap_1
-# must pass while fred_1 fails.
-@pytest.mark.parametrize("cellname,cells", [("feyn_1", ["feyn_1", "tap_1"]), ("fred_1", CELLS)])
+# The run of feyn_1's patch holds feyn_1 and the tap only (the other cells' entries are
+# left out on both sides), as do those of toff_1 and drrest_1; the run of fred_1's patch
+# holds every cell: the others must pass while fred_1 fails.
+@pytest.mark.parametrize("cellname,cells", [("feyn_1", ["feyn_1", "tap_1"]), ("fred_1", CELLS),
+                                            ("toff_1", ["toff_1", "tap_1"]), ("drrest_1", ["drrest_1", "tap_1"])])
 def test_liberty_delay_halved_is_caught_in_that_entry_only(tmp_path, passing, cellname, cells):
     patch = FAULTS / f"liberty_delay_halved_{cellname}.patch"
     c, name, i, j, _ = planted_entry(patch)
@@ -196,8 +222,9 @@ def test_liberty_delay_halved_is_caught_in_that_entry_only(tmp_path, passing, ce
     assert rc != 0
     line = only_that_entry_fails(rep, cellname, name, cells)
     # the regeneration compare names the one halved number, the bench its point
+    other = next(p for p in L.bench_points(cellname) if p != (i, j))
     assert f"regeneration MISS (values[{i}][{j}]: committed " in line, line
-    assert f"bench ({i},{j}) MISS" in line and "bench (3,0) ok" in line, line
+    assert f"bench ({i},{j}) MISS" in line and f"bench ({other[0]},{other[1]}) ok" in line, line
     problems = [ln for ln in rep.splitlines() if ln.startswith("PROBLEM")]
     assert len(problems) == 2 and any(": regeneration: " in p for p in problems) \
         and any(f": bench ({i},{j}): " in p for p in problems), problems
@@ -234,6 +261,42 @@ def test_changes_under_the_earlier_tolerances(tmp_path, passing, name):
     line = only_that_entry_fails(rep, c, entry, CELLS)
     assert f"regeneration MISS (values[{i}][{j}]: committed " in line, line
     assert "bench (0,3) ok" in line and "bench (3,0) ok" in line, line
+
+
+# Internal power of the powered cell: one value at a bench point halved fails that entry,
+# by the regeneration compare and by the bench's sum at that point; rise_power and
+# fall_power of one group exchanged fail those two entries (the regeneration compare
+# on both, the bench where the sum tells them apart) and nothing else.
+@pytest.mark.parametrize("cellname", POWERED)
+def test_internal_power_halved_is_caught_in_that_entry_only(tmp_path, passing, cellname):
+    patch = FAULTS / f"liberty_power_halved_{cellname}.patch"
+    c, name, i, j, _ = planted_entry(patch)
+    assert c == cellname and name.endswith("/rise_power")
+    rc, rep = fault_run(tmp_path, passing[0], patch, [cellname, "tap_1"])
+    assert rc != 0
+    line = only_that_entry_fails(rep, cellname, name, [cellname, "tap_1"])
+    assert f"regeneration MISS (values[{i}][{j}]: committed " in line, line
+    assert f"bench ({i},{j}) MISS" in line, line
+
+
+@pytest.mark.parametrize("cellname", POWERED)
+def test_internal_power_rise_fall_swapped_is_caught_in_those_entries(tmp_path, passing, cellname):
+    patch = FAULTS / f"liberty_power_rise_fall_swapped_{cellname}.patch"
+    first = patch.read_text().splitlines()[0]
+    m = re.search(rf"\({full_name(cellname)} (\w+)->(\w+) internal_power when (\S+)\)", first)
+    assert m and first.startswith(MARK), first
+    pin, out, when = m.group(1), m.group(2), "" if m.group(3) == ALWAYS else m.group(3)
+    names = {L.power_name(cellname, out, pin, L.canon(when, logic.pairs(cellname)), k) for k in L.POWER_KINDS}
+    rc, rep = fault_run(tmp_path, passing[0], patch, [cellname, "tap_1"])
+    assert rc != 0 and "RESULT: FAIL" in rep, rep
+    res, text = entry_results(rep)
+    fails = {k for k, v in res.items() if v == "FAIL"}
+    assert fails == {("tt_025C_1v80", cellname, n) for n in names}, fails
+    for n in names:
+        line = text[("tt_025C_1v80", cellname, n)]
+        assert "regeneration MISS (values[0][0]: committed " in line, line
+        assert "bench (0,3) MISS" in line, line
+    assert verdicts(rep) == {cellname: "FAIL", "tap_1": "ok"}, rep
 
 
 def test_the_shared_run_refuses_other_sources(tmp_path, passing):

@@ -22,11 +22,13 @@ import pytest
 from drevslice import logic
 from drevslice.char import liberty
 from drevslice.char.liberty import LibertyError
-from drevslice.rules import ROOT, full_name, ports, spec
+from drevslice.rules import ROOT, cell, full_name, ports, spec
 from drevslice.signoff import libcheck as L
 from drevslice.views import verilog as V
 
 LIB = ROOT / "lib" / "drevslice__tt_025C_1v80.lib"
+LOGIC = ["feyn_1", "fred_1", "toff_1", "drrest_1"]
+POWERED = "drrest_1"
 TOL = spec()["tolerances"]
 IR, IA = TOL["independent_rel"], TOL["independent_abs_ns"]
 
@@ -115,7 +117,8 @@ def test_committed_resolution(corner):
     """The regeneration compare's limit, one unit of the last printed digit: 1e-07 ns for
     every timing value, 1e-07 pF for every pin capacitance, 1e-09 nW for leakage."""
     lib = liberty.read(ROOT / "lib" / f"drevslice__{corner}.lib")
-    assert L.printed_digits(lib) == {"timing values (ns)": [7], "pin capacitances (pF)": [7], "leakage (nW)": [9]}
+    assert L.printed_digits(lib) == {"timing values (ns)": [7], "pin capacitances (pF)": [7], "leakage (nW)": [9],
+                                     "internal power (pJ)": [7]}
 
 
 def _first_value(text, kind):
@@ -349,7 +352,7 @@ def test_sta_report_parsing_names_the_output():
         L.sta_delays(two + "   x    1.0 v u1/P (drevslice__fred_1)\n", "P")
 
 
-@pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 24)])
+@pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 24), ("toff_1", 12), ("drrest_1", 4)])
 def test_sta_netlist_and_pairs_from_the_row(cellname, npairs):
     from drevslice.rules import cell
     row = cell(cellname)
@@ -392,7 +395,7 @@ def test_committed_feyn_arcs_pass(lib):
     assert L.arcs_check(lib, "feyn_1") == []
 
 
-@pytest.mark.parametrize("cellname", ["feyn_1", "fred_1"])
+@pytest.mark.parametrize("cellname", LOGIC)
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_committed_liberty_holds_exactly_the_arcs(cellname, corner):
     lib = liberty.read(ROOT / "lib" / f"drevslice__{corner}.lib")
@@ -490,7 +493,8 @@ def test_regeneration_entries_are_named_by_cell(text):
 
 
 # ------------------------------------------------------------------ the bench's arc list
-@pytest.mark.parametrize("cellname,narcs,ncodes", [("feyn_1", 16, 4), ("fred_1", 48, 8)])
+@pytest.mark.parametrize("cellname,narcs,ncodes", [("feyn_1", 16, 4), ("fred_1", 48, 8), ("toff_1", 32, 8),
+                                                    ("drrest_1", 4, 2)])
 def test_bench_arc_list_from_the_logic(cellname, narcs, ncodes):
     from drevslice.rules import cell
     row = cell(cellname)
@@ -591,9 +595,11 @@ def _flip(e):
     return "fall" if e == "rise" else "rise"
 
 
-def bench_from(lib, cellname="feyn_1", points=L.BENCH_POINTS):
+def bench_from(lib, cellname="feyn_1", points=None):
     """A bench result (the bench's JSON for one cell and corner) that agrees exactly
-    with the Liberty."""
+    with the Liberty (a powered cell's energy figures too: the sum of its outputs'
+    internal power plus the rising outputs' C_load x VDD^2)."""
+    points = points or L.bench_points(cellname)
     groups = L.timing_groups(lib, cellname)
     timing = []
     for (o, pin, when), tg in groups.items():
@@ -621,7 +627,29 @@ def bench_from(lib, cellname="feyn_1", points=L.BENCH_POINTS):
                             "cap_pf": float(p.attr(f"{edge}_capacitance")),
                             "charge_sign": 1 if edge == "rise" else -1})
     leak = [{"code": x.attr("when"), "power_nw": float(x.attr("value"))} for x in g.sub("leakage_power")]
-    return {"timing": timing, "cap": cap, "leak": leak, "failed": []}
+    energy = []
+    pg = L.power_groups(lib, cellname)
+    if pg:
+        vdd = float(lib.attr("nom_voltage"))
+        loads = liberty.table(next(iter(pg.values())).one("rise_power"))["index_2"]
+        dr = cell(cellname)["dual_rail"]
+        events = {(pin, when) for (o, pin, when) in pg if pin in logic.pairs(cellname)}
+        for pin, when in sorted(events):
+            for i, j in points:
+                for te in ("rise", "fall"):
+                    moving = {}
+                    for (o2, p2, w2), tg in groups.items():
+                        if p2 == pin and w2 == when:
+                            moving[o2] = te if tg.attr("timing_sense") == "positive_unate" else _flip(te)
+                    base = {"supply": "VPWR", "i": i, "j": j, "switch": [pin, dr[pin]], "when": when,
+                            "true_edge": te, "load_pf": loads[j], "outputs": moving, "vdd": vdd}
+                    energy.append(dict(base, stage=None, energy_fj=0.0))
+                    for o, e in moving.items():
+                        v = liberty.table(pg[(o, pin, when)].one(f"{e}_power"))["values"][i][j]
+                        energy.append(dict(base, stage=o, energy_fj=(v + (loads[j] * vdd ** 2 if e == "rise" else 0))
+                                           * 1e3))
+    return {"timing": timing, "cap": cap, "leak": leak, "energy": energy, "failed": [],
+            "points": [list(p) for p in points]}
 
 
 def _timing(lib, b, cellname="feyn_1"):
@@ -869,14 +897,14 @@ def quick(tmp_path, monkeypatch):
         copies[c] = tmp_path / p.name
         copies[c].write_text(p.read_text())
     libs = {c: liberty.read(p) for c, p in orig.items()}
-    bench = {"corners": {c: {"cells": {full_name(n): bench_from(libs[c], n) for n in ("feyn_1", "fred_1")}}
+    bench = {"corners": {c: {"cells": {full_name(n): bench_from(libs[c], n) for n in LOGIC}}
                          for c in CORNERS}}
     monkeypatch.setattr(L, "committed", lambda c: copies[c])
     monkeypatch.setattr(L, "regenerate", lambda named: dict(orig))
     monkeypatch.setattr(L, "netlist_of", lambda n: tmp_path / f"{n}.spice")
     monkeypatch.setattr(L, "run_bench", lambda nets, corners, rd: bench)
 
-    def run(cells=("feyn_1", "fred_1", "tap_1")):
+    def run(cells=tuple(LOGIC) + ("tap_1",)):
         ok, lines = L.check(list(cells))
         return ok, lines, [ln for ln in lines if ln.startswith("PROBLEM")]
     return run, copies
@@ -914,5 +942,189 @@ def test_check_fails_a_bench_too_loose_for_an_entry_type(quick, monkeypatch):
     ok, lines, probs = run()
     assert not ok
     assert not [ln for ln in lines if ln.startswith("    FAIL")]          # each entry: caught by regeneration
-    for c in ("feyn_1", "fred_1"):
+    for c in LOGIC:
         assert f"PROBLEM {c}: the bench comparison catches 'x2' for delay at none of" in "\n".join(probs)
+    assert "PROBLEM drrest_1: the bench comparison catches 'x2' for internal power at none of" in "\n".join(probs)
+
+
+# ------------------------------------------------------------------ powered cells: internal power (issue 7)
+def test_bench_points_are_each_tables_opposite_corners():
+    assert L.bench_points("feyn_1") == L.bench_points("toff_1") == L.BENCH_POINTS == ((0, 3), (3, 0))
+    from drevslice.char.characterise import powered_index
+    assert L.bench_points(POWERED) == ((0, 3), (len(powered_index()) - 1, 0))
+
+
+def test_committed_powered_tables_run_over_the_powered_index(lib):
+    from drevslice.char.characterise import powered_index
+    g = lib.one("cell", full_name(POWERED))
+    for pin in g.sub("pin"):
+        for grp in pin.sub("timing") + pin.sub("internal_power"):
+            for t in grp.groups:
+                assert liberty.table(t)["index_1"] == powered_index(), (pin.args, t.kind)
+    # the pass cells keep the common index and have no internal power
+    for c in ("feyn_1", "fred_1", "toff_1"):
+        g = lib.one("cell", full_name(c))
+        assert not [p for p in g.sub("pin") if p.sub("internal_power")]
+
+
+def test_internal_power_groups_against_the_arcs(lib, text):
+    assert L.arcs_check(lib, POWERED) == []
+    pin = _cellgroup(lib, POWERED).one("pin", "X")
+    ig = L.power_groups(lib, POWERED)[("X", "A", "")]
+    pin.groups.remove(ig)
+    assert L.arcs_check(lib, POWERED) == ["0 internal_power groups for arc A->X when '' (positive_unate), "
+                                          "expected one"]
+    pin.groups += [ig, ig]
+    assert L.arcs_check(lib, POWERED) == ["2 internal_power groups for arc A->X when '' (positive_unate), "
+                                          "expected one"]
+    lib2 = liberty.parse(text)
+    ig = L.power_groups(lib2, POWERED)[("X", "A_N", "")]
+    _set(ig, "related_pg_pin", "VPB")
+    ig.attrs.append(("when", "A"))               # a condition no arc of a one-pair cell has
+    p = L.arcs_check(lib2, POWERED)
+    assert "0 internal_power groups for arc A_N->X when '' (negative_unate), expected one" in p, p
+    assert "internal_power group A_N->X when 'A' is no arc of the logic" in p, p
+    lib3 = liberty.parse(text)
+    ig = L.power_groups(lib3, POWERED)[("X_N", "A", "")]
+    _set(ig, "related_pg_pin", "VPB")
+    assert L.arcs_check(lib3, POWERED) == ["internal_power group A->X_N when '': related_pg_pin VPB, expected VPWR"]
+    ig.groups = [t for t in ig.groups if t.kind != "fall_power"]
+    assert any("0 groups fall_power" in x for x in L.arcs_check(lib3, POWERED))
+    # a pass cell with an internal_power group
+    lib4 = liberty.parse(text)
+    _cellgroup(lib4, "feyn_1").one("pin", "Q").groups.append(L.power_groups(lib4, POWERED)[("X", "A", "")])
+    assert L.arcs_check(lib4, "feyn_1") == ["internal_power group A->Q when '': no device of the cell has a drain, "
+                                            "gate or source on a power pin (a pass cell has no internal power)"]
+
+
+def _power(lib, b, cellname=POWERED):
+    p, recs = L.compare_power(lib, cellname, b, IR)
+    return p + L.power_misses(recs), recs
+
+
+def test_bench_energy_agreeing_passes(lib):
+    b = bench_from(lib, POWERED)
+    probs, recs = _power(lib, b)
+    assert probs == []
+    # every table of every internal_power group at both points, each its own figure
+    assert len(recs) == len(L.power_groups(lib, POWERED)) * 2 * 2
+    assert len({(r["output"], r["pin"], r["kind"], r["i"], r["j"]) for r in recs}) == len(recs)
+    # the bench sees each required fault at every figure
+    for f in L.REQUIRED_CAUGHT["internal power"]:
+        assert all(r["faults"][f] for r in recs), f
+    # a pass cell has no internal power to compare
+    assert L.compare_power(lib, "feyn_1", bench_from(lib, "feyn_1"), IR) == ([], [])
+
+
+def _stage_fig(b, stage, i, te):
+    return next(x for x in b["energy"] if x["stage"] == stage and x["i"] == i and x["true_edge"] == te)
+
+
+@pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_bench_energy_relative_limit(lib, factor, ok):
+    """The bench's figure within 5 % of the table: just inside on each side passes, just
+    outside fails, on that output's entries at that point only (both related pins)."""
+    b = bench_from(lib, POWERED)
+    f = _stage_fig(b, "X", 0, "rise")
+    load = f["load_pf"] * f["vdd"] ** 2 if f["outputs"]["X"] == "rise" else 0.0
+    f["energy_fj"] = ((f["energy_fj"] * 1e-3 - load) * factor + load) * 1e3
+    probs, recs = _power(lib, b)
+    assert (probs == []) is ok, probs
+    bad = {(r["output"], r["pin"], r["kind"], r["i"], r["j"]) for r in recs if not r["ok"]}
+    kind = f"{f['outputs']['X']}_power"
+    assert bad == (set() if ok else {("X", "A", kind, 0, f["j"]), ("X", "A_N", kind, 0, f["j"])})
+
+
+def test_bench_energy_shares_the_supply_among_the_outputs_that_switch(lib):
+    """What the supply port itself delivers is split equally among the outputs that switch."""
+    b = bench_from(lib, POWERED)
+    main = _stage_fig(b, None, 0, "rise")
+    main["energy_fj"] = 0.2
+    for o in main["outputs"]:
+        _stage_fig(b, o, 0, "rise")["energy_fj"] -= 0.1
+    assert _power(lib, b)[0] == []
+    main["energy_fj"] = 0.4                     # the outputs' figures now 0.1 fJ above the table
+    figs, _ = L.bench_power(POWERED, b)
+    t = L.power_groups(lib, POWERED)
+    for x in figs:
+        if x["i"] == 0 and x["j"] == main["j"] and x["kind"] in ("rise_power", "fall_power"):
+            want = liberty.table(t[(x["output"], x["pin"], x["when"])].one(x["kind"]))["values"][0][main["j"]]
+            e = "rise" if x["kind"] == "rise_power" else "fall"
+            if main["outputs"][x["output"]] == e:
+                assert x["value"] == pytest.approx(want + 1e-4), x
+
+
+def test_bench_energy_catches_swapped_tables(lib):
+    tabs = L.power_groups(lib, POWERED)
+    b = bench_from(lib, POWERED)
+    ig = tabs[("X", "A", "")]
+    r, f = ig.one("rise_power"), ig.one("fall_power")
+    r.kind, f.kind = "fall_power", "rise_power"
+    probs, recs = _power(lib, b)
+    assert probs and all("A->X when " in x for x in probs), probs
+    assert {(x["output"], x["pin"]) for x in recs if not x["ok"]} == {("X", "A")}
+
+
+def test_bench_energy_figure_problems_are_named(lib):
+    b = bench_from(lib, POWERED)
+    _stage_fig(b, None, 0, "rise")["energy_fj"] = None
+    probs, _ = _power(lib, b)
+    assert any("the bench measured no energy of VPWR" in x for x in probs), probs
+    assert any("not in the bench's result" in x for x in probs), probs
+    b = bench_from(lib, POWERED)
+    b["energy"] = [x for x in b["energy"] if not (x["stage"] == "X_N" and x["i"] == 0)]
+    probs, _ = _power(lib, b)
+    assert any("no energy of the stage of X_N" in x for x in probs), probs
+    b = bench_from(lib, POWERED)
+    for x in b["energy"]:
+        if x["i"] == 0 and x["true_edge"] == "rise":
+            x["outputs"] = {"X": None, "X_N": None}
+    probs, _ = _power(lib, b)
+    assert any("no output moves" in x for x in probs), probs
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_power_fault_alternatives_take_the_other_point_and_edge(lib, order):
+    """min for max: the same table's figure at the other bench point, whichever point is
+    the larger; swapped edge: the other table's figure at the same point."""
+    figs, _ = L.bench_power(POWERED, bench_from(lib, POWERED))
+    mine = [x for x in figs if (x["output"], x["pin"], x["kind"]) == ("X", "A", "rise_power")]
+    assert len(mine) == 2 and mine[0]["value"] != mine[1]["value"]
+    e = mine[order]
+    alts = L.power_faults(e, figs)
+    assert alts["min for max (opposite table corner)"] == mine[1 - order]["value"]
+    fall = next(x for x in figs if (x["output"], x["pin"], x["kind"], x["i"], x["j"]) ==
+                ("X", "A", "fall_power", e["i"], e["j"]))
+    assert alts["swapped edge"] == fall["value"] and alts["x2"] == 2 * e["value"]
+
+
+def test_regeneration_catches_every_power_fault(lib):
+    rp = L.regen_power_faults(lib, POWERED, TOL)
+    assert len(rp) == len(L.power_groups(lib, POWERED)) * 2 * 2
+    for k, f in rp.items():
+        assert f["x2"] and f["x0.5"] and f["swapped edge"] and f["min for max (opposite table corner)"], k
+
+
+def test_power_entries_are_of_their_own_type():
+    e = L.Entry("tt_025C_1v80", POWERED, L.power_name(POWERED, "X", "A", "", "rise_power"), "table")
+    assert L.entry_type(e) == "internal power"
+    assert L.required_faults(e) == list(L.REQUIRED_CAUGHT["internal power"])
+
+
+def test_bench_finds_a_powered_cell_in_its_netlist(tmp_path):
+    import importlib.util
+    spec_ = importlib.util.spec_from_file_location("bench", BENCH_SRC)
+    B = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(B)
+    n = tmp_path / "n.spice"
+    c = {"name": "x", "supplies": {"VGND": 0, "VNB": 0, "VPB": 1, "VPWR": 1}}
+    n.write_text(".subckt x A X VGND VNB VPB VPWR\nX0 X A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    assert B.powered_of(n, c)
+    n.write_text(".subckt x A X VGND VNB VPB VPWR\nX0 X A\n+ VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    assert B.powered_of(n, c)                  # a source on VGND
+    n.write_text(".subckt x A X VGND VNB VPB VPWR\nX0 X A Y VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    assert not B.powered_of(n, c)              # a pass device: only its body on a supply
+    n.write_text(".subckt x A X VGND VNB VPB VPWR\nX0 X A Y VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                 "C0 VPWR X 1f\n.ends\n")
+    assert not B.powered_of(n, c)              # the body and a capacitance do not count
+    assert B.edge_gap([1e-9]) == pytest.approx(4e-9) and B.edge_gap([26e-9]) == pytest.approx(29e-9)

@@ -296,6 +296,49 @@ def liberty_mismatches(lim: dict, spec: dict, corner: str) -> list[str]:
     return out
 
 
+def _index(v, where: str) -> list[float]:
+    """The numbers of an index_1 attribute ('"0.02, 0.06"' as one or several arguments)."""
+    raw = v if isinstance(v, list) else [v]
+    out = []
+    for x in raw:
+        for t in str(x).split(","):
+            if t.strip():
+                out.append(_num(t.strip(), where))
+    return out
+
+
+def powered_index_mismatches(lib: Group, spec: dict, path: Path | str) -> list[str]:
+    """Powered cells (a cell with internal_power groups) against the specification:
+    characterisation.powered_input_transition ends at or above liberty_limits
+    max_transition, and it is the index_1 of every table of every timing and
+    internal_power group of those cells."""
+    ch = spec["characterisation"]
+    want = ch.get("powered_input_transition")
+    if not isinstance(want, list) or not want:
+        return ["specification: characterisation.powered_input_transition is missing or empty"]
+    want = [_num(x, "specification: characterisation.powered_input_transition") for x in want]
+    out = []
+    mt = spec["liberty_limits"]["max_transition"]
+    if want[-1] < float(mt) and not same(want[-1], mt):
+        out.append(f"specification: powered_input_transition ends at {want[-1]} ns, below max_transition {mt} ns")
+    for c in lib.sub("cell"):
+        pins = c.sub("pin")
+        if not any(p.sub("internal_power") for p in pins):
+            continue
+        for p in pins:
+            for g in p.sub("timing") + p.sub("internal_power"):
+                for t in g.groups:
+                    where = f"{path}:{t.line}"
+                    if "index_1" not in t.attrs:
+                        out.append(f"{where}: {c.args[0]}/{p.args[0]} {g.kind} {t.kind} has no index_1")
+                        continue
+                    got = _index(t.attrs["index_1"][0], where)
+                    if len(got) != len(want) or not all(same(a, b) for a, b in zip(got, want)):
+                        out.append(f"{where}: {c.args[0]}/{p.args[0]} {g.kind} {t.kind} index_1 {got}, "
+                                   f"specification powered_input_transition {want}")
+    return out
+
+
 def liberty_cells_and_pins(lim: dict, cells: dict[str, tuple[list[str], list[str]]]) -> list[str]:
     """Each cell's signal pins in the Liberty are the rule table's inputs and outputs."""
     out = []

@@ -16,8 +16,8 @@ from drevslice.tools import run
 from drevslice.rules import ROOT, cell, cell_names, full_name, platform, rules, spec
 
 from gate9_check import (SpecError, derate_problems, liberty_cells_and_pins, liberty_limits,
-                         liberty_mismatches, parse_liberty, parse_sdc, rc_mismatches, sdc_mismatches,
-                         unit)
+                         liberty_mismatches, parse_liberty, parse_sdc, powered_index_mismatches,
+                         rc_mismatches, sdc_mismatches, unit)
 
 SDC = ROOT / "platform" / "drevslice.sdc"
 STEP = 0.001          # one step of a written limit or constraint: 1 ps, 1 fF
@@ -406,6 +406,52 @@ def test_liberty_pins_must_be_the_row_pins(tmp_path):
     assert liberty_cells_and_pins(lim, want) == []
     fewer = {k: v for k, v in lim["pins"].items() if k[1] != "B_N"}
     assert liberty_cells_and_pins({**lim, "pins": fewer}, want)
+
+
+# ================================================================== powered cells' index
+@pytest.mark.parametrize("corner", CORNERS)
+def test_powered_cells_tables_use_the_specifications_powered_index(corner):
+    p = lib_path(corner)
+    lib = parse_liberty(p)
+    assert powered_index_mismatches(lib, spec(), p) == []
+    powered = [c.args[0] for c in lib.sub("cell") if any(x.sub("internal_power") for x in c.sub("pin"))]
+    assert powered, f"{p}: no cell with internal_power groups"
+
+
+def _powered_text(index: str, n: int = 5) -> str:
+    want = ", ".join(f"{x:.7f}" for x in spec()["characterisation"]["powered_input_transition"])
+    tab = (lambda i: f'        rise_power (t) {{ index_1 ("{i}"); index_2 ("0.1"); values ("1"); }}\n')
+    return ("library (x) {\n  cell (c) {\n    pin (X) {\n      direction : output ;\n"
+            "      internal_power () {\n" + tab(index) + tab(want) + "      }\n"
+            "      timing () {\n" + tab(want).replace("rise_power", "cell_rise") + "      }\n    }\n  }\n}\n")
+
+
+@pytest.mark.parametrize("delta,ok", [(STEP, False), (-STEP, False), (5e-7, True), (-5e-7, True)])
+def test_powered_index_one_step_off_in_one_table_fails(tmp_path, delta, ok):
+    idx = list(spec()["characterisation"]["powered_input_transition"])
+    idx[-1] = idx[-1] * (1 + delta) if abs(delta) < 1e-3 else idx[-1] + delta
+    f = tmp_path / "p.lib"
+    f.write_text(_powered_text(", ".join(f"{x:.9f}" for x in idx)))
+    got = powered_index_mismatches(parse_liberty(f), spec(), f)
+    assert (got == []) is ok, got
+    if not ok:
+        assert len(got) == 1 and "c/X internal_power rise_power index_1" in got[0], got
+
+
+@pytest.mark.parametrize("last,ok", [(1.5, True), (1.499, False)])
+def test_powered_index_must_reach_max_transition(tmp_path, last, ok):
+    """The specification's powered index ending at max_transition (1.5 ns) passes, one
+    step below fails."""
+    s = sp()
+    assert s["liberty_limits"]["max_transition"] == 1.5
+    s["characterisation"]["powered_input_transition"] = [0.02, 0.06, 0.2, 0.6, last]
+    f = tmp_path / "none.lib"
+    f.write_text("library (x) {\n}\n")
+    got = powered_index_mismatches(parse_liberty(f), s, f)
+    assert (got == []) is ok, got
+    s["characterisation"].pop("powered_input_transition")
+    assert powered_index_mismatches(parse_liberty(f), s, f) == [
+        "specification: characterisation.powered_input_transition is missing or empty"]
 
 
 @pytest.mark.parametrize("text,ok", [("1ns", (1.0, "ns")), ("1.000pf", (1.0, "pf")), ("ns", None),

@@ -38,6 +38,25 @@ ngspice runs at a time, each single-threaded).  The deck holds:
   - per code: one instance held at that code, the power every source delivers at the
     end of the transient.
 One transient (largest step TSTEP) serves the whole deck.
+
+The time W between the two edges of a stimulus is W0 per transistor channel in series
+between an output and an input (series_hops: a cell that passes its inputs through
+two channels in series settles more slowly), and at least the slowest full ramp plus
+3 ns.
+
+A powered cell - one whose extracted subcircuit has a transistor with its drain, gate
+or source on a supply port - is simulated over the
+specification's characterisation.powered_input_transition grid instead, with the
+time between edges W long enough for its slowest ramp.  Its timing instances are a
+copy of the subcircuit that the bench writes itself (split_stages): each transistor
+with its drain or source on a supply port at VDD, and each capacitance between that
+port and a net of the transistor's channel-connected stage, reaches the supply through
+a port of the stage's output of its own.  Every timing instance has a source of its
+own on each supply port and on each stage's port: the bench integrates each one's
+current over each edge's window and writes the energy it delivered (fJ, VDD x the
+charge into the cell; stage null for the supply port itself) with the output levels
+before and after, keyed by the pair that switches, its condition and the edge.
+Which part of it is internal power is the checker's business.
 Results are written as JSON in ns, pF, V and nW, keyed by pin, edge and code - never by
 Liberty names: mapping them onto Liberty groups is the checker's job.  A measurement
 ngspice could not make is written as null and listed under "failed".
@@ -58,7 +77,7 @@ from pathlib import Path
 import yaml
 
 T1 = 1e-9      # first edge starts
-W = 4e-9       # time between the two edges, and after the second
+W0 = 4e-9      # time between the two edges, and after the second (at least; see edge_gap)
 LEVEL_AHEAD = 1e-11   # output levels are read this long before an edge starts
 # largest time step of the transient.  Against 1 ps it moved no delay or transition of
 # fred_1's schematic deck by more than 0.03 % (0.014 ps) and halved the run time
@@ -95,9 +114,147 @@ def _x(name: str, ports: list[str], nodes: dict, cell: str) -> str:
     return f"X{name} " + " ".join(nodes[p] for p in ports) + f" {cell}"
 
 
-def _pulse(v0: float, v1: float, ramp: float) -> str:
-    # one pulse: v0 -> v1 at T1, back at T1 + W
-    return f"PULSE({v0:g} {v1:g} {T1:.4e} {ramp:.4e} {ramp:.4e} {W - ramp:.4e} {4 * W:.4e})"
+def edge_gap(ramps: list[float], hops: int = 1) -> float:
+    """Time between the two edges: W0 per channel hop (series_hops), or the slowest full
+    ramp plus 3 ns where that is longer."""
+    return max(W0 * hops, max(ramps) + 3e-9)
+
+
+def series_hops(netlist: Path, cell: dict) -> int:
+    """The most transistor channels in series between an output and an input of the
+    cell's subcircuit: per output and input, the fewest channels (drain to source, the
+    supply ports not crossed, no input crossed) from the one to the other; the largest
+    of these, at least 1."""
+    sup = set(cell["supplies"])
+    ins = {p for pr in cell["pairs"] for p in pr}
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    nbr: dict[str, set] = {}
+    inside = False
+    for line in text.split("\n"):
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == cell["name"]
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
+            model = next((x for x in f[5:] if "=" not in x), "")
+            a, b = f[1], f[3]
+            if "fet" in model and a not in sup and b not in sup and a != b:
+                nbr.setdefault(a, set()).add(b)
+                nbr.setdefault(b, set()).add(a)
+    most = 1
+    for o in cell["outputs"]:
+        seen, front, k = {o}, [o], 0
+        while front:
+            k += 1
+            nxt = []
+            for n in front:
+                for m in nbr.get(n, ()):
+                    if m in seen:
+                        continue
+                    seen.add(m)
+                    if m in ins:
+                        most = max(most, k)
+                    else:
+                        nxt.append(m)
+            front = nxt
+    return most
+
+
+def _pulse(v0: float, v1: float, ramp: float, w: float) -> str:
+    # one pulse: v0 -> v1 at T1, back at T1 + w
+    return f"PULSE({v0:g} {v1:g} {T1:.4e} {ramp:.4e} {ramp:.4e} {w - ramp:.4e} {4 * w:.4e})"
+
+
+def split_stages(netlist: Path, cell: dict, out: Path) -> tuple[str, dict[tuple[str, str], str]]:
+    """Write a copy of the cell's subcircuit to `out` in which each supply port at VDD
+    reaches each output's stage through a port of its own; return the copy's name and
+    (supply, output) -> port.  A stage is the nets joined through transistors' drains
+    and sources, the supply ports not counted; a transistor on a supply whose stage
+    holds no output, or more than one, is an error."""
+    supplies = {p for p, lvl in cell["supplies"].items()}
+    high = [p for p, lvl in cell["supplies"].items() if float(lvl) != 0.0]
+    lines = re.sub(r"\n\+", " ", Path(netlist).read_text()).split("\n")
+    head = body_end = None
+    for k, line in enumerate(lines):
+        f = line.split()
+        if head is None and len(f) > 1 and f[0].lower() == ".subckt" and f[1] == cell["name"]:
+            head = k
+        elif head is not None and f and f[0].lower() == ".ends":
+            body_end = k
+            break
+    if head is None or body_end is None:
+        raise BenchError(f"{netlist}: subcircuit {cell['name']} not found whole")
+    body = [ln.split() for ln in lines[head + 1:body_end]]
+    fet = [k for k, f in enumerate(body) if len(f) >= 6 and f[0][:1].upper() in "XM"
+           and "fet" in next((x for x in f[5:] if "=" not in x), "")]
+    group = {}
+
+    def root(n):
+        while group.get(n, n) != n:
+            n = group[n]
+        return n
+    for k in fet:
+        a, b = body[k][1], body[k][3]
+        if a not in supplies and b not in supplies and root(a) != root(b):
+            group[root(a)] = root(b)
+    ports: dict[tuple[str, str], str] = {}
+    stage_of: dict[str, str] = {}
+    moved: dict[int, tuple[str, str]] = {}
+    for k in fet:
+        f = body[k]
+        for sup in high:
+            if sup not in (f[1], f[3]):
+                continue
+            other = f[3] if f[1] == sup else f[1]
+            outs = [o for o in cell["outputs"] if root(o) == root(other)]
+            if len(outs) != 1:
+                raise BenchError(f"{netlist}: {f[0]} on {sup} drives a stage with outputs {outs}, expected one")
+            ports[(sup, outs[0])] = f"{sup}_bench_{outs[0]}"
+            stage_of[root(other)] = outs[0]
+            moved[k] = (sup, outs[0])
+    for k, f in enumerate(body):
+        if k in moved or len(f) < 4 or f[0][:1].upper() != "C":
+            continue
+        for sup in high:
+            if sup in (f[1], f[2]) and f[1] != f[2]:
+                other = f[2] if f[1] == sup else f[1]
+                if root(other) in stage_of and (sup, stage_of[root(other)]) in ports:
+                    moved[k] = (sup, stage_of[root(other)])
+    new = []
+    for k, f in enumerate(body):
+        if k in moved:
+            sup, o = moved[k]
+            n = 4 if f[0][:1].upper() in "XM" else 2
+            f = [f[0]] + [ports[(sup, o)] if t == sup else t for t in f[1:1 + n]] + f[1 + n:]
+        new.append(" ".join(f))
+    name = cell["name"] + "_bench_split"
+    hf = lines[head].split()
+    out.write_text("\n".join([" ".join(hf[:1] + [name] + hf[2:] + list(ports.values()))] + new + [".ends", ""]))
+    return name, ports
+
+
+def powered_of(netlist: Path, cell: dict) -> bool:
+    """Whether a transistor of the cell's subcircuit has its drain, gate or source on a
+    supply port (any of "supplies", at VDD or at 0)."""
+    sup = set(cell["supplies"])
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    inside = False
+    for line in text.split("\n"):
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == cell["name"]
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
+            model = next((x for x in f[5:] if "=" not in x), "")
+            if "fet" in model and set(f[1:4]) & sup:
+                return True
+    return False
 
 
 def _check_cell(c: dict) -> None:
@@ -139,14 +296,19 @@ def _check_cell(c: dict) -> None:
 class Deck:
     """One cell's deck at one corner: lines and the measurements it asks for."""
 
-    def __init__(self, corner: dict, kit: Path, cell: dict, ports: list[str]):
+    def __init__(self, corner: dict, kit: Path, cell: dict, ports: list[str], w: float = W0,
+                 split: tuple[Path, str, dict] | None = None):
         self.vdd = float(corner["vdd"])
         self.cell = cell
         self.ports = ports
+        self.w = w
+        self.split = split           # (file, subcircuit, (supply, output) -> port) of a powered cell
         self.lines = [f"* independent bench {cell['name']} at {corner['name']}",
                       f".lib {kit / corner['models']} {corner['models_section']}",
-                      f".include {cell['netlist']}",
-                      f".temp {corner['temp']}",
+                      f".include {cell['netlist']}"]
+        if split:
+            self.lines.append(f".include {split[0]}")
+        self.lines += [f".temp {corner['temp']}",
                       f"VSUP sup 0 {self.vdd}"]
         self.n = 0
         self.meas: list[str] = []
@@ -172,11 +334,14 @@ class Deck:
         self.lines.append(f"V{node} {node} 0 {spec}")
         return f"V{node}"
 
-    def instance(self, tag: str, nodes: dict) -> None:
-        self.lines.append(_x(tag, self.ports, nodes, self.cell["name"]))
+    def instance(self, tag: str, nodes: dict, split: bool = False) -> None:
+        if split:
+            self.lines.append(_x(tag, self.ports + list(self.split[2].values()), nodes, self.split[1]))
+        else:
+            self.lines.append(_x(tag, self.ports, nodes, self.cell["name"]))
 
     def text(self) -> str:
-        return "\n".join(self.lines + [f".tran {TSTEP:.4e} {T1 + 2 * W:.4e} 0 {TSTEP:.4e}", ".end"]) + "\n"
+        return "\n".join(self.lines + [f".tran {TSTEP:.4e} {T1 + 2 * self.w:.4e} 0 {TSTEP:.4e}", ".end"]) + "\n"
 
 
 def stimuli(cell: dict) -> list[tuple[tuple, dict, list[dict]]]:
@@ -189,25 +354,43 @@ def stimuli(cell: dict) -> list[tuple[tuple, dict, list[dict]]]:
 
 
 def timing_part(d: Deck, point: tuple[int, int], slew: float, load: float, lo: float, hi: float,
-                jobs: list[dict]) -> None:
+                jobs: list[dict], powered: bool = False) -> None:
     vdd = d.vdd
+    W = d.w
     ramp = slew / (hi - lo)
     for s, (sw, hold, arcs) in enumerate(stimuli(d.cell)):
         tag = f"t{point[0]}{point[1]}s{s}"
         nodes = d.supplies()
+        ejobs = []
+        if powered:
+            # every supply port of this instance, and every stage's port, on a source of its
+            # own: the energy each delivers per edge
+            taps = [(p, None, p) for p, lvl in d.cell["supplies"].items() if float(lvl) != 0.0]
+            taps += [(p, o, port) for (p, o), port in d.split[2].items()]
+            for p, o, port in taps:
+                n = f"{tag}_sup_{port}"
+                src = d.source(n, f"{vdd * float(d.cell['supplies'][p]):g}")
+                nodes[port] = n
+                for k, t0 in enumerate((T1, T1 + W)):
+                    q = d.name("qs")
+                    d.lines.append(f".meas tran {q} INTEG i({src}) FROM={t0:.4e} TO={t0 + W:.4e}")
+                    ejobs.append({"kind": "energy", "supply": p, "stage": o, "level": float(d.cell["supplies"][p]),
+                                  "i": point[0], "j": point[1], "switch": list(sw), "when": arcs[0]["when"],
+                                  "true_edge": "rise" if k == 0 else "fall", "k": k, "load_pf": load * 1e12,
+                                  "m": {"q": q}})
         for o in d.cell["outputs"]:
             nodes[o] = f"{tag}_{o}"
             d.lines.append(f"C{tag}_{o} {tag}_{o} 0 {load:.5e}")
         # the true rail rises at T1 and falls at T1 + W; the complement the other way
         for pin, first in ((sw[0], "rise"), (sw[1], "fall")):
             n = f"{tag}_{pin}"
-            d.source(n, _pulse(0, vdd, ramp) if first == "rise" else _pulse(vdd, 0, ramp))
+            d.source(n, _pulse(0, vdd, ramp, W) if first == "rise" else _pulse(vdd, 0, ramp, W))
             nodes[pin] = n
         for pin, v in hold.items():
             n = f"{tag}_{pin}"
             d.source(n, f"{vdd * v:g}")
             nodes[pin] = n
-        d.instance(tag, nodes)
+        d.instance(tag, nodes, split=powered)
         outs_meas = {}
         for o in sorted({a["output"] for a in arcs}):
             node = nodes[o]
@@ -231,10 +414,15 @@ def timing_part(d: Deck, point: tuple[int, int], slew: float, load: float, lo: f
                 jobs.append({"kind": "timing", "output": a["output"], "pin": a["pin"], "when": a["when"],
                              "i": point[0], "j": point[1], "pin_edge": pin_edge,
                              "m": {"delay": dl, "transition": tr, "before": vb, "after": va}})
+        # the levels of every output around each edge, for the energy figures
+        for job in ejobs:
+            job["levels"] = {o: outs_meas[(o, job["k"])][:2] for o in sorted({o for o, _ in outs_meas})}
+        jobs += ejobs
 
 
 def static_part(d: Deck, slew: float, lo: float, hi: float, jobs: list[dict]) -> None:
     vdd = d.vdd
+    W = d.w
     ramp = slew / (hi - lo)
     c = d.cell
     # charge: each pair switching up then down, the other inputs held; outputs open
@@ -248,7 +436,7 @@ def static_part(d: Deck, slew: float, lo: float, hi: float, jobs: list[dict]) ->
                 nodes[o] = f"{tag}_{o}"
             for pin, first in ((t, "rise"), (n_, "fall")):
                 n = f"{tag}_{pin}"
-                src = d.source(n, _pulse(0, vdd, ramp) if first == "rise" else _pulse(vdd, 0, ramp))
+                src = d.source(n, _pulse(0, vdd, ramp, W) if first == "rise" else _pulse(vdd, 0, ramp, W))
                 nodes[pin] = n
                 for k, (ta, tb) in enumerate(((T1, T1 + W), (T1 + W, T1 + 2 * W))):
                     q = d.name("q")
@@ -281,7 +469,7 @@ def static_part(d: Deck, slew: float, lo: float, hi: float, jobs: list[dict]) ->
             src = d.source(n, f"{vdd * v:g}")
             nodes[pin] = n
             i = d.name("i")
-            d.lines.append(f".meas tran {i} FIND i({src}) AT={T1 + 2 * W - LEVEL_AHEAD:.4e}")
+            d.lines.append(f".meas tran {i} FIND i({src}) AT={T1 + 2 * d.w - LEVEL_AHEAD:.4e}")
             terms.append([vdd * v, i])
         d.instance(tag, nodes)
         jobs.append({"kind": "leak", "code": code["label"], "terms": terms})
@@ -336,19 +524,36 @@ def run_cell(cell: dict, corner: dict, kit: Path, grid: dict, points: list[tuple
         raise BenchError(f"{cell['netlist']}: {cell['name']} has ports {ports}, the arc list "
                          f"{cell['ports']}")
     lo, hi = grid["lo"], grid["hi"]
-    d = Deck(corner, kit, cell, ports)
+    powered = powered_of(Path(cell["netlist"]), cell)
+    slews = grid["powered_slews"] if powered else grid["slews"]
+    if powered and not slews:
+        raise BenchError(f"{cell['name']} is powered and the specification has no powered_input_transition")
+    split = None
+    if powered:
+        rundir.mkdir(parents=True, exist_ok=True)
+        f = (rundir / "split.spice").resolve()
+        split = (f, *split_stages(Path(cell["netlist"]), cell, f))
+    d = Deck(corner, kit, cell, ports, edge_gap([x / (hi - lo) for x in slews],
+                                                series_hops(Path(cell["netlist"]), cell)), split)
     jobs: list[dict] = []
+    pts = []
     for i, j in points:
-        timing_part(d, (i, j), grid["slews"][i], grid["loads"][j], lo, hi, jobs)
-    static_part(d, grid["slews"][0], lo, hi, jobs)
+        # a negative position counts from the end of the index
+        if not (-len(slews) <= i < len(slews) and -len(grid["loads"]) <= j < len(grid["loads"])):
+            raise BenchError(f"point ({i},{j}) is outside the grid of {cell['name']}")
+        i, j = i % len(slews), j % len(grid["loads"])
+        pts.append((i, j))
+        timing_part(d, (i, j), slews[i], grid["loads"][j], lo, hi, jobs, powered)
+    static_part(d, slews[0], lo, hi, jobs)
     got, failed, secs = run_ngspice(d.text(), d.meas, rundir)
     vdd = d.vdd
 
     def val(name, scale=1.0):
         return got[name] * scale if name in got else None
 
-    res = {"timing": [], "cap": [], "leak": [], "failed": failed, "ngspice_s": round(secs, 1),
-           "deck": str(rundir / "bench.spice")}
+    res = {"timing": [], "cap": [], "leak": [], "energy": [], "failed": failed, "ngspice_s": round(secs, 1),
+           "deck": str(rundir / "bench.spice"), "powered": powered, "points": [list(p) for p in pts],
+           "slews_ns": [x * 1e9 for x in slews], "edge_gap_ns": d.w * 1e9}
     for j in jobs:
         if j["kind"] == "timing":
             m = j["m"]
@@ -362,6 +567,15 @@ def run_cell(cell: dict, corner: dict, kit: Path, grid: dict, points: list[tuple
                                     "transition_ns": None if tr is None else abs(tr),
                                     "transition_sign": None if tr is None else (1 if tr > 0 else -1),
                                     "v_before": vb, "v_after": va})
+        elif j["kind"] == "energy":
+            q = val(j["m"]["q"])
+            lv = {o: (val(b), val(a)) for o, (b, a) in j.get("levels", {}).items()}
+            edges = {o: (None if b is None or a is None or a == b else ("rise" if a > b else "fall"))
+                     for o, (b, a) in lv.items()}
+            res["energy"].append({k: j[k] for k in ("supply", "stage", "i", "j", "switch", "when", "true_edge",
+                                                     "load_pf")}
+                                 | {"energy_fj": None if q is None else -q * vdd * j["level"] * 1e15,
+                                    "outputs": edges, "vdd": vdd})
         elif j["kind"] == "cap":
             q = val(j["m"]["q"])
             if q is None:
@@ -407,11 +621,13 @@ def main(argv: list[str]) -> int:
         ch = sp["characterisation"]
         grid = {"lo": ch["thresholds"]["slew_lower"] / 100, "hi": ch["thresholds"]["slew_upper"] / 100,
                 "slews": [float(x) * 1e-9 for x in ch["input_transition"]],
+                "powered_slews": [float(x) * 1e-9 for x in ch.get("powered_input_transition") or []],
                 "loads": [float(x) * 1e-12 for x in ch["output_load"]]}
         points = []
         for pt in a.point:
             i, j = (int(x) for x in pt.split(","))
-            if not (0 <= i < len(grid["slews"]) and 0 <= j < len(grid["loads"])):
+            n_i = max(len(grid["slews"]), len(grid["powered_slews"]))
+            if not (-len(grid["slews"]) <= i < n_i and -len(grid["loads"]) <= j < len(grid["loads"])):
                 raise BenchError(f"point {pt} is outside the grid")
             points.append((i, j))
         kit = a.kit.resolve()
