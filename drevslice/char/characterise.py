@@ -74,6 +74,7 @@ from ..rules import tap_cell as role_tap
 from ..tools import ToolError, need, run, run_dir
 from ..views.cdl import SchematicError
 from ..views.cdl import load as load_schematic
+from ..views.cdl import on_power
 from . import chain as pass_chain
 from . import liberty
 from .deck import SUPPLY, DeckError, Plan, write_deck
@@ -154,11 +155,9 @@ def supply_devices(cellname: str) -> list[str]:
     the library ('N0.d=VPWR'); empty when the cell draws no supply current through a
     channel or gate."""
     try:
-        devs = load_schematic(cellname)
+        return on_power(load_schematic(cellname), "dgs")
     except SchematicError as e:
         raise CharError(str(e)) from None
-    power = set(rules()["power_pins"])
-    return [f"{d['name']}.{t}={d[t]}" for d in devs for t in ("d", "g", "s") if d[t] in power]
 
 
 def netlist_supply_devices(netlist: Path, subckt: str) -> list[str]:

@@ -165,18 +165,20 @@ def timing(data, plan: Plan, vmap: dict, events: list[Event] | None = None) -> d
     return res
 
 
-def complete(res: dict[Arc, dict], arcs: list[Arc]) -> None:
-    """Every arc has its four tables, each filled; no table of an arc that is not one."""
+def complete(res: dict[Arc, dict], arcs: list[Arc], kinds: tuple[str, ...] = KINDS,
+             what: str = "measured arc {}") -> None:
+    """Every arc has its tables of `kinds` (the four timing tables unless named), each
+    filled; no table of an arc that is not one (`what` names such an arc)."""
     extra = [a for a in res if a not in arcs]
     if extra:
-        raise MeasureError(f"measured arc {arc_name(extra[0])} is not an arc of the cell")
+        raise MeasureError(f"{what.format(arc_name(extra[0]))} is not an arc of the cell")
     for a in arcs:
         tabs = res.get(a, {})
-        missing = [k for k in KINDS if k not in tabs]
+        missing = [k for k in kinds if k not in tabs]
         if missing:
             raise MeasureError(f"arc {arc_name(a)}: no {' and no '.join(missing)} measured "
                                "(each arc needs one rising and one falling output edge)")
-        for k in KINDS:
+        for k in kinds:
             if any(v is None for row in tabs[k] for v in row):
                 raise MeasureError(f"arc {arc_name(a)}: {k} has an unmeasured table point")
 
@@ -342,19 +344,7 @@ def internal_energy(data, plan: Plan, vmap: dict) -> tuple[dict[Arc, dict], dict
             for arc, _, orise in arcs:
                 kind = "rise_power" if orise else "fall_power"
                 res[arc][kind][i][j] = per_out[arc.output]
-    arcs = logic.arcs(plan.logic_cell)
-    extra = [a for a in res if a not in arcs]
-    if extra:
-        raise MeasureError(f"energy of arc {arc_name(extra[0])}, which is not an arc of the cell")
-    for a in arcs:
-        tabs = res.get(a, {})
-        missing = [k for k in POWER_KINDS if k not in tabs]
-        if missing:
-            raise MeasureError(f"arc {arc_name(a)}: no {' and no '.join(missing)} measured "
-                               "(each arc needs one rising and one falling output edge)")
-        for k in POWER_KINDS:
-            if any(v is None for row in tabs[k] for v in row):
-                raise MeasureError(f"arc {arc_name(a)}: {k} has an unmeasured table point")
+    complete(res, logic.arcs(plan.logic_cell), POWER_KINDS, "energy of arc {}, which")
     return res, notes
 
 

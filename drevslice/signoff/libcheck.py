@@ -540,17 +540,24 @@ def sdf_terms(cond: str | None) -> str:
 
 
 # ------------------------------------------------------------------ tables
-def timing_groups(lib: Group, cellname: str) -> dict[tuple, Group]:
-    """(output, related pin, when in pair order) -> timing group."""
+def pin_groups(lib: Group, cellname: str, kind: str) -> dict[tuple, Group]:
+    """(output, related pin, when in pair order) -> the output pins' groups of `kind`
+    (timing, internal_power); two groups under one key are an error."""
     g = lib.one("cell", full_name(cellname))
     order = logic.pairs(cellname)
     out = {}
     for o in cell(cellname)["outputs"]:
-        for tg in g.one("pin", o).sub("timing"):
+        for tg in g.one("pin", o).sub(kind):
             k = (o, tg.attr("related_pin"), canon(tg.attr("when", None), order))
             if k in out:
-                raise CheckError(f"{full_name(cellname)}: two timing groups {k[1]}->{k[0]} when '{k[2]}'")
+                raise CheckError(f"{full_name(cellname)}: two {kind} groups {k[1]}->{k[0]} when '{k[2]}'")
             out[k] = tg
+    return out
+
+
+def timing_groups(lib: Group, cellname: str) -> dict[tuple, Group]:
+    """(output, related pin, when in pair order) -> timing group; at least one."""
+    out = pin_groups(lib, cellname, "timing")
     if not out:
         raise CheckError(f"{full_name(cellname)}: no timing groups")
     return out
@@ -676,16 +683,7 @@ def bench_points(cellname: str) -> tuple[tuple[int, int], ...]:
 
 def power_groups(lib: Group, cellname: str) -> dict[tuple, Group]:
     """(output, related pin, when in pair order) -> internal_power group."""
-    g = lib.one("cell", full_name(cellname))
-    order = logic.pairs(cellname)
-    out = {}
-    for o in cell(cellname)["outputs"]:
-        for ig in g.one("pin", o).sub("internal_power"):
-            k = (o, ig.attr("related_pin"), canon(ig.attr("when", None), order))
-            if k in out:
-                raise CheckError(f"{full_name(cellname)}: two internal_power groups {k[1]}->{k[0]} when '{k[2]}'")
-            out[k] = ig
-    return out
+    return pin_groups(lib, cellname, "internal_power")
 
 
 def interp(tab: dict, x: float, y: float) -> float:

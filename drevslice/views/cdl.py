@@ -24,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from ..rules import ROOT, R, cell, cell_names, full_name, ports
+from ..rules import ROOT, R, cell, cell_names, full_name, ports, rules
 
 KIT_PREFIX = "sky130_fd_pr__"
 # Magic (sky130A tech file) extracts an nfet_01v8 / pfet_01v8_hvt narrower than
@@ -58,6 +58,13 @@ def _ref(cellname: str, devrow: dict, text, what: str, path: Path):
         return devrow[key][field]
     except (KeyError, TypeError) as e:
         raise SchematicError(f"{path}: {what} '{text}' is not in cells.{cellname}.devices of the rule table") from e
+
+
+def on_power(devs: list[dict], terminals: str = "dgs") -> list[str]:
+    """Terminals (of `terminals`: d, g, s) of a schematic's devices (`load`) on a power
+    pin of the library, as 'N0.d=VPWR'."""
+    power = set(rules()["power_pins"])
+    return [f"{d['name']}.{t}={d[t]}" for d in devs for t in terminals if d[t] in power]
 
 
 def load(cellname: str, root: Path | None = None) -> list[dict]:

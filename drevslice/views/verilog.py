@@ -68,10 +68,9 @@ def stated_point() -> tuple[str, int, int]:
 def powered(c: str) -> bool:
     """Whether a device of the cell's schematic has its drain or source on one of the
     cell's power pins (a cell driven from the rails, such as a level restorer)."""
-    from .cdl import load
+    from .cdl import load, on_power
 
-    pw = set(cell(c).get("power_pins", rules()["power_pins"]))
-    return any(d["d"] in pw or d["s"] in pw for d in load(c))
+    return bool(on_power(load(c), "ds"))
 
 
 def _vexpr(expr: str) -> str:

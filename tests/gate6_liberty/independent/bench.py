@@ -120,6 +120,24 @@ def edge_gap(ramps: list[float], hops: int = 1) -> float:
     return max(W0 * hops, max(ramps) + 3e-9)
 
 
+def fets(netlist: Path, name: str):
+    """The transistors of subcircuit `name` in a SPICE netlist, each as its line's fields
+    (instance, drain, gate, source, body, model, ...; continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    inside = False
+    for line in text.split("\n"):
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == name
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
+            if "fet" in next((x for x in f[5:] if "=" not in x), ""):
+                yield f
+
+
 def series_hops(netlist: Path, cell: dict) -> int:
     """The most transistor channels in series between an output and an input of the
     cell's subcircuit: per output and input, the fewest channels (drain to source, the
@@ -127,23 +145,12 @@ def series_hops(netlist: Path, cell: dict) -> int:
     of these, at least 1."""
     sup = set(cell["supplies"])
     ins = {p for pr in cell["pairs"] for p in pr}
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     nbr: dict[str, set] = {}
-    inside = False
-    for line in text.split("\n"):
-        f = line.split()
-        if not f:
-            continue
-        if f[0].lower() == ".subckt":
-            inside = len(f) > 1 and f[1] == cell["name"]
-        elif f[0].lower() == ".ends":
-            inside = False
-        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
-            model = next((x for x in f[5:] if "=" not in x), "")
-            a, b = f[1], f[3]
-            if "fet" in model and a not in sup and b not in sup and a != b:
-                nbr.setdefault(a, set()).add(b)
-                nbr.setdefault(b, set()).add(a)
+    for f in fets(netlist, cell["name"]):
+        a, b = f[1], f[3]
+        if a not in sup and b not in sup and a != b:
+            nbr.setdefault(a, set()).add(b)
+            nbr.setdefault(b, set()).add(a)
     most = 1
     for o in cell["outputs"]:
         seen, front, k = {o}, [o], 0
@@ -240,21 +247,7 @@ def powered_of(netlist: Path, cell: dict) -> bool:
     """Whether a transistor of the cell's subcircuit has its drain, gate or source on a
     supply port (any of "supplies", at VDD or at 0)."""
     sup = set(cell["supplies"])
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    inside = False
-    for line in text.split("\n"):
-        f = line.split()
-        if not f:
-            continue
-        if f[0].lower() == ".subckt":
-            inside = len(f) > 1 and f[1] == cell["name"]
-        elif f[0].lower() == ".ends":
-            inside = False
-        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
-            model = next((x for x in f[5:] if "=" not in x), "")
-            if "fet" in model and set(f[1:4]) & sup:
-                return True
-    return False
+    return any(set(f[1:4]) & sup for f in fets(netlist, cell["name"]))
 
 
 def _check_cell(c: dict) -> None:
