@@ -46,3 +46,4 @@ model, gate, release. Remove a row only in the change that meets it.
 | toff_1 output transition within max_transition at ss | figure | at ss_100C_1v60 toff_1's Liberty gives output transitions up to 1.95 ns (input 0.6 ns, load 0.032 pF, through the series arm), above the library's max_transition of 1.5 ns (tech/specification.yaml liberty_limits), and gate 4 measured 2.33 ns at 0.05 pF (its CDL, ss); the cell meets 1.5 ns only at smaller loads, its max_capacitance is the library's 0.05 pF all the same, and no gate compares a cell's output transition at max_capacitance with max_transition |
 | drrest_1 current at rest judged | gate | issue 7 asks for no static current in either valid input code: gate 4 measures the current at rest per code and corner (drrest_1's datasheet: at most 284 pA at tt and 1.77 nA at ss, leakage) and the Liberty holds the leakage, but the specification gives no limit for it, so no gate passes or fails the figure |
 | drrest_1 output transition at slow inputs | figure | at the slow end of drrest_1's input index (20 ns) its output transition reaches 2.5 ns at tt (2.9 ns at ss), above max_transition (1.5 ns), and its cell_rise comes near 0 ns (0.003 ns: the output crosses 50 % while the slow input is still short of its own 50 %); no gate judges a cell's output transition against max_transition |
+| CI within 60 minutes on 2 cores | figure | issues 6 and 7 ask for `.ci/run` to finish within 60 minutes on 2 cores. The last run measured here took 3978 s: `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone at 7410e20, 2026-12-18, 1345 tests passed, with another CI run on the machine's other cores. The issue 6 landing took 2269 s on the CI machine against 2622 s here, so this run would scale to about 3460 s there: just under the limit, not met with margin on this machine. Gate 6 takes the largest share: toff_1's characterisation period is 8 ns (4 ns per transmission gate in series, so that it settles at ss), and the gate regenerates the Liberty and runs its bench on all four logic cells. Nothing has been cut yet |
