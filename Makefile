@@ -7,7 +7,7 @@ CELLS ?=
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv gds cdl lef lib verilog datasheet views rebuild drc lvs func lefcheck libcheck \
-        block xor spec signoff reports test unmet release clean
+        block xor spec signoff reports test unmet release clean chains
 
 all: signoff
 
@@ -45,8 +45,10 @@ func: gds                     # gate 4
 	$(PY) -m drevslice.signoff.func $(CELLS)
 lefcheck: gds                 # gate 5
 	$(PY) -m drevslice.signoff.lefcheck $(CELLS)
-libcheck: gds                 # gate 6
+libcheck: gds                 # gate 6 (its check 9, the pass chains, also runs alone: `make chains`)
 	$(PY) -m drevslice.signoff.libcheck $(CELLS)
+chains: venv                  # gate 6's pass-chain check alone, on the committed Liberty
+	$(PY) -m drevslice.signoff.libcheck.chains
 block: gds                    # gate 7
 	$(PY) -m drevslice.signoff.block
 xor: gds                      # gate 8

@@ -12,7 +12,9 @@ Terms, for a row with `inputs`, `outputs`, `dual_rail` and `logic`:
 - a *code* is one value (0 or 1) per pair, in pair order: the true rails' values,
   the complement rails the opposite.
 - an *arc* (output, pin, when) exists where, with the other pairs held at `when`,
-  the output changes when the pin's pair changes.  Its sense is positive_unate when
+  the output changes when the pin's pair changes, and the pin moves the output in
+  the cell's schematic (`physical`: through a conducting channel, or as the gate of a
+  device in the output's stage).  Its sense is positive_unate when
   the output moves the way the pin moves, negative_unate otherwise.  Every rail of
   an input is a related pin of its own (A and A_N), every rail of an output an
   output of its own (Q and Q_N).
@@ -167,8 +169,77 @@ class Arc:
 
 
 def arcs(c: str | dict) -> list[Arc]:
-    """Every timing arc of the cell: outputs in row order, then related pins in input
-    order, then the other pairs' codes in counting order."""
+    """Every timing arc of the cell that is physical (`physical`): outputs in row
+    order, then related pins in input order, then the other pairs' codes in counting
+    order."""
+    every = logical_arcs(c)
+    if isinstance(c, dict):
+        return every                       # a row without a schematic: its logic alone
+    devs = _schematic(c)
+    return [a for a in every if physical(c, a, devs)]
+
+
+def _schematic(name: str) -> list[dict]:
+    from .views.cdl import SchematicError, load
+    try:
+        return load(name)
+    except SchematicError as e:
+        raise LogicError(str(e)) from None
+
+
+def physical(c: str | dict, a: "Arc", devs: list[dict]) -> bool:
+    """Whether the related pin of `a` moves its output in the transistor schematic
+    `devs` (drevslice.views.cdl.load): the pin reaches the output through channels
+    that conduct under the arc's condition (with its pair at either value), or the
+    pin drives the gate of a device whose channel lies in the output's
+    channel-connected stage (nets joined by drain and source, the power pins not
+    passed).  The arcs of the other rail of a pair (Q from B_N where only B reaches Q)
+    are the same dual-rail event seen from a rail that does not drive the output: a
+    timing tool that takes the later of the two would time the output from the wrong
+    rail, so they are not arcs of the cell."""
+    power = set(rules()["power_pins"])
+    name, row = _row(c)
+    ps = pairs(c)
+    p, _ = rails(c)[a.pin]
+    held = dict(a.when)
+
+    def reach(start: str, edges: dict) -> set:
+        seen, front = {start}, [start]
+        while front:
+            n = front.pop()
+            for m in edges.get(n, ()):
+                if m not in seen and m not in power:
+                    seen.add(m)
+                    front.append(m)
+        return seen
+
+    def link(edges: dict, d: dict) -> None:
+        if d["d"] in power or d["s"] in power:
+            return
+        edges.setdefault(d["d"], set()).add(d["s"])
+        edges.setdefault(d["s"], set()).add(d["d"])
+
+    for v in (0, 1):
+        vals = pin_values(c, tuple(v if q == p else held[q] for q in ps))
+        on: dict = {}
+        for d in devs:
+            g = vals.get(d["g"])
+            n_type = "nfet" in d["model"]
+            # a gate on no input pin (a power pin or an inner net): taken as conducting
+            if g is None or g == (1 if n_type else 0):
+                link(on, d)
+        if a.output in reach(a.pin, on):
+            return True
+    stage: dict = {}
+    for d in devs:
+        link(stage, d)
+    nets = reach(a.output, stage)
+    return any(d["g"] == a.pin and (d["d"] in nets or d["s"] in nets) for d in devs)
+
+
+def logical_arcs(c: str | dict) -> list[Arc]:
+    """Every arc of the row's logic: each (output, pin, when) under which the output
+    changes with the pin's pair, from either rail of the pair."""
     name, row = _row(c)
     ps = pairs(c)
     rl = rails(c)
@@ -253,6 +324,7 @@ def event_arcs(c: str | dict, ev: Event) -> list[tuple[Arc, bool, bool]]:
     name, row = _row(c)
     before, after = evaluate(c, ev.before), evaluate(c, ev.after)
     index = {(a.output, a.pin, a.when): a for a in arcs(c)}
+    every = {(a.output, a.pin, a.when) for a in logical_arcs(c)}
     other = ev.other(c)
     out = []
     for o in row["outputs"]:
@@ -262,6 +334,8 @@ def event_arcs(c: str | dict, ev: Event) -> list[tuple[Arc, bool, bool]]:
             if p != ev.pair:
                 continue
             a = index.get((o, pin, other))
+            if a is None and (o, pin, other) in every:
+                continue                       # the other rail's view of the event (physical)
             if a is None:
                 raise LogicError(f"cells.{name}: output {o} changes on event {ev.index} "
                                  f"but no arc {pin} -> {o} under {other}")

@@ -218,6 +218,14 @@ def check_spec(data: dict, path: Path) -> None:
     ll = c.map_(data, "liberty_limits")
     c.num(ll, "max_transition", "liberty_limits", positive=True)
     c.num(ll, "max_capacitance", "liberty_limits", positive=True)
+    imt = c.map_(ll, "input_max_transition", "liberty_limits")
+    for k in ("pass", "powered"):
+        c.num(imt, k, "liberty_limits.input_max_transition", positive=True)
+    c.int_(data, "max_pass_depth", "", least=1)
+    cc = c.map_(data, "chain_check")
+    c.nums(cc, "depths", "chain_check", positive=True)
+    for k in ("ratio_max", "input_transition", "load"):
+        c.num(cc, k, "chain_check", positive=True)
     sw = c.map_(data, "swing")
     c.num(sw, "high_min", "swing", positive=True)
     c.num(sw, "low_max", "swing", nonneg=True)

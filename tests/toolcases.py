@@ -17,6 +17,13 @@ Used by tests/gate*/test_tool_failures.py.  Three cases per gate and tool:
 For a library the gate uses in-process (the klayout Python module) the stand-in is a
 package put in front of PYTHONPATH (`module_standin`).
 
+A line names the tool only where the name stands outside a file path (the scratch
+folders are named after their cases, so a log path alone would name the tool).
+
+`run_all` runs cases a few at a time; with `free_while_hanging` a case whose
+stand-in has begun to hang gives its place to the next case while its gate waits on
+the guard (for a gate that runs one tool at a time, and so does no work then).
+
 The stand-ins are test inputs written into scratch folders at run time, never
 switches in the product.  A stand-in may be told when to fail (`when`, a shell
 condition); otherwise it runs the real tool, so that a tool the gate calls more than
@@ -25,10 +32,12 @@ once can fail at one call only.
 from __future__ import annotations
 
 import os
+import re
 import shlex
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -172,7 +181,13 @@ class Case:
         return "\n".join((self.stderr, self.stdout, self.report))
 
     def lines_naming(self, tool: str, says: str) -> list[str]:
-        return [ln for ln in self.text.splitlines() if tool in ln and says in ln]
+        """The lines that name `tool` outside any file path and say `says`."""
+        return [ln for ln in self.text.splitlines() if tool in without_paths(ln) and says in ln]
+
+
+def without_paths(line: str) -> str:
+    """The line with every word holding a '/' (a file path) taken out."""
+    return re.sub(r"\S*/\S*", " ", line)
 
 
 def gate_env(copy: Path, runs: Path, path: str | None = None, guard: int | None = None,
@@ -188,10 +203,14 @@ def gate_env(copy: Path, runs: Path, path: str | None = None, guard: int | None 
     return e
 
 
-def run_gate(copy: Path, gate: str, args: tuple[str, ...], env: dict, bound_s: float = 900) -> tuple:
+def run_gate(copy: Path, gate: str, args: tuple[str, ...], env: dict, bound_s: float = 900,
+             hanging=None) -> tuple:
     """python -m drevslice.signoff.<gate> <args> in the copy, in a session of its own;
-    stopped (its whole process group) after bound_s.  (rc or None, stdout, stderr, s, end)."""
-    rc, out, err, secs = _bounded([sys.executable, "-m", f"drevslice.signoff.{gate}", *args], env, copy, bound_s)
+    stopped (its whole process group) after bound_s.  `hanging`: a callable that
+    tells whether the case's stand-in has begun to hang (the case's place is then
+    given up, see run_all).  (rc or None, stdout, stderr, s, end)."""
+    rc, out, err, secs = _bounded([sys.executable, "-m", f"drevslice.signoff.{gate}", *args], env, copy, bound_s,
+                                  hanging)
     return rc, out, err, secs, time.time()
 
 
@@ -202,15 +221,29 @@ def bounded_python(code: str, env: dict, cwd: Path, bound_s: float) -> tuple:
     return _bounded([sys.executable, "-c", code], env, cwd, bound_s)
 
 
-def _bounded(cmd: list[str], env: dict, cwd: Path, bound_s: float) -> tuple:
+def _bounded(cmd: list[str], env: dict, cwd: Path, bound_s: float, hanging=None) -> tuple:
     """cmd in a session of its own, stopped (its whole process group) after bound_s:
-    (rc or None, stdout, stderr, seconds)."""
+    (rc or None, stdout, stderr, seconds).  With `hanging` (a callable) and a place
+    taken in run_all, the place is given up as soon as hanging() holds."""
     t0 = time.monotonic()
     p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                          start_new_session=True)
+    place = getattr(_PLACE, "place", None) if hanging is not None else None
+    end = t0 + bound_s
     try:
-        out, err = p.communicate(timeout=bound_s)
-        rc = p.returncode
+        while True:
+            step = end - time.monotonic()
+            if place is not None and not place.given:
+                step = min(step, 0.5)
+            try:
+                out, err = p.communicate(timeout=max(step, 0.01))
+                rc = p.returncode
+                break
+            except subprocess.TimeoutExpired:
+                if time.monotonic() >= end:
+                    raise
+                if place is not None and not place.given and hanging():
+                    place.give()
     except subprocess.TimeoutExpired:
         os.killpg(p.pid, 9)
         out, err = p.communicate()
@@ -232,7 +265,8 @@ def plant(scratch: Path, copy: Path, gate: str, tool: str, mode: str, args: tupl
     else:
         env = gate_env(copy, runs, path=standin(bindir, tool, mode, when),
                        guard=guard if mode == "hang" else None)
-    rc, out, err, secs, end = run_gate(copy, gate, args, env, bound_s)
+    hanging = (lambda: bool(started(bindir, tool))) if mode == "hang" else None
+    rc, out, err, secs, end = run_gate(copy, gate, args, env, bound_s, hanging)
     rep = runs / "reports" / REPORT[gate]
     return Case(gate, tool, mode, rc, out, err, rep.read_text() if rep.is_file() else "", secs, end, bindir,
                 guard if mode == "hang" else None)
@@ -247,16 +281,55 @@ def plant_module(scratch: Path, copy: Path, gate: str, module: str, mode: str, a
     runs, fake = scratch / "runs", module_standin(scratch / "py", module, mode)
     env = gate_env(copy, runs, guard=GUARD_S if mode == "hang" else None,
                    pythonpath=f"{fake}{os.pathsep}{copy}")
-    rc, out, err, secs, end = run_gate(copy, gate, args, env, bound_s)
+    hanging = (lambda: bool(started(fake, module))) if mode == "hang" else None
+    rc, out, err, secs, end = run_gate(copy, gate, args, env, bound_s, hanging)
     rep = runs / "reports" / REPORT[gate]
     return Case(gate, module, mode, rc, out, err, rep.read_text() if rep.is_file() else "", secs, end, fake,
                 GUARD_S if mode == "hang" else None)
 
 
-def run_all(jobs: dict, workers: int = 2) -> dict:
-    """{key: callable} run `workers` at a time; {key: its Case}."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = {k: pool.submit(f) for k, f in jobs.items()}
+class _Place:
+    """One of run_all's places, held by a case from its start until it ends or, with
+    free_while_hanging, until its stand-in begins to hang."""
+
+    def __init__(self, free: threading.Semaphore, give_early: bool):
+        self.free = free
+        self.given = not give_early      # a place that is never given early reads as given
+        self._lock = threading.Lock()
+        self._held = True
+
+    def give(self) -> None:
+        with self._lock:
+            self.given = True
+            if self._held:
+                self._held = False
+                self.free.release()
+
+
+_PLACE = threading.local()
+
+
+def run_all(jobs: dict, workers: int = 2, free_while_hanging: bool = False) -> dict:
+    """{key: callable} run `workers` at a time, started in the order given; {key: its
+    Case}.  With free_while_hanging, a case whose stand-in has begun to hang (plant,
+    plant_module) gives its place to the next case while its gate waits on the hang
+    guard: for gates that run one tool at a time, so that no more than `workers`
+    cases work at once."""
+    free = threading.Semaphore(workers)
+
+    def one(f, place):
+        _PLACE.place = place
+        try:
+            return f()
+        finally:
+            _PLACE.place = None
+            place.give()
+
+    with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
+        futs = {}
+        for k, f in jobs.items():
+            free.acquire()
+            futs[k] = pool.submit(one, f, _Place(free, free_while_hanging))
         return {k: f.result() for k, f in futs.items()}
 
 

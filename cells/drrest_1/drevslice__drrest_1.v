@@ -28,10 +28,8 @@ module drevslice__drrest_1 (A, A_N, X, X_N
     assign X = valid ? (A) : 1'bx;
     assign X_N = valid ? (~A) : 1'bx;
     specify
-        (A => X) = (0.0810731, 0.0574052);
         (A_N => X) = (0.0810731, 0.0574052);
         (A => X_N) = (0.0810730, 0.0574051);
-        (A_N => X_N) = (0.0810730, 0.0574051);
     endspecify
 endmodule
 `endcelldefine

@@ -3,17 +3,17 @@
 A powered cell (a restorer: a schematic device with a drain, gate or source on a
 power pin) stands after a chain of pass cells, and its input-transition index must
 reach the slowest edge such a chain delivers (tech/specification.yaml
-characterisation.pass_chain and powered_input_transition).  This module measures it:
+max_pass_depth and characterisation.powered_input_transition).  This module measures it:
 
 - the candidates are every pass arc of every pass cell of the rule table (a logic
   cell with pass inputs and no device on a power pin), taken per dual-rail pair: an
   input pair of pass inputs, an output pair it drives, and the arc's condition on
-  the other pairs (drevslice.logic.arcs);
+  the other pairs (drevslice.logic.logical_arcs, from the true rails);
 - a candidate is chained `stages` times: stage k's output pair (true and
   complement rail) is stage k+1's input pair, every other input of each stage held at
   the candidate's condition by an ideal DC source, the stages' other outputs open;
-  stage 0's pair is driven by ideal ramps at the specification's max_transition
-  (liberty_limits, 20-80 %), both rails together and complementary, rising and then
+  stage 0's pair is driven by ideal ramps at the pass cells' input max_transition
+  (liberty_limits.input_max_transition, 20-80 %), both rails together and complementary, rising and then
   falling; the last stage's pair drives the input pair of the powered cell (its
   extracted netlist; its other pairs at code 0, its outputs open);
 - the slowest candidate is found in one stage: a deck per corner holds every
@@ -73,7 +73,7 @@ def candidates(pass_cells: list[str]) -> list[Candidate]:
         dr = row["dual_rail"]
         passing = set(row.get("pass_inputs", []))
         outs = [o for o in row["outputs"] if o in dr]
-        for a in logic.arcs(c):
+        for a in logic.logical_arcs(c):      # per pair: from the true rail, in every condition
             if a.pin not in passing or a.pin not in dr or dr[a.pin] not in passing or a.output not in outs:
                 continue
             k = Candidate(c, a.pin, a.output, a.when)

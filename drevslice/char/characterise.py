@@ -76,7 +76,7 @@ from ..views.cdl import SchematicError
 from ..views.cdl import load as load_schematic
 from ..views.cdl import on_power
 from . import chain as pass_chain
-from . import liberty
+from . import liberty, limits
 from .deck import SUPPLY, DeckError, Plan, write_deck
 from .measure import (MeasureError, capacitance, internal_energy, leakage, mean, read_wrdata, settled,
                       timing)
@@ -218,13 +218,54 @@ def powered_index() -> list[float]:
 
 
 def chain_stages() -> int:
-    ch = spec()["characterisation"]
-    pc = ch.get("pass_chain")
-    st = pc.get("stages") if isinstance(pc, dict) else None
-    if not isinstance(st, int) or isinstance(st, bool) or st < 1:
-        raise CharError(f"{SPEC_FILE}: characterisation.pass_chain.stages: expected a whole number "
-                        f"of at least 1, got {st!r}")
-    return st
+    """The specification's max_pass_depth: pass cells in series between restorers."""
+    from ..passdepth import DepthError, limit
+    try:
+        return limit()
+    except DepthError as e:
+        raise CharError(str(e)) from None
+
+
+def cell_index(cellname: str) -> list[float]:
+    """The cell's input-transition index (ns): the powered index for a powered cell,
+    the common one otherwise."""
+    if powered(cellname):
+        return powered_index()
+    return [float(x) for x in spec()["characterisation"]["input_transition"]]
+
+
+def input_limit(cellname: str) -> float:
+    """max_transition (ns) of every input pin of the cell (drevslice.char.limits)."""
+    kind = "powered" if powered(cellname) else "pass"
+    try:
+        return limits.input_max_transition(spec()["liberty_limits"], kind, cell_index(cellname), SPEC_FILE)
+    except limits.LimitError as e:
+        raise CharError(str(e)) from None
+
+
+def behind_capacitance(pass_caps: dict[str, dict], end_caps: list[dict], depth: int) -> float:
+    """What a pass input charges behind its on channel in a chain of `depth` cells of its
+    own cell ending in a restorer (pF): (depth - 1) times the cell's own largest
+    pass-input capacitance (`pass_caps`: pin -> measured figures) and the largest input
+    capacitance of the restorers (`end_caps`: their pins' measured figures)."""
+    if not pass_caps:
+        raise CharError("no pass input to take the capacitance behind the channel from")
+    if not end_caps:
+        raise CharError("no restorer input capacitance: a pass cell's input capacitance includes "
+                        "the restorer behind its chain, so a powered cell must be characterised "
+                        "in the same run")
+    own = max(c["capacitance"] for c in pass_caps.values())
+    end = max(c["capacitance"] for c in end_caps)
+    return (depth - 1) * own + end
+
+
+def with_behind(caps: dict[str, dict], pins: list[str], behind: float) -> dict[str, dict]:
+    """The pin capacitances with `behind` added to each of `pins` (rise, fall and the larger)."""
+    out = {}
+    for pin, c in caps.items():
+        add = behind if pin in pins else 0.0
+        out[pin] = {k: v + add for k, v in c.items()}
+    return out
 
 
 def check_no_internal_power(cellname: str) -> list[dict]:
@@ -338,7 +379,7 @@ def chain_run(corner: str, netlists: dict[str, Path], ends: list[str], passing: 
     """The slowest edge a chain of pass cells delivers to the powered cells `ends` at one
     corner (drevslice.char.chain): every pass arc of the pass cells in one stage (rank
     deck), the slowest of them chained pass_chain.stages times (chain deck), both driven
-    by ideal ramps at the specification's max_transition."""
+    by ideal ramps at the pass cells' input max_transition."""
     start = time.monotonic()
     sp = spec()
     c = sp["corners"][corner]
@@ -348,7 +389,7 @@ def chain_run(corner: str, netlists: dict[str, Path], ends: list[str], passing: 
         raise CharError(f"model file {models} is missing")
     plan = pass_chain.ChainPlan(vdd=float(c["vdd"]), temp=float(c["temp"]), models=models,
                                 section=str(c["models_section"]), stages=chain_stages(),
-                                slew=float(sp["liberty_limits"]["max_transition"]) * 1e-9,
+                                slew=input_limit(passing[0]) * 1e-9,
                                 netlists={x: netlists[x] for x in passing + ends}, powered=ends,
                                 pass_cells=passing, slew_lo=th["slew_lower"] / 100.0,
                                 slew_hi=th["slew_upper"] / 100.0)
@@ -405,15 +446,18 @@ def _pg_pins() -> list:
     ]
 
 
-def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict]) -> dict:
-    """The Liberty entry of one logic cell from its measured figures."""
+def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict], behind: float = 0.0) -> dict:
+    """The Liberty entry of one logic cell from its measured figures; `behind` (pF) is
+    added to the capacitance of each pass input (behind_capacitance)."""
     row = cell(cellname)
     pins = []
+    in_lim = input_limit(cellname)
+    caps = with_behind(res["cap"], row.get("pass_inputs", []), behind)
     for name in row["inputs"]:
-        if name not in res["cap"]:
+        if name not in caps:
             raise CharError(f"{cellname}: no pin capacitance measured on {name}")
-        pins.append({"name": name, "direction": "input", **res["cap"][name],
-                     "max_transition": lim["max_transition"]})
+        pins.append({"name": name, "direction": "input", **caps[name],
+                     "max_transition": in_lim})
     arcs = logic.arcs(cellname)
     for o in row["outputs"]:
         groups = []
@@ -425,9 +469,19 @@ def logic_cell(cellname: str, res: dict, lim: dict, devices: list[dict]) -> dict
                            "when": a.when_text, "sdf_cond": a.sdf_cond,
                            **{k: tabs[k] for k in ("cell_rise", "cell_fall",
                                                    "rise_transition", "fall_transition")}})
+        # from the tables as they are printed (7 decimals), so that gate 6 derives the same
+        printed = [{**g, **{k: [[round(v, 7) for v in r] for r in g[k]] for k in limits.TRANSITION_KINDS}}
+                   for g in groups]
+        try:
+            mc = limits.max_capacitance(printed, cell_index(cellname),
+                                        [float(x) for x in spec()["characterisation"]["output_load"]],
+                                        {p: in_lim for p in row["inputs"]}, float(lim["max_transition"]),
+                                        float(lim["max_capacitance"]))
+        except limits.LimitError as e:
+            raise CharError(f"{cellname} output {o}: {e}") from None
         pins.append({"name": o, "direction": "output", "function": row["logic"][o],
                      "max_transition": lim["max_transition"],
-                     "max_capacitance": lim["max_capacitance"], "timing": groups})
+                     "max_capacitance": mc, "timing": groups})
     pw = "power" in res
     if pw:
         for p in pins:
@@ -519,7 +573,8 @@ def _pairs_text(c: str) -> str:
 
 
 def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: str,
-           results: dict[str, dict], tap: str, chain: dict | None = None) -> list[str]:
+           results: dict[str, dict], tap: str, chain: dict | None = None,
+           behind: dict[str, float] | None = None) -> list[str]:
     ch = spec()["characterisation"]
     cells = list(plans)
     pw = [c for c in cells if plans[c].powered]
@@ -542,8 +597,10 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
         "",
         f"Input drive: {ch['pass_input_drive']} - every input pin of every cell, pass inputs and gate",
         "inputs alike, is an ideal voltage ramp with the tabulated 20-80 % transition and no",
-        "source resistance; both rails of a pair switch together, complementary.  A real",
-        "driver's resistance adds to the pass path: these tables hold the cell alone.",
+        "source resistance; both rails of a pair switch together, complementary.",
+        "",
+        *method_paragraph(behind or {}),
+        "",
         "Input pairs (true/complement) and pass inputs per cell:",
     ]
     for c in cells:
@@ -565,8 +622,8 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
         "Pin capacitance: charge from the ideal source over a whole input change divided by",
         f"VDD, outputs unloaded, input transition {any_plan.cap_slew * 1e9:g} ns, both rails of",
         "the pair switching; rise/fall_capacitance the largest over every code of the other",
-        "pairs; capacitance the larger of rise and fall.  A pass input also charges, through",
-        "its on transmission gate, whatever load sits on the output: not in this figure.",
+        "pairs; capacitance the larger of rise and fall.  A pass input's figures then take",
+        "the capacitance behind its channel in a chain of max_pass_depth (above).",
         *([f"Cells with nets of their own ({', '.join(c for c in cells if plans[c].cold_caps)}), which may "
            "float between",
            "transmission gates so that an input's charge depends on what came before: each edge",
@@ -613,9 +670,9 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
         if chain:
             r, e = chain["rank"], chain["chain"]
             L += [
-                f"Pass chain (characterisation.pass_chain, {chain['stages']} stages): each of the "
+                f"Pass chain (max_pass_depth, {chain['stages']} stages): each of the "
                 f"{chain['candidates']} pass arcs of the pass",
-                "cells (per pair and condition) in one stage, driven by ideal ramps at max_transition",
+                "cells (per pair and condition) in one stage, driven by ideal ramps at the pass inputs' max_transition",
                 f"({chain['drive_ns']:g} ns) into the powered cell's input pair; the slowest, "
                 f"{r['candidate'].text}",
                 f"({r['transition'] * 1e9:.4f} ns), chained {chain['stages']} times: the slowest edge it "
@@ -627,6 +684,37 @@ def header(corner: str, plans: dict[str, Plan], versions: dict, cmd: str, date: 
     L += textwrap.wrap("output was within " + ", ".join(
         f"{results[c]['settle_V'] * 1e3:.3g} mV ({c})" for c in cells) + " of its level.", 88)
     return L
+
+
+def method_paragraph(behind: dict[str, float]) -> list[str]:
+    """The header's statement of how pass chains time, and its limits (one paragraph)."""
+    sp = spec()
+    d = sp["max_pass_depth"]
+    lim = sp["liberty_limits"]
+    text = (
+        f"Pass chains (the method and its limits): a netlist holds at most max_pass_depth = {d} pass "
+        "cells in series between a primary input or a restorer and the next restorer (gate 7 "
+        "and any macro refuse a longer pass path).  A pass input drives, through its on "
+        "channel, the nodes behind it, so each pass input's capacitance adds what a chain of "
+        f"{d} of its own cell ending in the restorer puts behind the channel: "
+        + (f"the cell's largest own pass-input capacitance {d - 1} times and " if d > 1 else "")
+        + "the restorer's largest input capacitance ("
+        + (", ".join(f"{c} +{b * 1e3:.4f} fF" for c, b in behind.items()) or "none here")
+        + ").  A driver then sees the whole chain's load, and each stage the load of a "
+        "longest chain behind it, so a chain up to max_pass_depth times no faster than SPICE "
+        "on the extracted cells (gate 6's chain check judges it per arc kind, condition, "
+        "depth, edge and corner), and slower where it is shorter than the longest "
+        "(tech/chain_pessimism.yaml lists every entry past chain_check.ratio_max).  Only "
+        "physical arcs are written: an output is timed from the rail whose channel reaches it "
+        "or whose gate drives its stage, never from the other rail of the pair.  OpenSTA "
+        "3.1.0 takes the largest output slew of an output's groups whatever their when, "
+        "which adds pessimism where one arm is slower than another (a series arm).  Limits: inputs "
+        f"of pass cells take at most {lim['input_max_transition']['pass']:g} ns, the "
+        f"restorer's {lim['input_max_transition']['powered']:g} ns (each a point of the "
+        "cell's index); each output's max_capacitance is where its worst transition reaches "
+        f"{lim['max_transition']:g} ns, inside the load index.  Deeper chains, wire "
+        "resistance between cells and drivers other than the restorer are not covered.")
+    return textwrap.wrap(text, 88, break_on_hyphens=False)
 
 
 # ------------------------------------------------------------------ the run
@@ -699,13 +787,27 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
     for n in names if ends else []:
         slow = results[(CHAIN, n)]["chain"]["transition"] * 1e9
         probs = pass_chain.index_problems(idx, lim["max_transition"], slow)
+        for e in ends:
+            if slow > input_limit(e):
+                probs.append(f"the slowest edge a pass chain delivers, {slow:.4f} ns, exceeds {e}'s input "
+                             f"max_transition {input_limit(e):g} ns (liberty_limits.input_max_transition.powered)")
         if probs:
             raise CharError(f"{SPEC_FILE}: characterisation.powered_input_transition at {n}: {probs[0]}")
+    behind = {}
+    for n in names:
+        end_caps = [results[(e, n)]["cap"][p] for e in ends for p in cell(e)["inputs"]]
+        for x in chosen:
+            pi = cell(x).get("pass_inputs", [])
+            if x in ends or not pi:
+                continue
+            behind[(x, n)] = behind_capacitance({p: results[(x, n)]["cap"][p] for p in pi},
+                                                end_caps, chain_stages())
     table = list(rules()["cells"])
     written = {}
     for n in names:
         c = sp["corners"][n]
-        entries = {x: logic_cell(x, results[(x, n)], lim, devices[x]) for x in chosen}
+        entries = {x: logic_cell(x, results[(x, n)], lim, devices[x], behind.get((x, n), 0.0))
+                   for x in chosen}
         entries[tap] = tap_cell(tap)
         extra = []
         if ends:
@@ -720,7 +822,7 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
             "extra_templates": extra,
             "header": header(n, {x: plans[(x, n)] for x in chosen}, versions, cmd, date,
                              {x: results[(x, n)] for x in chosen}, tap,
-                             results.get((CHAIN, n))),
+                             results.get((CHAIN, n)), {x: b for (x, m), b in behind.items() if m == n}),
             "attrs": [("date", date),
                       ("comment", f"{cmd}; {versions['ngspice']}; {versions['magic']}; "
                                   f"drive {ch['pass_input_drive']}")],

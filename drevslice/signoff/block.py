@@ -16,7 +16,10 @@ DEF and the cells' GDS are merged by Magic; the merged GDS must pass
 - the kit's KLayout deck sky130A_mr.drc (front end, back end, off-grid), and the decks gate 2
   runs beside it (the kit's sky130A.lydrc with its front end on, the kit's pin-over-drawing
   check, tech/drc/licon15.drc), each with 0 errors,
-- netgen LVS of the Magic extraction against the block's netlist.
+- netgen LVS of the Magic extraction against the block's netlist,
+- and, before anything is built or routed, the netlist's pass depth (drevslice.passdepth:
+  the longest run of pass cells between primary inputs or restorers) at most the
+  specification's max_pass_depth.
 
 The netlist is written from the cells' rule-table rows alone (inputs, outputs,
 dual_rail, gate_inputs, pass_inputs, through_inputs), by one rule for any dual-rail cell
@@ -703,7 +706,7 @@ def verdict(drt_violations: int, magic: list[tuple[str, int]], klayout: list[tup
 
 
 def run_block(res: Result, rundir: Path | None = None) -> Result:
-    from .. import klayout_drc
+    from .. import klayout_drc, passdepth
 
     t0 = time.monotonic()
     b = block_spec()
@@ -730,6 +733,16 @@ def run_block(res: Result, rundir: Path | None = None) -> Result:
     }
     res.add("Tools: " + ", ".join(f"{k} {v}" for k, v in vers.items()))
     res.add()
+
+    # ---- the netlist's pass depth, before anything is built or routed
+    first = block_netlist(top, cells)
+    deep, path = passdepth.deepest(first.instances, first.inputs)
+    res.add(f"Pass depth: {deep} (the longest run of pass cells between primary inputs or restorers"
+            + (f": {' -> '.join(path)}" if path else "") + f"); max_pass_depth {passdepth.limit()}")
+    for line in passdepth.problems(first.instances, first.inputs):
+        res.fail(line)
+    if res.problems:
+        return res          # refused before any routing
 
     # ---- inputs
     tlef = kit_tlef()

@@ -247,17 +247,30 @@ def render_logic(c: str) -> str:
         v, o = logic.pin_values(c, code), logic.evaluate(c, code)
         L.append("| " + " | ".join(str(v[p]) for p in cols) + " | "
                  + " | ".join(str(o[x]) for x in row["outputs"]) + " |")
+    def pin_attr(lb, p, k):
+        return liberty.numbers(lb.one("cell", name).one("pin", p).attr(k))[0]
+
     L += ["", "## Pins", "",
-          "| pin | direction | role | capacitance " + " | ".join(f"{k} (pF)" for k in libs) + " |",
-          "|---|---|---|" + "---|" * len(libs)]
+          "| pin | direction | role | capacitance " + " | ".join(f"{k} (pF)" for k in libs)
+          + " | max_transition (ns) | max_capacitance " + " | ".join(f"{k} (pF)" for k in libs) + " |",
+          "|---|---|---|" + "---|" * (2 * len(libs) + 1)]
     for p in row["inputs"]:
         role = "pass input" if p in row.get("pass_inputs", []) else "gate input"
-        caps = [liberty.numbers(lb.one("cell", name).one("pin", p).attr("capacitance"))[0] for _, lb in libs.values()]
-        L.append(f"| {p} | input | {role} | " + " | ".join(f"{x:.5f}" for x in caps) + " |")
+        caps = [pin_attr(lb, p, "capacitance") for _, lb in libs.values()]
+        mts = {pin_attr(lb, p, "max_transition") for _, lb in libs.values()}
+        L.append(f"| {p} | input | {role} | " + " | ".join(f"{x:.5f}" for x in caps) + " | "
+                 + "/".join(f"{x:g}" for x in sorted(mts)) + " | " + " | ".join("-" for _ in libs) + " |")
     for p in row["outputs"]:
+        mts = {pin_attr(lb, p, "max_transition") for _, lb in libs.values()}
         L.append(f"| {p} | output | {'pass output' if pass_only else 'output'} | "
-                 + " | ".join("-" for _ in libs) + " |")
-    L.append("| VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | " + " | ".join("-" for _ in libs) + " |")
+                 + " | ".join("-" for _ in libs) + " | " + "/".join(f"{x:g}" for x in sorted(mts)) + " | "
+                 + " | ".join(f"{pin_attr(lb, p, 'max_capacitance'):g}" for _, lb in libs.values()) + " |")
+    L.append("| VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | "
+             + " | ".join("-" for _ in range(2 * len(libs) + 1)) + " |")
+    L += ["", "Limits from the Liberty files: each input's max_transition by the kind of cell "
+          "(tech/specification.yaml liberty_limits.input_max_transition), each output's max_capacitance "
+          "where its worst output transition reaches max_transition (inside the load index)."]
+    L += ["", "## Pass chains", "", method_text(libs)]
     L += ["", "## Size", "",
           "| cell | sites | width (um) | height (um) | area (um2) | transistors |",
           "|---|---|---|---|---|---|",
@@ -301,7 +314,7 @@ def render_logic(c: str) -> str:
           f"{sp['sdc']['input_transition']} ns input ramps, every dual-rail input code."]
     L += ["", "## Delays", "",
           f"Input drive: {ch['pass_input_drive']} - ideal voltage ramps on every input, both rails of a pair "
-          + ("together; a real driver's resistance adds to the pass path.  Worst (largest) cell delay per" if pass_only
+          + ("together (a chain's timing: Pass chains, above).  Worst (largest) cell delay per" if pass_only
              else "together; a slow driving edge is a point of the input-transition index.  Worst (largest) cell "
                   "delay per"),
           f"input pair, at the table point {ch['input_transition'][i]} ns input transition / "
@@ -326,6 +339,29 @@ def render_logic(c: str) -> str:
         L += render_powered(c, FUNC_REPORT.read_text(), list(libs), libs)
     L.append("")
     return "\n".join(L)
+
+
+def method_text(libs: dict) -> str:
+    """The Liberty header's paragraph on pass chains (the method and its limits), the
+    same in every corner's file but for its figures: the first corner's, named."""
+    key = "Pass chains (the method and its limits):"
+    corner, (p, _) = next(iter(libs.items()))
+    text = p.read_text()
+    head = text[:text.find("*/")] if "*/" in text else ""
+    lines = [ln.strip().lstrip("*").strip() for ln in head.splitlines()]
+    try:
+        k = next(n for n, ln in enumerate(lines) if ln.startswith(key))
+    except StopIteration:
+        raise DatasheetError(f"{p}: its header has no paragraph '{key}'") from None
+    para = []
+    for ln in lines[k:]:
+        if not ln:
+            break
+        para.append(ln)
+    text = ""
+    for ln in para:          # a line the header wrapped after a hyphen joins without a space
+        text += ln if (not text or text.endswith("-")) else " " + ln
+    return text + f"  (From the header of {p.relative_to(ROOT)}; the {corner} figures.)"
 
 
 # ------------------------------------------------------------------ a powered cell
@@ -456,8 +492,8 @@ def _level_words(v: dict[str, float], hi: float, lo: float) -> str:
 def liberty_energy(lb: liberty.Group, c: str, slew: float, load: float) -> list[tuple[str, float, list[str]]] | None:
     """Per input change of the walk (drevslice.logic.events): the Liberty's internal
     power summed over the outputs that switch (rise_power where an output rises,
-    fall_power where it falls, the group of the pair's true rail and the change's
-    condition), each table read at its entry nearest (slew ns, load pF); in joules,
+    fall_power where it falls, the group of the rail of the pair that drives the output
+    (drevslice.logic.arcs: physical arcs) and the change's condition), each table read at its entry nearest (slew ns, load pF); in joules,
     with the terms.  None when the cell's Liberty entry holds no internal_power."""
     from .verilog import nearest
 
@@ -472,10 +508,11 @@ def liberty_energy(lb: liberty.Group, c: str, slew: float, load: float) -> list[
     out = []
     for ev in logic.events(c):
         before, after = logic.evaluate(c, ev.before), logic.evaluate(c, ev.after)
-        total, terms = 0.0, []
+        total, terms, seen = 0.0, [], set()
         for arc, _, rises in logic.event_arcs(c, ev):
-            if arc.pin != ev.pair:
+            if arc.output in seen:          # one group per output that switches (its driving rail's)
                 continue
+            seen.add(arc.output)
             found = [pw for pw in g.one("pin", arc.output).sub("internal_power")
                      if pw.attr("related_pin", None) == arc.pin and (pw.attr("when", None) or "") == arc.when_text]
             if len(found) != 1:

@@ -6,7 +6,7 @@
 Each patch halves one delay of the committed lib/drevslice__tt_025C_1v80.lib: the
 cell's first timing arc (drevslice.logic.arcs order) whose related pin is a pass input
 and whose sense is positive_unate (for a cell without pass inputs, the first
-positive_unate arc), its cell_rise at index_1 position 0, index_2 position 3 (a point
+positive_unate arc, or where every arc is negative_unate its first arc), its cell_rise at index_1 position 0, index_2 position 3 (a point
 the independent bench re-simulates).  A `when` that is empty (a cell of one pair) is
 written "(always)" in the patch's first line.  It is made with `git diff`
 in a scratch copy, never by editing the product; run this again whenever the Liberty
@@ -33,7 +33,7 @@ test_gate6_gate.py applies them):
 
 and the internal-power cases of every powered logic cell (a device on a power pin in
 its schematic: its Liberty holds internal_power groups), on its first
-positive_unate arc's internal_power group in the tt Liberty:
+arc of that choice's internal_power group in the tt Liberty:
 
   liberty_power_halved_<cell>: its rise_power at index_1 position 0, index_2
       position 3 (a bench point) halved;
@@ -76,9 +76,12 @@ def chosen_arc(cellname: str) -> logic.Arc:
         if a.pin in passing and a.sense == logic.POS:
             return a
     if not passing:
-        for a in logic.arcs(cellname):
+        arcs = logic.arcs(cellname)
+        for a in arcs:
             if a.sense == logic.POS:
                 return a
+        if arcs:                       # every arc negative_unate (an inverting restorer): its first
+            return arcs[0]
     raise SystemExit(f"{cellname}: no positive_unate arc from a pass input")
 
 

@@ -54,6 +54,7 @@ def main(argv: list[str]) -> int:
 
     from drevslice.rules import full_name, platform, spec
     from drevslice.signoff import libcheck as L
+    from drevslice.signoff.libcheck import gate
 
     corners = list(spec()["corners"])
     views = {platform()["views"]["liberty"].format(corner=c) for c in corners}
@@ -75,9 +76,9 @@ def main(argv: list[str]) -> int:
             raise L.CheckError(f"extracted netlist {p} is missing")
         return p
 
-    L.regenerate = lambda logic_named: dict(regen)
-    L.netlist_of = netlist_of
-    L.run_bench = lambda netlists, corners_, rundir: json.loads(bench.read_text())
+    gate.regenerate = lambda logic_named: dict(regen)
+    gate.netlist_of = netlist_of
+    gate.run_bench = lambda netlists, corners_, rundir: json.loads(bench.read_text())
     print(f"shared_regen: regenerated Liberty, extracted netlists and bench results from {shared}",
           file=sys.stderr)
     return L.main(cells)

@@ -95,6 +95,16 @@ def passing(tmp_path_factory):
     """One full run of the gate on a copy of the project (the characteriser and the
     bench run here); the fault runs of this module share its results."""
     c = project(tmp_path_factory.mktemp("gate6_passing"))
+    # The pass-chain check keeps its SPICE results with a digest of every deck and
+    # netlist they come from (drevslice.signoff.libcheck.chains) and simulates again
+    # on any difference: the results of this session's own chain-check tests
+    # (test_chains.py, the same sources) are given to the copy, whose gate reads them
+    # only where the digests agree.
+    from drevslice.signoff.libcheck import chains as CH
+    from drevslice.tools import RUNS
+    seed = RUNS.joinpath(*CH.RUN_DIR)
+    if seed.is_dir():
+        shutil.copytree(seed, c / "runs" / Path(*CH.RUN_DIR), ignore=shutil.ignore_patterns("sta*"))
     rc, rep = libcheck(c)
     return c, rc, rep
 

@@ -24,6 +24,7 @@ from drevslice.char import liberty
 from drevslice.char.liberty import LibertyError
 from drevslice.rules import ROOT, cell, full_name, ports, spec
 from drevslice.signoff import libcheck as L
+from drevslice.signoff.libcheck import bench as LB, gate as LG
 from drevslice.views import verilog as V
 
 LIB = ROOT / "lib" / "drevslice__tt_025C_1v80.lib"
@@ -352,7 +353,7 @@ def test_sta_report_parsing_names_the_output():
         L.sta_delays(two + "   x    1.0 v u1/P (drevslice__fred_1)\n", "P")
 
 
-@pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 24), ("toff_1", 12), ("drrest_1", 4)])
+@pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 16), ("toff_1", 12), ("drrest_1", 2)])
 def test_sta_netlist_and_pairs_from_the_row(cellname, npairs):
     from drevslice.rules import cell
     row = cell(cellname)
@@ -456,7 +457,7 @@ def test_cell_missing_from_the_liberty(lib):
 def test_roles_from_the_platform(monkeypatch):
     assert L.roles_of(["feyn_1", "fred_1", "tap_1"]) == {"feyn_1": "logic", "fred_1": "logic", "tap_1": "tap"}
     plat = {"roles": {"logic": ["feyn_1"], "tap": "tap_1", "fill": ["fred_1"]}}
-    monkeypatch.setattr(L, "platform", lambda: plat)
+    monkeypatch.setattr(LG, "platform", lambda: plat)
     assert L.roles_of(["tap_1"]) == {"tap_1": "tap"}
     with pytest.raises(L.CheckError, match="no check for role 'fill'"):
         L.roles_of(["fred_1"])
@@ -582,7 +583,7 @@ def test_bench_refuses_a_garbled_arc_list(tmp_path, garble):
 def test_bench_failure_is_a_check_error(tmp_path, monkeypatch):
     fake = tmp_path / "bench.py"
     fake.write_text("import sys\nprint('bench: broken', file=sys.stderr)\nsys.exit(1)\n")
-    monkeypatch.setattr(L, "BENCH", fake)
+    monkeypatch.setattr(LB, "BENCH", fake)
     with pytest.raises(L.CheckError, match="independent bench failed: bench: broken"):
         L.run_bench({"feyn_1": tmp_path / "n.spice"}, ["tt_025C_1v80"], tmp_path)
     fake.write_text("import sys\nopen(sys.argv[sys.argv.index('--out') + 1], 'w').write('{garbled')\n")
@@ -899,10 +900,10 @@ def quick(tmp_path, monkeypatch):
     libs = {c: liberty.read(p) for c, p in orig.items()}
     bench = {"corners": {c: {"cells": {full_name(n): bench_from(libs[c], n) for n in LOGIC}}
                          for c in CORNERS}}
-    monkeypatch.setattr(L, "committed", lambda c: copies[c])
-    monkeypatch.setattr(L, "regenerate", lambda named: dict(orig))
-    monkeypatch.setattr(L, "netlist_of", lambda n: tmp_path / f"{n}.spice")
-    monkeypatch.setattr(L, "run_bench", lambda nets, corners, rd: bench)
+    monkeypatch.setattr(LG, "committed", lambda c: copies[c])
+    monkeypatch.setattr(LG, "regenerate", lambda named: dict(orig))
+    monkeypatch.setattr(LG, "netlist_of", lambda n: tmp_path / f"{n}.spice")
+    monkeypatch.setattr(LG, "run_bench", lambda nets, corners, rd: bench)
 
     def run(cells=tuple(LOGIC) + ("tap_1",)):
         ok, lines = L.check(list(cells))
@@ -938,7 +939,7 @@ def test_check_fails_a_bench_too_loose_for_an_entry_type(quick, monkeypatch):
     run, _ = quick
     sp = spec()
     loose = dict(sp, tolerances=dict(sp["tolerances"], independent_rel=3.0))
-    monkeypatch.setattr(L, "spec", lambda: loose)
+    monkeypatch.setattr(LG, "spec", lambda: loose)
     ok, lines, probs = run()
     assert not ok
     assert not [ln for ln in lines if ln.startswith("    FAIL")]          # each entry: caught by regeneration

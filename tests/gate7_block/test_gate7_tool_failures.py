@@ -5,9 +5,14 @@ is missing from PATH (OpenROAD: test_block.py::test_openroad_absent_fails), cras
 stand-in that sleeps far past the hang guard: the gate must end at the guard, with
 the stand-in's processes gone).  The stand-ins fail at the gate's work; its version
 probes run the real tools.  The guard of a hang case lies well above the longest real
-tool run that comes before the stand-in in the gate (OpenROAD about 3 s, KLayout's DRC
-about 8 s).  One copy (the gate only reads it); each case has its own run folder, two
-cases at a time (the gate runs one tool at a time)."""
+tool run that comes before the stand-in in the gate (OpenROAD about 3 to 7 s; the
+KLayout decks on the merged block, before netgen and OpenSTA, up to about 25 s, the
+kit's sky130A.lydrc).  A netgen or OpenSTA case runs the whole gate up to that tool
+(placement, routing, merge, Magic's DRC, the four KLayout decks, the extraction)
+before its stand-in is met, about a minute of work each.  One copy (the gate only
+reads it); each case has its own run folder, two cases at work at a time (the gate
+runs one tool at a time), the cases that reach furthest first; a case whose stand-in
+hangs gives its place to the next case while the gate waits on the guard."""
 from __future__ import annotations
 
 from functools import partial
@@ -19,17 +24,21 @@ from toolcases import GUARD_S, SAYS, check_case, plant, run_all
 
 TOOLS = ("openroad", "magic", "klayout", "netgen", "sta")
 MODES = ("missing", "crash", "hang")
-# DREVSLICE_HANG_GUARD of each tool's hang case: above the real runs before it
-GUARD = {"openroad": GUARD_S, "magic": 12, "klayout": 12, "netgen": 30, "sta": 30}
+# DREVSLICE_HANG_GUARD of each tool's hang case: well above the real runs before it
+GUARD = {"openroad": GUARD_S, "magic": 12, "klayout": 12, "netgen": 60, "sta": 60}
 # about how long (s) the gate works before it runs each tool
-REACH = {"openroad": 1, "magic": 5, "klayout": 8, "netgen": 17, "sta": 20}
-# the longest first, so that the two workers end together
-def _length(k):
+REACH = {"openroad": 2, "magic": 8, "klayout": 12, "netgen": 55, "sta": 60}
+
+
+def _work(k):
+    """About how long (s) a case works: a missing tool stops the gate before any work;
+    a hang's wait on the guard is not work (its place goes to the next case)."""
     t, m = k
-    return 1 if m == "missing" else REACH[t] + (GUARD[t] if m == "hang" else 0)
+    return (0 if m == "missing" else REACH[t], m == "hang")
 
 
-CASES = sorted([(t, m) for t in TOOLS for m in MODES if (t, m) != ("openroad", "missing")], key=_length,
+# the most work first (a hang before a crash), so that the two places end together
+CASES = sorted([(t, m) for t in TOOLS for m in MODES if (t, m) != ("openroad", "missing")], key=_work,
                reverse=True)
 
 
@@ -38,7 +47,7 @@ def cases(tmp_path_factory):
     base = tmp_path_factory.mktemp("block_tools")
     copy = built_copy(base / "p")
     return run_all({(t, m): partial(plant, base / f"{t}_{m}", copy, "block", t, m, guard=GUARD[t])
-                    for t, m in CASES})
+                    for t, m in CASES}, free_while_hanging=True)
 
 
 @pytest.mark.parametrize("tool,mode", CASES)

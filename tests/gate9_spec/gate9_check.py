@@ -1,5 +1,7 @@
 """Gate 9: the constraints, derates, Liberty limits and corner-RC pairs in use
-against tech/specification.yaml.
+against tech/specification.yaml, the specification's own limits (max_pass_depth,
+chain_check, input_max_transition), and the pass depth and input max_transition the
+flows take from it.
 
 Every reader here is strict: a line it cannot read, a command or attribute it
 expects and does not find, raises SpecError naming the file and line.  Every
@@ -223,8 +225,35 @@ def _num(v, where: str) -> float:
         raise SpecError(f"{where}: not a number: {v!r}") from None
 
 
+def powered_cell(c: Group) -> bool:
+    """A cell of the Liberty with internal_power groups (on any of its pins)."""
+    return any(p.sub("internal_power") for p in c.sub("pin"))
+
+
+def _templates(lib: Group) -> dict[str, Group]:
+    return {g.args[0]: g for kind in ("lu_table_template", "power_lut_template")
+            for g in lib.sub(kind) if len(g.args) == 1}
+
+
+def _table_index(t: Group, key: str, templates: dict[str, Group], where: str) -> list[float] | None:
+    """A table's index_1 or index_2: its own, else its template's; None if neither has one."""
+    if key in t.attrs:
+        return _index(t.attrs[key][0], where)
+    tpl = templates.get(t.args[0]) if len(t.args) == 1 else None
+    if tpl is not None and key in tpl.attrs:
+        return _index(tpl.attrs[key][0], where)
+    return None
+
+
 def liberty_limits(lib: Group, path: Path | str) -> dict:
-    """Units, nominal conditions and each signal pin's direction and limits."""
+    """Units, nominal conditions, the library's default limits, each cell's kind and
+    timing-table indexes, and each signal pin's direction and limits.
+
+    cells: name -> {line, powered (internal_power groups on any pin), index_1: the
+    distinct index_1 of the cell's timing tables, each with the line of its first table}.
+    pins: (cell, pin) -> {direction, line, max_transition, max_capacitance (those
+    stated), and for a pin with timing groups load_last: the smallest last index_2
+    point of its timing tables and load_line, the line of that table}."""
     def attr(g: Group, name: str):
         if name not in g.attrs:
             raise SpecError(f"{path}:{g.line}: {g.kind}({','.join(g.args)}) has no {name}")
@@ -234,12 +263,22 @@ def liberty_limits(lib: Group, path: Path | str) -> dict:
            "capacitive_load_unit": attr(lib, "capacitive_load_unit")[0],
            "nom_voltage": _num(attr(lib, "nom_voltage")[0], f"{path}: nom_voltage"),
            "nom_temperature": _num(attr(lib, "nom_temperature")[0], f"{path}: nom_temperature"),
-           "default_max_transition": None, "pins": {}}
-    if "default_max_transition" in lib.attrs:
-        out["default_max_transition"] = _num(lib.attrs["default_max_transition"][0], f"{path}")
+           "default_max_transition": None, "default_max_capacitance": None, "cells": {}, "pins": {}}
+    for k in ("default_max_transition", "default_max_capacitance"):
+        if k in lib.attrs:
+            out[k] = _num(lib.attrs[k][0], f"{path}:{lib.attrs[k][1]}: {k}")
+    templates = _templates(lib)
     for c in lib.sub("cell"):
         if len(c.args) != 1:
             raise SpecError(f"{path}:{c.line}: cell group without one name")
+        index_1: dict[tuple[float, ...], int] = {}
+        for p in c.sub("pin"):
+            for g in p.sub("timing"):
+                for t in g.groups:
+                    idx = _table_index(t, "index_1", templates, f"{path}:{t.line}")
+                    if idx is not None:
+                        index_1.setdefault(tuple(idx), t.line)
+        out["cells"][c.args[0]] = {"line": c.line, "powered": powered_cell(c), "index_1": index_1}
         for p in c.sub("pin"):
             where = f"{path}:{p.line}"
             d = p.attrs.get("direction", (None, p.line))[0]
@@ -251,6 +290,14 @@ def liberty_limits(lib: Group, path: Path | str) -> dict:
             for k in ("max_transition", "max_capacitance"):
                 if k in p.attrs:
                     lim[k] = _num(p.attrs[k][0], f"{where}: {k}")
+            loads = []
+            for g in p.sub("timing"):
+                for t in g.groups:
+                    idx = _table_index(t, "index_2", templates, f"{path}:{t.line}")
+                    if idx:
+                        loads.append((idx[-1], t.line))
+            if loads:
+                lim["load_last"], lim["load_line"] = min(loads)
             for name in p.args:
                 out["pins"][(c.args[0], name)] = {"direction": d, "line": p.line, **lim}
     return out
@@ -264,7 +311,31 @@ def unit(text: str, what: str) -> tuple[float, str]:
     return float(m[1]), m[2].lower()
 
 
+def at_most(a: float, b: float) -> bool:
+    """a <= b, to within the printing noise of same()."""
+    return float(a) <= float(b) or same(a, b)
+
+
+def on_index(v: float, index) -> bool:
+    return any(same(v, x) for x in index)
+
+
+KINDS = ("pass", "powered")   # a cell without internal_power groups, a cell with them
+
+
 def liberty_mismatches(lim: dict, spec: dict, corner: str) -> list[str]:
+    """The Liberty of `corner` (liberty_limits' reading) against the specification:
+
+    - units, nom_voltage and nom_temperature those of the specification and the corner;
+    - default_max_transition = liberty_limits.max_transition and default_max_capacitance
+      = liberty_limits.max_capacitance, both present;
+    - every input pin: max_transition = liberty_limits.input_max_transition[kind], kind
+      `powered` for a cell with internal_power groups and `pass` otherwise, and a point
+      of every index_1 of the cell's timing tables;
+    - every output (and inout) pin: max_transition = liberty_limits.max_transition;
+      max_capacitance present, above 0, at most liberty_limits.max_capacitance and at
+      most the last index_2 point of the pin's timing tables.  How each max_capacitance
+      was derived is gate 6's; here only that it stays inside these bounds."""
     s = spec["liberty_limits"]
     ch = spec["characterisation"]
     cn = spec["corners"][corner]
@@ -280,19 +351,121 @@ def liberty_mismatches(lim: dict, spec: dict, corner: str) -> list[str]:
         out.append(f"nom_voltage {lim['nom_voltage']}, corner {corner} has {cn['vdd']}")
     if not same(lim["nom_temperature"], cn["temp"]):
         out.append(f"nom_temperature {lim['nom_temperature']}, corner {corner} has {cn['temp']}")
-    if lim["default_max_transition"] is not None and not same(lim["default_max_transition"], s["max_transition"]):
-        out.append(f"default_max_transition {lim['default_max_transition']}, specification {s['max_transition']}")
+    for k, want in (("default_max_transition", s["max_transition"]),
+                    ("default_max_capacitance", s["max_capacitance"])):
+        if lim[k] is None:
+            out.append(f"library: no {k}")
+        elif not same(lim[k], want):
+            out.append(f"library: {k} {lim[k]}, specification {want}")
+    imt = s.get("input_max_transition")
+    imt = imt if isinstance(imt, dict) else {}
+    for kind in KINDS:
+        if kind not in imt:
+            out.append(f"specification: liberty_limits.input_max_transition.{kind} is missing")
     if not lim["pins"]:
         out.append("no signal pins in the library")
     for (c, p), v in sorted(lim["pins"].items()):
-        wanted = {"max_transition": s["max_transition"]}
-        if v["direction"] in ("output", "inout"):
-            wanted["max_capacitance"] = s["max_capacitance"]
-        for k, want in wanted.items():
-            if k not in v:
-                out.append(f"{c}/{p} (line {v['line']}): no {k}")
-            elif not same(v[k], want):
-                out.append(f"{c}/{p} (line {v['line']}): {k} {v[k]}, specification {want}")
+        at = f"{c}/{p} (line {v['line']})"
+        info = lim["cells"][c]
+        if v["direction"] == "input":
+            kind = "powered" if info["powered"] else "pass"
+            if "max_transition" not in v:
+                out.append(f"{at}: no max_transition")
+                continue
+            got = v["max_transition"]
+            if kind in imt and not same(got, imt[kind]):
+                out.append(f"{at}: max_transition {got}, specification input_max_transition.{kind} {imt[kind]}")
+            if not info["index_1"]:
+                out.append(f"{at}: max_transition {got}, but cell {c} has no timing table with an index_1")
+            for idx, line in info["index_1"].items():
+                if not on_index(got, idx):
+                    out.append(f"{at}: max_transition {got} is not a point of index_1 {list(idx)} "
+                               f"of cell {c} (line {line})")
+            continue
+        if "max_transition" not in v:
+            out.append(f"{at}: no max_transition")
+        elif not same(v["max_transition"], s["max_transition"]):
+            out.append(f"{at}: max_transition {v['max_transition']}, specification {s['max_transition']}")
+        if "max_capacitance" not in v:
+            out.append(f"{at}: no max_capacitance")
+            continue
+        got = v["max_capacitance"]
+        if not got > 0:
+            out.append(f"{at}: max_capacitance {got} is not above 0")
+        if not at_most(got, s["max_capacitance"]):
+            out.append(f"{at}: max_capacitance {got} above the specification's max_capacitance {s['max_capacitance']}")
+        if "load_last" not in v:
+            out.append(f"{at}: max_capacitance {got}, but the pin has no timing table with an index_2")
+        elif not at_most(got, v["load_last"]):
+            out.append(f"{at}: max_capacitance {got} above the last load index point {v['load_last']} "
+                       f"(line {v['load_line']})")
+    return out
+
+
+def spec_limit_problems(spec: dict) -> list[str]:
+    """The specification's own limits: max_pass_depth a whole number of at least 1;
+    chain_check.depths holds max_pass_depth (depths up to it are judged);
+    chain_check.ratio_max at least 1; liberty_limits.input_max_transition holds `pass`
+    and `powered`, pass at most max_transition, each a point of its kind's
+    characterisation index (input_transition, powered_input_transition)."""
+    out = []
+    d = spec.get("max_pass_depth")
+    if not isinstance(d, int) or isinstance(d, bool) or d < 1:
+        out.append(f"max_pass_depth {d!r} is not a whole number of at least 1")
+        d = None
+    cc = spec.get("chain_check")
+    if not isinstance(cc, dict):
+        out.append("specification has no chain_check")
+    else:
+        depths = cc.get("depths")
+        if not isinstance(depths, list) or not depths:
+            out.append(f"chain_check.depths {depths!r} is not a list of depths")
+        elif d is not None and not any(isinstance(x, int) and not isinstance(x, bool) and x == d for x in depths):
+            out.append(f"chain_check.depths {depths} does not hold max_pass_depth {d}")
+        r = cc.get("ratio_max")
+        if not isinstance(r, (int, float)) or isinstance(r, bool):
+            out.append(f"chain_check.ratio_max {r!r} is not a number")
+        elif not r >= 1.0:
+            out.append(f"chain_check.ratio_max {r} below 1")
+    s = spec.get("liberty_limits") or {}
+    imt = s.get("input_max_transition")
+    if not isinstance(imt, dict):
+        return out + ["liberty_limits.input_max_transition is missing"]
+    ch = spec.get("characterisation") or {}
+    index = {"pass": ch.get("input_transition"), "powered": ch.get("powered_input_transition")}
+    for kind in KINDS:
+        v = imt.get(kind)
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not v > 0:
+            out.append(f"liberty_limits.input_max_transition.{kind} {v!r} is not a number above 0")
+            continue
+        if not isinstance(index[kind], list) or not on_index(v, index[kind]):
+            out.append(f"liberty_limits.input_max_transition.{kind} {v} is not a point of its index "
+                       f"{index[kind]}")
+    v, mt = imt.get("pass"), s.get("max_transition")
+    if isinstance(v, (int, float)) and isinstance(mt, (int, float)) and not at_most(v, mt):
+        out.append(f"liberty_limits.input_max_transition.pass {v} above max_transition {mt}")
+    return out
+
+
+def flow_mismatches(spec: dict, pass_depth, input_limits: dict[str, tuple[str, float]]) -> list[str]:
+    """The values the flows use against the specification: `pass_depth` (what the
+    pass-depth check refuses above) equals max_pass_depth, and `input_limits` (logic
+    cell -> (its kind, the input max_transition the characteriser writes)) equals
+    liberty_limits.input_max_transition of that kind for every cell."""
+    out = []
+    want = spec.get("max_pass_depth")
+    if pass_depth != want or isinstance(pass_depth, bool):
+        out.append(f"pass depth in use {pass_depth!r}, specification max_pass_depth {want!r}")
+    if not input_limits:
+        out.append("no logic cell's input max_transition in use")
+    imt = spec["liberty_limits"].get("input_max_transition") or {}
+    for c, (kind, got) in sorted(input_limits.items()):
+        if kind not in KINDS:
+            out.append(f"{c}: kind {kind!r} is not one of {KINDS}")
+        elif kind not in imt:
+            out.append(f"{c}: specification has no input_max_transition.{kind}")
+        elif not same(got, imt[kind]):
+            out.append(f"{c}: input max_transition in use {got}, specification input_max_transition.{kind} {imt[kind]}")
     return out
 
 
@@ -322,10 +495,9 @@ def powered_index_mismatches(lib: Group, spec: dict, path: Path | str) -> list[s
     if want[-1] < float(mt) and not same(want[-1], mt):
         out.append(f"specification: powered_input_transition ends at {want[-1]} ns, below max_transition {mt} ns")
     for c in lib.sub("cell"):
-        pins = c.sub("pin")
-        if not any(p.sub("internal_power") for p in pins):
+        if not powered_cell(c):
             continue
-        for p in pins:
+        for p in c.sub("pin"):
             for g in p.sub("timing") + p.sub("internal_power"):
                 for t in g.groups:
                     where = f"{path}:{t.line}"

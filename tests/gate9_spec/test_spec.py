@@ -1,27 +1,43 @@
-"""Gate 9: the SDC, derates, Liberty limits and corner-RC pairs in use equal the
-specification's values (tech/specification.yaml), and each check fails on a value
-one step off either way, on a missing or garbled input, and on one corner wrong
-while the other is right."""
+"""Gate 9: the SDC, derates, Liberty limits and corner-RC pairs in use agree with the
+specification (tech/specification.yaml), the specification's own limits hold
+(max_pass_depth, chain_check, input_max_transition), and the flows use its pass depth
+and input max_transition; each check fails on a value one step past either side, on
+a missing or garbled input, and on one corner, cell or pin wrong while the rest are
+right."""
 from __future__ import annotations
 
 import copy
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from drevslice.char.characterise import input_limit, powered
+from drevslice.passdepth import limit
 from drevslice.pdk import kit_dir
 from drevslice.tools import run
 from drevslice.rules import ROOT, cell, cell_names, full_name, platform, rules, spec
 
-from gate9_check import (SpecError, derate_problems, liberty_cells_and_pins, liberty_limits,
-                         liberty_mismatches, parse_liberty, parse_sdc, powered_index_mismatches,
-                         rc_mismatches, sdc_mismatches, unit)
+from gate9_check import (KINDS, SpecError, derate_problems, flow_mismatches, liberty_cells_and_pins,
+                         liberty_limits, liberty_mismatches, parse_liberty, parse_sdc,
+                         powered_index_mismatches, rc_mismatches, sdc_mismatches, spec_limit_problems, unit)
 
 SDC = ROOT / "platform" / "drevslice.sdc"
 STEP = 0.001          # one step of a written limit or constraint: 1 ps, 1 fF
 CORNERS = list(spec()["corners"])
+LOGIC = [c for c in cell_names() if cell(c)["role"] == "logic"]
+
+
+def kind_of(c: str) -> str:
+    """'powered' for a cell with a device on a power pin (the characteriser's test), else 'pass'."""
+    return "powered" if powered(c) else "pass"
+
+
+# the rule table's first logic cell of each kind: the cells of the synthetic Liberty
+KIND_CELLS = {k: [c for c in LOGIC if kind_of(c) == k][0] for k in KINDS
+              if any(kind_of(c) == k for c in LOGIC)}
 
 
 def sp() -> dict:
@@ -132,11 +148,11 @@ def test_sdc_clock_name_wrong_fails(tmp_path):
 
 
 def sta_run(tmp_path: Path, lib: Path, sdc: Path) -> dict:
-    """OpenSTA on a one-feyn_1 netlist: reads the Liberty and the SDC, reports the
-    clock and the delay of the feyn_1 arc on the worst max and min paths, with the
-    SDC's derates and again after unset_timing_derate.  SpecError on any error,
-    warning or missing report line."""
-    c = "feyn_1"
+    """OpenSTA on a netlist of one pass cell (KIND_CELLS['pass']): reads the Liberty
+    and the SDC, reports the clock and the delay of that cell's arc on the worst max
+    and min paths, with the SDC's derates and again after unset_timing_derate.
+    SpecError on any error, warning or missing report line."""
+    c = KIND_CELLS["pass"]
     ins, outs = cell(c)["inputs"], cell(c)["outputs"]
     v = tmp_path / "top.v"
     v.write_text(
@@ -200,24 +216,17 @@ def sta_mismatches(res: dict, s: dict) -> list[str]:
 
 def test_sdc_and_derates_in_use_by_opensta(tmp_path):
     """OpenSTA reads the committed SDC with the tt Liberty and times a path through
-    feyn_1 against the virtual clock; the delay ratio with and without the SDC's
-    derates is the specification's late (max paths) and early (min paths) derate."""
+    the pass cell of sta_run against the virtual clock; the delay ratio with and
+    without the SDC's derates is the specification's late (max paths) and early (min paths) derate."""
     lib = lib_path(CORNERS[0])
     assert lib.is_file(), f"{lib}: Liberty missing (written by drevslice.char)"
     assert sta_mismatches(sta_run(tmp_path, lib, SDC), spec()) == []
 
 
 def _sta_lib(tmp_path: Path) -> Path:
-    """The synthetic Liberty made readable for OpenSTA (a test input written here)."""
-    t = synthetic_liberty(CORNERS[0]).replace(
-        "  time_unit", "  delay_model : table_lookup ;\n  voltage_unit : \"1V\" ;\n  time_unit")
-    t = t.replace('cell_rise (scalar) { values ("0.01") ; }',
-                  'cell_rise (scalar) { values ("0.01") ; }\n'
-                  '        cell_fall (scalar) { values ("0.012") ; }\n'
-                  '        rise_transition (scalar) { values ("0.02") ; }\n'
-                  '        fall_transition (scalar) { values ("0.02") ; }')
+    """The synthetic Liberty (a test input written here) as a file for OpenSTA."""
     f = tmp_path / "sta_test.lib"
-    f.write_text(t)
+    f.write_text(synthetic_liberty(CORNERS[0]))
     return f
 
 
@@ -276,92 +285,306 @@ def test_derate_missing_from_the_sdc_fails(tmp_path):
 
 
 # ================================================================== Liberty limits
+def _lib_cells() -> dict[str, tuple[str, list[str], list[str]]]:
+    """The Liberty's logic cells from the rule table: full name -> (kind, inputs, outputs)."""
+    return {full_name(c): (kind_of(c), cell(c)["inputs"], cell(c)["outputs"]) for c in LOGIC}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_limits_equal_the_specification(corner):
     p = lib_path(corner)
     assert p.is_file(), f"{p}: Liberty of corner {corner} missing"
+    assert liberty_mismatches(liberty_limits(parse_liberty(p), p), spec(), corner) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_cells_and_pins_are_the_rule_tables(corner):
+    p = lib_path(corner)
     lim = liberty_limits(parse_liberty(p), p)
-    assert liberty_mismatches(lim, spec(), corner) == []
-    logic = {full_name(c): (cell(c)["inputs"], cell(c)["outputs"]) for c in cell_names()
-             if cell(c)["role"] == "logic"}
-    assert liberty_cells_and_pins(lim, logic) == []
+    want = {k: (ins, outs) for k, (_, ins, outs) in _lib_cells().items()}
+    assert liberty_cells_and_pins(lim, want) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_cell_kinds_are_the_flows(corner):
+    """A cell of the Liberty has internal_power groups exactly when the characteriser
+    takes it for a powered cell (drevslice.char.characterise.powered)."""
+    p = lib_path(corner)
+    lim = liberty_limits(parse_liberty(p), p)
+    got = {c: ("powered" if v["powered"] else "pass") for c, v in lim["cells"].items() if c in _lib_cells()}
+    assert got == {k: v[0] for k, v in _lib_cells().items()}
+
+
+def _table(kind: str, template: str, index_1: list[float], index_2: list[float], value: float) -> str:
+    row = '"' + ", ".join(_fmt(value) for _ in index_2) + '"'
+    return (f"        {kind} ({template}) {{\n"
+            f"          index_1 (\"{', '.join(_fmt(x) for x in index_1)}\") ;\n"
+            f"          index_2 (\"{', '.join(_fmt(x) for x in index_2)}\") ;\n"
+            f"          values ({', '.join(row for _ in index_1)}) ;\n        }}\n")
 
 
 def synthetic_liberty(corner: str, s: dict | None = None, **over) -> str:
-    """A small Liberty library written here from the specification (a test input)."""
+    """A small Liberty library written here from the specification and the rule table
+    (a test input): one logic cell of each kind (KIND_CELLS), every output with one
+    timing group of indexed tables from its cell's first pass input (else its first
+    input), the powered cell's outputs with an internal_power group too.  Its limits are
+    the specification's: input max_transition by kind, output max_transition, output
+    max_capacitance the smaller of max_capacitance and the last load point.
+
+    over: mt, mc {(cell, pin): value or None (left out)} for a pin's max_transition and
+    max_capacitance; dmt, dmc the library's default_max_transition and
+    default_max_capacitance (None: left out); index {kind: index_1 of that kind's cell};
+    load: index_2 of every table; tu, cu, vdd, temp: units and nominal conditions."""
     s = s or spec()
+    ll, ch = s["liberty_limits"], s["characterisation"]
     cn = s["corners"][corner]
-    mt = over.get("mt", {})
-    mc = over.get("mc", {})
-    c = "feyn_1"
-    pins = []
-    for p in cell(c)["inputs"]:
-        v = mt.get(p, s["liberty_limits"]["max_transition"])
-        line = "" if v is None else f"      max_transition : {v} ;\n"
-        pins.append(f"    pin ({p}) {{\n      direction : input ;\n      capacitance : 0.002 ;\n{line}    }}\n")
-    for p in cell(c)["outputs"]:
-        v = mt.get(p, s["liberty_limits"]["max_transition"])
-        w = mc.get(p, s["liberty_limits"]["max_capacitance"])
-        lt = "" if v is None else f"      max_transition : {v} ;\n"
-        lc = "" if w is None else f"      max_capacitance : {w} ;\n"
-        pins.append(f"    pin ({p}) {{\n      direction : output ;\n      function : \"(A^B)\" ;\n{lt}{lc}"
-                    "      timing () {\n        related_pin : \"B\" ;\n"
-                    "        cell_rise (scalar) { values (\"0.01\") ; }\n      }\n    }\n")
+    mt, mc = over.get("mt", {}), over.get("mc", {})
+    index = {"pass": ch["input_transition"], "powered": ch["powered_input_transition"],
+             **over.get("index", {})}
+    load = over.get("load", ch["output_load"])
+    out_cap = min(ll["max_capacitance"], load[-1])
+
+    def line(key, v):
+        return "" if v is None else f"      {key} : {_fmt(v)} ;\n"
+
+    cells = []
+    for kind, c in KIND_CELLS.items():
+        row = cell(c)
+        rel = (row.get("pass_inputs") or row["inputs"])[0]
+        tpl = f"delay_{kind}"
+        pins = []
+        for p in row["inputs"]:
+            v = mt.get((c, p), ll["input_max_transition"][kind])
+            pins.append(f"    pin ({p}) {{\n      direction : input ;\n      capacitance : 0.002 ;\n"
+                        f"{line('max_transition', v)}    }}\n")
+        for p in row["outputs"]:
+            v = mt.get((c, p), ll["max_transition"])
+            w = mc.get((c, p), out_cap)
+            fn = f"      function : \"{row['logic'][p]}\" ;\n" if p in row.get("logic", {}) else ""
+            power = ""
+            if kind == "powered":
+                power = (f"      internal_power () {{\n        related_pin : \"{rel}\" ;\n"
+                         + _table("rise_power", f"power_{kind}", index[kind], load, 0.001)
+                         + _table("fall_power", f"power_{kind}", index[kind], load, 0.001) + "      }\n")
+            pins.append(f"    pin ({p}) {{\n      direction : output ;\n{fn}{line('max_transition', v)}"
+                        f"{line('max_capacitance', w)}{power}"
+                        f"      timing () {{\n        related_pin : \"{rel}\" ;\n"
+                        + _table("cell_rise", tpl, index[kind], load, 0.01)
+                        + _table("cell_fall", tpl, index[kind], load, 0.012)
+                        + _table("rise_transition", tpl, index[kind], load, 0.02)
+                        + _table("fall_transition", tpl, index[kind], load, 0.02) + "      }\n    }\n")
+        cells.append(f"  cell ({full_name(c)}) {{\n    area : 3.3 ;\n" + "".join(pins) + "  }\n")
+    templates = "".join(
+        f"  {group} ({name}_{kind}) {{\n    variable_1 : {v1} ;\n    variable_2 : total_output_net_capacitance ;\n"
+        f"    index_1 (\"{', '.join(_fmt(x) for x in index[kind])}\") ;\n"
+        f"    index_2 (\"{', '.join(_fmt(x) for x in load)}\") ;\n  }}\n"
+        for kind in KIND_CELLS
+        for group, name, v1 in (("lu_table_template", "delay", "input_net_transition"),
+                                ("power_lut_template", "power", "input_transition_time")))
+    dmt = over.get("dmt", ll["max_transition"])
+    dmc = over.get("dmc", ll["max_capacitance"])
     return (f"/* test input */\nlibrary (drevslice__{corner}) {{\n"
+            "  delay_model : table_lookup ;\n"
             f"  time_unit : \"{over.get('tu', '1ns')}\" ;\n"
+            "  voltage_unit : \"1V\" ;\n"
             f"  capacitive_load_unit ({over.get('cu', '1, pf')}) ;\n"
             f"  nom_voltage : {over.get('vdd', cn['vdd'])} ;\n"
             f"  nom_temperature : {over.get('temp', cn['temp'])} ;\n"
-            f"  cell ({full_name(c)}) {{\n    area : 3.3 ;\n" + "".join(pins) + "  }\n}\n")
+            + ("" if dmt is None else f"  default_max_transition : {_fmt(dmt)} ;\n")
+            + ("" if dmc is None else f"  default_max_capacitance : {_fmt(dmc)} ;\n")
+            + templates + "".join(cells) + "}\n")
+
+
+def _write(tmp_path, corner, **over) -> Path:
+    f = tmp_path / f"{corner}.lib"
+    f.write_text(synthetic_liberty(corner, **over))
+    return f
 
 
 def _lim(tmp_path, corner, **over):
-    f = tmp_path / f"{corner}.lib"
-    f.write_text(synthetic_liberty(corner, **over))
+    f = _write(tmp_path, corner, **over)
     return liberty_limits(parse_liberty(f), f)
+
+
+def _pins(direction: str) -> list[tuple[str, str]]:
+    """(kind, pin) of every input or output pin of the synthetic Liberty's cells."""
+    return [(k, p) for k, c in KIND_CELLS.items() for p in cell(c)[direction]]
+
+
+def _only(got: list[str], kind: str, pin: str) -> bool:
+    """Every mismatch names the one pin (and there is one)."""
+    return bool(got) and all(m.startswith(f"{full_name(KIND_CELLS[kind])}/{pin} ") for m in got)
+
+
+def test_synthetic_liberty_holds_a_cell_of_each_kind():
+    assert set(KIND_CELLS) == {"pass", "powered"}, KIND_CELLS
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_synthetic_liberty_control_passes(tmp_path, corner):
-    assert liberty_mismatches(_lim(tmp_path, corner), spec(), corner) == []
+    f = _write(tmp_path, corner)
+    lib = parse_liberty(f)
+    lim = liberty_limits(lib, f)
+    assert liberty_mismatches(lim, spec(), corner) == []
+    assert powered_index_mismatches(lib, spec(), f) == []
+    assert {c: v["powered"] for c, v in lim["cells"].items()} == {
+        full_name(c): k == "powered" for k, c in KIND_CELLS.items()}
 
 
-@pytest.mark.parametrize("pin", ["A", "B_N", "Q", "Q_N"])
-def test_max_transition_one_step_off_on_one_pin_fails(tmp_path, pin):
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind,pin", _pins("inputs"), ids=[f"{k}-{p}" for k, p in _pins("inputs")])
+def test_input_max_transition_one_step_off_on_one_pin_fails(tmp_path, corner, kind, pin):
+    """An input pin's max_transition is input_max_transition of its cell's kind: one
+    step off either way fails on that pin alone, within printing noise passes."""
+    want = spec()["liberty_limits"]["input_max_transition"][kind]
+    c = KIND_CELLS[kind]
+    for v, ok in ((want + STEP, False), (want - STEP, False), (want * (1 + 5e-7), True),
+                  (want * (1 - 5e-7), True)):
+        got = liberty_mismatches(_lim(tmp_path, corner, mt={(c, pin): v}), spec(), corner)
+        assert (got == []) == ok, (kind, pin, v, got)
+        if not ok:
+            assert _only(got, kind, pin) and any(f"input_max_transition.{kind}" in m for m in got), got
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind,pin", _pins("inputs"), ids=[f"{k}-{p}" for k, p in _pins("inputs")])
+def test_input_max_transition_of_the_other_kind_fails(tmp_path, corner, kind, pin):
+    """A pin stating the other kind's input_max_transition fails on that pin alone."""
+    other = [k for k in KINDS if k != kind][0]
+    v = spec()["liberty_limits"]["input_max_transition"][other]
+    got = liberty_mismatches(_lim(tmp_path, corner, mt={(KIND_CELLS[kind], pin): v}), spec(), corner)
+    assert _only(got, kind, pin), got
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", KINDS)
+def test_input_max_transition_not_on_the_index_fails(tmp_path, corner, kind):
+    """The cell's index without the stated point fails on every input of that cell
+    alone; so does a specification value between two index points that the Liberty
+    states, and the specification check flags that value too."""
+    s = spec()
+    want = s["liberty_limits"]["input_max_transition"][kind]
+    idx = list(s["characterisation"]["input_transition" if kind == "pass" else "powered_input_transition"])
+    c = KIND_CELLS[kind]
+    full = full_name(c)
+    ins = cell(c)["inputs"]
+    got = liberty_mismatches(_lim(tmp_path, corner, index={kind: [x for x in idx if x != want]}), s, corner)
+    assert got and all("not a point of index_1" in m for m in got), got
+    assert sorted({m.split(" ")[0] for m in got}) == sorted(f"{full}/{p}" for p in ins), got
+    # a value between two points: the specification's and the Liberty's, off the index
+    i = idx.index(want)
+    between = (idx[i - 1] + idx[i]) / 2
+    s2 = sp()
+    s2["liberty_limits"]["input_max_transition"][kind] = between
+    f = tmp_path / "between.lib"
+    f.write_text(synthetic_liberty(corner, s2))
+    got = liberty_mismatches(liberty_limits(parse_liberty(f), f), s2, corner)
+    assert got and all("not a point of index_1" in m for m in got), got
+    assert sorted({m.split(" ")[0] for m in got}) == sorted(f"{full}/{p}" for p in ins), got
+    got = spec_limit_problems(s2)
+    assert len(got) == 1 and f"input_max_transition.{kind}" in got[0] and "not a point" in got[0], got
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind,pin", _pins("outputs"), ids=[f"{k}-{p}" for k, p in _pins("outputs")])
+def test_output_max_transition_one_step_off_on_one_pin_fails(tmp_path, corner, kind, pin):
     want = spec()["liberty_limits"]["max_transition"]
-    c = CORNERS[0]
+    c = KIND_CELLS[kind]
     for v, ok in ((want + STEP, False), (want - STEP, False), (want * (1 + 5e-7), True),
-                  (want * (1 - 5e-7), True)):
-        got = liberty_mismatches(_lim(tmp_path, c, mt={pin: v}), spec(), c)
-        assert (got == []) == ok, (pin, v, got)
+                  (want * (1 - 5e-7), True), (None, False)):
+        got = liberty_mismatches(_lim(tmp_path, corner, mt={(c, pin): v}), spec(), corner)
+        assert (got == []) == ok, (kind, pin, v, got)
         if not ok:
-            assert len(got) == 1 and f"/{pin} " in got[0], got
+            assert len(got) == 1 and _only(got, kind, pin) and "max_transition" in got[0], got
 
 
-@pytest.mark.parametrize("pin", ["Q", "Q_N"])
-def test_max_capacitance_one_step_off_on_one_output_fails(tmp_path, pin):
-    want = spec()["liberty_limits"]["max_capacitance"]
-    c = CORNERS[0]
-    for v, ok in ((want + STEP, False), (want - STEP, False), (want * (1 + 5e-7), True),
-                  (want * (1 - 5e-7), True)):
-        got = liberty_mismatches(_lim(tmp_path, c, mc={pin: v}), spec(), c)
-        assert (got == []) == ok, (pin, v, got)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind,pin", _pins("outputs"), ids=[f"{k}-{p}" for k, p in _pins("outputs")])
+def test_output_max_capacitance_inside_its_bounds(tmp_path, corner, kind, pin):
+    """An output's max_capacitance: one step above the specification's max_capacitance
+    (the load index reaching past it) fails, at it or one step below passes; one step
+    above the last load point (below the specification's value) fails, at it or one step
+    below passes; missing, 0 or below fails.  Each failure names that pin alone."""
+    s = spec()
+    cap = s["liberty_limits"]["max_capacitance"]
+    load = list(s["characterisation"]["output_load"])
+    c = KIND_CELLS[kind]
+    wide = load[:-1] + [2 * cap]          # the load index reaching past max_capacitance
+    assert load[-1] + STEP < cap, "the load index must end below max_capacitance for this test"
+    cases = [(wide, cap + STEP, "specification's max_capacitance"), (wide, cap, None), (wide, cap - STEP, None),
+             (load, load[-1] + STEP, "last load index point"), (load, load[-1], None),
+             (load, load[-1] - STEP, None), (load, None, "no max_capacitance"), (load, 0.0, "not above 0"),
+             (load, -STEP, "not above 0")]
+    for ld, v, words in cases:
+        got = liberty_mismatches(_lim(tmp_path, corner, load=ld, mc={(c, pin): v}), s, corner)
+        if words is None:
+            assert got == [], (kind, pin, v, got)
+        else:
+            assert len(got) == 1 and _only(got, kind, pin) and words in got[0], (v, got)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key,spec_key", [("dmt", "max_transition"), ("dmc", "max_capacitance")])
+def test_library_default_limit_missing_or_one_step_off_fails(tmp_path, corner, key, spec_key):
+    want = spec()["liberty_limits"][spec_key]
+    name = {"dmt": "default_max_transition", "dmc": "default_max_capacitance"}[key]
+    for v, ok in ((None, False), (want + STEP, False), (want - STEP, False), (want * (1 + 5e-7), True)):
+        got = liberty_mismatches(_lim(tmp_path, corner, **{key: v}), spec(), corner)
+        assert (got == []) == ok, (key, v, got)
         if not ok:
-            assert len(got) == 1 and f"/{pin} " in got[0], got
+            assert len(got) == 1 and got[0].startswith(f"library: ") and name in got[0], got
 
 
 @pytest.mark.parametrize("over,words", [
-    ({"mt": {"A": None}}, "no max_transition"),
-    ({"mt": {"Q": None}}, "no max_transition"),
-    ({"mc": {"Q_N": None}}, "no max_capacitance"),
     ({"tu": "1ps"}, "time_unit"),
     ({"cu": "1, ff"}, "capacitive_load_unit"),
     ({"cu": "1000, ff"}, "capacitive_load_unit"),
 ])
-def test_liberty_limit_or_unit_missing_or_wrong_fails(tmp_path, over, words):
+def test_liberty_unit_wrong_fails(tmp_path, over, words):
     c = CORNERS[0]
     got = liberty_mismatches(_lim(tmp_path, c, **over), spec(), c)
-    assert any(words in g for g in got), got
+    assert len(got) == 1 and words in got[0], got
+
+
+def test_input_pin_without_max_transition_fails(tmp_path):
+    c = CORNERS[0]
+    for kind, pin in _pins("inputs"):
+        got = liberty_mismatches(_lim(tmp_path, c, mt={(KIND_CELLS[kind], pin): None}), spec(), c)
+        assert len(got) == 1 and _only(got, kind, pin) and "no max_transition" in got[0], got
+
+
+def test_cell_without_indexed_tables_fails(tmp_path):
+    """Inputs of a cell whose timing tables hold no index_1 (here: scalar tables)
+    cannot be judged against the index and fail; outputs fail for want of index_2."""
+    c = CORNERS[0]
+    text = synthetic_liberty(c)
+    text = "\n".join(ln for ln in text.splitlines() if not ln.strip().startswith(("index_1", "index_2")))
+    f = tmp_path / "scalar.lib"
+    f.write_text(text)
+    got = liberty_mismatches(liberty_limits(parse_liberty(f), f), spec(), c)
+    ins = [p for _, p in _pins("inputs")]
+    assert sum("no timing table with an index_1" in m for m in got) == len(ins), got
+    assert sum("no timing table with an index_2" in m for m in got) == len(_pins("outputs")), got
+
+
+def test_table_index_from_its_template(tmp_path):
+    """A table without its own index reads its template's: the control still passes, and
+    a template without the stated point fails on the inputs of that kind's cell."""
+    c = CORNERS[0]
+
+    def without_table_indexes(text: str) -> str:      # the tables' own, not the templates'
+        return "\n".join(ln for ln in text.splitlines() if not ln.startswith("          index_")) + "\n"
+
+    f = tmp_path / "tpl.lib"
+    f.write_text(without_table_indexes(synthetic_liberty(c)))
+    assert liberty_mismatches(liberty_limits(parse_liberty(f), f), spec(), c) == []
+    want = spec()["liberty_limits"]["input_max_transition"]["pass"]
+    idx = [x for x in spec()["characterisation"]["input_transition"] if x != want]
+    f.write_text(without_table_indexes(synthetic_liberty(c, index={"pass": idx})))
+    got = liberty_mismatches(liberty_limits(parse_liberty(f), f), spec(), c)
+    full = full_name(KIND_CELLS["pass"])
+    assert sorted(m.split(" ")[0] for m in got) == sorted(f"{full}/{p}" for p in cell(KIND_CELLS["pass"])["inputs"])
+    assert all("not a point of index_1" in m for m in got), got
 
 
 @pytest.mark.parametrize("bad", CORNERS)
@@ -377,11 +600,16 @@ def test_one_corner_liberty_wrong_while_the_other_is_right(tmp_path, bad):
     assert res[other] == [] and any("nom_temperature" in m for m in res[bad])
 
 
+def _first(pattern: str, new: str):
+    return lambda t: re.sub(pattern, new, t, count=1)
+
+
 @pytest.mark.parametrize("garble,words", [
-    (lambda t: t.replace("max_transition : 1.5 ;", "max_transition 1.5 ;", 1), "expected ':' or '('"),
-    (lambda t: t.replace("max_capacitance : 0.05 ;", "max_capacitance : ;", 1), "has no value"),
-    (lambda t: t.replace("direction : input ;", "direction : inptu ;", 1), "direction"),
-    (lambda t: t.replace("max_transition : 1.5 ;", "max_transition : 1.5x ;", 1), "not a number"),
+    (_first(r"max_transition : [0-9.]+ ;", "max_transition 1.5 ;"), "expected ':' or '('"),
+    (_first(r"max_capacitance : [0-9.]+ ;", "max_capacitance : ;"), "has no value"),
+    (_first(r"direction : input ;", "direction : inptu ;"), "direction"),
+    (_first(r"max_transition : ([0-9.]+) ;", r"max_transition : \g<1>x ;"), "not a number"),
+    (_first(r"default_max_capacitance : ([0-9.]+) ;", r"default_max_capacitance : \g<1>x ;"), "not a number"),
     (lambda t: t[:-3], "not closed"),
     (lambda t: t.replace("nom_voltage", "nom_voltagee"), "no nom_voltage"),
     (lambda t: t + "library (second) { }\n", "one library"),
@@ -389,7 +617,10 @@ def test_one_corner_liberty_wrong_while_the_other_is_right(tmp_path, bad):
 ])
 def test_garbled_liberty_fails(tmp_path, garble, words):
     f = tmp_path / "g.lib"
-    f.write_text(garble(synthetic_liberty(CORNERS[0])))
+    t = synthetic_liberty(CORNERS[0])
+    g = garble(t)
+    assert g != t
+    f.write_text(g)
     with pytest.raises(SpecError) as e:
         liberty_limits(parse_liberty(f), f)
     assert words in str(e.value)
@@ -402,10 +633,127 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_liberty_pins_must_be_the_row_pins(tmp_path):
     lim = _lim(tmp_path, CORNERS[0])
-    want = {full_name("feyn_1"): (cell("feyn_1")["inputs"], cell("feyn_1")["outputs"])}
+    want = {full_name(c): (cell(c)["inputs"], cell(c)["outputs"]) for c in KIND_CELLS.values()}
     assert liberty_cells_and_pins(lim, want) == []
-    fewer = {k: v for k, v in lim["pins"].items() if k[1] != "B_N"}
-    assert liberty_cells_and_pins({**lim, "pins": fewer}, want)
+    for full, (ins, _) in want.items():
+        fewer = {k: v for k, v in lim["pins"].items() if k != (full, ins[-1])}
+        got = liberty_cells_and_pins({**lim, "pins": fewer}, want)
+        assert len(got) == 1 and got[0].startswith(f"{full}:"), got
+
+
+# ================================================================== the specification's limits
+def test_specification_limits_are_sane():
+    assert spec_limit_problems(spec()) == []
+
+
+def _depth_cases():
+    d = spec()["max_pass_depth"]
+    depths = spec()["chain_check"]["depths"]
+    nxt = next(x for x in range(d + 1, d + 100) if x not in depths)
+    return [
+        (lambda s: s.update(max_pass_depth=1), None),
+        (lambda s: s.update(max_pass_depth=0), "max_pass_depth"),
+        (lambda s: s.update(max_pass_depth=-1), "max_pass_depth"),
+        (lambda s: s.update(max_pass_depth=d + 0.5), "max_pass_depth"),
+        (lambda s: s.update(max_pass_depth=True), "max_pass_depth"),
+        (lambda s: s.update(max_pass_depth=str(d)), "max_pass_depth"),
+        (lambda s: s.pop("max_pass_depth"), "max_pass_depth"),
+        (lambda s: s.update(max_pass_depth=nxt), "does not hold max_pass_depth"),
+        (lambda s: s["chain_check"].update(depths=[x for x in depths if x != d]), "does not hold max_pass_depth"),
+        (lambda s: s["chain_check"].update(depths=[d]), None),
+        (lambda s: s["chain_check"].update(depths=[]), "chain_check.depths"),
+        (lambda s: s.pop("chain_check"), "no chain_check"),
+        (lambda s: s["chain_check"].update(ratio_max=1.0), None),
+        (lambda s: s["chain_check"].update(ratio_max=1.0 - STEP), "ratio_max"),
+        (lambda s: s["chain_check"].pop("ratio_max"), "ratio_max"),
+    ]
+
+
+@pytest.mark.parametrize("case", range(len(_depth_cases())))
+def test_pass_depth_and_chain_check_rules(case):
+    edit, words = _depth_cases()[case]
+    s = sp()
+    edit(s)
+    got = spec_limit_problems(s)
+    if words is None:
+        assert got == [], got
+    else:
+        assert len(got) == 1 and words in got[0], got
+
+
+@pytest.mark.parametrize("edit,words", [
+    (lambda s: s["liberty_limits"].update(max_transition=s["liberty_limits"]["input_max_transition"]["pass"]),
+     None),
+    (lambda s: s["liberty_limits"].update(
+        max_transition=s["liberty_limits"]["input_max_transition"]["pass"] - STEP), "above max_transition"),
+    (lambda s: s["liberty_limits"]["input_max_transition"].pop("powered"), "input_max_transition.powered"),
+    (lambda s: s["liberty_limits"]["input_max_transition"].pop("pass"), "input_max_transition.pass"),
+    (lambda s: s["liberty_limits"]["input_max_transition"].update(powered=0), "input_max_transition.powered"),
+    (lambda s: s["liberty_limits"].pop("input_max_transition"), "input_max_transition is missing"),
+])
+def test_input_max_transition_rules(edit, words):
+    s = sp()
+    edit(s)
+    got = spec_limit_problems(s)
+    if words is None:
+        assert got == [], got
+    else:
+        assert len(got) == 1 and words in got[0], got
+
+
+# ================================================================== limits the flows use
+def _flows() -> tuple[int, dict[str, tuple[str, float]]]:
+    return limit(), {c: (kind_of(c), input_limit(c)) for c in LOGIC}
+
+
+def test_flows_use_the_specifications_limits():
+    depth, lims = _flows()
+    assert set(lims) == set(LOGIC) and {k for k, _ in lims.values()} == set(KINDS), lims
+    assert flow_mismatches(spec(), depth, lims) == []
+
+
+@pytest.mark.parametrize("c", LOGIC)
+def test_one_cells_input_limit_one_step_off_fails_alone(c):
+    depth, lims = _flows()
+    kind, v = lims[c]
+    for x, ok in ((v + STEP, False), (v - STEP, False), (v * (1 + 5e-7), True)):
+        got = flow_mismatches(spec(), depth, {**lims, c: (kind, x)})
+        assert (got == []) == ok, (c, x, got)
+        if not ok:
+            assert len(got) == 1 and got[0].startswith(f"{c}:"), got
+    other = [k for k in KINDS if k != kind][0]
+    got = flow_mismatches(spec(), depth, {**lims, c: (other, v)})
+    assert len(got) == 1 and got[0].startswith(f"{c}:"), got
+
+
+@pytest.mark.parametrize("delta", [1, -1])
+def test_pass_depth_in_use_one_off_fails(delta):
+    depth, lims = _flows()
+    got = flow_mismatches(spec(), depth + delta, lims)
+    assert len(got) == 1 and "max_pass_depth" in got[0], got
+    assert flow_mismatches(spec(), depth, {}) == ["no logic cell's input max_transition in use"]
+
+
+def test_flows_follow_a_changed_specification(monkeypatch):
+    """The flows read the specification when they run: with another max_pass_depth and
+    other input_max_transition points (on their indexes) they use those, which the
+    unchanged specification then refuses."""
+    import drevslice.char.characterise as characterise
+    import drevslice.passdepth as passdepth
+    s = sp()
+    ch = s["characterisation"]
+    s["max_pass_depth"] = s["max_pass_depth"] + 1
+    imt = s["liberty_limits"]["input_max_transition"]
+    for kind, key in (("pass", "input_transition"), ("powered", "powered_input_transition")):
+        idx = ch[key]
+        imt[kind] = idx[idx.index(imt[kind]) - 1]      # the point below: on the index, not the value
+    assert all(imt[k] != spec()["liberty_limits"]["input_max_transition"][k] for k in KINDS)
+    monkeypatch.setattr(passdepth, "spec", lambda: s)
+    monkeypatch.setattr(characterise, "spec", lambda: s)
+    depth, lims = _flows()
+    assert flow_mismatches(s, depth, lims) == []
+    got = flow_mismatches(spec(), depth, lims)
+    assert len(got) == 1 + len(LOGIC), got
 
 
 # ================================================================== powered cells' index

@@ -10,6 +10,10 @@ from drevslice import logic as L
 
 FEYN_ARCS = 16          # (Q, Q_N) x 4 input rails x 2 codes of the other pair
 FRED_ARCS = 48          # (P, P_N, Q, Q_N) x 6 input rails x 2 codes of the other pairs
+# the physical ones: a pass rail reaches an output under one code of the other pairs
+# only, the other rail's view of that event is dropped; gate rails keep both
+FEYN_PHYSICAL = 12      # 8 from A, A_N + 4 from B, B_N
+FRED_PHYSICAL = 32      # 16 from C, C_N + 16 from A, A_N, B, B_N
 
 
 def row(**kw):
@@ -42,9 +46,10 @@ def test_feynman_is_a_controlled_not(code):
 
 
 def test_arc_counts_and_fredkin_senses():
-    assert len(L.arcs("feyn_1")) == FEYN_ARCS
-    arcs = L.arcs("fred_1")
-    assert len(arcs) == FRED_ARCS
+    assert len(L.logical_arcs("feyn_1")) == FEYN_ARCS
+    assert len(L.logical_arcs("fred_1")) == FRED_ARCS
+    assert len(L.arcs("feyn_1")) == FEYN_PHYSICAL
+    arcs = L.logical_arcs("fred_1")
     got = {(a.output, a.pin, a.when_text): a.sense for a in arcs}
     # P follows A while C = 0 (either B); C moves P only where A != B
     assert got[("P", "A", "!C&!B")] == L.POS and got[("P", "A_N", "!C&B")] == L.NEG
@@ -57,6 +62,19 @@ def test_arc_counts_and_fredkin_senses():
     assert ("P", "C", "A&B") not in got and ("P", "C", "!A&!B") not in got
     a = next(x for x in arcs if (x.output, x.pin, x.when_text) == ("Q", "B", "!C&A"))
     assert a.sdf_cond == "C == 1'b0 && A == 1'b1"
+
+
+def test_physical_arcs_follow_the_schematic():
+    """An output is timed from the rail whose channel reaches it or whose gate drives its
+    stage: feyn_1's Q from B while A = 0 and from B_N while A = 1, from A and A_N always;
+    drrest_1's X from A_N only (X = not A_N)."""
+    got = {(a.output, a.pin, a.when_text) for a in L.arcs("feyn_1")}
+    assert ("Q", "B", "!A") in got and ("Q", "B_N", "A") in got
+    assert ("Q", "B_N", "!A") not in got and ("Q", "B", "A") not in got
+    assert {("Q", "A", "!B"), ("Q", "A_N", "!B"), ("Q", "A", "B"), ("Q", "A_N", "B")} <= got
+    assert {(a.output, a.pin) for a in L.arcs("drrest_1")} == {("X", "A_N"), ("X_N", "A")}
+    assert len(L.arcs("fred_1")) == FRED_PHYSICAL
+    assert set(L.arcs("toff_1")) < set(L.logical_arcs("toff_1"))
 
 
 def test_senses_change_places_with_the_rails():
@@ -81,7 +99,7 @@ def test_walk_takes_every_change_once_in_each_direction(n):
         assert sum(x != y for x, y in zip(a, b)) == 1
 
 
-@pytest.mark.parametrize("cell", ["feyn_1", "fred_1"])
+@pytest.mark.parametrize("cell", ["feyn_1", "fred_1", "toff_1", "drrest_1"])
 def test_every_arc_is_exercised_once_rising_and_once_falling(cell):
     seen: dict = {}
     for ev in L.events(cell):

@@ -79,8 +79,8 @@ session in which pytest collects no test fails.
 | 3 | LVS: netgen, Magic extraction against the CDL, port order checked | `lvs` | `tests/gate3_lvs` |
 | 4 | function after extraction, and of each CDL before layout (instantiated by position in the rule table's port order; `--cdl-only` runs that part alone): ngspice at both corners on every single-pair change of every dual-rail code, against the Verilog model in Icarus, with the stated swing | `func` | `tests/gate4_func` |
 | 5 | LEF: committed equals regenerated, pins on their li1 shapes | `lefcheck` | `tests/gate5_lef` |
-| 6 | Liberty: each entry judged on its own comparisons: regenerated figures (to the Liberty's printed resolution), OpenSTA, Verilog delays, an independent bench | `libcheck` | `tests/gate6_liberty` |
-| 7 | routed block (tech/specification.yaml `block`: feyn_1, fred_1, toff_1 and drrest_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, the four KLayout decks of gate 2, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
+| 6 | Liberty (the package `drevslice/signoff/libcheck/`, one module per comparison): each entry judged on its own comparisons: regenerated figures (to the Liberty's printed resolution, `regen`), timing groups against the cell's physical arcs (`arcs`), OpenSTA (`sta`), Verilog delays (`verilog`), an independent bench (`bench`); every pin's limits and every table entry against them (`limits`); pass chains of every pass arc kind, depth 1, 2, 4 and 8, SPICE on extracted cells against OpenSTA on the committed Liberty, judged up to `max_pass_depth` (`chains`) | `libcheck` | `tests/gate6_liberty` |
+| 7 | routed block, refused before routing when its netlist holds a pass path deeper than `max_pass_depth` (drevslice/passdepth.py) (tech/specification.yaml `block`: feyn_1, fred_1, toff_1 and drrest_1 in one netlist built from their rows, taps by tapcell, empty sites filled with the tap cell while no fill cell exists): OpenROAD on the own site, Magic DRC, the four KLayout decks of gate 2, netgen LVS, OpenSTA | `block` | `tests/gate7_block` |
 | 8 | KLayout XOR against the kit's cells | `xor` | `tests/gate8_xor` |
 | 9 | SDC, derates, Liberty limits and corner-RC pairs against the specification | `spec` | `tests/gate9_spec` |
 
@@ -101,6 +101,36 @@ Each gate's tests include deliberate bugs: patch files whose first line starts w
 `# deliberate test bug`, applied by the tests to scratch copies of the project
 (`tests/harness.py`), never to the product.
 
+## Pass chains: how they time
+
+A pass cell carries its input through transmission gates, so a chain of pass cells
+is an RC ladder whose delay grows faster than the sum of its stages, and NLDM
+characterises each cell alone.  The library bounds the chain and characterises for
+the bound (tech/specification.yaml):
+
+- `max_pass_depth` (1): at most that many pass cells in series between a primary input
+  or a restorer's output and the next restorer; gate 7 (and any later macro) refuses a
+  netlist with a longer pass path (`drevslice/passdepth.py`);
+- each pass input's Liberty capacitance adds what such a chain puts behind its on
+  channel (the restorer's input, and the cell itself `max_pass_depth - 1` times), so
+  the driver sees the chain's load;
+- only physical timing arcs are written (`drevslice.logic.physical`): an output is
+  timed from the rail whose channel reaches it or whose gate drives its stage, never
+  from the other rail of the pair;
+- each input states its own max_transition by the kind of cell (a pass cell's 0.6 ns,
+  the restorer's 5 ns, each a point of the cell's index) and each output a
+  max_capacitance where its worst transition reaches 1.5 ns (`drevslice/char/limits.py`).
+
+Gate 6's chain check (`drevslice/signoff/libcheck/chains.py`, `make chains`) times
+chains of every pass arc kind of the rule table, depth 1, 2, 4 and 8, driven and ended
+by the restorer (platform/config.yaml `restorer`), by SPICE on the extracted cells and
+by OpenSTA on the committed Liberty over one structural netlist; up to
+`max_pass_depth` OpenSTA must never be faster than SPICE and at most
+`chain_check.ratio_max` (1.25) times slower, and no slew may leave a table's index.
+Entries past 1.25 that the method cannot bring inside are listed with their figure in
+`tech/chain_pessimism.yaml` and on the unmet list.  The Liberty header and every logic
+cell's datasheet state the method and its limits in one paragraph.
+
 ## Layout of the repository
 
 ```
@@ -117,7 +147,10 @@ tech/rules.yaml           THE rule table: template (12 tracks at 0.34 um, 4.08 u
                           0.46 um site), kit layer names, rule values, the tap pitch
                           derived from the latch-up rule, and one row per cell (pins, sites, devices)
 tech/specification.yaml   corners and their RC sets, characterisation tables, Liberty
-                          limits, swing, tolerances, SDC values, derates, the block
+                          limits (per input by kind of cell), max_pass_depth, the chain
+                          check, swing, tolerances, SDC values, derates, the block
+tech/chain_pessimism.yaml the chain check's entries past chain_check.ratio_max, each with
+                          the ratio reached (listed misses, on the unmet list)
 platform/config.yaml      where each view of each cell lives, and the cells' roles
 platform/drevslice.sdc    block and STA constraints, written from the specification
                           (python -m drevslice.views.sdc)

@@ -1,6 +1,6 @@
 # Unmet list
 
-Everything of the drevslice specification (issues 2, 5, 6 and 7) that is not yet built
+Everything of the drevslice specification (issues 2, 5, 6, 7 and 12) that is not yet built
 or met, each with its reason. feyn_1, fred_1 and tap_1 are built (issues 2 and 5),
 toff_1 and drrest_1 (issue 7); what else the specification names and the repository does not hold or meet is listed here.
 `python -m drevslice.unmet` prints this table (CI prints it before the tests);
@@ -39,11 +39,8 @@ model, gate, release. Remove a row only in the change that meets it.
 | planted Liberty faults the bench cannot tell apart | fault | values that are physically equal make these faults invisible to any bench: data swapped between the two when-condition groups of an arc (they differ by under 1 %), rise against fall pin capacitance (the charge in equals the charge out), largest against smallest capacitance over conditions (0.06 % apart), leakage states swapped; gate 6's report says so. For fred_1 the bench also cannot tell a pin capacitance swapped between the two rails of a pair (their figures lie within 5 %). A swapped timing sense is caught by gate 6's check of each group's sense and condition against the arc enumeration, not by the bench's values, for both cells; the mean leakage replaced by the largest is caught on fred_1 but not on feyn_1. Per entry (gate 6 judges each entry on its own comparisons): at 8 of feyn_1's 128 and 16 of fred_1's 384 delay entry points the delays lie under 2 ps, where the bench's 2 ps floor cannot tell them doubled or halved; min for max (the opposite table corner) and a pin capacitance's swapped edge are told only by the regeneration compare; the regeneration catches each of these in the committed file, but a fault of the characteriser itself at those points would pass. drrest_1 has one input pair, so its pin capacitance has one condition: min for max over conditions is caught by nothing at 8 of its 12 entry points; its A and A_N internal_power groups hold the same figure by construction (both rails switch together), so a swap between them cannot be seen |
 | layout W fault that only LVS catches | fault | one device's W just past the tolerance cannot be drawn DRC-clean in either logic cell: feyn_1's four nfets (and each of fred_1's rings) share one diffusion strip with gates 0.31 um apart, so any step in the strip's width under one gate lies within poly.7 (0.25 um) of a gate edge and Magic flags it too. The one-device case that LVS alone must catch is planted in the CDL instead (1.273 fails, 1.2725 passes, for both cells). In the layout, fred_1 has a DRC-clean case that LVS alone catches (fred_1_nfet_w_layout_1p275: one ring's whole n-strip, four nfets, at W 1.275); feyn_1's layout case (nfet_w_layout_1p275, one device) is caught by LVS and by Magic, and feyn_1 has no whole-strip layout case yet; toff_1 and drrest_1 have the one-device case on the CDL side only (1.273 fails and 1.2725 passes for toff_1, 0.6566 fails and 0.6565 passes for drrest_1); no layout W case is planted for either |
 | layout L just inside the LVS tolerance | fault | the kit's 0.005 um grid is 3.3 % of L = 0.15 um, so no drawn L other than 0.15 lies inside netgen's 1 %; just inside is planted on the CDL side of both logic cells (0.1514 passes, 0.1516 fails); just outside is also planted in each cell's layout (0.155 fails LVS, DRC stays clean); toff_1 and drrest_1 likewise (the just-inside case on the CDL side, 0.155 in the layout fails) |
-| driver resistance in pass-input timing | figure | every input is characterised with an ideal voltage ramp (tech/specification.yaml pass_input_drive: ideal_ramp): NLDM does not carry a driving cell's output resistance through a pass gate, so a chain of R-CPL cells times faster in OpenSTA than it is. The restorer's index reaches the edge an 8-stage chain of the slowest pass arc delivers with ideal ramps (11.76 ns at tt, 18.25 ns at ss, Liberty header); with real drivers the chain's edge is slower still |
 | tap_1 implant edge at the stated height | row | the specification puts the nsdm/psdm edge at one stated height for every cell (tech/rules.yaml template implant_edge_y, 2.62 um); the logic cells meet it, tap_1 does not: it holds the opposite implants (psdm over its p-tap below the edge, nsdm over its n-tap above it) and, as its generator's comment says, stops them one implant spacing (0.38 um) from the edge so that no implant corner of its meets a neighbour's (psdm up to 2.24 um, nsdm from 3.00 um in its GDS). No tap with its implant edges at 2.62 um is drawn or run through gate 2 |
 | tap_1 in the fixed fault list | fault | tests/cases/faults/fault_list.yaml holds tap_1 only in the classes of issue 6 that every cell has (the oversized contact, the rail deleted under its pin, the rail narrowed under its pin, with their just-inside twins); besides those, tap_1 has one planted patch (tap_ntap_contact_removed: the n-tap's licon left out, caught by gate 3 in every row) and gate 5's test moves its VPWR pin in the LEF. No spacing cut and no ports swapped on its .subckt line (VGND against VPWR) is planted for it; the list's other classes need devices or signal pins, which tap_1 has none of |
 | Python libraries a gate runs in its own process | gate | each gate names its tool when the tool is missing, crashes or does not finish (tests/gate*/test_gate*_tool_failures.py), and the klayout Python module runs in a guarded child process in gates 5 and 8; but gdstk (the DRC and LVS arrays, the block's instance count, gate 5's pin shapes), the klayout module where a gate reads a --gds layout, and gdsfactory (the rebuilds of gates 4 and 6) run inside the gate's own process: a crash there ends the gate with a signal and no report, and a hang there has no guard. Gate 8's main also imports klayout in its own process to read its version; a module that crashes on import would end that gate without a report. Neither is planted |
-| toff_1 output transition within max_transition at ss | figure | at ss_100C_1v60 toff_1's Liberty gives output transitions up to 1.95 ns (input 0.6 ns, load 0.032 pF, through the series arm), above the library's max_transition of 1.5 ns (tech/specification.yaml liberty_limits), and gate 4 measured 2.33 ns at 0.05 pF (its CDL, ss); the cell meets 1.5 ns only at smaller loads, its max_capacitance is the library's 0.05 pF all the same, and no gate compares a cell's output transition at max_capacitance with max_transition |
 | drrest_1 current at rest judged | gate | issue 7 asks for no static current in either valid input code: gate 4 measures the current at rest per code and corner (drrest_1's datasheet: at most 284 pA at tt and 1.77 nA at ss, leakage) and the Liberty holds the leakage, but the specification gives no limit for it, so no gate passes or fails the figure |
-| drrest_1 output transition at slow inputs | figure | at the slow end of drrest_1's input index (20 ns) its output transition reaches 2.5 ns at tt (2.9 ns at ss), above max_transition (1.5 ns), and its cell_rise comes near 0 ns (0.003 ns: the output crosses 50 % while the slow input is still short of its own 50 %); no gate judges a cell's output transition against max_transition |
 | CI within 60 minutes on 2 cores | figure | issues 6 and 7 ask for `.ci/run` to finish within 60 minutes on 2 cores. The last run measured here took 3978 s: `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone at 7410e20, 2026-12-18, 1345 tests passed, with another CI run on the machine's other cores. The issue 6 landing took 2269 s on the CI machine against 2622 s here, so this run would scale to about 3460 s there: just under the limit, not met with margin on this machine. Gate 6 takes the largest share: toff_1's characterisation period is 8 ns (4 ns per transmission gate in series, so that it settles at ss), and the gate regenerates the Liberty and runs its bench on all four logic cells. Nothing has been cut yet |

@@ -23,19 +23,25 @@ Pass inputs A, A_N, B, B_N reach the outputs through transmission gates (R-CPL: 
 
 ## Pins
 
-| pin | direction | role | capacitance tt_025C_1v80 (pF) | ss_100C_1v60 (pF) |
-|---|---|---|---|---|
-| C | input | gate input | 0.00907 | 0.00888 |
-| C_N | input | gate input | 0.00947 | 0.00928 |
-| A | input | pass input | 0.00619 | 0.00655 |
-| A_N | input | pass input | 0.00618 | 0.00655 |
-| B | input | pass input | 0.00509 | 0.00536 |
-| B_N | input | pass input | 0.00509 | 0.00536 |
-| P | output | pass output | - | - |
-| P_N | output | pass output | - | - |
-| Q | output | pass output | - | - |
-| Q_N | output | pass output | - | - |
-| VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | - | - |
+| pin | direction | role | capacitance tt_025C_1v80 (pF) | ss_100C_1v60 (pF) | max_transition (ns) | max_capacitance tt_025C_1v80 (pF) | ss_100C_1v60 (pF) |
+|---|---|---|---|---|---|---|---|
+| C | input | gate input | 0.00907 | 0.00888 | 0.6 | - | - |
+| C_N | input | gate input | 0.00947 | 0.00928 | 0.6 | - | - |
+| A | input | pass input | 0.00890 | 0.00923 | 0.6 | - | - |
+| A_N | input | pass input | 0.00890 | 0.00923 | 0.6 | - | - |
+| B | input | pass input | 0.00780 | 0.00804 | 0.6 | - | - |
+| B_N | input | pass input | 0.00780 | 0.00804 | 0.6 | - | - |
+| P | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
+| P_N | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
+| Q | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
+| Q_N | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
+| VPWR, VGND, VPB, VNB | power | rails and bodies (kit names) | - | - | - | - | - |
+
+Limits from the Liberty files: each input's max_transition by the kind of cell (tech/specification.yaml liberty_limits.input_max_transition), each output's max_capacitance where its worst output transition reaches max_transition (inside the load index).
+
+## Pass chains
+
+Pass chains (the method and its limits): a netlist holds at most max_pass_depth = 1 pass cells in series between a primary input or a restorer and the next restorer (gate 7 and any macro refuse a longer pass path).  A pass input drives, through its on channel, the nodes behind it, so each pass input's capacitance adds what a chain of 1 of its own cell ending in the restorer puts behind the channel: the restorer's largest input capacitance (feyn_1 +2.7171 fF, fred_1 +2.7171 fF, toff_1 +2.7171 fF).  A driver then sees the whole chain's load, and each stage the load of a longest chain behind it, so a chain up to max_pass_depth times no faster than SPICE on the extracted cells (gate 6's chain check judges it per arc kind, condition, depth, edge and corner), and slower where it is shorter than the longest (tech/chain_pessimism.yaml lists every entry past chain_check.ratio_max).  Only physical arcs are written: an output is timed from the rail whose channel reaches it or whose gate drives its stage, never from the other rail of the pair.  OpenSTA 3.1.0 takes the largest output slew of an output's groups whatever their when, which adds pessimism where one arm is slower than another (a series arm). Limits: inputs of pass cells take at most 0.6 ns, the restorer's 5 ns (each a point of the cell's index); each output's max_capacitance is where its worst transition reaches 1.5 ns, inside the load index.  Deeper chains, wire resistance between cells and drivers other than the restorer are not covered.  (From the header of lib/drevslice__tt_025C_1v80.lib; the tt_025C_1v80 figures.)
 
 ## Size
 
@@ -62,7 +68,7 @@ Measured by gate 4: `python -m drevslice.signoff.func feyn_1 fred_1 toff_1 drres
 
 ## Delays
 
-Input drive: ideal_ramp - ideal voltage ramps on every input, both rails of a pair together; a real driver's resistance adds to the pass path.  Worst (largest) cell delay per
+Input drive: ideal_ramp - ideal voltage ramps on every input, both rails of a pair together (a chain's timing: Pass chains, above).  Worst (largest) cell delay per
 input pair, at the table point 0.06 ns input transition / 0.008 pF load, and over the whole table:
 
 | corner | pair | edge | at the point (ns) | largest in the table (ns) |
@@ -76,7 +82,7 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 | ss_100C_1v60 | C, C_N | output rise | 0.1016 | 0.5783 (C_N->P_N when !A&B at 0.6 ns, 0.032 pF) |
 | ss_100C_1v60 | C, C_N | output fall | 0.0498 | 0.2862 (C_N->Q_N when A&!B at 0.6 ns, 0.032 pF) |
 | ss_100C_1v60 | A, A_N | output rise | 0.0703 | 0.3540 (A_N->P_N when !C&B at 0.6 ns, 0.032 pF) |
-| ss_100C_1v60 | A, A_N | output fall | 0.0489 | 0.2907 (A_N->P when !C&B at 0.6 ns, 0.032 pF) |
+| ss_100C_1v60 | A, A_N | output fall | 0.0489 | 0.2907 (A->P when !C&B at 0.6 ns, 0.032 pF) |
 | ss_100C_1v60 | B, B_N | output rise | 0.0705 | 0.3544 (B_N->P_N when C&A at 0.6 ns, 0.032 pF) |
 | ss_100C_1v60 | B, B_N | output fall | 0.0490 | 0.2908 (B_N->P_N when C&A at 0.6 ns, 0.032 pF) |
 
@@ -84,7 +90,7 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 - ss_100C_1v60: worst delay at the point 0.1016 ns (C_N->P_N when !A&B).
 
 Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 07:38 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
 
 Not characterised: internal power (the cell draws no supply current; see the Liberty header).
