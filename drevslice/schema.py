@@ -222,6 +222,7 @@ def check_spec(data: dict, path: Path) -> None:
     for k in ("pass", "powered"):
         c.num(imt, k, "liberty_limits.input_max_transition", positive=True)
     c.int_(data, "max_pass_depth", "", least=1)
+    c.int_(ch, "pass_input_guard", "characterisation", least=0)
     cc = c.map_(data, "chain_check")
     c.nums(cc, "depths", "chain_check", positive=True)
     for k in ("ratio_max", "input_transition", "load"):

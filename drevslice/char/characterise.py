@@ -243,11 +243,13 @@ def input_limit(cellname: str) -> float:
         raise CharError(str(e)) from None
 
 
-def behind_capacitance(pass_caps: dict[str, dict], end_caps: list[dict], depth: int) -> float:
+def behind_capacitance(pass_caps: dict[str, dict], end_caps: list[dict], depth: int,
+                       guard: int = 0) -> float:
     """What a pass input charges behind its on channel in a chain of `depth` cells of its
     own cell ending in a restorer (pF): (depth - 1) times the cell's own largest
     pass-input capacitance (`pass_caps`: pin -> measured figures) and the largest input
-    capacitance of the restorers (`end_caps`: their pins' measured figures)."""
+    capacitance of the restorers (`end_caps`: their pins' measured figures), that one
+    (1 + guard) times (characterisation.pass_input_guard)."""
     if not pass_caps:
         raise CharError("no pass input to take the capacitance behind the channel from")
     if not end_caps:
@@ -256,7 +258,15 @@ def behind_capacitance(pass_caps: dict[str, dict], end_caps: list[dict], depth: 
                         "in the same run")
     own = max(c["capacitance"] for c in pass_caps.values())
     end = max(c["capacitance"] for c in end_caps)
-    return (depth - 1) * own + end
+    return (depth - 1) * own + (1 + guard) * end
+
+
+def pass_input_guard() -> int:
+    g = spec()["characterisation"].get("pass_input_guard")
+    if not isinstance(g, int) or isinstance(g, bool) or g < 0:
+        raise CharError(f"{SPEC_FILE}: characterisation.pass_input_guard: expected a whole number "
+                        f"of at least 0, got {g!r}")
+    return g
 
 
 def with_behind(caps: dict[str, dict], pins: list[str], behind: float) -> dict[str, dict]:
@@ -690,6 +700,7 @@ def method_paragraph(behind: dict[str, float]) -> list[str]:
     """The header's statement of how pass chains time, and its limits (one paragraph)."""
     sp = spec()
     d = sp["max_pass_depth"]
+    g = pass_input_guard()
     lim = sp["liberty_limits"]
     text = (
         f"Pass chains (the method and its limits): a netlist holds at most max_pass_depth = {d} pass "
@@ -698,7 +709,9 @@ def method_paragraph(behind: dict[str, float]) -> list[str]:
         "channel, the nodes behind it, so each pass input's capacitance adds what a chain of "
         f"{d} of its own cell ending in the restorer puts behind the channel: "
         + (f"the cell's largest own pass-input capacitance {d - 1} times and " if d > 1 else "")
-        + "the restorer's largest input capacitance ("
+        + f"the restorer's largest input capacitance, that {1 + g} times (characterisation."
+        "pass_input_guard: the restorer's ideal-ramp tables give it less delay than SPICE on "
+        "the slow top of a pass output's rising edge) ("
         + (", ".join(f"{c} +{b * 1e3:.4f} fF" for c, b in behind.items()) or "none here")
         + ").  A driver then sees the whole chain's load, and each stage the load of a "
         "longest chain behind it, so a chain up to max_pass_depth times no faster than SPICE "
@@ -801,7 +814,7 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
             if x in ends or not pi:
                 continue
             behind[(x, n)] = behind_capacitance({p: results[(x, n)]["cap"][p] for p in pi},
-                                                end_caps, chain_stages())
+                                                end_caps, chain_stages(), pass_input_guard())
     table = list(rules()["cells"])
     written = {}
     for n in names:

@@ -17,6 +17,11 @@ netlist written from the CDLs in which X's body pins are on the tap's rails
 extraction keeps VPB and VNB apart and netgen fails. A tap cell named without a
 cell with devices cannot be checked: the gate does not run (exit 2).
 
+The checks (each cell alone, each row) are independent: each runs in run folders of
+its own, WORKERS at a time (DREVSLICE_LVS_WORKERS, default 2); the report lists them in
+the order above.  The first check that cannot run stops the gate (exit 2), the
+checks not yet started are not started.
+
 Writes runs/reports/lvs.txt and runs/lvs/lvs_results.json; exits 0 on a pass, 1 on an LVS failure, 2 when a check
 could not run (missing GDS or CDL, missing tool, output netgen leaves undecided).
 """
@@ -24,8 +29,11 @@ from __future__ import annotations
 
 import datetime as _dt
 import json
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from ..report import finish, report_path
@@ -40,6 +48,8 @@ from ..views import cdl
 REPORT = report_path("lvs")
 # what a tap does: each body pin of a cell is tied to this rail (a pin of the tap)
 BODY_TIES = {"VPB": "VPWR", "VNB": "VGND"}
+# checks at the same time (CI may have 2 cores)
+WORKERS = int(os.environ.get("DREVSLICE_LVS_WORKERS", "2"))
 
 
 @dataclass
@@ -201,6 +211,22 @@ def plan(cells: list[str]) -> tuple[list[str], list[tuple[str, str]]]:
     return cells, [(t, x) for t in taps for x in with_devices]
 
 
+def run_checks(alone: list[str], rows: list[tuple[str, str]]) -> list[Item]:
+    """Each cell alone, then each row, WORKERS at a time (one run folder each); the
+    items in that order.  The first check that cannot run stops the gate: its error
+    is raised, the checks not started are cancelled."""
+    jobs = [partial(cell_lvs, c, [row_name([t, x, t]) for t, x in rows if t == c]) for c in alone]
+    jobs += [partial(row_lvs, t, x) for t, x in rows]
+    pool = ThreadPoolExecutor(max_workers=max(1, WORKERS))
+    try:
+        futs = [pool.submit(j) for j in jobs]
+        for f in as_completed(futs):      # in the order they end
+            f.result()
+        return [f.result() for f in futs]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def versions() -> dict[str, str]:
     d = run_dir("lvs", "versions")
     m = run(["magic", "--version"], d, "magic_version.log").stdout.strip()
@@ -213,8 +239,7 @@ def main(argv: list[str]) -> int:
         for t in ("magic", "netgen"):
             need(t)
         alone, rows = plan(cells)
-        items = [cell_lvs(c, [row_name([t, x, t]) for t, x in rows if t == c]) for c in alone]
-        items += [row_lvs(t, x) for t, x in rows]
+        items = run_checks(alone, rows)
         ver = versions()
     except (ToolError, TableError, OSError, ValueError, cdl.SchematicError, UsageError, LayoutError) as e:
         print(f"LVS gate could not run: {e}", file=sys.stderr)

@@ -1,9 +1,18 @@
 """Helpers of the gate 2 (DRC) tests: the gate run in a scratch copy and its results
-(copies, PATHs without a tool and stand-in tools come from tests/harness.py)."""
+(copies, PATHs without a tool and stand-in tools come from tests/harness.py).
+
+The gate's runs in scratch copies take most of the tests' time.  They run in the
+background (`BG`, one for the session): the folder's conftest.py starts, when the
+first test of this folder begins, the runs that the session's tests of each module
+read (each module's `start_runs`), in the order they read them; two runs at a time,
+each running its tools two at a time.  A test waits for its own run; a fault case
+runs in a copy of its own."""
 from __future__ import annotations
 
 import json
 import subprocess
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from harness import FAULTS, apply_patch, copy_project, run_module
@@ -49,16 +58,73 @@ def holds(res: dict, layout: str, c: str) -> bool:
     return any(e.split("(")[0] == c for row in res["layouts"][layout]["rows"] for e in row)
 
 
-_PRODUCT: dict = {}
+class Background:
+    """Jobs (each builds a copy and runs the gate in it: subprocesses) run `workers`
+    at a time in the order started; a key is run once, and `result(key)` waits for
+    its job (and raises what the job raised)."""
+
+    def __init__(self, workers: int = 2):
+        self.workers = workers
+        self._pool: ThreadPoolExecutor | None = None
+        self._jobs: dict = {}
+        self._lock = threading.Lock()
+
+    def start(self, key, prepare) -> Future:
+        """Start the job of `key` unless it was started: prepare() (called here, in the
+        caller's thread) returns the job, a callable without arguments."""
+        with self._lock:
+            if key not in self._jobs:
+                if self._pool is None:
+                    self._pool = ThreadPoolExecutor(max_workers=self.workers)
+                self._jobs[key] = self._pool.submit(prepare())
+            return self._jobs[key]
+
+    def result(self, key, prepare):
+        return self.start(key, prepare).result()
+
+    def close(self) -> None:
+        """Wait for every job started to end (a later start opens a new pool)."""
+        with self._lock:
+            pool, self._pool = self._pool, None
+            jobs = list(self._jobs.values())
+        if pool is not None:
+            pool.shutdown(wait=True)
+        wait(jobs)
+
+
+BG = Background(workers=2)
+
+
+def start_product(tmp_path_factory) -> Future:
+    """Start the product's run: the product built in a copy and the gate run on every
+    cell of the rule table, once per test session (several modules read it)."""
+    def prepare():
+        dest = tmp_path_factory.mktemp("drc_product") / "p"
+
+        def job():
+            copy = built_copy(dest)
+            return copy, run_gate(copy)
+        return job
+    return BG.start("product", prepare)
 
 
 def product_run(tmp_path_factory) -> tuple[Path, subprocess.CompletedProcess]:
-    """The product built in a copy and the gate's run on every cell of the rule table,
-    once per test session (the tests of several modules read the same run)."""
-    if "run" not in _PRODUCT:
-        copy = built_copy(tmp_path_factory.mktemp("drc_product") / "p")
-        _PRODUCT["run"] = (copy, run_gate(copy))
-    return _PRODUCT["run"]
+    """The product's run (start_product), waited for."""
+    return start_product(tmp_path_factory).result()
+
+
+def start_case(key, tmp_path_factory, patches: list[str], cells: tuple[str, ...] = CELLS) -> Future:
+    """Start the run of a case: a copy of its own with the fault patches applied (in
+    order) and its GDS rebuilt, and the gate run in it on `cells`.  Its result is
+    (copy, the gate's process)."""
+    def prepare():
+        dest = tmp_path_factory.mktemp("drc_" + "_".join(map(str, key if isinstance(key, tuple) else (key,))))
+
+        def job():
+            copy = built_copy_with(dest / "c", list(patches))
+            return copy, run_gate(copy, cells=cells)
+        return job
+    return BG.start(key, prepare)
 
 
 def built_copy_with(dest: Path, patches: list[str]) -> Path:

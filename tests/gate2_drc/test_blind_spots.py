@@ -121,8 +121,8 @@ from __future__ import annotations
 import re
 import pytest
 
-from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, TOOLS, built_copy_with, holds, layouts_for, pin_rule,
-                         product_run, results, rules_of, run_gate)
+from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, TOOLS, holds, layouts_for, pin_rule, product_run, results,
+                         rules_of, start_case, start_product)
 
 MET1_PIN = pin_rule("met1")
 # sky130A.lydrc on the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 alone (see above)
@@ -279,19 +279,27 @@ def expected(cell: str, patches: list[str], layout: str) -> dict[str, set]:
     return want
 
 
-_RUNS: dict = {}
+def start_blind(cell: str, group: str, tmp_path_factory):
+    """Start the run of (cell, group): one copy with the group's patches, the gate on the cell."""
+    return start_case(("blind", cell, group), tmp_path_factory, GROUPS[cell][group], (cell,))
+
+
+def start_runs(items, tmp_path_factory) -> None:
+    """Start the runs the given tests of this module read, in their order (conftest.py)."""
+    for it in items:
+        params = getattr(it, "callspec", None).params if hasattr(it, "callspec") else {}
+        if "gate_run" in it.fixturenames:
+            start_blind(params["cell"], params.get("group", "inside"), tmp_path_factory)
+        if "product" in it.fixturenames:
+            start_product(tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
 def gate_run(tmp_path_factory):
-    """One copy and one gate run per (cell, group), built on first use."""
+    """One copy and one gate run per (cell, group), started in the background."""
     def get(cell: str, group: str):
-        if (cell, group) not in _RUNS:
-            copy = built_copy_with(tmp_path_factory.mktemp(f"blind_{cell}_{group}") / "c", GROUPS[cell][group])
-            _RUNS[(cell, group)] = (copy, run_gate(copy, cells=(cell,)))
-        return _RUNS[(cell, group)]
-    yield get
-    _RUNS.clear()
+        return start_blind(cell, group, tmp_path_factory).result()
+    return get
 
 
 @pytest.mark.parametrize("cell,group", CASES)

@@ -30,8 +30,8 @@ import pytest
 
 from drevslice.rules import R
 
-from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, built_copy_with, fake_tool,
-                         holds, layouts_for, product_run, results, rules_of, run_gate)
+from drc_helpers import (CELLS, LOGIC, NO_TAP, TAP, bin_without, built_copy, fake_tool, holds, layouts_for,
+                         product_run, results, rules_of, run_gate, start_case, start_product)
 from drc_helpers import TOOLS
 
 
@@ -157,14 +157,28 @@ def test_planted_cdl_patch_leaves_every_layout_as_the_product(product, tmp_path)
         assert g.read_bytes() == (product / "build" / "gds" / g.name).read_bytes(), g.name
 
 
+def start_fault(case: str, tmp_path_factory):
+    """Start the run of a fault case: a copy of its own with its patches, the gate on its cell."""
+    patches, x, *_ = FAULT_CASES[case]
+    return start_case(("fault", case), tmp_path_factory, list(patches), (x,))
+
+
+def start_runs(items, tmp_path_factory) -> None:
+    """Start the runs the given tests of this module read, in their order (conftest.py)."""
+    for it in items:
+        if "product" in it.fixturenames:
+            start_product(tmp_path_factory)
+        if it.originalname == "test_fault":
+            start_fault(it.callspec.params["case"], tmp_path_factory)
+
+
 @pytest.mark.parametrize("case", sorted(FAULT_CASES))
-def test_fault(tmp_path, case):
+def test_fault(tmp_path_factory, case):
     """Each tool's own list is checked: a fault both tools must catch fails this
     test if either tool alone misses it."""
     patches, x, rc, alone, arrays = FAULT_CASES[case]
     cells = (x,)
-    copy = built_copy_with(tmp_path / "c", list(patches))
-    p = run_gate(copy, cells=cells)
+    copy, p = start_fault(case, tmp_path_factory).result()
     assert p.returncode == rc, p.stdout + p.stderr
     res = results(copy)
     assert res["pass"] is (rc == 0)

@@ -61,7 +61,7 @@ from harness import FAULTS, MARK, apply_patch, copy_project
 
 from drevslice.rules import R, T, cell, rules
 
-from drc_helpers import NO_TAP, TAP, built_copy_with, layouts_for, results, run_gate
+from drc_helpers import NO_TAP, TAP, layouts_for, results, start_case
 
 X = "feyn_1"
 CELLS = (X,)                          # the gate builds abut_feyn_1 and pitch_feyn_1 with the tap
@@ -132,9 +132,22 @@ def lone_magic(res: dict) -> set[str]:
 
 
 # ------------------------------------------------------------------ copies
-def gate_copy(tmp_path_factory, name: str, patches: list[str]):
-    copy = built_copy_with(tmp_path_factory.mktemp(name) / "c", patches)
-    return copy, run_gate(copy, cells=CELLS)
+def start_copy(tmp_path_factory, name: str):
+    """Start the run of one of the copies (COPIES): its patches, the gate on feyn_1."""
+    return start_case(("verdict", name), tmp_path_factory, COPIES[name], CELLS)
+
+
+def gate_copy(tmp_path_factory, name: str):
+    """(copy, the gate's process) of one of the copies, waited for."""
+    return start_copy(tmp_path_factory, name).result()
+
+
+def start_runs(items, tmp_path_factory) -> None:
+    """Start the runs the given tests of this module read, in their order (conftest.py)."""
+    for it in items:
+        for name in COPIES:
+            if name in it.fixturenames:
+                start_copy(tmp_path_factory, name)
 
 
 MAGIC_ONLY = "drc_tap_pitch_71_sites"
@@ -156,31 +169,34 @@ SPACING = ("li1_space_0p165", "m1_space_0p135", "m1_space_0p14_inside")
 TWINS = [t for _, t, *_ in KINDS.values() if t] + ["drc_li1_edge_mirror_0p17_inside"]
 FAILS = [f for f, *_ in KINDS.values()]
 ALL_PATCHES = [MAGIC_ONLY, KLAYOUT_ONLY, ONE_ARRAY, *FAILS, *TWINS]
+# the copies, by the name of the fixture that gives each: their patches
+COPIES = {"magic_only": [MAGIC_ONLY], "klayout_only": [KLAYOUT_ONLY], "one_array": [ONE_ARRAY],
+          "kinds_fail": FAILS, "twins": TWINS}
 
 
 @pytest.fixture(scope="module")
 def magic_only(tmp_path_factory):
-    return gate_copy(tmp_path_factory, "v_magic_only", [MAGIC_ONLY])
+    return gate_copy(tmp_path_factory, "magic_only")
 
 
 @pytest.fixture(scope="module")
 def klayout_only(tmp_path_factory):
-    return gate_copy(tmp_path_factory, "v_klayout_only", [KLAYOUT_ONLY])
+    return gate_copy(tmp_path_factory, "klayout_only")
 
 
 @pytest.fixture(scope="module")
 def one_array(tmp_path_factory):
-    return gate_copy(tmp_path_factory, "v_one_array", [ONE_ARRAY])
+    return gate_copy(tmp_path_factory, "one_array")
 
 
 @pytest.fixture(scope="module")
 def kinds_fail(tmp_path_factory):
-    return gate_copy(tmp_path_factory, "v_kinds_fail", FAILS)
+    return gate_copy(tmp_path_factory, "kinds_fail")
 
 
 @pytest.fixture(scope="module")
 def twins(tmp_path_factory):
-    return gate_copy(tmp_path_factory, "v_twins", TWINS)
+    return gate_copy(tmp_path_factory, "twins")
 
 
 # ------------------------------------------------------------------ the patches themselves

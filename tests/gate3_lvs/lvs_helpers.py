@@ -1,10 +1,14 @@
 """Helpers of the gate 3 (LVS) tests: the gate run in a scratch copy and its results
-(copies, PATHs without a tool and stand-in tools come from tests/harness.py)."""
+(copies, PATHs without a tool and stand-in tools come from tests/harness.py), and
+`Background`: the gate's runs in scratch copies started before the tests that read
+them, a few at a time."""
 from __future__ import annotations
 
 import json
 import shutil
 import subprocess
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from harness import FAULTS, apply_patch, copy_project, run_module
@@ -76,3 +80,38 @@ def drc_row(copy: Path, x: str, rundir: Path, tap: str = TAP) -> dict:
     (rundir / "magic").mkdir()
     (rundir / "klayout").mkdir()
     return {"magic": magic.drc(g, top, rundir / "magic"), "klayout": klayout_drc.drc(g, top, rundir / "klayout")}
+
+
+class Background:
+    """Jobs (each builds a copy and runs the gate in it: a subprocess) run `workers`
+    at a time in the order started; a key is run once, and `result(key)` waits for
+    its job (and raises what the job raised)."""
+
+    def __init__(self, workers: int = 2):
+        self.workers = workers
+        self._pool: ThreadPoolExecutor | None = None
+        self._jobs: dict = {}
+        self._lock = threading.Lock()
+
+    def start(self, key, job) -> Future:
+        with self._lock:
+            if key not in self._jobs:
+                if self._pool is None:
+                    self._pool = ThreadPoolExecutor(max_workers=self.workers)
+                self._jobs[key] = self._pool.submit(job)
+            return self._jobs[key]
+
+    def started(self, key) -> bool:
+        return key in self._jobs
+
+    def result(self, key):
+        return self._jobs[key].result()
+
+    def close(self) -> None:
+        """Cancel the jobs not begun and wait for the others to end."""
+        with self._lock:
+            pool, self._pool = self._pool, None
+            jobs = list(self._jobs.values())
+        if pool is not None:
+            pool.shutdown(wait=True, cancel_futures=True)
+        wait(jobs)

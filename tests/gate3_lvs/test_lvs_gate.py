@@ -43,6 +43,10 @@ of the project.
   garbage, a tap named without a cell with devices and an unknown cell make the
   gate fail (exit 2), never pass.
 
+The gate's runs in scratch copies (the product's and one per fault case) start in the
+background when the product's copy is built, two at a time (each runs its checks two
+at a time), in the order the tests read them; each test waits for its own run.
+
 On fred_1 alone netgen resolves the cell's symmetry (C with C_N and A with B
 exchanged maps the circuit onto itself) by property value before pin names: one
 device past the W or L tolerance ends as "Top level cell failed pin matching" with
@@ -60,7 +64,7 @@ from drevslice.views import cdl
 
 from harness import copy_project
 
-from lvs_helpers import (TAP, bin_without, drc_row, fake_tool, lvs_copy, patched_files, results,
+from lvs_helpers import (TAP, Background, bin_without, drc_row, fake_tool, lvs_copy, patched_files, results,
                          row, run_gate)
 
 FEYN = ("feyn_1", TAP)
@@ -68,12 +72,74 @@ FRED = ("fred_1", TAP)
 
 
 @pytest.fixture(scope="module")
-def product(tmp_path_factory) -> Path:
-    every = tuple(cell_names())
-    copy = lvs_copy(tmp_path_factory.mktemp("lvs_product") / "p", cells=every)
-    p = run_gate(copy, cells=())
+def built_product(tmp_path_factory) -> Path:
+    """A copy of the product with every cell's GDS built."""
+    return lvs_copy(tmp_path_factory.mktemp("lvs_product") / "p", cells=tuple(cell_names()))
+
+
+@pytest.fixture(scope="module")
+def background(request, tmp_path_factory, built_product):
+    """The gate's run on the product and the runs of this module's fault cases that
+    the session's tests read, started in that order, two at a time."""
+    bg = Background(workers=2)
+    bg.start("product", lambda: run_gate(built_product, cells=()))
+    here = Path(__file__)
+    for it in request.session.items:
+        if Path(it.path) != here or not hasattr(it, "callspec"):
+            continue
+        key = _key(it.originalname, it.callspec.params)
+        if key:
+            _start(bg, key, tmp_path_factory, built_product)
+    yield bg
+    bg.close()
+
+
+@pytest.fixture(scope="module")
+def product(background, built_product) -> Path:
+    p = background.result("product")
     assert p.returncode == 0, p.stdout + p.stderr
-    return copy
+    return built_product
+
+
+def _key(test: str, params: dict):
+    """The background run a test reads: ("paired", class) or ("fault", patch)."""
+    if test == "test_paired_fault":
+        return ("paired", params["cls"])
+    if test == "test_fault":
+        return ("fault", params["patch"])
+    return None
+
+
+def _case(key) -> tuple[list[str], tuple[str, ...], str | None]:
+    """(patches, cells the gate is run on, the cell whose row must be DRC-clean) of a key."""
+    kind, name = key
+    if kind == "paired":
+        return [PAIRED[name][c][0] for c in PAIRED_CELLS], (*PAIRED_CELLS, TAP), None
+    return [name], FAULT_CASES[name][0], DRC_CLEAN.get(name)
+
+
+def _start(bg: Background, key, tmp_path_factory, built: Path) -> None:
+    """Start the run of `key`: a copy with its patches (the product's GDS where they change
+    CDLs alone), the gate on its cells, and where asked the DRC of its row."""
+    if bg.started(key):
+        return
+    patches, cells, drc_cell = _case(key)
+    dest = tmp_path_factory.mktemp(f"lvs_{key[0]}_{key[1]}")
+    cdl_only = all(f.endswith(".cdl") for p in patches for f in patched_files(p))
+
+    def job():
+        copy = lvs_copy(dest / "c", patches, cells, gds_from=built if cdl_only else None)
+        p = run_gate(copy, cells=cells)
+        drc = drc_row(copy, drc_cell, dest / "drc") if drc_cell else None
+        return copy, p, drc
+
+    bg.start(key, job)
+
+
+def case_run(background, tmp_path_factory, built_product, key):
+    """The run of `key`: (copy, the gate's process, DRC of its row or None)."""
+    _start(background, key, tmp_path_factory, built_product)
+    return background.result(key)
 
 
 def test_product_passes(product):
@@ -179,13 +245,10 @@ def test_paired_classes_name_a_patch_for_each_cell():
 
 
 @pytest.mark.parametrize("cls", sorted(PAIRED))
-def test_paired_fault(product, tmp_path, cls):
-    patches = [PAIRED[cls][c][0] for c in PAIRED_CELLS]
+def test_paired_fault(product, background, tmp_path_factory, cls):
     want = {item: check for c in PAIRED_CELLS for item, check in PAIRED[cls][c][1].items()}
     cells = (*PAIRED_CELLS, TAP)
-    cdl_only = all(f.endswith(".cdl") for p in patches for f in patched_files(p))
-    copy = lvs_copy(tmp_path / "c", patches, cells, gds_from=product if cdl_only else None)
-    p = run_gate(copy, cells=cells)
+    copy, p, _ = case_run(background, tmp_path_factory, product, ("paired", cls))
     assert p.returncode == (1 if want else 0), p.stdout + p.stderr
     res = results(copy)
     assert set(res["items"]) == set(cells) | {row(c) for c in PAIRED_CELLS}
@@ -200,10 +263,9 @@ def test_paired_fault(product, tmp_path, cls):
 
 
 @pytest.mark.parametrize("patch", sorted(FAULT_CASES))
-def test_fault(product, tmp_path, patch):
+def test_fault(product, background, tmp_path_factory, patch):
     cells, want = FAULT_CASES[patch]
-    copy = lvs_copy(tmp_path / "c", patch, cells, gds_from=product if patch in CDL_FAULTS else None)
-    p = run_gate(copy, cells=cells)
+    copy, p, found = case_run(background, tmp_path_factory, product, ("fault", patch))
     assert p.returncode == (1 if want else 0), p.stdout + p.stderr
     res = results(copy)
     assert set(want) <= set(res["items"])
@@ -216,7 +278,6 @@ def test_fault(product, tmp_path, patch):
     text = (copy / "runs" / "reports" / "lvs.txt").read_text()
     assert ("RESULT: FAIL" if want else "RESULT: PASS") in text
     if patch in DRC_CLEAN:
-        found = drc_row(copy, DRC_CLEAN[patch], tmp_path / "drc")
         assert found == {"magic": [], "klayout": []}, found
 
 

@@ -102,15 +102,24 @@ def test_deck_of_a_three_pair_cell(tmp_path):
 
 # ------------------------------------------------------------------ arcs of a 3-pair cell
 FRED_ARCS = {
-    # (output, pin, when) -> sense, for P = C ? B : A and Q = C ? A : B
+    # (output, pin, when) -> sense, for P = C ? B : A and Q = C ? A : B.  The control
+    # pair C/C_N drives the gates of every transmission gate, so both of its rails are
+    # related pins of every output; a data rail reaches only the outputs of its own
+    # ring (A, B -> P, Q; A_N, B_N -> P_N, Q_N).
     ("P", "C", "!A&B"): "positive_unate", ("P", "C", "A&!B"): "negative_unate",
     ("P", "C_N", "!A&B"): "negative_unate", ("P", "C_N", "A&!B"): "positive_unate",
     ("P", "A", "!C&!B"): "positive_unate", ("P", "A", "!C&B"): "positive_unate",
-    ("P", "A_N", "!C&!B"): "negative_unate", ("P", "B", "C&A"): "positive_unate",
-    ("P", "B_N", "C&!A"): "negative_unate",
+    ("P_N", "A_N", "!C&!B"): "positive_unate", ("P", "B", "C&A"): "positive_unate",
+    ("P_N", "B_N", "C&!A"): "positive_unate",
     ("Q", "A", "C&B"): "positive_unate", ("Q", "B", "!C&!A"): "positive_unate",
-    ("Q", "C", "A&!B"): "positive_unate", ("P_N", "A", "!C&B"): "negative_unate",
+    ("Q", "C", "A&!B"): "positive_unate", ("P_N", "A_N", "!C&B"): "positive_unate",
     ("Q_N", "C", "!A&B"): "positive_unate", ("Q_N", "B_N", "!C&A"): "positive_unate",
+}
+# arcs of the logic from the rail that does not drive the output (no channel from A_N
+# reaches P): arcs of logic.logical_arcs with these senses, not of logic.arcs
+FRED_NOT_PHYSICAL = {
+    ("P", "A_N", "!C&!B"): "negative_unate", ("P", "B_N", "C&!A"): "negative_unate",
+    ("P_N", "A", "!C&B"): "negative_unate", ("Q", "B_N", "!C&A"): "negative_unate",
 }
 # under C = 1 no change of A moves P; under C = 0 none of B does; C moves nothing when A = B
 FRED_NO_ARC = [("P", "A", "C&!B"), ("P", "B", "!C&A"), ("P", "C", "A&B"), ("Q", "C_N", "!A&!B")]
@@ -119,22 +128,52 @@ FRED_NO_ARC = [("P", "A", "C&!B"), ("P", "B", "!C&A"), ("P", "C", "A&B"), ("Q", 
 def test_fred_arcs_when_and_sense():
     arcs = logic.arcs("fred_1")
     got = {(a.output, a.pin, a.when_text): a.sense for a in arcs}
-    assert len(arcs) == len(got) == 48            # per output: every rail under two codes
+    # per output under each of its two codes: both control rails and the one data rail
+    # of its own ring on each of the two data pairs (4 outputs x 4 rails x 2 codes = 32;
+    # the logic alone, every rail of every pair, gives 48)
+    assert len(arcs) == len(got) == 32
+    every = {(a.output, a.pin, a.when_text): a.sense for a in logic.logical_arcs("fred_1")}
+    assert len(every) == 48 and set(got) <= set(every)
     for k, sense in FRED_ARCS.items():
         assert got[k] == sense, k
+    for k, sense in FRED_NOT_PHYSICAL.items():
+        assert k not in got and every[k] == sense, k
     for k in FRED_NO_ARC:
-        assert k not in got, k
+        assert k not in got and k not in every, k
     a = next(a for a in arcs if (a.output, a.pin, a.when_text) == ("P", "C", "!A&B"))
     assert a.sdf_cond == "A == 1'b0 && B == 1'b1"
 
 
+# the output transition of _fake_result's tables per load point (every input transition):
+# it reaches max_transition (1.5 ns) halfway between the last two load points
+FAKE_TRANSITION = [0.1, 0.5, 1.0, 2.0]
+
+
 def _fake_result(c):
-    tab = [[0.1]]
-    timing = {a: {k: tab for k in M.KINDS} for a in logic.arcs(c)}
+    """Measured figures of cell c in the shape the characteriser gives: tables over the
+    cell's input-transition index and the load index."""
+    ni = len(C.cell_index(c))
+    loads = spec()["characterisation"]["output_load"]
+    assert len(loads) == len(FAKE_TRANSITION)
+    delay = [[0.1] * len(loads) for _ in range(ni)]
+    trans = [list(FAKE_TRANSITION) for _ in range(ni)]
+    timing = {a: {k: (trans if k.endswith("_transition") else delay) for k in M.KINDS} for a in logic.arcs(c)}
     cap = {p: {"rise_capacitance": 0.001, "fall_capacitance": 0.002, "capacitance": 0.002}
            for p in cell(c)["inputs"]}
     leak = {code: float(k) for k, code in enumerate(logic.codes(c))}
     return {"timing": timing, "cap": cap, "leak": leak, "settle_V": 0.0}
+
+
+def _fake_max_capacitance():
+    """The load (pF) where FAKE_TRANSITION reaches max_transition, read linearly between
+    load points, rounded down to the limits' step."""
+    from drevslice.char.limits import CAP_STEP
+    loads = spec()["characterisation"]["output_load"]
+    mt = spec()["liberty_limits"]["max_transition"]
+    j = next(k for k, v in enumerate(FAKE_TRANSITION) if v > mt)
+    x0, x1, y0, y1 = loads[j - 1], loads[j], FAKE_TRANSITION[j - 1], FAKE_TRANSITION[j]
+    cap = min(x0 + (mt - y0) * (x1 - x0) / (y1 - y0), spec()["liberty_limits"]["max_capacitance"])
+    return int(cap / CAP_STEP + 1e-9) * CAP_STEP
 
 
 def test_liberty_entry_of_a_three_pair_cell():
@@ -149,6 +188,12 @@ def test_liberty_entry_of_a_three_pair_cell():
         assert [(g["related_pin"], g["when"], g["sdf_cond"], g["timing_sense"]) for g in groups] == \
             [(a.pin, a.when_text, a.sdf_cond, a.sense) for a in want]
         assert pins[o]["function"] == cell(c)["logic"][o]
+        # the output's own limit: where its worst transition reaches max_transition
+        assert pins[o]["max_capacitance"] == pytest.approx(_fake_max_capacitance())
+        assert pins[o]["max_transition"] == spec()["liberty_limits"]["max_transition"]
+    # every input of a pass cell: the pass cells' input limit
+    for p in cell(c)["inputs"]:
+        assert pins[p]["max_transition"] == spec()["liberty_limits"]["input_max_transition"]["pass"]
     assert [w for w, _ in e["leakage"]][:3] == ["!C&!A&!B", "!C&!A&B", "!C&A&!B"]
     assert len(e["leakage"]) == 8 and e["cell_leakage_power"] == pytest.approx(3.5)
     assert C.code_when(c, (1, 0, 1)) == "C&!A&B"
@@ -156,6 +201,87 @@ def test_liberty_entry_of_a_three_pair_cell():
     del res["timing"][arcs[5]]
     with pytest.raises(C.CharError):
         C.logic_cell(c, res, spec()["liberty_limits"], C.check_no_internal_power(c))
+
+
+def test_liberty_entry_adds_behind_to_the_pass_inputs_only():
+    """`behind` goes on rise, fall and the larger capacitance of each pass input (fred_1:
+    A, A_N, B, B_N); the control pair C/C_N drives gates only and keeps its own figures."""
+    c = "fred_1"
+    res = _fake_result(c)
+    e = C.logic_cell(c, res, spec()["liberty_limits"], C.check_no_internal_power(c), behind=0.0005)
+    pins = {p["name"]: p for p in e["pins"]}
+    passing = cell(c)["pass_inputs"]
+    assert sorted(passing) == ["A", "A_N", "B", "B_N"]
+    for p in cell(c)["inputs"]:
+        add = 0.0005 if p in passing else 0.0
+        for k, v in res["cap"][p].items():
+            assert pins[p][k] == pytest.approx(v + add), (p, k)
+    assert res["cap"]["A"]["capacitance"] == 0.002                # the measured figures are left as they were
+
+
+def test_with_behind():
+    caps = {"A": {"rise_capacitance": 0.001, "fall_capacitance": 0.003, "capacitance": 0.003},
+            "B": {"rise_capacitance": 0.002, "fall_capacitance": 0.001, "capacitance": 0.002}}
+    out = C.with_behind(caps, ["B"], 0.0025)
+    assert out["A"] == caps["A"]
+    assert out["B"] == pytest.approx({"rise_capacitance": 0.0045, "fall_capacitance": 0.0035, "capacitance": 0.0045})
+    assert caps["B"]["capacitance"] == 0.002                       # a new mapping, the given one unchanged
+    assert C.with_behind(caps, [], 0.0025) == caps
+    assert C.with_behind(caps, ["A", "B"], 0.0)["B"] == caps["B"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_behind_capacitance_of_the_characteriser(order):
+    """(depth - 1) x the cell's largest own pass-input capacitance + (1 + guard) x the
+    restorer's largest input capacitance, whichever order the figures come in."""
+    own = [("B", {"rise_capacitance": 0.003, "capacitance": 0.003}),
+           ("B_N", {"rise_capacitance": 0.004, "capacitance": 0.004})]
+    ends = [{"capacitance": 0.0020}, {"capacitance": 0.0025}]
+    if order:
+        own, ends = own[::-1], ends[::-1]
+    assert C.behind_capacitance(dict(own), ends, 1) == pytest.approx(0.0025)
+    assert C.behind_capacitance(dict(own), ends, 3) == pytest.approx(2 * 0.004 + 0.0025)
+    assert C.behind_capacitance(dict(own), ends, 1, 1) == pytest.approx(2 * 0.0025)
+    assert C.behind_capacitance(dict(own), ends, 3, 2) == pytest.approx(2 * 0.004 + 3 * 0.0025)
+    with pytest.raises(C.CharError, match="no restorer input capacitance"):
+        C.behind_capacitance(dict(own), [], 1)
+    with pytest.raises(C.CharError, match="no pass input"):
+        C.behind_capacitance({}, ends, 1)
+
+
+def test_pass_input_guard_read_and_refused(monkeypatch):
+    assert C.pass_input_guard() == spec()["characterisation"]["pass_input_guard"] >= 0
+    for value in (0, 2):
+        _spec_with(monkeypatch, pass_input_guard=value)
+        assert C.pass_input_guard() == value
+    for value in (None, -1, 1.5, "1", True):
+        _spec_with(monkeypatch, pass_input_guard=value)
+        with pytest.raises(C.CharError, match="characterisation.pass_input_guard: expected a whole number") as e:
+            C.pass_input_guard()
+        assert "\n" not in str(e.value)
+
+
+def test_input_limit_by_the_kind_of_cell(monkeypatch):
+    """A pass cell's inputs take input_max_transition.pass, the restorer's .powered; each
+    a point of the cell's own index."""
+    imt = spec()["liberty_limits"]["input_max_transition"]
+    for c in ("feyn_1", "fred_1", "toff_1"):
+        assert C.input_limit(c) == imt["pass"] and imt["pass"] in C.cell_index(c)
+    assert C.input_limit("drrest_1") == imt["powered"] and imt["powered"] in C.cell_index("drrest_1")
+    assert C.cell_index("drrest_1") == C.powered_index()
+    sp = spec()
+    for kind, value in (("pass", 0.5), ("powered", 0.9)):
+        changed = dict(sp, liberty_limits=dict(sp["liberty_limits"],
+                                               input_max_transition=dict(imt, **{kind: value})))
+        monkeypatch.setattr(C, "spec", lambda: changed)
+        c = "feyn_1" if kind == "pass" else "drrest_1"
+        with pytest.raises(C.CharError, match=rf"input_max_transition\.{kind} {value:g} ns is not a point") as e:
+            C.input_limit(c)
+        assert "\n" not in str(e.value)
+    changed = dict(sp, liberty_limits={k: v for k, v in sp["liberty_limits"].items() if k != "input_max_transition"})
+    monkeypatch.setattr(C, "spec", lambda: changed)
+    with pytest.raises(C.CharError, match="input_max_transition.pass is missing"):
+        C.input_limit("feyn_1")
 
 
 # ------------------------------------------------------------------ crossings and edges
@@ -519,15 +645,31 @@ def test_powered_index_refused_in_one_line(monkeypatch, value, words):
     assert words in str(e.value) and "\n" not in str(e.value)
 
 
-@pytest.mark.parametrize("value", [None, {}, {"stages": 0}, {"stages": 2.5}, {"stages": True}, {"stage": 8}])
+_MISSING = object()
+
+
+@pytest.mark.parametrize("value", [_MISSING, None, 0, -1, 2.5, "8", True, False, [1]])
 def test_chain_stages_refused(monkeypatch, value):
-    _spec_with(monkeypatch, pass_chain=value)
-    with pytest.raises(C.CharError, match="characterisation.pass_chain.stages"):
+    """The chain's length is the specification's max_pass_depth (drevslice.passdepth):
+    missing, not a whole number, below 1 or a bool is refused in one line."""
+    import drevslice.passdepth as PD
+    sp = spec()
+    changed = {k: v for k, v in sp.items() if k != "max_pass_depth"}
+    if value is not _MISSING:
+        changed["max_pass_depth"] = value
+    monkeypatch.setattr(PD, "spec", lambda: changed)
+    with pytest.raises(C.CharError, match="max_pass_depth: expected a whole number of at least 1") as e:
         C.chain_stages()
+    assert "\n" not in str(e.value)
 
 
-def test_chain_stages_read():
-    assert C.chain_stages() == spec()["characterisation"]["pass_chain"]["stages"] >= 1
+@pytest.mark.parametrize("value", [1, 3])
+def test_chain_stages_read(monkeypatch, value):
+    assert C.chain_stages() == spec()["max_pass_depth"] >= 1
+    import drevslice.passdepth as PD
+    changed = dict(spec(), max_pass_depth=value)
+    monkeypatch.setattr(PD, "spec", lambda: changed)
+    assert C.chain_stages() == value
 
 
 @pytest.mark.parametrize("slew,period", [(0.6e-9, 5e-9), (1.5e-9, 7e-9), (16e-9, 31e-9), (0.3e-9, 5e-9)])
@@ -649,6 +791,8 @@ def test_internal_energy_per_output_and_edge():
     data = _energy_data(plan, vmap, stage, main=1e-15)
     res, notes = M.internal_energy(data, plan, vmap)
     assert set(res) == set(logic.arcs(c))
+    # the restorer's physical arcs: each output from the rail on its inverter's gate
+    assert {(a.output, a.pin) for a in res} == {("X", "A_N"), ("X_N", "A")}
     for a, tabs in res.items():
         assert set(tabs) == set(M.POWER_KINDS)
         for i in range(2):
@@ -797,6 +941,14 @@ def test_liberty_entry_of_a_powered_cell(tmp_path):
         "drevslice_power_")
     assert e["comment"][0].endswith("4 with a drain, gate or source on VGND or VPWR.")
     pins = {p["name"]: p for p in e["pins"]}
+    # the restorer's physical groups: X from A_N (its inverter's gate), X_N from A
+    assert {o: [(g["related_pin"], g["when"]) for g in pins[o]["internal_power"]] for o in cell(c)["outputs"]} == \
+        {"X": [("A_N", "")], "X_N": [("A", "")]}
+    assert {o: [g["related_pin"] for g in pins[o]["timing"]] for o in cell(c)["outputs"]} == \
+        {"X": ["A_N"], "X_N": ["A"]}
+    # its inputs take the powered input limit, a point of its own index
+    for p in cell(c)["inputs"]:
+        assert pins[p]["max_transition"] == spec()["liberty_limits"]["input_max_transition"]["powered"]
     for o in cell(c)["outputs"]:
         pw = pins[o]["internal_power"]
         want = [a for a in logic.arcs(c) if a.output == o]

@@ -6,9 +6,11 @@ outside in each regime and in both orders; largest/smallest on unequal inputs in
 both orders; a swapped sense, a swapped edge, a halved or doubled figure, min for
 max; planted faults judged entry by entry (a fault one entry's comparisons cannot see
 is not caught because another entry's would); garbled Liberty, Verilog, SDC and
-OpenSTA text; the timing groups against drevslice.logic's arcs (missing, doubled,
-extra, wrong sense, sdf_cond or function); the arc list handed to the independent
-bench, which imports nothing from drevslice/; roles."""
+OpenSTA text; the timing groups against drevslice.logic's physical arcs (missing,
+doubled, extra, from the rail that does not drive the output, wrong sense, sdf_cond or
+function); the arc list handed to the independent bench, which imports nothing from
+drevslice/; the capacitance a pass input's figure holds behind its channel, taken
+from the bench's own figures; roles."""
 from __future__ import annotations
 
 import ast
@@ -22,6 +24,7 @@ import pytest
 from drevslice import logic
 from drevslice.char import liberty
 from drevslice.char.liberty import LibertyError
+from drevslice.passdepth import limit as max_pass_depth
 from drevslice.rules import ROOT, cell, full_name, ports, spec
 from drevslice.signoff import libcheck as L
 from drevslice.signoff.libcheck import bench as LB, gate as LG
@@ -353,6 +356,11 @@ def test_sta_report_parsing_names_the_output():
         L.sta_delays(two + "   x    1.0 v u1/P (drevslice__fred_1)\n", "P")
 
 
+# (related pin, output) pairs of the physical arcs: feyn_1 every rail to both outputs
+# (B reaches Q under !A and Q_N under A, B_N the other way round: 4 x 2); fred_1 per
+# output both control rails and the two data rails of its own ring (4 x 4); toff_1 per
+# output both rails of A, B and C (6 x 2: C reaches R under three codes, R_N under
+# A&B); drrest_1 X from A_N, X_N from A
 @pytest.mark.parametrize("cellname,npairs", [("feyn_1", 8), ("fred_1", 16), ("toff_1", 12), ("drrest_1", 2)])
 def test_sta_netlist_and_pairs_from_the_row(cellname, npairs):
     from drevslice.rules import cell
@@ -422,6 +430,20 @@ def test_doubled_and_extra_timing_groups(lib):
     p = L.arcs_check(lib2, "feyn_1")
     assert any("no timing group for arc B->Q when '!A'" in x for x in p), p
     assert any("timing group B->Q when '!A&B' (positive_unate) is no arc of the logic" in x for x in p), p
+
+
+def test_a_group_from_the_rail_that_does_not_drive_the_output(lib):
+    """Under A only B_N's channel reaches Q: B -> Q when 'A' is an arc of the logic
+    (logic.logical_arcs, negative_unate) but not of the cell, and a group for it in place
+    of B_N -> Q is an extra group and a missing one."""
+    assert ("Q", "B", "A") in {(a.output, a.pin, a.when_text) for a in logic.logical_arcs("feyn_1")}
+    assert ("Q", "B", "A") not in {(a.output, a.pin, a.when_text) for a in logic.arcs("feyn_1")}
+    tg = _tg(lib, "Q", "B_N", "A")
+    _set(tg, "related_pin", "B")
+    _set(tg, "timing_sense", "negative_unate")
+    p = L.arcs_check(lib, "feyn_1")
+    assert p == ["no timing group for arc B_N->Q when 'A' (positive_unate)",
+                 "timing group B->Q when 'A' (negative_unate) is no arc of the logic"], p
 
 
 def test_wrong_sense_sdf_cond_and_function(lib):
@@ -494,15 +516,27 @@ def test_regeneration_entries_are_named_by_cell(text):
 
 
 # ------------------------------------------------------------------ the bench's arc list
-@pytest.mark.parametrize("cellname,narcs,ncodes", [("feyn_1", 16, 4), ("fred_1", 48, 8), ("toff_1", 32, 8),
-                                                    ("drrest_1", 4, 2)])
-def test_bench_arc_list_from_the_logic(cellname, narcs, ncodes):
+# The physical arcs only (logic.arcs): an output is timed from the rail whose channel
+# reaches it or whose gate drives its stage.  feyn_1: 12 of the logic's 16 (every rail
+# of the gate pair A/A_N to both outputs under both codes; under !A the channels pass B
+# to Q and B_N to Q_N, under A B_N to Q and B to Q_N, and the other rail's arcs under
+# each code are not arcs of the cell); fred_1: 32 of
+# 48 (a data rail reaches only its own ring's outputs); toff_1: 24 of 32 (C and C_N each
+# reach R or R_N, by the condition, not both); drrest_1: 2 of 4 (X from A_N, X_N from A).
+@pytest.mark.parametrize("cellname,narcs,nlogical,ncodes", [("feyn_1", 12, 16, 4), ("fred_1", 32, 48, 8),
+                                                             ("toff_1", 24, 32, 8), ("drrest_1", 2, 4, 2)])
+def test_bench_arc_list_from_the_logic(cellname, narcs, nlogical, ncodes):
     from drevslice.rules import cell
     row = cell(cellname)
     c = L.bench_cell(cellname, ROOT / "x.spice")
     assert c["name"] == full_name(cellname)
     assert sorted(c["ports"]) == sorted(ports(cellname))
     assert len(c["arcs"]) == narcs == len(logic.arcs(cellname)) and len(c["codes"]) == ncodes
+    # the logic's other arcs (the other rail's view of an event) are not handed to the bench
+    assert len(logic.logical_arcs(cellname)) == nlogical
+    listed = {(a["output"], a["pin"], a["when"]) for a in c["arcs"]}
+    assert not listed & {(a.output, a.pin, a.when_text) for a in logic.logical_arcs(cellname)
+                         if a not in logic.arcs(cellname)}
     assert "sense" not in json.dumps(c) and "rise" not in json.dumps(c) and "unate" not in json.dumps(c)
     for a, arc in zip(c["arcs"], logic.arcs(cellname)):
         assert (a["output"], a["pin"], a["when"]) == (arc.output, arc.pin, arc.when_text)
@@ -596,10 +630,36 @@ def _flip(e):
     return "fall" if e == "rise" else "rise"
 
 
+def liberty_behind(lib, cellname):
+    """What the Liberty's pass-input figures of `cellname` hold behind the channel (pF),
+    by the convention its header states, taken back out of its own figures: with d =
+    max_pass_depth and g = characterisation.pass_input_guard, a pass input's figure is
+    its own + (d - 1) x the cell's largest own + (1 + g) x the largest input
+    capacitance of the powered cells (the restorer), so the cell's largest own is (its
+    largest pass-input figure - (1 + g) x the restorer's) / d.  0 for a cell without
+    pass inputs."""
+    from drevslice.char.characterise import pass_input_guard
+    passing = cell(cellname).get("pass_inputs", [])
+    if not passing:
+        return 0.0
+    d, g = max_pass_depth(), pass_input_guard()
+    end = (1 + g) * max(float(p.attr("capacitance")) for n in LOGIC if L.is_powered(n)
+                        for p in lib.one("cell", full_name(n)).sub("pin") if p.attr("direction") == "input")
+    top = max(float(lib.one("cell", full_name(cellname)).one("pin", pin).attr("capacitance")) for pin in passing)
+    return (d - 1) * (top - end) / d + end
+
+
+def _smaller(own, behind):
+    """A figure of a pass input's own charge 10 % of the whole figure (own + behind)
+    below `own`: past the bench's 5 % once behind is added."""
+    return own - 0.1 * (own + behind)
+
+
 def bench_from(lib, cellname="feyn_1", points=None):
     """A bench result (the bench's JSON for one cell and corner) that agrees exactly
-    with the Liberty (a powered cell's energy figures too: the sum of its outputs'
-    internal power plus the rising outputs' C_load x VDD^2)."""
+    with the Liberty: a pass input's charge its own figure, the Liberty's less what it
+    holds behind the channel (liberty_behind); a powered cell's energy figures the sum
+    of its outputs' internal power plus the rising outputs' C_load x VDD^2."""
     points = points or L.bench_points(cellname)
     groups = L.timing_groups(lib, cellname)
     timing = []
@@ -618,6 +678,8 @@ def bench_from(lib, cellname="feyn_1", points=None):
     g = lib.one("cell", full_name(cellname))
     cap = []
     ps = logic.pairs(cellname)
+    behind = liberty_behind(lib, cellname)
+    passing = cell(cellname).get("pass_inputs", [])
     for pin, (pair, inv) in logic.rails(cellname).items():
         p = g.one("pin", pin)
         for code in logic.codes(cellname):
@@ -625,7 +687,7 @@ def bench_from(lib, cellname="feyn_1", points=None):
                 continue
             for edge in ("rise", "fall"):
                 cap.append({"pin": pin, "edge": edge, "from_code": L.code_label(cellname, code),
-                            "cap_pf": float(p.attr(f"{edge}_capacitance")),
+                            "cap_pf": float(p.attr(f"{edge}_capacitance")) - (behind if pin in passing else 0.0),
                             "charge_sign": 1 if edge == "rise" else -1})
     leak = [{"code": x.attr("when"), "power_nw": float(x.attr("value"))} for x in g.sub("leakage_power")]
     energy = []
@@ -634,19 +696,24 @@ def bench_from(lib, cellname="feyn_1", points=None):
         vdd = float(lib.attr("nom_voltage"))
         loads = liberty.table(next(iter(pg.values())).one("rise_power"))["index_2"]
         dr = cell(cellname)["dual_rail"]
-        events = {(pin, when) for (o, pin, when) in pg if pin in logic.pairs(cellname)}
-        for pin, when in sorted(events):
+        rl = logic.rails(cellname)
+        # one event per input pair and condition; each output's group is the one of the
+        # rail that drives it (drrest_1: X from A_N, X_N from A), whichever rail that is
+        events = {(rl[pin][0], when) for (o, pin, when) in pg}
+        for pair, when in sorted(events):
             for i, j in points:
                 for te in ("rise", "fall"):
-                    moving = {}
+                    moving, key = {}, {}
                     for (o2, p2, w2), tg in groups.items():
-                        if p2 == pin and w2 == when:
-                            moving[o2] = te if tg.attr("timing_sense") == "positive_unate" else _flip(te)
-                    base = {"supply": "VPWR", "i": i, "j": j, "switch": [pin, dr[pin]], "when": when,
+                        if rl[p2][0] == pair and w2 == when:
+                            pe = _flip(te) if rl[p2][1] else te          # the related rail's own edge
+                            moving[o2] = pe if tg.attr("timing_sense") == "positive_unate" else _flip(pe)
+                            key[o2] = (o2, p2, w2)
+                    base = {"supply": "VPWR", "i": i, "j": j, "switch": [pair, dr[pair]], "when": when,
                             "true_edge": te, "load_pf": loads[j], "outputs": moving, "vdd": vdd}
                     energy.append(dict(base, stage=None, energy_fj=0.0))
                     for o, e in moving.items():
-                        v = liberty.table(pg[(o, pin, when)].one(f"{e}_power"))["values"][i][j]
+                        v = liberty.table(pg[key[o]].one(f"{e}_power"))["values"][i][j]
                         energy.append(dict(base, stage=o, energy_fj=(v + (loads[j] * vdd ** 2 if e == "rise" else 0))
                                            * 1e3))
     return {"timing": timing, "cap": cap, "leak": leak, "energy": energy, "failed": [],
@@ -660,8 +727,20 @@ def _timing(lib, b, cellname="feyn_1"):
     return p + L.timing_misses(recs, senses), recs
 
 
-def _static(lib, b, cellname="feyn_1"):
-    p, recs = L.compare_static(lib, cellname, b, IR)
+def _corner_cells(lib, cellname, b):
+    """One corner's bench results as gate 6 hands them to behind_capacitance: the cell's
+    own and a powered cell's (the restorer's input capacitance is part of every pass
+    input's figure), each agreeing with the Liberty but for the cell's `b`."""
+    cells = {full_name(n): bench_from(lib, n) for n in LOGIC if L.is_powered(n)}
+    cells[full_name(cellname)] = b
+    return cells
+
+
+def _static(lib, b, cellname="feyn_1", cells=None):
+    """compare_static's problems plus its misses, with the figure behind the pass
+    inputs' channels taken from the bench's own results as gate 6 takes it."""
+    behind = LB.behind_capacitance(cells or _corner_cells(lib, cellname, b), cellname, max_pass_depth())
+    p, recs = L.compare_static(lib, cellname, b, IR, behind)
     return p + L.static_misses(recs), recs
 
 
@@ -781,23 +860,23 @@ def test_bench_swapped_edge_and_sense_caught(lib, text):
 
 
 def test_bench_result_problems_are_named(lib):
-    # an arc the bench did not run
+    # an arc the bench did not run (B_N reaches Q_N under !A: a physical arc)
     b = bench_from(lib)
-    b["timing"] = [a for a in b["timing"] if not (a["pin"] == "B_N" and a["output"] == "Q_N" and a["when"] == "A")]
+    b["timing"] = [a for a in b["timing"] if not (a["pin"] == "B_N" and a["output"] == "Q_N" and a["when"] == "!A")]
     probs, _ = _timing(lib, b)
-    assert any("B_N->Q_N when 'A'" in x and "not in the bench's result" in x for x in probs), probs
+    assert any("B_N->Q_N when '!A'" in x and "not in the bench's result" in x for x in probs), probs
     # an output that does not move, a figure not measured, a transition against the levels
     b = bench_from(lib)
     a = next(_arc(b, pin="A", output="Q", when="!B", pin_edge="rise", i=0, j=3))
     a["out_edge"], a["v_after"] = None, a["v_before"]
     a2 = next(_arc(b, pin="B", output="Q", when="!A", pin_edge="rise", i=0, j=3))
     a2["delay_ns"] = None
-    a3 = next(_arc(b, pin="B", output="Q_N", when="!A", pin_edge="rise", i=3, j=0))
+    a3 = next(_arc(b, pin="B", output="Q_N", when="A", pin_edge="rise", i=3, j=0))      # B reaches Q_N under A
     a3["transition_sign"] = -a3["transition_sign"]
     probs, _ = _timing(lib, b)
     assert any("A->Q when '!B' pin rise at (0,3): the output does not move" in x for x in probs), probs
     assert any("B->Q when '!A' pin rise at (0,3): the bench measured no delay" in x for x in probs), probs
-    assert any("B->Q_N when '!A' pin rise at (3,0): the output crosses" in x for x in probs), probs
+    assert any("B->Q_N when 'A' pin rise at (3,0): the output crosses" in x for x in probs), probs
     # the bench sees the output move the other way: the sense differs
     b = bench_from(lib)
     for a in _arc(b, pin="A", output="Q", when="!B"):
@@ -809,10 +888,15 @@ def test_bench_result_problems_are_named(lib):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_capacitance_is_the_largest_min_for_max_caught(lib, order):
+    """On the pass input B: the bench's figures are its own, the comparison adds what
+    sits behind the channel (the restorer's input capacitance) to each."""
     g = lib.one("cell", "drevslice__feyn_1")
     base = bench_from(lib)
-    t = float(g.one("pin", "B").attr("rise_capacitance"))
-    vals = [t, t * 0.9] if order == 0 else [t * 0.9, t]
+    assert "B" in cell("feyn_1")["pass_inputs"]
+    behind = liberty_behind(lib, "feyn_1")
+    t = float(g.one("pin", "B").attr("rise_capacitance")) - behind
+    small = _smaller(t, behind)
+    vals = [t, small] if order == 0 else [small, t]
     caps = []
     for c in base["cap"]:
         c = dict(c)
@@ -825,10 +909,107 @@ def test_capacitance_is_the_largest_min_for_max_caught(lib, order):
     rec = next(r for r in recs if r["name"] == "cell(feyn_1)/pin(B).rise_capacitance")
     assert rec["faults"]["min for max (over conditions)"]       # caught on this entry
     # a table holding the smaller of the two fails, on that entry
-    caps2 = [dict(c, cap_pf=c["cap_pf"] / 0.9) if c["pin"] == "B" and c["edge"] == "rise" else c for c in caps]
+    caps2 = [dict(c, cap_pf=c["cap_pf"] + t - small) if c["pin"] == "B" and c["edge"] == "rise" else c
+             for c in caps]
     probs, recs = _static(lib, dict(base, cap=caps2))
     assert [r["name"] for r in recs if not r["ok"]] == ["cell(feyn_1)/pin(B).rise_capacitance",
                                                         "cell(feyn_1)/pin(B).capacitance"], probs
+
+
+def test_bench_behind_capacitance(lib):
+    """From the bench's own figures of one corner: (depth - 1) x the largest it measured
+    on the cell's pass inputs + (1 + guard) x the largest on any input of a powered
+    cell, the characteriser's convention (characterise.behind_capacitance) on the same
+    figures; the guard by default the specification's pass_input_guard."""
+    from drevslice.char.characterise import behind_capacitance as char_behind
+    from drevslice.char.characterise import pass_input_guard
+    cells = _corner_cells(lib, "feyn_1", bench_from(lib))
+    mine = cells[full_name("feyn_1")]["cap"]
+    ends = cells[full_name(POWERED)]["cap"]
+    own = max(c["cap_pf"] for c in mine if c["pin"] in ("B", "B_N"))
+    end = max(c["cap_pf"] for c in ends)
+    per_pin = {p: {"capacitance": max(c["cap_pf"] for c in mine if c["pin"] == p)} for p in ("B", "B_N")}
+    for depth in (1, 2, 4):
+        for guard in (0, 1, 2):
+            got = LB.behind_capacitance(cells, "feyn_1", depth, guard)
+            assert got == pytest.approx((depth - 1) * own + (1 + guard) * end), (depth, guard)
+            assert got == pytest.approx(char_behind(per_pin, [{"capacitance": c["cap_pf"]} for c in ends],
+                                                    depth, guard))
+        assert LB.behind_capacitance(cells, "feyn_1", depth) == \
+            pytest.approx((depth - 1) * own + (1 + pass_input_guard()) * end)
+    # at the specification's depth it is what the Liberty holds behind the channel
+    assert LB.behind_capacitance(cells, "feyn_1", max_pass_depth()) == pytest.approx(liberty_behind(lib, "feyn_1"))
+    # a gate input's figure counts for nothing, however large
+    big = {**cells, full_name("feyn_1"): dict(cells[full_name("feyn_1")],
+                                              cap=[dict(c, cap_pf=1.0) if c["pin"] == "A" else c for c in mine])}
+    assert LB.behind_capacitance(big, "feyn_1", 1, 0) == pytest.approx(end)
+    # a cell without pass inputs holds nothing behind a channel
+    assert LB.behind_capacitance({}, POWERED, 1) == 0.0
+
+
+@pytest.mark.parametrize("gone", ["no powered cell", "powered cell unmeasured", "own figures unmeasured"])
+def test_bench_behind_capacitance_refuses_missing_figures(lib, gone):
+    cells = _corner_cells(lib, "feyn_1", bench_from(lib))
+    if gone == "no powered cell":
+        del cells[full_name(POWERED)]
+        words = "no powered cell's input capacitance"
+    elif gone == "powered cell unmeasured":
+        cells[full_name(POWERED)] = dict(cells[full_name(POWERED)],
+                                         cap=[dict(c, cap_pf=None) for c in cells[full_name(POWERED)]["cap"]])
+        words = "no powered cell's input capacitance"
+    else:
+        mine = cells[full_name("feyn_1")]
+        cells[full_name("feyn_1")] = dict(mine, cap=[c for c in mine["cap"] if c["pin"] not in ("B", "B_N")])
+        words = "no pass-input capacitance"
+    with pytest.raises(L.CheckError, match=words):
+        LB.behind_capacitance(cells, "feyn_1", max_pass_depth())
+
+
+def test_pass_input_capacitance_needs_behind(lib):
+    """The bench's own figure of a pass input lies outside the Liberty's (which holds the
+    restorer behind the channel) by more than the tolerance: without behind the pass
+    inputs fail, with it every figure passes; the gate inputs pass either way."""
+    b = bench_from(lib)
+    assert liberty_behind(lib, "feyn_1") > IR * float(lib.one("cell", full_name("feyn_1")).one("pin", "B")
+                                                       .attr("capacitance"))
+    p, recs = L.compare_static(lib, "feyn_1", b, IR, 0.0)
+    assert sorted(r["name"] for r in recs if not r["ok"]) == \
+        sorted(f"cell(feyn_1)/pin({pin}).{k}" for pin in ("B", "B_N")
+               for k in ("rise_capacitance", "fall_capacitance", "capacitance"))
+    assert _static(lib, b)[0] == []
+
+
+@pytest.mark.parametrize("attr", ["rise_capacitance", "capacitance"])
+@pytest.mark.parametrize("fault", ["x2", "x0.5", "min for max"])
+def test_pass_input_capacitance_faults_caught_with_behind(lib, fault, attr):
+    """A planted fault in a pass input's capacitance (B of feyn_1: the bench's own figure
+    plus the restorer's input capacitance behind it) fails that entry's bench
+    comparison and no other; the entry's record says the bench catches the fault."""
+    b = bench_from(lib)
+    # B's rising figures differ by the condition: smaller from A = 1
+    behind = liberty_behind(lib, "feyn_1")
+    own = float(lib.one("cell", full_name("feyn_1")).one("pin", "B").attr("rise_capacitance")) - behind
+    for c in b["cap"]:
+        if c["pin"] == "B" and c["edge"] == "rise" and not c["from_code"].startswith("!A"):
+            c["cap_pf"] = _smaller(own, behind)
+    probs, recs = _static(lib, b)
+    assert probs == [], probs
+    name = f"cell(feyn_1)/pin(B).{attr}"
+    rec = next(r for r in recs if r["name"] == name)
+    assert rec["faults"]["x2"] and rec["faults"]["x0.5"] and rec["faults"]["min for max (over conditions)"]
+    pin = lib.one("cell", full_name("feyn_1")).one("pin", "B")
+    t = float(pin.attr(attr))
+    if fault == "min for max":
+        # the smallest figure over the conditions (of the rising edge, or of either edge)
+        # with the restorer behind it
+        planted = behind + min(c["cap_pf"] for c in b["cap"] if c["pin"] == "B" and
+                               (attr == "capacitance" or c["edge"] == "rise"))
+        assert not L.within(planted, t, IR)
+    else:
+        planted = t * (2.0 if fault == "x2" else 0.5)
+    _set(pin, attr, f"{planted:.7f}")
+    probs, recs = _static(lib, b)
+    assert [r["name"] for r in recs if not r["ok"]] == [name], probs
 
 
 def test_static_sign_and_leakage_checks(lib):
@@ -887,10 +1068,20 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 @pytest.fixture()
 def quick(tmp_path, monkeypatch):
     """check() on copies of the committed Liberty files, with those files standing in
-    for the regenerated ones and a bench result that agrees exactly with them (OpenSTA
-    and the Verilog check run as in the gate).  Returns a function that runs it on
-    the copies as they are then."""
+    for the regenerated ones and a bench result that agrees exactly with them (every
+    cell of one corner, the restorer among them, as the gate hands them to
+    behind_capacitance); OpenSTA and the Verilog check run as in the gate, the
+    pass-chain check (SPICE on extracted cells, tests/gate6_liberty/test_chains.py) is
+    replaced by one that passes and keeps the Liberty files it was given.  Returns a
+    function that runs it on the copies as they are then."""
     import drevslice.tools as tools
+    from drevslice.signoff.libcheck import chains as LC
+    given = []
+
+    def chain_check(libs, *args, **kw):
+        given.append(dict(libs))
+        return True, ["9. pass chains: (not simulated here)"], []
+    monkeypatch.setattr(LC, "check", chain_check)
     monkeypatch.setattr(tools, "RUNS", tmp_path / "runs")
     orig = {c: ROOT / "lib" / f"drevslice__{c}.lib" for c in CORNERS}
     copies = {}
@@ -908,14 +1099,17 @@ def quick(tmp_path, monkeypatch):
     def run(cells=tuple(LOGIC) + ("tap_1",)):
         ok, lines = L.check(list(cells))
         return ok, lines, [ln for ln in lines if ln.startswith("PROBLEM")]
+    run.chain_libs = given
     return run, copies
 
 
 def test_check_passes_every_entry(quick):
-    run, _ = quick
+    run, copies = quick
     ok, lines, probs = run()
     assert ok and probs == [], probs
     assert not [ln for ln in lines if ln.startswith("    FAIL")]
+    # the chain check is run once, on the committed Liberty of every corner
+    assert "9. pass chains: (not simulated here)" in lines and run.chain_libs == [copies]
 
 
 def test_check_fails_the_planted_entry_only(quick):
@@ -969,14 +1163,17 @@ def test_committed_powered_tables_run_over_the_powered_index(lib):
 
 
 def test_internal_power_groups_against_the_arcs(lib, text):
+    """The restorer's groups are its physical arcs: X from A_N (the gate of X's
+    inverter), X_N from A."""
     assert L.arcs_check(lib, POWERED) == []
+    assert sorted(L.power_groups(lib, POWERED)) == [("X", "A_N", ""), ("X_N", "A", "")]
     pin = _cellgroup(lib, POWERED).one("pin", "X")
-    ig = L.power_groups(lib, POWERED)[("X", "A", "")]
+    ig = L.power_groups(lib, POWERED)[("X", "A_N", "")]
     pin.groups.remove(ig)
-    assert L.arcs_check(lib, POWERED) == ["0 internal_power groups for arc A->X when '' (positive_unate), "
+    assert L.arcs_check(lib, POWERED) == ["0 internal_power groups for arc A_N->X when '' (negative_unate), "
                                           "expected one"]
     pin.groups += [ig, ig]
-    assert L.arcs_check(lib, POWERED) == ["2 internal_power groups for arc A->X when '' (positive_unate), "
+    assert L.arcs_check(lib, POWERED) == ["2 internal_power groups for arc A_N->X when '' (negative_unate), "
                                           "expected one"]
     lib2 = liberty.parse(text)
     ig = L.power_groups(lib2, POWERED)[("X", "A_N", "")]
@@ -991,9 +1188,16 @@ def test_internal_power_groups_against_the_arcs(lib, text):
     assert L.arcs_check(lib3, POWERED) == ["internal_power group A->X_N when '': related_pg_pin VPB, expected VPWR"]
     ig.groups = [t for t in ig.groups if t.kind != "fall_power"]
     assert any("0 groups fall_power" in x for x in L.arcs_check(lib3, POWERED))
+    # the other rail's view of the event (A does not reach X): no arc of the cell
+    lib5 = liberty.parse(text)
+    ig = L.power_groups(lib5, POWERED)[("X", "A_N", "")]
+    _set(ig, "related_pin", "A")
+    p = L.arcs_check(lib5, POWERED)
+    assert "0 internal_power groups for arc A_N->X when '' (negative_unate), expected one" in p, p
+    assert "internal_power group A->X when '' is no arc of the logic" in p, p
     # a pass cell with an internal_power group
     lib4 = liberty.parse(text)
-    _cellgroup(lib4, "feyn_1").one("pin", "Q").groups.append(L.power_groups(lib4, POWERED)[("X", "A", "")])
+    _cellgroup(lib4, "feyn_1").one("pin", "Q").groups.append(L.power_groups(lib4, POWERED)[("X_N", "A", "")])
     assert L.arcs_check(lib4, "feyn_1") == ["internal_power group A->Q when '': no device of the cell has a drain, "
                                             "gate or source on a power pin (a pass cell has no internal power)"]
 
@@ -1024,7 +1228,7 @@ def _stage_fig(b, stage, i, te):
 @pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
 def test_bench_energy_relative_limit(lib, factor, ok):
     """The bench's figure within 5 % of the table: just inside on each side passes, just
-    outside fails, on that output's entries at that point only (both related pins)."""
+    outside fails, on that output's entry at that point only (X's one related pin, A_N)."""
     b = bench_from(lib, POWERED)
     f = _stage_fig(b, "X", 0, "rise")
     load = f["load_pf"] * f["vdd"] ** 2 if f["outputs"]["X"] == "rise" else 0.0
@@ -1033,7 +1237,7 @@ def test_bench_energy_relative_limit(lib, factor, ok):
     assert (probs == []) is ok, probs
     bad = {(r["output"], r["pin"], r["kind"], r["i"], r["j"]) for r in recs if not r["ok"]}
     kind = f"{f['outputs']['X']}_power"
-    assert bad == (set() if ok else {("X", "A", kind, 0, f["j"]), ("X", "A_N", kind, 0, f["j"])})
+    assert bad == (set() if ok else {("X", "A_N", kind, 0, f["j"])})
 
 
 def test_bench_energy_shares_the_supply_among_the_outputs_that_switch(lib):
@@ -1047,23 +1251,25 @@ def test_bench_energy_shares_the_supply_among_the_outputs_that_switch(lib):
     main["energy_fj"] = 0.4                     # the outputs' figures now 0.1 fJ above the table
     figs, _ = L.bench_power(POWERED, b)
     t = L.power_groups(lib, POWERED)
-    for x in figs:
-        if x["i"] == 0 and x["j"] == main["j"] and x["kind"] in ("rise_power", "fall_power"):
-            want = liberty.table(t[(x["output"], x["pin"], x["when"])].one(x["kind"]))["values"][0][main["j"]]
-            e = "rise" if x["kind"] == "rise_power" else "fall"
-            if main["outputs"][x["output"]] == e:
-                assert x["value"] == pytest.approx(want + 1e-4), x
+    # each output's group (X from A_N, X_N from A) at the edge that output makes
+    assert set(main["outputs"]) == {o for o, _, _ in t} == {"X", "X_N"}
+    for (o, pin, when), g in t.items():
+        kind = f"{main['outputs'][o]}_power"
+        x = next(x for x in figs if (x["output"], x["pin"], x["when"], x["kind"], x["i"], x["j"]) ==
+                 (o, pin, when, kind, 0, main["j"]))
+        want = liberty.table(g.one(kind))["values"][0][main["j"]]
+        assert x["value"] == pytest.approx(want + 1e-4), x
 
 
 def test_bench_energy_catches_swapped_tables(lib):
     tabs = L.power_groups(lib, POWERED)
     b = bench_from(lib, POWERED)
-    ig = tabs[("X", "A", "")]
+    ig = tabs[("X", "A_N", "")]
     r, f = ig.one("rise_power"), ig.one("fall_power")
     r.kind, f.kind = "fall_power", "rise_power"
     probs, recs = _power(lib, b)
-    assert probs and all("A->X when " in x for x in probs), probs
-    assert {(x["output"], x["pin"]) for x in recs if not x["ok"]} == {("X", "A")}
+    assert probs and all("A_N->X when " in x for x in probs), probs
+    assert {(x["output"], x["pin"]) for x in recs if not x["ok"]} == {("X", "A_N")}
 
 
 def test_bench_energy_figure_problems_are_named(lib):
@@ -1089,13 +1295,13 @@ def test_power_fault_alternatives_take_the_other_point_and_edge(lib, order):
     """min for max: the same table's figure at the other bench point, whichever point is
     the larger; swapped edge: the other table's figure at the same point."""
     figs, _ = L.bench_power(POWERED, bench_from(lib, POWERED))
-    mine = [x for x in figs if (x["output"], x["pin"], x["kind"]) == ("X", "A", "rise_power")]
+    mine = [x for x in figs if (x["output"], x["pin"], x["kind"]) == ("X", "A_N", "rise_power")]
     assert len(mine) == 2 and mine[0]["value"] != mine[1]["value"]
     e = mine[order]
     alts = L.power_faults(e, figs)
     assert alts["min for max (opposite table corner)"] == mine[1 - order]["value"]
     fall = next(x for x in figs if (x["output"], x["pin"], x["kind"], x["i"], x["j"]) ==
-                ("X", "A", "fall_power", e["i"], e["j"]))
+                ("X", "A_N", "fall_power", e["i"], e["j"]))
     assert alts["swapped edge"] == fall["value"] and alts["x2"] == 2 * e["value"]
 
 
@@ -1107,7 +1313,7 @@ def test_regeneration_catches_every_power_fault(lib):
 
 
 def test_power_entries_are_of_their_own_type():
-    e = L.Entry("tt_025C_1v80", POWERED, L.power_name(POWERED, "X", "A", "", "rise_power"), "table")
+    e = L.Entry("tt_025C_1v80", POWERED, L.power_name(POWERED, "X", "A_N", "", "rise_power"), "table")
     assert L.entry_type(e) == "internal power"
     assert L.required_faults(e) == list(L.REQUIRED_CAUGHT["internal power"])
 

@@ -11,8 +11,8 @@ kit's sky130A.lydrc).  A netgen or OpenSTA case runs the whole gate up to that t
 (placement, routing, merge, Magic's DRC, the four KLayout decks, the extraction)
 before its stand-in is met, about a minute of work each.  One copy (the gate only
 reads it); each case has its own run folder, two cases at work at a time (the gate
-runs one tool at a time), the cases that reach furthest first; a case whose stand-in
-hangs gives its place to the next case while the gate waits on the guard."""
+runs one tool at a time); a case whose stand-in hangs gives its place to the next case
+while the gate waits on the guard."""
 from __future__ import annotations
 
 from functools import partial
@@ -25,20 +25,23 @@ from toolcases import GUARD_S, SAYS, check_case, plant, run_all
 TOOLS = ("openroad", "magic", "klayout", "netgen", "sta")
 MODES = ("missing", "crash", "hang")
 # DREVSLICE_HANG_GUARD of each tool's hang case: well above the real runs before it
-GUARD = {"openroad": GUARD_S, "magic": 12, "klayout": 12, "netgen": 60, "sta": 60}
+# (before OpenROAD only the tools' version probes run)
+GUARD = {"openroad": GUARD_S, "magic": 30, "klayout": 30, "netgen": 60, "sta": 60}
 # about how long (s) the gate works before it runs each tool
 REACH = {"openroad": 2, "magic": 8, "klayout": 12, "netgen": 55, "sta": 60}
 
 
-def _work(k):
-    """About how long (s) a case works: a missing tool stops the gate before any work;
-    a hang's wait on the guard is not work (its place goes to the next case)."""
+def _order(k):
+    """The hang cases first, the longest (work and guard) first, so that their waits on
+    the guard, during which their places go to the next cases, end early; then the
+    other cases, the most work first (a missing tool stops the gate before any work)."""
     t, m = k
-    return (0 if m == "missing" else REACH[t], m == "hang")
+    if m == "hang":
+        return (1, REACH[t] + GUARD[t])
+    return (0, 0 if m == "missing" else REACH[t])
 
 
-# the most work first (a hang before a crash), so that the two places end together
-CASES = sorted([(t, m) for t in TOOLS for m in MODES if (t, m) != ("openroad", "missing")], key=_work,
+CASES = sorted([(t, m) for t in TOOLS for m in MODES if (t, m) != ("openroad", "missing")], key=_order,
                reverse=True)
 
 

@@ -218,12 +218,13 @@ def timing_misses(records: list[dict], senses: dict) -> list[str]:
     return out
 
 
-def behind_capacitance(cells: dict, cellname: str, depth: int) -> float:
+def behind_capacitance(cells: dict, cellname: str, depth: int, guard: int | None = None) -> float:
     """What the Liberty adds behind the channel to each pass input of `cellname`
     (pF), by the convention its header states (drevslice.char.characterise
     behind_capacitance), from the bench's own figures: (depth - 1) times the largest
-    charge-capacitance the bench measured on the cell's pass inputs, plus the largest
-    it measured on any input of a powered cell (the restorer).  `cells`: the bench's
+    charge-capacitance the bench measured on the cell's pass inputs, plus (1 + guard)
+    times the largest it measured on any input of a powered cell (the restorer; guard:
+    the specification's characterisation.pass_input_guard).  `cells`: the bench's
     results of one corner, full name -> result.  0 for a cell without pass inputs."""
     passing = set(cell(cellname).get("pass_inputs", []))
     if not passing:
@@ -239,7 +240,9 @@ def behind_capacitance(cells: dict, cellname: str, depth: int) -> float:
     if not ends:
         raise CheckError(f"{cellname}: the bench measured no powered cell's input capacitance (a pass "
                          "input's capacitance includes the restorer behind its chain: run the gate with it)")
-    return (depth - 1) * largest(own) + largest(ends)
+    if guard is None:
+        guard = int(spec()["characterisation"]["pass_input_guard"])
+    return (depth - 1) * largest(own) + (1 + guard) * largest(ends)
 
 
 def _short(full: str) -> str:

@@ -44,3 +44,5 @@ model, gate, release. Remove a row only in the change that meets it.
 | Python libraries a gate runs in its own process | gate | each gate names its tool when the tool is missing, crashes or does not finish (tests/gate*/test_gate*_tool_failures.py), and the klayout Python module runs in a guarded child process in gates 5 and 8; but gdstk (the DRC and LVS arrays, the block's instance count, gate 5's pin shapes), the klayout module where a gate reads a --gds layout, and gdsfactory (the rebuilds of gates 4 and 6) run inside the gate's own process: a crash there ends the gate with a signal and no report, and a hang there has no guard. Gate 8's main also imports klayout in its own process to read its version; a module that crashes on import would end that gate without a report. Neither is planted |
 | drrest_1 current at rest judged | gate | issue 7 asks for no static current in either valid input code: gate 4 measures the current at rest per code and corner (drrest_1's datasheet: at most 284 pA at tt and 1.77 nA at ss, leakage) and the Liberty holds the leakage, but the specification gives no limit for it, so no gate passes or fails the figure |
 | CI within 60 minutes on 2 cores | figure | issues 6 and 7 ask for `.ci/run` to finish within 60 minutes on 2 cores. The last run measured here took 3978 s: `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone at 7410e20, 2026-12-18, 1345 tests passed, with another CI run on the machine's other cores. The issue 6 landing took 2269 s on the CI machine against 2622 s here, so this run would scale to about 3460 s there: just under the limit, not met with margin on this machine. Gate 6 takes the largest share: toff_1's characterisation period is 8 ns (4 ns per transmission gate in series, so that it settles at ss), and the gate regenerates the Liberty and runs its bench on all four logic cells. Nothing has been cut yet |
+| pass-chain timing within chain_check.ratio_max on two entries | figure | gate 6's chain check (python -m drevslice.signoff.libcheck.chains, 2026-12-18, ngspice-45, OpenSTA 3.1.0) judges 112 entries per corner at depth 1 (max_pass_depth): none optimistic, OpenSTA / SPICE from 1.060 to 1.250 on all but two, toff_1 C->R when !A&!B, output falling, at ss_100C_1v60: 1.327 (X) and 1.339 (X_N), listed in tech/chain_pessimism.yaml. Reason: OpenSTA 3.1.0 merges the output slews of every timing group of C->R whatever its `when`, so with A and B held low it takes the series arm's slower edge into the end restorer; no Liberty edit that keeps the series arm's own tables removes it |
+| pass chains deeper than one cell | figure | max_pass_depth is 1: at depth 2 two toff_1 in series gave a 1.09 ns edge (SPICE, ss) at the second one's pass input, past its 0.6 ns input max_transition, and OpenSTA on a depth-2 characterisation was up to 1.66 times SPICE on depth-1 chains. Chains of depth 2, 4 and 8 are simulated and reported by the chain check, not judged; OpenSTA is optimistic on them (down to 0.6 at depth 8) and gate 7 refuses them. A characterisation that holds deeper chains (the restorer characterised on pass-shaped edges, pass inputs driven through the stages before them) is not built |

@@ -27,10 +27,10 @@ Pass inputs A, A_N, B, B_N reach the outputs through transmission gates (R-CPL: 
 |---|---|---|---|---|---|---|---|
 | C | input | gate input | 0.00907 | 0.00888 | 0.6 | - | - |
 | C_N | input | gate input | 0.00947 | 0.00928 | 0.6 | - | - |
-| A | input | pass input | 0.00890 | 0.00923 | 0.6 | - | - |
-| A_N | input | pass input | 0.00890 | 0.00923 | 0.6 | - | - |
-| B | input | pass input | 0.00780 | 0.00804 | 0.6 | - | - |
-| B_N | input | pass input | 0.00780 | 0.00804 | 0.6 | - | - |
+| A | input | pass input | 0.01162 | 0.01191 | 0.6 | - | - |
+| A_N | input | pass input | 0.01162 | 0.01190 | 0.6 | - | - |
+| B | input | pass input | 0.01052 | 0.01072 | 0.6 | - | - |
+| B_N | input | pass input | 0.01052 | 0.01072 | 0.6 | - | - |
 | P | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
 | P_N | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
 | Q | output | pass output | - | - | 1.5 | 0.032 | 0.032 |
@@ -41,7 +41,7 @@ Limits from the Liberty files: each input's max_transition by the kind of cell (
 
 ## Pass chains
 
-Pass chains (the method and its limits): a netlist holds at most max_pass_depth = 1 pass cells in series between a primary input or a restorer and the next restorer (gate 7 and any macro refuse a longer pass path).  A pass input drives, through its on channel, the nodes behind it, so each pass input's capacitance adds what a chain of 1 of its own cell ending in the restorer puts behind the channel: the restorer's largest input capacitance (feyn_1 +2.7171 fF, fred_1 +2.7171 fF, toff_1 +2.7171 fF).  A driver then sees the whole chain's load, and each stage the load of a longest chain behind it, so a chain up to max_pass_depth times no faster than SPICE on the extracted cells (gate 6's chain check judges it per arc kind, condition, depth, edge and corner), and slower where it is shorter than the longest (tech/chain_pessimism.yaml lists every entry past chain_check.ratio_max).  Only physical arcs are written: an output is timed from the rail whose channel reaches it or whose gate drives its stage, never from the other rail of the pair.  OpenSTA 3.1.0 takes the largest output slew of an output's groups whatever their when, which adds pessimism where one arm is slower than another (a series arm). Limits: inputs of pass cells take at most 0.6 ns, the restorer's 5 ns (each a point of the cell's index); each output's max_capacitance is where its worst transition reaches 1.5 ns, inside the load index.  Deeper chains, wire resistance between cells and drivers other than the restorer are not covered.  (From the header of lib/drevslice__tt_025C_1v80.lib; the tt_025C_1v80 figures.)
+Pass chains (the method and its limits): a netlist holds at most max_pass_depth = 1 pass cells in series between a primary input or a restorer and the next restorer (gate 7 and any macro refuse a longer pass path).  A pass input drives, through its on channel, the nodes behind it, so each pass input's capacitance adds what a chain of 1 of its own cell ending in the restorer puts behind the channel: the restorer's largest input capacitance, that 2 times (characterisation.pass_input_guard: the restorer's ideal-ramp tables give it less delay than SPICE on the slow top of a pass output's rising edge) (feyn_1 +5.4342 fF, fred_1 +5.4342 fF, toff_1 +5.4342 fF).  A driver then sees the whole chain's load, and each stage the load of a longest chain behind it, so a chain up to max_pass_depth times no faster than SPICE on the extracted cells (gate 6's chain check judges it per arc kind, condition, depth, edge and corner), and slower where it is shorter than the longest (tech/chain_pessimism.yaml lists every entry past chain_check.ratio_max).  Only physical arcs are written: an output is timed from the rail whose channel reaches it or whose gate drives its stage, never from the other rail of the pair.  OpenSTA 3.1.0 takes the largest output slew of an output's groups whatever their when, which adds pessimism where one arm is slower than another (a series arm). Limits: inputs of pass cells take at most 0.6 ns, the restorer's 5 ns (each a point of the cell's index); each output's max_capacitance is where its worst transition reaches 1.5 ns, inside the load index.  Deeper chains, wire resistance between cells and drivers other than the restorer are not covered.  (From the header of lib/drevslice__tt_025C_1v80.lib; the tt_025C_1v80 figures.)
 
 ## Size
 
@@ -90,7 +90,7 @@ input pair, at the table point 0.06 ns input transition / 0.008 pF load, and ove
 - ss_100C_1v60: worst delay at the point 0.1016 ns (C_N->P_N when !A&B).
 
 Delays, transitions, pin capacitance and leakage come from the Liberty files; the run that made each:
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 15:16 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, written by `python -m drevslice.char.characterise` on 2026-12-18 15:16 UTC (ngspice-45; Magic 8.3.629).
 
 Not characterised: internal power (the cell draws no supply current; see the Liberty header).

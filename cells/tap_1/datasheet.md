@@ -50,8 +50,8 @@ Tap cells in a row stand at most 64 sites (29.44 um) apart.  The rule table (tec
 
 ## Liberty
 
-- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
-- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 14:50 UTC (ngspice-45; Magic 8.3.629).
+- tt_025C_1v80: lib/drevslice__tt_025C_1v80.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 15:16 UTC (ngspice-45; Magic 8.3.629).
+- ss_100C_1v60: lib/drevslice__ss_100C_1v60.lib, area 1.8768 um2, dont_use true, dont_touch true; pg_pin VGND (primary_ground), VPWR (primary_power); no pin, timing or power group; written by `python -m drevslice.char.characterise` on 2026-12-18 15:16 UTC (ngspice-45; Magic 8.3.629).
 
 ## Sign-off runs on the cell
 
