@@ -744,6 +744,11 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
         if n not in sp["corners"]:
             raise CharError(f"corner '{n}' is not in the specification")
     chosen = logic_cells(cells)
+    # a pass input's capacitance includes the restorer's input (behind_capacitance): the
+    # restorer is characterised beside pass cells named without it (its entry written too)
+    rest = platform().get("restorer")
+    if (rest and any(cell(c).get("pass_inputs") for c in chosen) and not any(powered(c) for c in chosen)):
+        chosen = logic_cells(chosen + [rest])
     tap = tap_name()
     ends = [c for c in chosen if powered(c)]
     devices = {c: (load_schematic(c) if c in ends else check_no_internal_power(c)) for c in chosen}
@@ -794,7 +799,12 @@ def characterise(out: Path | None = None, corners: list[str] | None = None,
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futs = {k: pool.submit(job, k) for k in order}
-        results = {k: f.result() for k, f in futs.items()}
+        try:
+            results = {k: f.result() for k, f in futs.items()}
+        except BaseException:
+            for f in futs.values():        # a run that failed stops the decks not yet started
+                f.cancel()
+            raise
     lim = sp["liberty_limits"]
     ch = sp["characterisation"]
     for n in names if ends else []:

@@ -195,11 +195,22 @@ def check(cells: list[str]) -> tuple[bool, list[str]]:
             except CheckError as e:
                 add(n, f"bench: {e}")
         bench = None
+        # the pass inputs' capacitance includes the restorer's input (bench.behind_capacitance):
+        # the bench measures the restorer beside pass cells named without it
+        measured = dict(netlists)
+        rest = platform().get("restorer")
+        if (rest and rest not in measured and any(cell(n).get("pass_inputs") for n in netlists)
+                and not any(is_powered(n) for n in netlists)):
+            try:
+                measured[rest] = netlist_of(rest)
+            except CheckError as e:
+                for n in netlists:
+                    add(n, f"bench: the restorer {rest}: {e}")
         if netlists:
             rd = run_dir("libcheck", "bench")
             t0 = time.monotonic()
             try:
-                bench = run_bench(netlists, corners, rd)
+                bench = run_bench(measured, corners, rd)
             except CHECK_ERRORS as e:
                 for n in netlists:
                     add(n, f"bench: {_err(e)}")
