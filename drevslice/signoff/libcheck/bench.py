@@ -342,9 +342,11 @@ def bench_power(cellname: str, res: dict) -> tuple[list[dict], list[str]]:
     convention the Liberty header states: per edge, an output's figure is what its
     stage's supply port delivered, less C_load x VDD^2 where the output rises, plus an
     equal share, among the outputs that switch, of what the supply port itself
-    delivered; both rails of the pair that switches are related pins of the same
-    figure.  And the problems of the figures themselves."""
+    delivered; the figure goes to the output's physical arc (drevslice.logic.arcs: the
+    rail of the pair that switches which drives the output).  And the problems of the
+    figures themselves."""
     order = logic.pairs(cellname)
+    physical = {(a.output, a.pin, canon(a.when_text, order)) for a in logic.arcs(cellname)}
     out, probs = [], []
     edges: dict[tuple, dict] = {}
     for m in res.get("energy", []):
@@ -374,6 +376,8 @@ def bench_power(cellname: str, res: dict) -> tuple[list[dict], list[str]]:
             m = figs[o]
             v = m["energy_fj"] * 1e-3 - (m["load_pf"] * m["vdd"] ** 2 if e == "rise" else 0.0) + share
             for pin in sw:
+                if (o, pin, when) not in physical:     # the other rail's view of the event
+                    continue
                 out.append({"output": o, "pin": pin, "when": when, "kind": f"{e}_power", "i": i, "j": j,
                             "value": v})
     return out, probs
