@@ -361,8 +361,11 @@ def largest_judged(entries: list[dict], corner: str, results: dict | None, which
 def index_case(lib: liberty.Group, largest: dict[str, float], which: str) -> dict | None:
     """The cell whose largest slew (which 'index_1') or load ('index_2') lies furthest
     past the second-last point of its index: {'cell', 'largest', 'index', 'value'}, the
-    last point lowered to halfway between that point and the largest value."""
+    last point lowered to halfway between that point and the largest value; where no
+    value lies past a second-last point, {'cell', 'largest', 'index', 'values'}: the
+    whole index scaled down so that its last point is half the largest value."""
     best, best_f = None, 0.0
+    scaled = []
     for c, m in largest.items():
         g = lib.one("cell", full_name(c))
         idx = None
@@ -378,10 +381,21 @@ def index_case(lib: liberty.Group, largest: dict[str, float], which: str) -> dic
         f = (m - prev) / (last - prev)
         if 0 < f and f > best_f:
             best, best_f = {"cell": c, "largest": m, "index": idx, "value": (prev + m) / 2}, f
+        scaled.append((m / last, c, m, idx))
+    if best is None and scaled:
+        # no value past a second-last point: every point of the index of the cell whose
+        # largest value comes nearest its last point scaled down so that the last point
+        # lands at half the largest value (the index stays increasing)
+        _, c, m, idx = max(scaled)
+        k = 0.5 * m / idx[-1]
+        best = {"cell": c, "largest": m, "index": idx, "values": [x * k for x in idx]}
     return best
 
 
 def index_ops(case: dict, which: str) -> list[list]:
+    if "values" in case:
+        return [["index", full_name(case["cell"]), which, str(k), f"{v:.7f}"]
+                for k, v in enumerate(case["values"])]
     return [["index", full_name(case["cell"]), which, "-1", f"{case['value']:.7f}"]]
 
 
